@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------
+# Makefile: netlists, benches, loop run, plots and checks
+# ------------------------------------------------------------------
+
+SHELL    := bash
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := ref_buf pfd cp loop_filter bias vco prescaler mmd div2_cml out_buf
+NETLISTS := $(foreach c,$(CELLS),build/netlist/$(c).spice)
+CORNER   ?= typical
+CONFIG   := signoff/gomlock.toml
+
+export PYTHONPATH := $(CURDIR)/python
+
+.SECONDEXPANSION:
+
+.PHONY: all netlists loop vco prescaler plots test check clean
+
+all: netlists
+
+# ---------------------------------------------------------------- netlists
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends, so they are restored here
+build/netlist/%.spice: $$(wildcard cells/$$*/*.sch)
+	@mkdir -p $(@D)/raw $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D)/raw cells/$*/$*.sch
+	test -s $(@D)/raw/$*.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/raw/$*.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+clean:
+	rm -rf build
+
+# ---------------------------------------------------------------- benches
+
+vco prescaler loop: netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------- checks
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG)

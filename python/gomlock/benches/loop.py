@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------
+# loop.py: closed loop of gomlock on transistors
+# ------------------------------------------------------------------
+
+import re
+import sys
+
+import numpy as np
+
+from gomlock import measure, ngspice
+
+F_VCO = 2.4e9
+F_REF = 100e6
+N_DIV = 24
+STEP = 0.5e-9
+RUN_END = 1.5e-6
+LAST_CYCLES = 20
+TMAX_RF = 1 / F_VCO / 50
+TMAX_TRIM = 20e-12
+
+CONTROLS = ["band[2]", "band[1]", "band[0]", "trim[2]", "trim[1]", "trim[0]", "p[1]", "p[0]",
+            "icp[1]", "icp[0]", "inj_en", "vco_en", "bias_en", "cp_en", "hold"]
+
+
+# ---------------------------------------------------------------- decks
+
+def param_name(port):
+    return "c_" + re.sub(r"\W", "", port)
+
+
+def top_deck(ctx, levels, body, control, ics=()):
+    """The top cell with its controls as parameters (0 or 1, times vdd) and the given analyses."""
+    lines = [f"* gomlock loop bench, corner {ctx['corner']}",
+             f".include {ctx['header']}",
+             f".include {ctx['netlist']}",
+             f".include {ctx['root'] / 'spice/coil.spice'}",
+             f".include {ctx['root'] / 'spice/gomlock_top.spice'}",
+             ".option method=trap"]
+    lines += [f".param {param_name(port)}={levels[port]}" for port in CONTROLS]
+    lines += ["vdd vdd 0 {vdd}",
+              "xtop ref_in ck_i ck_q ck_ib ck_qb " + " ".join(CONTROLS) + " ref_clk fb_clk up dn vctrl vdd 0 gomlock"]
+    lines += [f"v{param_name(port)} {port} 0 {{{param_name(port)}*vdd}}" for port in CONTROLS if port != "cp_en"]
+    lines += ["cload_i  ck_i  0 100f", "cload_q  ck_q  0 100f", "cload_ib ck_ib 0 100f", "cload_qb ck_qb 0 100f"]
+    lines += list(body)
+    if ics:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in ics))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_nodes(ctx):
+    """Every node of the loop filter but ground, so that vctrl can be preset with the filter charged."""
+    text = ctx["netlist"].read_text()
+    block = re.search(r"(?ims)^\.subckt\s+loop_filter\s+(.*?)$(.*?)^\.ends", text)
+    if not block:
+        raise ngspice.SimulationError("the netlist has no loop_filter")
+    ports = block[1].split()
+    nodes = set()
+    for line in block[2].replace("\n+", " ").split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xXrRcC":
+            nodes.update(words[1:-1] if words[0][0] in "xX" else words[1:3])
+    inner = sorted(node for node in nodes if node not in ports and node != ports[-1])
+    return ["xtop.cp_out", "vctrl"] + [f"xtop.xlf.{node}" for node in inner]
+
+
+def tank_kick():
+    return [("xtop.tank_p", 0.95), ("xtop.tank_n", 0.75)]
+
+
+# ---------------------------------------------------------------- characterisation
+
+def base_levels(band=4, trim=4):
+    levels = {port: 0 for port in CONTROLS}
+    levels.update({"p[1]": 1, "p[0]": 0, "icp[1]": 0, "icp[0]": 1, "bias_en": 1, "inj_en": 1, "vco_en": 1})
+    levels.update(code_levels("band", band))
+    levels.update(code_levels("trim", trim))
+    return levels
+
+
+def code_levels(name, code):
+    return {f"{name}[{bit}]": (code >> bit) & 1 for bit in range(3)}
+
+
+def run_codes(ctx, name, levels_of, tran, probe, start, ics=()):
+    """One ngspice process that runs each code in turn and writes one table per code."""
+    codes = list(range(8))
+    control = []
+    for code in codes:
+        for port, level in levels_of(code).items():
+            control.append(f"alterparam {param_name(port)}={level}")
+        control += ["reset", tran, f"wrdata {name}_{code}.txt {probe}", "destroy all"]
+    levels = levels_of(codes[0])
+    body = ["vref ref_in 0 0", "vcp_en cp_en 0 0"]
+    ngspice.run(top_deck(ctx, levels, body, control, ics), ctx["folder"], name)
+    return {code: ngspice.read_table(ctx["folder"] / f"{name}_{code}.txt") for code in codes}
+
+
+def tank_frequency(table, start):
+    time = table["time"]
+    return measure.frequency(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0, start=start)
+
+
+def choose_trim(ctx):
+    """Free-running ring counted through the divide-by-6 with the VCO off and no injection."""
+    def levels_of(code):
+        levels = base_levels(trim=code)
+        levels.update({"vco_en": 0, "inj_en": 0, "hold": 1})
+        return levels
+
+    tables = run_codes(ctx, "trim", levels_of, f"tran {TMAX_TRIM:.3g} 160n 0 {TMAX_TRIM:.3g}", "v(fb_clk)", 0)
+    rates = {code: measure.frequency(t["time"], t["v(fb_clk)"], ctx["vdd"] / 2, start=40e-9) for code, t in tables.items()}
+    code = min(rates, key=lambda c: abs(rates[c] - F_REF))
+    return code, rates
+
+
+def choose_band(ctx, trim):
+    """Band nearest 2.4 GHz with vctrl held at VDD/2 by the pump's hold switch."""
+    def levels_of(code):
+        levels = base_levels(band=code, trim=trim)
+        levels["hold"] = 1
+        return levels
+
+    half = ctx["vdd"] / 2
+    ics = [(node, half) for node in filter_nodes(ctx)] + tank_kick()
+    tables = run_codes(ctx, "band", levels_of, f"tran {TMAX_RF:.3g} 24n 0 {TMAX_RF:.3g}",
+                       "v(xtop.tank_p) v(xtop.tank_n)", 0, ics)
+    rates = {code: tank_frequency(t, 12e-9) for code, t in tables.items()}
+    code = min(rates, key=lambda c: abs(rates[c] - F_VCO))
+    return code, rates
+
+
+def preset_vctrl(ctx, band, trim):
+    """Frequency at three held vctrl values in the chosen band, and the vctrl of 2.4 GHz between them."""
+    half = ctx["vdd"] / 2
+    points = [half - 0.3, half, half + 0.3]
+    # .ic cannot be altered between runs, so each point is a run of its own
+    rates = []
+    for index, volts in enumerate(points):
+        levels = base_levels(band=band, trim=trim)
+        ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
+        name = f"tune_{index}"
+        deck = top_deck(ctx, levels, ["vref ref_in 0 0", "vcp_en cp_en 0 0"],
+                        [f"tran {TMAX_RF:.3g} 24n 0 {TMAX_RF:.3g}", f"wrdata {name}.txt v(xtop.tank_p) v(xtop.tank_n) v(vctrl)"], ics)
+        ngspice.run(deck, ctx["folder"], name)
+        table = ngspice.read_table(ctx["folder"] / f"{name}.txt")
+        rates.append(tank_frequency(table, 12e-9))
+    fit = np.polyfit(points, rates, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, F_VCO])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if 0.3 <= root <= ctx["vdd"] - 0.3]
+    if not inside:
+        raise ngspice.SimulationError(f"band {band} does not reach 2.4 GHz inside the tuning window: {rates}")
+    volts = min(inside, key=lambda root: abs(root - half))
+    gain = np.polyval(np.polyder(fit), volts)
+    return volts, gain, list(zip(points, rates))
+
+
+# ---------------------------------------------------------------- closed loop
+
+def levels_locked(band, trim):
+    return base_levels(band=band, trim=trim)
+
+
+def fb_edges_open(ctx, band, trim, volts):
+    """Feedback edges with the pump off. The closed run is the same circuit until the pump is enabled."""
+    levels = levels_locked(band, trim)
+    ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
+    body = [f"vref ref_in 0 pulse(0 {{vdd}} 5n 100p 100p 4.9n 10n)", "vcp_en cp_en 0 0"]
+    control = [f"tran {TMAX_RF:.3g} 45n 0 {TMAX_RF:.3g}", "wrdata open.txt v(fb_clk) v(ref_clk) v(ref_in)"]
+    ngspice.run(top_deck(ctx, levels, body, control, ics), ctx["folder"], "open")
+    table = ngspice.read_table(ctx["folder"] / "open.txt")
+    half = ctx["vdd"] / 2
+    fb = measure.edges(table["time"], table["v(fb_clk)"], half)
+    delay = np.median(measure.edges(table["time"], table["v(ref_clk)"], half)[:3] - measure.edges(table["time"], table["v(ref_in)"], half)[:3])
+    return fb, delay
+
+
+def closed_loop(ctx, band, trim, volts, fb, delay):
+    levels = levels_locked(band, trim)
+    ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
+    late = fb[fb > 30e-9]
+    if len(late) < 1:
+        raise ngspice.SimulationError("the feedback divider gave no edge in the first 45 ns")
+    # reference lags the feedback by the step, so the detector starts clean after the pump is enabled
+    first_ref = late[0] + STEP - delay
+    enable = first_ref + 3e-9
+    body = [f"vref ref_in 0 pulse(0 {{vdd}} {first_ref:.6g} 100p 100p 4.9n 10n)",
+            f"vcp_en cp_en 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {{vdd}})"]
+    control = [f"tran {TMAX_RF:.3g} {RUN_END:.3g} 0 {TMAX_RF:.3g}",
+               "wrdata loop.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.tank_p) v(xtop.tank_n) i(vdd)"]
+    ngspice.run(top_deck(ctx, levels, body, control, ics), ctx["folder"], "loop")
+    return ngspice.read_table(ctx["folder"] / "loop.txt"), enable
+
+
+def judge(ctx, table, enable):
+    time, half = table["time"], ctx["vdd"] / 2
+    ref = measure.edges(time, table["v(ref_clk)"], half)
+    fb = measure.edges(time, table["v(fb_clk)"], half)
+    ref = ref[(ref > enable) & (ref < time[-1] - 0.6 / F_REF)]
+    errors = measure.phase_errors(ref, fb)
+    lock_error = measure.lock_error(errors, LAST_CYCLES)
+    settle = measure.settle_time(ref, errors, 0.1 * STEP)
+    window = ref[-LAST_CYCLES - 1:]
+    tank = measure.edges(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0)
+    cycles = np.count_nonzero((tank >= window[0]) & (tank < window[-1])) / LAST_CYCLES
+    last = time >= time[-1] - 100e-9
+    power = -np.trapezoid(table["i(vdd)"][last], time[last]) / (time[last][-1] - time[last][0]) * ctx["vdd"]
+    return {"lock_error_ps": lock_error * 1e12, "settle_ns": settle * 1e9, "vco_cycles_per_ref": cycles,
+            "power_mw": power * 1e3, "start_error_ps": errors[0] * 1e12}, errors, ref
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    ctx = ngspice.context()
+    trim, trim_rates = choose_trim(ctx)
+    band, band_rates = choose_band(ctx, trim)
+    volts, gain, tuning = preset_vctrl(ctx, band, trim)
+    fb, delay = fb_edges_open(ctx, band, trim, volts)
+    table, enable = closed_loop(ctx, band, trim, volts, fb, delay)
+    figures, errors, ref = judge(ctx, table, enable)
+
+    print(f"trim_code = {trim}")
+    print(f"band_code = {band}")
+    ngspice.report("free_running_mhz", trim_rates[trim] * 6 / 1e6)
+    ngspice.report("band_ghz", band_rates[band] / 1e9)
+    ngspice.report("vctrl_preset_v", volts)
+    ngspice.report("gain_mhz_per_v", gain / 1e6)
+    for name, value in figures.items():
+        ngspice.report(name, value)
+    np.savetxt(ctx["folder"] / "phase_error.txt", np.column_stack([ref, errors]), header="ref_edge_s error_s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

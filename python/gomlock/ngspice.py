@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------
+# ngspice.py: batch ngspice runs for the command benches
+# ------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"interrupted due to error|Unable to open input file|no such vector|"
+                    r"could not find a valid modelname|unknown subckt|Too (few|many) parameters", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- context
+
+def context():
+    """Header, netlist, folder and corner that signoff hands to a command bench."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run the bench through 'signoff sim'")
+    return {
+        "header":  Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder":  Path(os.environ["SIGNOFF_DIR"]),
+        "corner":  os.environ.get("SIGNOFF_CORNER", ""),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd":     float(os.environ.get("SIGNOFF_VDD", "nan")),
+        "temp":    float(os.environ.get("SIGNOFF_TEMP", "nan")),
+        "root":    Path.cwd(),
+    }
+
+
+# ---------------------------------------------------------------- runs
+
+def run(deck, folder, name):
+    """Run one deck in batch mode and return its log. Any error line or a non-zero exit raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = ERRORS.search(log)
+    if done.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
+        raise SimulationError(f"ngspice run {name} failed ({reason}); see {folder / (name + '.log')}")
+    return log
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"no data in {path}")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    names = lines[0].split()
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: names but no data")
+    try:
+        values = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if values.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names for {values.shape[1]} columns")
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: a value is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def measures(log):
+    """Values that .meas or print wrote as 'name = number'. A failed measure is left out."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", log):
+        found[name.lower()] = float(value)
+    return found
+
+
+def report(name, value, digits=4):
+    """Print one figure for signoff."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no value")
+    print(f"{name} = {value:.{digits}g}", flush=True)

@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------
+# test_ngspice.py: wrdata tables and figure printing
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gomlock.measure import edges
+from gomlock.ngspice import SimulationError, read_table, report
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------- read_table
+
+def test_read_table_columns():
+    table = read_table(CASES / "wrdata_good.txt")
+    assert list(table) == ["time", "v(out)", "i(vdd)"]
+    assert np.allclose(table["time"], [0, 1e-9, 2e-9, 3e-9, 4e-9])
+    assert np.allclose(table["v(out)"], [0, 0.9, 1.8, 0.9, 0])
+    assert np.allclose(table["i(vdd)"], [-1e-3, -1.2e-3, -1.1e-3, -1e-3, -0.9e-3])
+
+
+def test_read_table_feeds_edges():
+    table = read_table(CASES / "wrdata_good.txt")
+    assert np.allclose(edges(table["time"], table["v(out)"], 0.45), [0.5e-9])
+    assert np.allclose(edges(table["time"], table["v(out)"], 0.45, rising=False), [3.5e-9])
+
+
+def test_read_table_missing_or_empty(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "absent.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "empty.txt")
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_truncated.txt", "wrdata_header_only.txt"])
+def test_read_table_garbled(name):
+    with pytest.raises((ValueError, SimulationError)):
+        read_table(CASES / name)
+
+
+# ---------------------------------------------------------------- report
+
+def test_report_prints_figure(capsys):
+    report("lock_error_ps", 12.34567)
+    report("overlap_min_pct", -50)
+    assert capsys.readouterr().out.splitlines() == ["lock_error_ps = 12.35", "overlap_min_pct = -50"]
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, None])
+def test_report_without_value(value, capsys):
+    with pytest.raises(SimulationError):
+        report("lock_error_ps", value)
+    assert capsys.readouterr().out == ""
+
+
+def test_read_table_not_finite(tmp_path):
+    (tmp_path / "nan.txt").write_text(" time v(out)\n 0 0\n 1e-9 nan\n")
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "nan.txt")
+    (tmp_path / "one.txt").write_text(" time\n")
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "one.txt")
