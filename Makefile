@@ -35,8 +35,18 @@ clean:
 
 # ---------------------------------------------------------------- benches
 
-vco prescaler loop: netlists
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+SIM = build/signoff/gomlock.sim.$(1)/spec/$(1)
+
+prescaler: netlists
+	signoff sim $(CONFIG) prescaler --corner $(CORNER)
+
+vco: netlists
+	signoff sim $(CONFIG) vco --corner $(CORNER) --at temp=27
+	$(PYTHON) -m gomlock.plots tuning $(call SIM,vco)/$(CORNER)_temp_27 doc/vco_tuning_$(CORNER).png --label "$(CORNER) corner, 27 C, schematic"
+
+loop: netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m gomlock.plots lock $(call SIM,loop)/$(CORNER) doc/lock_transient_$(CORNER).png --label "$(CORNER) corner, schematic"
 
 # ---------------------------------------------------------------- checks
 

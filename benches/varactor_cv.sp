@@ -1,4 +1,4 @@
-* varactor_cv.sp: pfet_01v8 varactor C-V at process corners
+varactor C-V of three pfet_01v8 connections
 * ------------------------------------------------------------------
 * varactor_cv.sp: pfet_01v8 varactor C-V at process corners
 * ------------------------------------------------------------------
@@ -12,7 +12,7 @@ set corners = ( tt   ss   ff   )
 set temps   = ( 27   125  -40  )
 set supply  = ( 1.8  1.71 1.89 )
 set vgate   = 0.8
-set swing   = 0.4
+set swing   = 0.6
 set device  = "sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1"
 
 let amplitude = $swing
@@ -49,8 +49,8 @@ foreach corner $corners
 
   echo
   echo "corner $corner, $temp C, vdd $vdd V, gate at $vgate V"
-  echo "C in fF: small signal, and describing function at $swing V amplitude"
-  echo "vctrl     A_small   A_swing   B_small   B_swing   C_small   C_swing"
+  echo "C in fF: small signal, and describing function at $swing V amplitude, Q small signal at 2.4 GHz"
+  echo "vctrl     A_small   A_swing   A_Q   B_small   B_swing   B_Q   C_small   C_swing   C_Q"
 
   let vctrl = 0.2
   while vctrl < 1.75
@@ -59,12 +59,16 @@ foreach corner $corners
     alter VcB dc = vctrl
     alter VcC dc = vctrl
 
-*   small signal at the gate DC level
-    ac lin 1 1e8 1e8
-    let ca_small = -imag(i(vga))/(2*pi*1e8)*1e15
-    let cb_small = -imag(i(vgb))/(2*pi*1e8)*1e15
-    let cc_small = -imag(i(vgc))/(2*pi*1e8)*1e15
+*   small signal at the gate DC level, C and Q at 2.4 GHz
+    ac lin 1 2.4e9 2.4e9
+    let ca_small = -imag(i(vga))/(2*pi*freq)*1e15
+    let cb_small = -imag(i(vgb))/(2*pi*freq)*1e15
+    let cc_small = -imag(i(vgc))/(2*pi*freq)*1e15
+    let qa = imag(i(vga))/real(i(vga))
+    let qb = imag(i(vgb))/real(i(vgb))
+    let qc = imag(i(vgc))/real(i(vgc))
     set small = ( $&ca_small $&cb_small $&cc_small )
+    set quality = ( $&qa $&qb $&qc )
 
 *   fundamental of the gate current over the third cycle
     tran 1p 1.25n
@@ -78,7 +82,7 @@ foreach corner $corners
     let cb_swing = charge_b/(pi*amplitude)*1e15
     let cc_swing = charge_c/(pi*amplitude)*1e15
 
-    echo "$&vctrl  $small[1]  $&ca_swing  $small[2]  $&cb_swing  $small[3]  $&cc_swing"
+    echo "$&vctrl  $small[1]  $&ca_swing  $quality[1]  $small[2]  $&cb_swing  $quality[2]  $small[3]  $&cc_swing  $quality[3]"
     let vctrl = vctrl + 0.1
   end
 

@@ -1,7 +1,6 @@
 * ------------------------------------------------------------------
 * gomlock_top.spice: analog top of the gomlock PLL
 * ------------------------------------------------------------------
-* The varactor lowers the frequency as vctrl rises, so the detector's up drives the pump's dn.
 
 .subckt gomlock ref_in ck_i ck_q ck_ib ck_qb
 + band[2] band[1] band[0] trim[2] trim[1] trim[0] p[1] p[0] icp[1] icp[0]
@@ -13,7 +12,7 @@ xbias   bias_en iref_cp iref_vco iref_div iref_psc vdd vss bias
 * ---------------------------------------------------------------- reference path
 xref    ref_in ref_clk vdd vss ref_buf
 xpfd    ref_clk fb_clk up upb dn dnb vdd vss pfd
-xcp     dn dnb up upb cp_out hold cp_en icp[1] icp[0] iref_cp vdd vss cp
+xcp     up upb dn dnb cp_out hold cp_en icp[1] icp[0] iref_cp vdd vss cp
 xlf     cp_out vctrl vss loop_filter
 
 * ---------------------------------------------------------------- oscillator
@@ -36,7 +35,6 @@ cw_tank_p   tank_p   vss  30f
 cw_tank_n   tank_n   vss  30f
 cw_clk600   clk600   vss  10f
 cw_fb_clk   fb_clk   vss  20f
-cw_ref_clk  ref_clk  vss  20f
 cw_up       up       vss   5f
 cw_dn       dn       vss   5f
 cw_cp_out   cp_out   vss  20f

@@ -17,6 +17,8 @@ RUN_END = 1.5e-6
 LAST_CYCLES = 20
 TMAX_RF = 1 / F_VCO / 50
 TMAX_TRIM = 20e-12
+# the tank's start-up pulls vctrl away from its preset, and the filter needs about 150 ns to recover
+CLOSE = 150e-9
 
 CONTROLS = ["band[2]", "band[1]", "band[0]", "trim[2]", "trim[1]", "trim[0]", "p[1]", "p[0]",
             "icp[1]", "icp[0]", "inj_en", "vco_en", "bias_en", "cp_en", "hold"]
@@ -35,17 +37,24 @@ def top_deck(ctx, levels, body, control, ics=()):
              f".include {ctx['netlist']}",
              f".include {ctx['root'] / 'spice/coil.spice'}",
              f".include {ctx['root'] / 'spice/gomlock_top.spice'}",
-             ".option method=trap"]
+             ".option method=trap klu bypass=1"]
     lines += [f".param {param_name(port)}={levels[port]}" for port in CONTROLS]
     lines += ["vdd vdd 0 {vdd}",
               "xtop ref_in ck_i ck_q ck_ib ck_qb " + " ".join(CONTROLS) + " ref_clk fb_clk up dn vctrl vdd 0 gomlock"]
     lines += [f"v{param_name(port)} {port} 0 {{{param_name(port)}*vdd}}" for port in CONTROLS if port != "cp_en"]
     lines += ["cload_i  ck_i  0 100f", "cload_q  ck_q  0 100f", "cload_ib ck_ib 0 100f", "cload_qb ck_qb 0 100f"]
     lines += list(body)
+    lines.append(f".nodeset {prescaler_nodeset('xtop.xpsc')}")
     if ics:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in ics))
+        lines.append(".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.6g}'}" for node, value in ics))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def prescaler_nodeset(instance):
+    """The compensation generator has an off state as well, and the operating point can land in it,
+    after which the ring takes about 200 ns to start. This steers the operating point to the on state."""
+    return f"v({instance}.vctrl)=0.85 v({instance}.pb)=0.66"
 
 
 def filter_nodes(ctx):
@@ -82,7 +91,7 @@ def code_levels(name, code):
     return {f"{name}[{bit}]": (code >> bit) & 1 for bit in range(3)}
 
 
-def run_codes(ctx, name, levels_of, tran, probe, start, ics=()):
+def run_codes(ctx, name, levels_of, tran, probe, ics=(), extra=()):
     """One ngspice process that runs each code in turn and writes one table per code."""
     codes = list(range(8))
     control = []
@@ -91,7 +100,7 @@ def run_codes(ctx, name, levels_of, tran, probe, start, ics=()):
             control.append(f"alterparam {param_name(port)}={level}")
         control += ["reset", tran, f"wrdata {name}_{code}.txt {probe}", "destroy all"]
     levels = levels_of(codes[0])
-    body = ["vref ref_in 0 0", "vcp_en cp_en 0 0"]
+    body = ["vref ref_in 0 0", "vcp_en cp_en 0 0", *extra]
     ngspice.run(top_deck(ctx, levels, body, control, ics), ctx["folder"], name)
     return {code: ngspice.read_table(ctx["folder"] / f"{name}_{code}.txt") for code in codes}
 
@@ -101,58 +110,92 @@ def tank_frequency(table, start):
     return measure.frequency(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0, start=start)
 
 
+def trim_deck(ctx, control):
+    """Prescaler, divider and bias with the VCO off, as in TRIM; the rest of the top is idle then."""
+    lines = [f"* gomlock trim count, corner {ctx['corner']}",
+             f".include {ctx['header']}",
+             f".include {ctx['netlist']}",
+             f".include {ctx['root'] / 'spice/coil.spice'}",
+             ".option method=trap klu bypass=1",
+             ".param t2=1 t1=0 t0=0",
+             "vdd vdd 0 {vdd}",
+             "ven vdd_on 0 {vdd}",
+             "xbias vdd_on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
+             "xvco tank_p tank_n vdd_half 0 0 0 0 iref_vco vdd 0 vco",
+             "vhalf vdd_half 0 {vdd/2}",
+             "xcoil tank_p tank_n 0 coil",
+             "xpsc tank_p tank_n 0 trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
+             "xmmd clk600 vdd_on 0 fb_clk vdd 0 mmd",
+             "cw_clk600 clk600 0 10f",
+             "cw_fb_clk fb_clk 0 20f",
+             "rcp iref_cp 0 10k",
+             "rdiv iref_div 0 10k",
+             "vt2 trim2 0 {t2*vdd}",
+             "vt1 trim1 0 {t1*vdd}",
+             "vt0 trim0 0 {t0*vdd}",
+             f".nodeset {prescaler_nodeset('xpsc')}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def choose_trim(ctx):
     """Free-running ring counted through the divide-by-6 with the VCO off and no injection."""
-    def levels_of(code):
-        levels = base_levels(trim=code)
-        levels.update({"vco_en": 0, "inj_en": 0, "hold": 1})
-        return levels
-
-    tables = run_codes(ctx, "trim", levels_of, f"tran {TMAX_TRIM:.3g} 160n 0 {TMAX_TRIM:.3g}", "v(fb_clk)", 0)
-    rates = {code: measure.frequency(t["time"], t["v(fb_clk)"], ctx["vdd"] / 2, start=40e-9) for code, t in tables.items()}
+    control = []
+    for code in range(8):
+        control += [f"alterparam t{bit}={(code >> bit) & 1}" for bit in range(3)]
+        control += ["reset", f"tran {TMAX_TRIM:.3g} 100n 0 {TMAX_TRIM:.3g}", f"wrdata trim_{code}.txt v(fb_clk)", "destroy all"]
+    ngspice.run(trim_deck(ctx, control), ctx["folder"], "trim")
+    rates = {}
+    for code in range(8):
+        table = ngspice.read_table(ctx["folder"] / f"trim_{code}.txt")
+        rates[code] = measure.frequency(table["time"], table["v(fb_clk)"], ctx["vdd"] / 2, start=30e-9)
     code = min(rates, key=lambda c: abs(rates[c] - F_REF))
     return code, rates
 
 
 def choose_band(ctx, trim):
-    """Band nearest 2.4 GHz with vctrl held at VDD/2 by the pump's hold switch."""
+    """Band nearest 2.4 GHz at vctrl = VDD/2, forced by the bench so that the tank's start-up cannot pull it."""
     def levels_of(code):
-        levels = base_levels(band=code, trim=trim)
-        levels["hold"] = 1
-        return levels
+        return base_levels(band=code, trim=trim)
 
-    half = ctx["vdd"] / 2
-    ics = [(node, half) for node in filter_nodes(ctx)] + tank_kick()
-    tables = run_codes(ctx, "band", levels_of, f"tran {TMAX_RF:.3g} 24n 0 {TMAX_RF:.3g}",
-                       "v(xtop.tank_p) v(xtop.tank_n)", 0, ics)
-    rates = {code: tank_frequency(t, 12e-9) for code, t in tables.items()}
+    tables = run_codes(ctx, "band", levels_of, f"tran {TMAX_RF:.3g} 16n 0 {TMAX_RF:.3g}",
+                       "v(xtop.tank_p) v(xtop.tank_n)", tank_kick(), ["vtune vctrl 0 {vdd/2}"])
+    rates = {code: tank_frequency(t, 6e-9) for code, t in tables.items()}
     code = min(rates, key=lambda c: abs(rates[c] - F_VCO))
     return code, rates
 
 
 def preset_vctrl(ctx, band, trim):
-    """Frequency at three held vctrl values in the chosen band, and the vctrl of 2.4 GHz between them."""
+    """Tank frequency along a vctrl staircase in the chosen band, and the vctrl of 2.4 GHz on it."""
     half = ctx["vdd"] / 2
-    points = [half - 0.3, half, half + 0.3]
-    # .ic cannot be altered between runs, so each point is a run of its own
+    points = half + np.array([-0.3, -0.15, 0.0, 0.15, 0.3])
+    start, segment, settle = 8e-9, 5e-9, 1.5e-9
+    steps = [(0.0, points[0])]
+    for index in range(1, len(points)):
+        edge = start + index * segment
+        steps += [(edge - 100e-12, points[index - 1]), (edge, points[index])]
+    end = start + len(points) * segment
+    # vctrl is forced by the bench here, since the tank's start-up pulls a floating filter for tens of ns
+    body = ["vref ref_in 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)", "vcp_en cp_en 0 0",
+            "vtune vctrl 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in steps) + ")"]
+    control = [f"tran {TMAX_RF:.3g} {end:.6g} 0 {TMAX_RF:.3g}",
+               "wrdata tune.txt v(xtop.tank_p) v(xtop.tank_n) v(ref_in) v(ref_clk)"]
+    ngspice.run(top_deck(ctx, base_levels(band=band, trim=trim), body, control, tank_kick()), ctx["folder"], "tune")
+    table = ngspice.read_table(ctx["folder"] / "tune.txt")
+    time, tank = table["time"], table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"]
     rates = []
-    for index, volts in enumerate(points):
-        levels = base_levels(band=band, trim=trim)
-        ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
-        name = f"tune_{index}"
-        deck = top_deck(ctx, levels, ["vref ref_in 0 0", "vcp_en cp_en 0 0"],
-                        [f"tran {TMAX_RF:.3g} 24n 0 {TMAX_RF:.3g}", f"wrdata {name}.txt v(xtop.tank_p) v(xtop.tank_n) v(vctrl)"], ics)
-        ngspice.run(deck, ctx["folder"], name)
-        table = ngspice.read_table(ctx["folder"] / f"{name}.txt")
-        rates.append(tank_frequency(table, 12e-9))
-    fit = np.polyfit(points, rates, 2)
-    roots = [root.real for root in np.roots(fit - np.array([0, 0, F_VCO])) if abs(root.imag) < 1e-9]
-    inside = [root for root in roots if 0.3 <= root <= ctx["vdd"] - 0.3]
-    if not inside:
-        raise ngspice.SimulationError(f"band {band} does not reach 2.4 GHz inside the tuning window: {rates}")
-    volts = min(inside, key=lambda root: abs(root - half))
-    gain = np.polyval(np.polyder(fit), volts)
-    return volts, gain, list(zip(points, rates))
+    for index in range(len(points)):
+        inside = (time >= start + index * segment + settle) & (time <= start + (index + 1) * segment)
+        rates.append(measure.frequency(time[inside], tank[inside], 0.0))
+    rates = np.array(rates)
+    delay = np.median(measure.edges(time, table["v(ref_clk)"], half)[:3] - measure.edges(time, table["v(ref_in)"], half)[:3])
+    for index in range(len(points) - 1):
+        low, high = sorted(rates[index:index + 2])
+        if low <= F_VCO <= high:
+            slope = (rates[index + 1] - rates[index]) / (points[index + 1] - points[index])
+            volts = points[index] + (F_VCO - rates[index]) / slope
+            return volts, slope, delay
+    raise ngspice.SimulationError(f"band {band} does not reach 2.4 GHz inside the tuning window: {rates}")
 
 
 # ---------------------------------------------------------------- closed loop
@@ -162,25 +205,22 @@ def levels_locked(band, trim):
 
 
 def fb_edges_open(ctx, band, trim, volts):
-    """Feedback edges with the pump off. The closed run is the same circuit until the pump is enabled."""
-    levels = levels_locked(band, trim)
+    """Feedback edges with the pump off and no reference. The closed run is this same circuit until
+    its first reference edge, so its feedback edges fall at the same times."""
     ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
-    body = [f"vref ref_in 0 pulse(0 {{vdd}} 5n 100p 100p 4.9n 10n)", "vcp_en cp_en 0 0"]
-    control = [f"tran {TMAX_RF:.3g} 45n 0 {TMAX_RF:.3g}", "wrdata open.txt v(fb_clk) v(ref_clk) v(ref_in)"]
-    ngspice.run(top_deck(ctx, levels, body, control, ics), ctx["folder"], "open")
+    body = ["vref ref_in 0 0", "vcp_en cp_en 0 0"]
+    control = [f"tran {TMAX_RF:.3g} {CLOSE + 25e-9:.3g} 0 {TMAX_RF:.3g}", "wrdata open.txt v(fb_clk)"]
+    ngspice.run(top_deck(ctx, levels_locked(band, trim), body, control, ics), ctx["folder"], "open")
     table = ngspice.read_table(ctx["folder"] / "open.txt")
-    half = ctx["vdd"] / 2
-    fb = measure.edges(table["time"], table["v(fb_clk)"], half)
-    delay = np.median(measure.edges(table["time"], table["v(ref_clk)"], half)[:3] - measure.edges(table["time"], table["v(ref_in)"], half)[:3])
-    return fb, delay
+    return measure.edges(table["time"], table["v(fb_clk)"], ctx["vdd"] / 2)
 
 
 def closed_loop(ctx, band, trim, volts, fb, delay):
     levels = levels_locked(band, trim)
     ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
-    late = fb[fb > 30e-9]
+    late = fb[fb > CLOSE]
     if len(late) < 1:
-        raise ngspice.SimulationError("the feedback divider gave no edge in the first 45 ns")
+        raise ngspice.SimulationError(f"the feedback divider gave no edge after {CLOSE:g} s")
     # reference lags the feedback by the step, so the detector starts clean after the pump is enabled
     first_ref = late[0] + STEP - delay
     enable = first_ref + 3e-9
@@ -197,16 +237,25 @@ def judge(ctx, table, enable):
     ref = measure.edges(time, table["v(ref_clk)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
     ref = ref[(ref > enable) & (ref < time[-1] - 0.6 / F_REF)]
-    errors = measure.phase_errors(ref, fb)
-    lock_error = measure.lock_error(errors, LAST_CYCLES)
-    settle = measure.settle_time(ref, errors, 0.1 * STEP)
+    lock_error = measure.lock_error(measure.phase_errors(ref[-LAST_CYCLES - 1:], fb), LAST_CYCLES)
+
+    # the trajectory is paired edge to edge only after the last cycle slip of the acquisition
+    for first in range(len(ref) - LAST_CYCLES):
+        try:
+            errors = measure.phase_errors(ref[first:], fb)
+            break
+        except ValueError:
+            continue
+    settle = ref[first] - ref[0] + measure.settle_time(ref[first:], errors, 0.1 * STEP)
+
     window = ref[-LAST_CYCLES - 1:]
     tank = measure.edges(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0)
     cycles = np.count_nonzero((tank >= window[0]) & (tank < window[-1])) / LAST_CYCLES
     last = time >= time[-1] - 100e-9
     power = -np.trapezoid(table["i(vdd)"][last], time[last]) / (time[last][-1] - time[last][0]) * ctx["vdd"]
-    return {"lock_error_ps": lock_error * 1e12, "settle_ns": settle * 1e9, "vco_cycles_per_ref": cycles,
-            "power_mw": power * 1e3, "start_error_ps": errors[0] * 1e12}, errors, ref
+    figures = {"lock_error_ps": lock_error * 1e12, "settle_ns": settle * 1e9, "vco_cycles_per_ref": cycles,
+               "power_mw": power * 1e3, "slipped_cycles": first}
+    return figures, errors, ref[first:]
 
 
 # ---------------------------------------------------------------- main
@@ -215,8 +264,8 @@ def main():
     ctx = ngspice.context()
     trim, trim_rates = choose_trim(ctx)
     band, band_rates = choose_band(ctx, trim)
-    volts, gain, tuning = preset_vctrl(ctx, band, trim)
-    fb, delay = fb_edges_open(ctx, band, trim, volts)
+    volts, gain, delay = preset_vctrl(ctx, band, trim)
+    fb = fb_edges_open(ctx, band, trim, volts)
     table, enable = closed_loop(ctx, band, trim, volts, fb, delay)
     figures, errors, ref = judge(ctx, table, enable)
 

@@ -1,0 +1,151 @@
+.. ------------------------------------------------------------------
+.. failures.rst: design failures met and their fixes
+.. ------------------------------------------------------------------
+
+=======================
+gomlock design failures
+=======================
+
+Each entry gives what failed, its cause and the fix. Figures come from schematic runs at the
+corner named.
+
+1 Reference path and detector
+=============================
+
+1.1 Complement pass gate slow once junction areas were in
+   The transmission gate that matches upb to up was sized on a netlist without junction areas.
+   With the schematic's areas the complement path was 8 ps slower. The gate was widened from
+   0.55/0.84 um to 0.7/1.05 um.
+
+1.2 Pass gate tracks the inverter poorly over corners
+   The gate depends more on threshold voltage than the inverter it matches, so at 0.62/0.93 um
+   the up to upb skew reached 22 ps at ss, 1.71 V, -40 C. Re-centred at 0.7/1.05 um the worst
+   skew is 17.5 ps (ss, 1.71 V, -40 C) and -16.1 ps (ff, -40 C), inside the 20 ps target.
+
+1.3 Stronger output inverters unbalanced the edges
+   inv_4 drivers on up and dn were tried to balance rise and fall. The falling-edge skew grew to
+   52 ps at typical and 79 ps slow and cold, so inv_2 was kept.
+
+1.4 Cross-coupled inverters on up and upb
+   A latch pair was tried to align the crossings. The hvt pull-up had to overcome the cross
+   inverter's NMOS, so every rising edge was late (55 ps slow and cold). It was removed.
+
+2 Feedback divider
+==================
+
+2.1 Charge sharing in the TSPC first stage
+   With p low, the swallow node shared its charge onto the first-stage node and lifted it to
+   0.42 V while clk was high, close to the next stage's threshold, and the modulus node sagged
+   to 1.3 V in the same way. The slow inputs (p, mod_in) were moved next to the dynamic node and
+   the fast inputs (mod_out, state) to the rail.
+
+2.2 Ratio read as 6.0006
+   The TSPC cells' clock load changes with their state and moves single clk edges by a few ps.
+   The bench averaged clk over cycles that were not whole divider cycles. It now times clk over
+   exactly 4 N cycles.
+
+3 Quadrature divider and output buffers
+=======================================
+
+3.1 Standard-threshold stack starved
+   nfet_01v8 at L 0.15 has a threshold near 0.72 V, so each latch drew 0.2 mA. The pairs were
+   made lvt and the clock gates biased at 0.57 vdd.
+
+3.2 Latch lost its state
+   At W 4 with 450 ohm loads the hold loop gain was about 1 and the outputs fell to the common
+   mode. The hold pair went to W 8 with 550 ohm.
+
+3.3 Divider stopped at ff, 1.71 V, 125 C with low resistors
+   The hold gain was too low there. Loads went from 550 to 600 ohm and the hold pair from W 8 to
+   W 12.
+
+3.4 Symmetric start in a noiseless transient
+   Forcing the outputs apart at the start left unequal charge on the converters' coupling
+   capacitors and about 0.6 degrees of false spacing error. The bench now starts the divider with
+   a 100 ps current pulse.
+
+3.5 Converter first stage divided by 3
+   A cross-coupled pair at stage 1 (0.7 times the stage) latched, and at 0.4 times it still did so
+   at ss, 1.71 V, -40 C. The pair was moved to stage 2, which is driven rail to rail.
+
+3.6 Converter delay spread under mismatch
+   One tt_mm sample gave 7.3 degrees of spacing error because stage 1 at N 1/P 2 switched near the
+   flat top of its input (3.3 ps rms of delay spread). Stage 1 at N 3/P 9 gives 1.3 ps.
+
+3.7 Duty cycle moved with temperature
+   Self-biasing stage 1 made the duty follow trip/vdd (47.6 % at ss, -40 C against 50.6 % at
+   125 C). A replica inverter now biases stage 1, the output chain runs from the in_n side so
+   consecutive skews cancel, and the stage 2 cross pair is 0.7 times the stage.
+
+3.8 Failed measures read as passes
+   A failed .meas inside a loop kept its old value. Each pass now clears the values and starts
+   from a placeholder that shows a failure as a large error.
+
+4 VCO
+=====
+
+4.1 Swing collapse with one many-finger varactor
+   A single 66-finger varactor cut the swing to 0.54 Vpp at vctrl 0.3 V. The model has one 50 ohm
+   body resistance per instance (rbodymod = 1) that does not scale with nf, so the varactor's Q was
+   about 2. The varactor is built from small units with mult, which gives a Q near 150.
+
+4.2 Tail in triode
+   The tail gave 1 mA instead of 3 mA because it had no headroom. The pairs were widened, the tail
+   length set to 0.25 um and the mirror ratio to 37.5.
+
+4.3 Gain over-read
+   The bench read 177 MHz/V where the curve gives about 150 because the tail gate settled in about
+   12 ns. A 4 um pass gate and a bracketed vctrl step fixed the reading.
+
+4.4 Slow-corner start-up
+   At the slow corner the first tuning point was read before start-up had finished (0.61 Vpp). The
+   bench waits 10 ns and kicks the tank with 0.5 pC.
+
+4.5 Bank switch resistance
+   A 16 um switch measured 56 ohm, so a bank unit's Q was about 22. The switch is 32 um per unit.
+
+4.6 Tank common mode
+   Narrowing the NMOS pair with standard PMOS cut the slow-corner swing to 0.74 Vpp. The PMOS pair
+   is lvt to free the headroom.
+
+4.7 Inversion-mode varactor did not tune at mid-rail
+   With the body at vdd and source and drain at vctrl the capacitance moved only above 1.1 V
+   (1.6 % from 0.3 to 0.9 V at typical). The accumulation connection (body at vctrl, source and
+   drain at vss) is monotonic at every corner and was chosen, so the gain is positive and the pump
+   raises vctrl on up.
+
+5 Charge pump, bias and filter
+==============================
+
+5.1 Standard-threshold steering switches
+   pfet_01v8 has a threshold near 1 V, so the steering switches were about 1 kohm at mid-rail and
+   UP fell to 350 uA at 1.5 V. The switches are lvt (8/0.15 and 40/0.35).
+
+5.2 Dummy buffer from two 5T amplifiers
+   Neither half could drive past its own tail node, so the dummy sat at 0.69 V with out at 0.3 V.
+   The buffer is a folded cascode with rail-to-rail input and a class-AB output.
+
+5.3 Steering gates driven directly
+   The 170 fF of switch gates reached only 0.43 V during a 250 ps pulse. An inv_2, inv_4, inv_12
+   taper drives each line.
+
+5.4 Enable gating skewed the switch pulses
+   NOR and NAND gating made the NMOS and PMOS pulses differ by 43 ps, which left 13.5 fC a cycle
+   (31 ps of offset) at the fast corner. A tri-state first stage makes the four chains identical,
+   with keepers for the disabled state. The residue is 1.4 fC.
+
+5.5 Hold level 15 mV low
+   The PMOS half of the hold switch was 245 ohm against 157 ohm for the NMOS. The PMOS is 24 um
+   wide and both halves are lvt, which also shortened the hold settling from 1.9 to 1.55 us.
+
+5.6 Buffer ringing
+   The 1 pF dummy capacitor gave 25 % overshoot at the fast corner. An idle output current of
+   80 uA and 0.4 pF Miller capacitors bring it to 6 %.
+
+5.7 UP source out of headroom at VDD - 0.3 V
+   Wider PMOS cascodes (40 um units) restored it and cut the charge imbalance. A lower source
+   drop made it worse, and 56 um switches doubled the injected charge.
+
+5.8 False off current in transient
+   A 0.5 uA off current was trapezoidal ringing into the bench's ideal source. Off states are
+   judged from an operating point.

@@ -1,0 +1,210 @@
+# ------------------------------------------------------------------
+# vco.py: VCO bands, swing, gain and vctrl load
+# ------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from gomlock import measure, ngspice
+
+F_TARGET = 2.4e9
+BANDS    = 8
+POINTS   = 5            # tuning points a band
+MARGIN   = 0.3          # tuning window is MARGIN to vdd - MARGIN (V)
+TMAX     = 1 / F_TARGET / 50
+
+START    = 10e-9        # start-up before the first tuning point
+SEGMENT  = 5e-9         # time at each tuning point
+SETTLE   = 1.5e-9       # left out at the start of a segment
+RAMP     = 0.1e-9
+
+STEP     = 25e-3        # vctrl steps v0 - STEP, v0 + STEP, v0 - STEP
+LEAD     = 4e-9         # extra start-up before the first hold
+HOLD     = 12e-9
+WINDOW   = 8e-9         # measured at the end of each hold
+
+TRIM_MID = 4
+
+
+# ---------------------------------------------------------------- decks
+
+def bits(code, width=3):
+    return [(code >> index) & 1 for index in reversed(range(width))]
+
+
+def circuit(ctx, band, vctrl):
+    """The VCO with its coil, fed by the bias cell and loaded by both dividers."""
+    band_levels = bits(band)
+    trim_levels = bits(TRIM_MID)
+    lines = [f"* vco bench, corner {ctx['corner']}",
+             f".include {ctx['header']}",
+             f".include {ctx['netlist']}",
+             f".include {ctx['root'] / 'spice/coil.spice'}",
+             ".option method=trap",
+             "",
+             "* supply and controls",
+             "vdd     vdd     0  {vdd}",
+             "vddvco  vdd_vco 0  {vdd}",
+             "vbiasen bias_en 0  {vdd}",
+             "vvcoen  vco_en  0  {vdd}",
+             "vinjen  inj_en  0  {vdd}"]
+    lines += [f"vband{2 - index}  band{2 - index}   0  {{{level}*vdd}}" for index, level in enumerate(band_levels)]
+    lines += [f"vtrim{2 - index}  trim{2 - index}   0  {{{level}*vdd}}" for index, level in enumerate(trim_levels)]
+    lines += [f"vvctrl  vctrl   0  {vctrl}",
+              "",
+              "* bias, with the charge pump's diode-connected input as the load of iref_cp",
+              "xbias bias_en iref_cp iref_vco iref_div iref_psc vdd 0 bias",
+              "xcpin iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
+              "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1",
+              "",
+              "* VCO, coil and dividers",
+              "viref iref_vco iref_in 0",
+              "xvco tank_p tank_n vctrl band2 band1 band0 vco_en iref_in vdd_vco 0 vco",
+              "xcoil tank_p tank_n 0 coil",
+              "xdiv tank_p tank_n i_p i_n q_p q_n iref_div vdd 0 div2_cml",
+              "xpsc tank_p tank_n inj_en trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
+              "",
+              "* next stages: output buffers and the TSPC divider",
+              "cip  i_p    0  20f",
+              "cin  i_n    0  20f",
+              "cqp  q_p    0  20f",
+              "cqn  q_n    0  20f",
+              "cclk clk600 0  10f",
+              "",
+              "* start-up kick, 0.5 pC into one side",
+              "ikick 0 tank_p pulse(0 5m 0.1n 20p 20p 100p)"]
+    return lines
+
+
+def deck(lines, control):
+    body = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                    *control, "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def pwl(levels, hold, start):
+    """Steps through levels: the first for start + hold, each next one for hold."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        edge = start + index * hold
+        points += [(edge, levels[index - 1]), (edge + RAMP, levels[index])]
+    points.append((start + len(levels) * hold, levels[-1]))
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+# ---------------------------------------------------------------- sweep of every band
+
+def sweep(ctx, tuning):
+    end = START + POINTS * SEGMENT
+    control = []
+    for code in range(BANDS):
+        for index, level in enumerate(bits(code)):
+            control.append(f"alter vband{2 - index} dc = {level * ctx['vdd']:.6g}")
+        control += [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
+                    f"wrdata band{code}.txt v(tank_p) v(tank_n)"]
+    source = pwl(list(tuning), SEGMENT, START)
+    ngspice.run(deck(circuit(ctx, 0, source), control), ctx["folder"], "vco_sweep")
+
+    curves, swings = [], []
+    for code in range(BANDS):
+        table = ngspice.read_table(ctx["folder"] / f"band{code}.txt")
+        time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
+        curve = []
+        for index in range(POINTS):
+            inside = (time >= START + index * SEGMENT + SETTLE) & (time <= START + (index + 1) * SEGMENT)
+            curve.append(measure.frequency(time[inside], tank_p[inside] - tank_n[inside], 0.0))
+            swings.append(min(np.ptp(tank_p[inside]), np.ptp(tank_n[inside])))
+        curves.append(curve)
+    return np.array(curves), min(swings)
+
+
+# ---------------------------------------------------------------- gain and vctrl load at 2.4 GHz
+
+def whole_cycles(time, tank, start, stop):
+    """Mask from the first to the last rising edge between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    edges = measure.edges(time[inside], tank[inside], 0.0)
+    if edges.size < 3:
+        raise ngspice.SimulationError(f"{edges.size} rising edges between {start:g} and {stop:g} s")
+    return (time >= edges[0]) & (time <= edges[-1]), edges
+
+
+def mean_over(time, value, mask):
+    return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+
+
+def gain_and_load(ctx, band, centre):
+    levels = [centre - STEP, centre + STEP, centre - STEP]
+    end = LEAD + len(levels) * HOLD
+    control = [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
+               "wrdata step.txt v(tank_p) v(tank_n) i(vvctrl) i(vddvco) i(viref)"]
+    ngspice.run(deck(circuit(ctx, band, pwl(levels, HOLD, LEAD)), control), ctx["folder"], "vco_step")
+
+    table = ngspice.read_table(ctx["folder"] / "step.txt")
+    time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
+    tank = tank_p - tank_n
+
+    # charge delivered into vctrl, averaged over whole cycles at each level
+    current = -table["i(vvctrl)"]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    frequencies, charges, modes, supplies, biases = [], [], [], [], []
+    for index in range(len(levels)):
+        stop = LEAD + (index + 1) * HOLD
+        mask, edges = whole_cycles(time, tank, stop - WINDOW, stop)
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+        charges.append(mean_over(time, charge, mask))
+        modes.append(mean_over(time, (tank_p + tank_n) / 2, mask))
+        supplies.append(mean_over(time, -table["i(vddvco)"], mask))
+        biases.append(mean_over(time, -table["i(viref)"], mask))
+
+    # the two low levels bracket the high one, so a slow drift of the bias cancels
+    gain = (frequencies[1] - (frequencies[0] + frequencies[2]) / 2) / (2 * STEP)
+    load = (charges[1] - (charges[0] + charges[2]) / 2) / (2 * STEP)
+    return gain, load, float(np.mean(modes)), float(np.mean(supplies)), float(np.mean(biases))
+
+
+# ---------------------------------------------------------------- figures
+
+def main():
+    ctx = ngspice.context()
+    vdd = ctx["vdd"]
+    tuning = np.linspace(MARGIN, vdd - MARGIN, POINTS)
+    try:
+        curves, swing = sweep(ctx, tuning)
+        np.savetxt(ctx["folder"] / "curves.txt", np.column_stack([tuning, curves.T]),
+                   header="vctrl_v " + " ".join(f"band{code}_hz" for code in range(BANDS)))
+        bands = [(curve.min(), curve.max()) for curve in curves]
+        cover_low, cover_high, overlap = measure.band_overlap(bands, F_TARGET)
+
+        # band search: vctrl held at mid-rail, nearest band kept
+        middle = POINTS // 2
+        band = int(np.argmin(np.abs(curves[:, middle] - F_TARGET)))
+        curve = curves[band]
+        order = np.argsort(curve)
+        if not curve[order[0]] <= F_TARGET <= curve[order[-1]]:
+            raise ngspice.SimulationError(f"band {band} does not reach {F_TARGET:g} Hz in the tuning window")
+        centre = float(np.interp(F_TARGET, curve[order], tuning[order]))
+        gain, load, tank_cm, supply, bias = gain_and_load(ctx, band, centre)
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"vco bench failed: {failure}", file=sys.stderr)
+        return 1
+
+    width = min(high - low for low, high in bands)
+    ngspice.report("cover_low_ghz", cover_low / 1e9)
+    ngspice.report("cover_high_ghz", cover_high / 1e9)
+    ngspice.report("overlap_min_pct", overlap)
+    ngspice.report("swing_min_vpp", swing)
+    ngspice.report("tank_cm_v", tank_cm)
+    ngspice.report("gain_mhz_per_v", gain / 1e6)
+    ngspice.report("vctrl_load_pf", load * 1e12)
+    ngspice.report("band_width_min_pct", 100 * width / F_TARGET)
+    ngspice.report("lock_band", band)
+    ngspice.report("lock_vctrl_v", centre)
+    ngspice.report("supply_ma", supply * 1e3)
+    ngspice.report("iref_ua", bias * 1e6)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------
+# plots.py: datasheet plots from bench run folders
+# ------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from gomlock import ngspice
+
+
+# ---------------------------------------------------------------- VCO tuning curves
+
+def tuning(folder, out, label):
+    data = np.loadtxt(Path(folder) / "curves.txt", ndmin=2)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for code in range(1, data.shape[1]):
+        axis.plot(data[:, 0], data[:, code] / 1e9, marker="o", markersize=3, label=f"band {code - 1}")
+    axis.axhspan(2.34, 2.46, color="0.9", zorder=0)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"VCO tuning, {label}")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+# ---------------------------------------------------------------- lock transient
+
+def lock(folder, out, label):
+    folder = Path(folder)
+    table = ngspice.read_table(folder / "loop.txt")
+    errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    upper.plot(table["time"] * 1e6, table["v(vctrl)"], linewidth=0.8)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(f"Lock transient, {label}")
+    upper.grid(alpha=0.3)
+    lower.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, marker=".", linewidth=0.8)
+    lower.axhline(50, color="0.6", linestyle="--")
+    lower.axhline(-50, color="0.6", linestyle="--")
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("fb - ref at the PFD (ps)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("folder")
+    parser.add_argument("out")
+    parser.add_argument("--label", default="")
+    options = parser.parse_args()
+    {"tuning": tuning, "lock": lock}[options.kind](options.folder, options.out, options.label)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
