@@ -149,3 +149,36 @@ corner named.
 5.8 False off current in transient
    A 0.5 uA off current was trapezoidal ringing into the bench's ideal source. Off states are
    judged from an operating point.
+
+6 Closed loop
+=============
+
+6.1 Tank start-up pulls vctrl away from its preset
+   With vctrl preset by an initial condition on the filter, the growing tank swing drew charge
+   through the varactors and pulled vctrl from 0.83 V to 0.61 V within 15 ns, so frequencies read
+   in the first tens of ns did not belong to the preset vctrl. The loop bench now forces vctrl from
+   the bench while it reads the band and tuning frequencies, and enables the pump only 150 ns after
+   the start, once the filter has recovered.
+
+6.2 Reference in the pre-run moved the feedback edges
+   The run that finds the feedback edges had the reference toggling from 5 ns while the closed run
+   held it low until the step. The two runs then differed by 0.2 to 0.35 ns at the step. The
+   pre-run now holds the reference low as the closed run does, and the reference buffer's delay
+   is read in the tuning run.
+
+6.3 Compensation generator started from its off state
+   The operating point of some trim codes landed in the generator's off state (vctrl 0 V), and the
+   ring then took about 200 ns to start, so the free-running count at those codes read 1 GHz. A
+   .nodeset on the generator's vctrl and bias nodes steers the operating point to the on state in
+   the loop bench. The cell itself starts, so this concerns the bench's operating point only.
+
+6.4 Whole-loop deck starts from a wrong operating point (open)
+   In the deck of the whole top cell ngspice reports that dynamic gmin stepping failed, and the
+   operating point it then takes has the VCO's enable inverter at 0.75 V, iref_vco at 0.5 V and
+   the tank at 0.56 V. The bias network recovers over tens of ns, so the tank rings down instead of
+   oscillating during the 20 ns in which the bench reads the band and tuning frequencies (band 0
+   read 2.46 GHz at typical where the VCO bench gives about 2.33 GHz). The presets are then wrong
+   and the loop cannot reach 2.4 GHz. The VCO bench, with fewer cells, converges and oscillates at
+   every corner. Not yet fixed: the bench needs a clean operating point (nodesets on the bias
+   network and the VCO tail, or a settling phase before the reads), and the closed run must be
+   repeated.

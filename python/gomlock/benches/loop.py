@@ -43,6 +43,8 @@ def top_deck(ctx, levels, body, control, ics=()):
               "xtop ref_in ck_i ck_q ck_ib ck_qb " + " ".join(CONTROLS) + " ref_clk fb_clk up dn vctrl vdd 0 gomlock"]
     lines += [f"v{param_name(port)} {port} 0 {{{param_name(port)}*vdd}}" for port in CONTROLS if port != "cp_en"]
     lines += ["cload_i  ck_i  0 100f", "cload_q  ck_q  0 100f", "cload_ib ck_ib 0 100f", "cload_qb ck_qb 0 100f"]
+    # 0.5 pC into one side starts the tank; an initial condition there upset the tail's operating point
+    lines += ["ikick 0 xtop.tank_p pulse(0 5m 0.1n 20p 20p 100p)"]
     lines += list(body)
     lines.append(f".nodeset {prescaler_nodeset('xtop.xpsc')}")
     if ics:
@@ -71,10 +73,6 @@ def filter_nodes(ctx):
             nodes.update(words[1:-1] if words[0][0] in "xX" else words[1:3])
     inner = sorted(node for node in nodes if node not in ports and node != ports[-1])
     return ["xtop.cp_out", "vctrl"] + [f"xtop.xlf.{node}" for node in inner]
-
-
-def tank_kick():
-    return [("xtop.tank_p", 0.95), ("xtop.tank_n", 0.75)]
 
 
 # ---------------------------------------------------------------- characterisation
@@ -158,9 +156,9 @@ def choose_band(ctx, trim):
     def levels_of(code):
         return base_levels(band=code, trim=trim)
 
-    tables = run_codes(ctx, "band", levels_of, f"tran {TMAX_RF:.3g} 16n 0 {TMAX_RF:.3g}",
-                       "v(xtop.tank_p) v(xtop.tank_n)", tank_kick(), ["vtune vctrl 0 {vdd/2}"])
-    rates = {code: tank_frequency(t, 6e-9) for code, t in tables.items()}
+    tables = run_codes(ctx, "band", levels_of, f"tran {TMAX_RF:.3g} 20n 0 {TMAX_RF:.3g}",
+                       "v(xtop.tank_p) v(xtop.tank_n)", (), ["vtune vctrl 0 {vdd/2}"])
+    rates = {code: tank_frequency(t, 12e-9) for code, t in tables.items()}
     code = min(rates, key=lambda c: abs(rates[c] - F_VCO))
     return code, rates
 
@@ -169,7 +167,7 @@ def preset_vctrl(ctx, band, trim):
     """Tank frequency along a vctrl staircase in the chosen band, and the vctrl of 2.4 GHz on it."""
     half = ctx["vdd"] / 2
     points = half + np.array([-0.3, -0.15, 0.0, 0.15, 0.3])
-    start, segment, settle = 8e-9, 5e-9, 1.5e-9
+    start, segment, settle = 12e-9, 5e-9, 1.5e-9
     steps = [(0.0, points[0])]
     for index in range(1, len(points)):
         edge = start + index * segment
@@ -180,7 +178,7 @@ def preset_vctrl(ctx, band, trim):
             "vtune vctrl 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in steps) + ")"]
     control = [f"tran {TMAX_RF:.3g} {end:.6g} 0 {TMAX_RF:.3g}",
                "wrdata tune.txt v(xtop.tank_p) v(xtop.tank_n) v(ref_in) v(ref_clk)"]
-    ngspice.run(top_deck(ctx, base_levels(band=band, trim=trim), body, control, tank_kick()), ctx["folder"], "tune")
+    ngspice.run(top_deck(ctx, base_levels(band=band, trim=trim), body, control), ctx["folder"], "tune")
     table = ngspice.read_table(ctx["folder"] / "tune.txt")
     time, tank = table["time"], table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"]
     rates = []
@@ -207,7 +205,7 @@ def levels_locked(band, trim):
 def fb_edges_open(ctx, band, trim, volts):
     """Feedback edges with the pump off and no reference. The closed run is this same circuit until
     its first reference edge, so its feedback edges fall at the same times."""
-    ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
+    ics = [(node, volts) for node in filter_nodes(ctx)]
     body = ["vref ref_in 0 0", "vcp_en cp_en 0 0"]
     control = [f"tran {TMAX_RF:.3g} {CLOSE + 25e-9:.3g} 0 {TMAX_RF:.3g}", "wrdata open.txt v(fb_clk)"]
     ngspice.run(top_deck(ctx, levels_locked(band, trim), body, control, ics), ctx["folder"], "open")
@@ -217,7 +215,7 @@ def fb_edges_open(ctx, band, trim, volts):
 
 def closed_loop(ctx, band, trim, volts, fb, delay):
     levels = levels_locked(band, trim)
-    ics = [(node, volts) for node in filter_nodes(ctx)] + tank_kick()
+    ics = [(node, volts) for node in filter_nodes(ctx)]
     late = fb[fb > CLOSE]
     if len(late) < 1:
         raise ngspice.SimulationError(f"the feedback divider gave no edge after {CLOSE:g} s")
@@ -237,18 +235,24 @@ def judge(ctx, table, enable):
     ref = measure.edges(time, table["v(ref_clk)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
     ref = ref[(ref > enable) & (ref < time[-1] - 0.6 / F_REF)]
-    lock_error = measure.lock_error(measure.phase_errors(ref[-LAST_CYCLES - 1:], fb), LAST_CYCLES)
+    window = ref[-LAST_CYCLES - 1:]
+    try:
+        lock_error = measure.lock_error(measure.phase_errors(window, fb), LAST_CYCLES)
+    except ValueError:
+        # not locked: the nearest feedback edge still gives the size of the error
+        nearest = np.array([np.min(np.abs(fb - edge)) for edge in window])
+        lock_error = float(np.max(nearest[-LAST_CYCLES:]))
 
     # the trajectory is paired edge to edge only after the last cycle slip of the acquisition
-    for first in range(len(ref) - LAST_CYCLES):
+    first, errors = len(ref), np.array([])
+    for start in range(len(ref) - 1):
         try:
-            errors = measure.phase_errors(ref[first:], fb)
+            first, errors = start, measure.phase_errors(ref[start:], fb)
             break
         except ValueError:
             continue
-    settle = ref[first] - ref[0] + measure.settle_time(ref[first:], errors, 0.1 * STEP)
+    settle = ref[first] - ref[0] + measure.settle_time(ref[first:], errors, 0.1 * STEP) if errors.size else time[-1] - ref[0]
 
-    window = ref[-LAST_CYCLES - 1:]
     tank = measure.edges(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0)
     cycles = np.count_nonzero((tank >= window[0]) & (tank < window[-1])) / LAST_CYCLES
     last = time >= time[-1] - 100e-9

@@ -23,7 +23,41 @@ wires every block and the estimated wire loads.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the schematic netlists (no layout yet). VCO and prescaler figures
+were printed by the vco and prescaler benches in one `signoff run signoff/gomlock.toml` on a clean
+clone on 2026-12-20 (commit 2297a11), at the typical, slow and fast corners and at each
+temperature the rows name. The loop numbers of the behavioural deck come from
+`benches/loop_behavioural.sp`, which models the blocks as ideal phase-domain elements.
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| VCO covered range, worst low end | ≤ 2.34 GHz | 2.286 GHz (fast, −40 °C) | schematic, vco bench |
+| VCO covered range, worst high end | ≥ 2.46 GHz | 2.543 GHz (slow, 125 °C) | schematic, vco bench |
+| Adjacent band overlap, least | ≥ 20 % | 75.9 % (slow, 125 °C) | schematic, vco bench |
+| Tank swing per node, least | ≥ 0.8 Vpp | 0.899 Vpp (slow, 125 °C) | schematic, vco bench |
+| Prescaler lock, low end, worst | ≤ 2.30 GHz | 2.273 GHz (fast, 125 °C) | schematic, prescaler bench |
+| Prescaler lock, high end, worst | ≥ 2.50 GHz | 2.555 GHz (typical, 125 °C) | schematic, prescaler bench |
+| Lock on transistors, typical | ≤ 50 ps | not met, see below | schematic, loop bench |
+| Power at typical | ≤ 36 mW | not measured, see below | schematic, loop bench |
+| Bandwidth, phase margin | 1.5 to 3 MHz, ≥ 50° | 2.0 MHz, 58.8° at 150 MHz/V, no sampling delay | behavioural deck |
+
+At typical and 27 °C the VCO covers 2.229 to 2.626 GHz with a gain of 137 MHz/V at the lock
+point and 1.07 pF on vctrl. The gain at the lock point ranges from 80 to 207 MHz/V over the nine
+corner and temperature points, wider than the 120 to 180 MHz/V that the loop was sized for. The
+prescaler is trimmed at 27 °C to code 4 at typical (594 MHz free-running), 6 at slow and 3 at fast.
+The centre of its lock range lies up to 2.1 % from four times the trimmed free-running frequency,
+against a design target of 1 %. The prescaler draws 1.3 to 1.4 mW.
+
+The closed loop on transistors does not lock yet. In the deck of the whole top cell ngspice's
+operating point is poor (dynamic gmin stepping fails), so the tank rings down during the short
+runs in which the loop bench reads the band and the vctrl preset, and the loop then starts far
+from 2.4 GHz. `doc/failures.rst` (6.4) has the details, and the rows stand in
+`signoff/pending`. A 500 ns closed run of the whole top cell took 12 minutes of one core on a
+loaded machine, so the 1.5 us run with its characterisation is expected to take about 45 minutes a
+corner, over the 30 minutes that the specification allows before the loop is split into a
+behavioural settling run and ten reference cycles on transistors.
+
+![VCO tuning](doc/vco_tuning.png)
 
 ## 3 Running
 
