@@ -46,7 +46,7 @@ def top_deck(ctx, levels, body, control, ics=()):
     # 0.5 pC into one side starts the tank; an initial condition there upset the tail's operating point
     lines += ["ikick 0 xtop.tank_p pulse(0 5m 0.1n 20p 20p 100p)"]
     lines += list(body)
-    lines.append(f".nodeset {prescaler_nodeset('xtop.xpsc')}")
+    lines.append(f".nodeset {prescaler_nodeset('xtop.xpsc')} {vco_nodeset(levels)}")
     if ics:
         lines.append(".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.6g}'}" for node, value in ics))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
@@ -57,6 +57,14 @@ def prescaler_nodeset(instance):
     """The compensation generator has an off state as well, and the operating point can land in it,
     after which the ring takes about 200 ns to start. This steers the operating point to the on state."""
     return f"v({instance}.vctrl)=0.85 v({instance}.pb)=0.66"
+
+
+def vco_nodeset(levels):
+    """Without it the whole-loop deck's operating point is taken after gmin stepping fails, with the
+    VCO's enable inverter half on and its tail starved, and the tank rings down for tens of ns."""
+    if not levels["vco_en"]:
+        return ""
+    return "v(xtop.xvco.en_b)=0 v(xtop.iref_vco)=1.1 v(xtop.xvco.pbias)=1.1"
 
 
 def filter_nodes(ctx):

@@ -48,10 +48,12 @@ prescaler is trimmed at 27 °C to code 4 at typical (594 MHz free-running), 6 at
 The centre of its lock range lies up to 2.1 % from four times the trimmed free-running frequency,
 against a design target of 1 %. The prescaler draws 1.3 to 1.4 mW.
 
-The closed loop on transistors does not lock yet. In the deck of the whole top cell ngspice's
-operating point is poor (dynamic gmin stepping fails), so the tank rings down during the short
-runs in which the loop bench reads the band and the vctrl preset, and the loop then starts far
-from 2.4 GHz. `doc/failures.rst` (6.4) has the details, and the rows stand in
+The closed loop on transistors has not locked yet. In the deck of the whole top cell ngspice's
+operating point was poor (dynamic gmin stepping failed), so the tank rang down during the short
+runs in which the loop bench reads the band and the vctrl preset, and the loop started far from
+2.4 GHz. Nodesets on the VCO's bias now give a clean operating point at typical, where the reads
+agree with the VCO bench, but the closed run has not been repeated to its end, and the fast corner
+still starts wrong. `doc/failures.rst` (6.4) has the details, and the rows stand in
 `signoff/pending`. A 500 ns closed run of the whole top cell took 12 minutes of one core on a
 loaded machine, so the 1.5 us run with its characterisation is expected to take about 45 minutes a
 corner, over the 30 minutes that the specification allows before the loop is split into a
