@@ -55,6 +55,13 @@ def run(deck, folder, name):
     return log
 
 
+def deck(lines, control):
+    """A deck from its circuit lines and the lines of its .control block."""
+    body = list(lines) + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                          *control, "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

@@ -49,8 +49,7 @@ def top_deck(ctx, levels, body, control, ics=()):
     lines.append(f".nodeset {prescaler_nodeset('xtop.xpsc')} {vco_nodeset(levels)}")
     if ics:
         lines.append(".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.6g}'}" for node, value in ics))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return ngspice.deck(lines, control)
 
 
 def prescaler_nodeset(instance):
@@ -140,8 +139,8 @@ def trim_deck(ctx, control):
              "vt1 trim1 0 {t1*vdd}",
              "vt0 trim0 0 {t0*vdd}",
              f".nodeset {prescaler_nodeset('xpsc')}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+]
+    return ngspice.deck(lines, control)
 
 
 def choose_trim(ctx):

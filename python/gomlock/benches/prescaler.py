@@ -80,12 +80,6 @@ def circuit(ctx, trim_temp):
     return lines
 
 
-def deck(lines, control):
-    body = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                    *control, "quit", ".endc", ".end"]
-    return "\n".join(body) + "\n"
-
-
 def point(settings, stop, name):
     """Control lines for one transient with the given parameters."""
     lines = [f"alterparam {key}={value}" for key, value in settings.items()]
@@ -106,7 +100,7 @@ def trim(ctx):
     for code in range(CODES):
         b2, b1, b0 = bits(code)
         control += point({"b2": b2, "b1": b1, "b0": b0, "en": 0, "amp": 0}, FREE_STOP, f"trim{code}")
-    ngspice.run(deck(circuit(ctx, True), control), ctx["folder"], "prescaler_trim")
+    ngspice.run(ngspice.deck(circuit(ctx, True), control), ctx["folder"], "prescaler_trim")
 
     level = ctx["vdd"] / 2
     frequencies, powers = [], []
@@ -133,7 +127,7 @@ def sweep(ctx, code, f_inj, name):
     for index, frequency in enumerate(f_inj):
         control += point({"b2": b2, "b1": b1, "b0": b0, "en": 1, "amp": AMPLITUDE, "finj": f"{frequency:.6e}"},
                          LOCK_STOP, f"{name}{index}")
-    ngspice.run(deck(circuit(ctx, False), control), ctx["folder"], f"prescaler_{name}")
+    ngspice.run(ngspice.deck(circuit(ctx, False), control), ctx["folder"], f"prescaler_{name}")
 
     flags = []
     for index, frequency in enumerate(f_inj):
@@ -148,7 +142,7 @@ def sweep(ctx, code, f_inj, name):
 def free_running(ctx, code):
     b2, b1, b0 = bits(code)
     control = point({"b2": b2, "b1": b1, "b0": b0, "en": 0, "amp": 0}, FREE_STOP, "free")
-    ngspice.run(deck(circuit(ctx, False), control), ctx["folder"], "prescaler_free")
+    ngspice.run(ngspice.deck(circuit(ctx, False), control), ctx["folder"], "prescaler_free")
     time, clk, _, _ = waveform(ctx, "free")
     return measure.frequency(time, clk, ctx["vdd"] / 2, FREE_START)
 

@@ -77,12 +77,6 @@ def circuit(ctx, band, vctrl):
     return lines
 
 
-def deck(lines, control):
-    body = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                    *control, "quit", ".endc", ".end"]
-    return "\n".join(body) + "\n"
-
-
 def pwl(levels, hold, start):
     """Steps through levels: the first for start + hold, each next one for hold."""
     points = [(0.0, levels[0])]
@@ -104,7 +98,7 @@ def sweep(ctx, tuning):
         control += [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
                     f"wrdata band{code}.txt v(tank_p) v(tank_n)"]
     source = pwl(list(tuning), SEGMENT, START)
-    ngspice.run(deck(circuit(ctx, 0, source), control), ctx["folder"], "vco_sweep")
+    ngspice.run(ngspice.deck(circuit(ctx, 0, source), control), ctx["folder"], "vco_sweep")
 
     curves, swings = [], []
     for code in range(BANDS):
@@ -139,7 +133,7 @@ def gain_and_load(ctx, band, centre):
     end = LEAD + len(levels) * HOLD
     control = [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
                "wrdata step.txt v(tank_p) v(tank_n) i(vvctrl) i(vddvco) i(viref)"]
-    ngspice.run(deck(circuit(ctx, band, pwl(levels, HOLD, LEAD)), control), ctx["folder"], "vco_step")
+    ngspice.run(ngspice.deck(circuit(ctx, band, pwl(levels, HOLD, LEAD)), control), ctx["folder"], "vco_step")
 
     table = ngspice.read_table(ctx["folder"] / "step.txt")
     time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
