@@ -150,10 +150,20 @@ def free_running(ctx, code):
 def lock_edges(ctx, code, centre):
     coarse = centre * COARSE
     flags = sweep(ctx, code, coarse, "coarse")
+    step = coarse[1] - coarse[0]
+
+    # widen the sweep on a side that is still locked at its end
+    outer = []
+    if flags[0]:
+        outer += list(coarse[0] - step * np.arange(1, 4))
+    if flags[-1]:
+        outer += list(coarse[-1] + step * np.arange(1, 4))
+    if outer:
+        flags += sweep(ctx, code, outer, "outer")
+        coarse = np.concatenate((coarse, outer))
     low, high = measure.lock_range(coarse, flags, centre)
 
     # refine between each edge and its unlocked neighbour
-    step = coarse[1] - coarse[0]
     inside = np.arange(1, FINE + 1) / (FINE + 1) * step
     fine = np.concatenate((low - step + inside, high + inside))
     flags += sweep(ctx, code, fine, "fine")

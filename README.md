@@ -55,7 +55,7 @@ runs in which the loop bench reads the band and the vctrl preset, and the loop s
 agree with the VCO bench, but the closed run has not been repeated to its end, and the fast corner
 still starts wrong. `doc/failures.rst` (6.4) has the details, and the rows stand in
 `signoff/pending`. A 500 ns closed run of the whole top cell took 12 minutes of one core on a
-loaded machine, so the 1.5 us run with its characterisation is expected to take about 45 minutes a
+loaded machine, so the 1.5 us run with its characterisation is expected to take 45 to 60 minutes a
 corner, over the 30 minutes that the specification allows before the loop is split into a
 behavioural settling run and ten reference cycles on transistors.
 
