@@ -7,6 +7,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := ref_buf pfd cp loop_filter bias vco prescaler mmd div2_cml out_buf
 NETLISTS := $(foreach c,$(CELLS),build/netlist/$(c).spice)
+KITS     := $(foreach c,tt ss ff,build/kit/$(c).spice)
 CORNER   ?= typical
 CONFIG   := signoff/gomlock.toml
 
@@ -20,7 +21,14 @@ all: netlists
 
 # ---------------------------------------------------------------- netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(KITS)
+
+# the plain decks under benches/ include build/kit/CORNER.spice, so they run wherever PDK_ROOT points
+build/kit/%.spice:
+	@mkdir -p $(@D)
+	printf '%s\n' '* kit models for corner $*, written by make' \
+	  '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $*' \
+	  '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' > $@
 
 # xschem comments out the top cell's .subckt and .ends, so they are restored here
 build/netlist/%.spice: $$(wildcard cells/$$*/*.sch)

@@ -4,8 +4,7 @@ cp bench: pump currents, mismatch, leakage, hold level and charge balance
 * ------------------------------------------------------------------
 * Run from the project root: ngspice -b benches/cp.sp
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/kit/tt.spice
 .include build/netlist/bias.spice
 .include build/netlist/cp.spice
 .include build/netlist/loop_filter.spice

@@ -5,7 +5,7 @@ gomlock quadrature divider testbench
 * ------------------------------------------------------------------
 * Run from the project root (ngspice -b benches/div2.sp) once both netlists are built.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/kit/tt.spice
 .include build/netlist/div2_cml.spice
 .include build/netlist/out_buf.spice
 

@@ -3,8 +3,7 @@ mmd testbench
 * mmd.sp: division ratios 4 to 7, power, clk load, fb_clk edges
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/kit/tt.spice
 .include build/netlist/mmd.spice
 
 .param vdd    = 1.8

@@ -3,8 +3,7 @@ pfd and ref_buf testbench
 * pfd.sp: detector pulse widths, output skew and power
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/kit/tt.spice
 .include build/netlist/ref_buf.spice
 .include build/netlist/pfd.spice
 

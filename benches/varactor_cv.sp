@@ -21,14 +21,14 @@ let freq      = 2.4e9
 * ---------------------------------------------------------------- corners
 
 * The circuit is written to a file and sourced because circbyline
-* lowercases the model path, and the kit path holds capitals.
+* lowercases what it reads, and the kit path in build/kit holds capitals.
 let index = 1
 foreach corner $corners
   set temp = $temps[$&index]
   set vdd  = $supply[$&index]
 
   echo "varactor C-V $corner" > varactor_corner.cir
-  echo ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner" >> varactor_corner.cir
+  echo ".include build/kit/$corner.spice" >> varactor_corner.cir
   echo ".temp $temp" >> varactor_corner.cir
   echo ".option method=trap" >> varactor_corner.cir
   echo "* A: inversion mode, body at vdd, source and drain at vctrl" >> varactor_corner.cir

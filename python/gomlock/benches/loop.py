@@ -37,7 +37,7 @@ def top_deck(ctx, levels, body, control, ics=()):
              f".include {ctx['netlist']}",
              f".include {ctx['root'] / 'spice/coil.spice'}",
              f".include {ctx['root'] / 'spice/gomlock_top.spice'}",
-             ".option method=trap klu bypass=1"]
+             ".option method=trap klu"]
     lines += [f".param {param_name(port)}={levels[port]}" for port in CONTROLS]
     lines += ["vdd vdd 0 {vdd}",
               "xtop ref_in ck_i ck_q ck_ib ck_qb " + " ".join(CONTROLS) + " ref_clk fb_clk up dn vctrl vdd 0 gomlock"]
@@ -121,7 +121,7 @@ def trim_deck(ctx, control):
              f".include {ctx['header']}",
              f".include {ctx['netlist']}",
              f".include {ctx['root'] / 'spice/coil.spice'}",
-             ".option method=trap klu bypass=1",
+             ".option method=trap klu",
              ".param t2=1 t1=0 t0=0",
              "vdd vdd 0 {vdd}",
              "ven vdd_on 0 {vdd}",
