@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists loop vco prescaler plots test check clean
+.PHONY: all netlists loop vco prescaler crossings plots test check clean
 
 all: netlists
 
@@ -55,6 +55,12 @@ vco: netlists
 loop: netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m gomlock.plots lock $(call SIM,loop)/$(CORNER) doc/lock_transient_$(CORNER).png --label "$(CORNER) corner, schematic"
+
+# shortest bench of each block at the corner crossings, outside CI; logs in build/crossings
+CROSSINGS := slow_cold fast_hot_low slow_fets_low_rc fast_fets_high_rc
+
+crossings: netlists
+	for crossing in $(CROSSINGS); do $(PYTHON) -m gomlock.crossings $$crossing || status=1; done; exit $${status:-0}
 
 # ---------------------------------------------------------------- checks
 

@@ -121,9 +121,9 @@ shows it.
        of the step at 100 ns, an RMS difference of 13 % over 1.5 us (passes the 20 % row) and of
        24 % over the first 300 ns (fails, as it should).
      - high
-     - model_error_pct is the RMS difference over the first 300 ns after the step, relative to
-       the step.
-     - not built yet: the rule stands in the model bench's description and the case is pending
+     - model_error_pct is the RMS difference over the first 300 ns after the step, taken
+       relative to the RMS of the transistor run's response over the same window (R16).
+     - STATE_S1
    * - S2
      - Bandwidth is judged near mid-rail, but with the band frozen over a temperature ramp vctrl
        may end 0.49 V from mid-rail, where the VCO gain can be 90 MHz/V and the bandwidth about
@@ -132,4 +132,102 @@ shows it.
      - The model bench evaluates bandwidth and phase margin also at both vctrl extremes that a
        frozen band reaches over temperature, with the gain measured there, and reports the worst
        in the existing rows.
-     - not built yet: the rule stands in the model bench's description and the case is pending
+     - STATE_S2
+
+3 Review of the first loop
+==========================
+
+The first transistor loop was read again with its netlists, the vco and prescaler figures, the
+loop bench's waveforms and the failure notes, and the loop was recomputed with the measured VCO
+gain and vctrl load. Each finding below was checked by recomputing its case or by reading the
+runs' waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 18 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R11
+     - The VCO gain at the lock point spans 80 to 207 MHz/V over the nine corner and temperature
+       points and flattens above 1.1 V, so the plan's filter gives 1.15 to 2.64 MHz, below
+       1.5 MHz at fast 125 C and slow 125 C.
+     - high
+     - A gain budget by term (window +-15 %, temperature +-10 %, VDD +-5 %, icp step and count
+       +-8 %), a varactor centred on the window, a filter with margin at the top.
+     - rows bandwidth and phase_margin at every corner, worst of the lock point and both ramp
+       ends; vco bench prints the gain across the window
+     - STATE_R11
+   * - R12
+     - Most of the spread is temperature at a fixed band (207 MHz/V at -40 C and 85 MHz/V at
+       125 C, slow corner, band 4), so no frozen icp code holds the ramp.
+     - high
+     - A varactor bias that tracks temperature, for a temperature term of +-10 % at a fixed
+       band.
+     - rows bandwidth and phase_margin at both ramp ends; vco bench prints the gain at a fixed
+       band at -40 and 125 C
+     - STATE_R12
+   * - R13
+     - The 1.5 us whole-transistor loop run costs 54 minutes of one core at typical, 74 with its
+       characterisation, over the 30 minutes a corner allowed.
+     - high
+     - The loop bench uses a settling run with a behavioural VCO and dividers fitted at the
+       corner and a transistor run started in lock. The whole-transistor run is the make target
+       loop-full, outside CI.
+     - rows lock_typical, lock_corners, lock_count_*, lock_correction_*; CPU time a corner in
+       the README
+     - STATE_R13
+   * - R14
+     - The whole top's operating point fails gmin stepping and leaves the VCO's enable inverter
+       half on. From a 5 ns supply ramp at fast the bias took over 100 ns and the tank had not
+       started 150 ns after the ramp.
+     - high
+     - Bias and VCO shown to start from a supply ramp at every corner, with their start-up
+       times. Transistor runs start from a supply ramp or from an operating point shown correct
+       at every corner.
+     - rows lock_count_corners and lock_correction_corners; start-up deck of bias and VCO
+     - STATE_R14
+   * - R15
+     - VCO cycles per reference cycle cannot show that the dividers count 24. A free-running
+       prescaler 0.25 % fast shows the same excess per cycle as a correct loop removing a step.
+     - high
+     - count_error_cycles counts tank cycles between consecutive fb_clk edges, exactly 24 while
+       the prescaler is injection-locked.
+     - rows lock_count_typical and lock_count_corners; test of the counter on an unlocked chain
+     - STATE_R15
+   * - R16
+     - model_error_pct taken relative to the step passes a model with twice the loop gain (about
+       20 %).
+     - high
+     - The RMS difference is taken relative to the RMS of the transistor response over the same
+       300 ns. Twice or half the gain then scores about 55 %.
+     - row model_agreement; tests with the model's gain doubled and halved
+     - STATE_R16
+   * - R17
+     - The loop bench drove ref_in from an ideal pulse source.
+     - low
+     - 50 ohm and real edges on every clock a bench feeds.
+     - loop and spur benches
+     - STATE_R17
+   * - R18
+     - The CI loop run at typical ended frequency-locked with a static phase error of +921 ps.
+       Device bypass in ngspice broke charge conservation in the varactor and made the VCO draw
+       13 to 33 uA from vctrl. The same runs put the pump's effective current at 275 to 300 uA.
+     - high
+     - No device bypass in any deck. The loop is sized from the pump's effective current in the
+       loop's own conditions, and the pump's bench has a case there.
+     - rows lock_typical and lock_corners; pump bench case at vctrl 0.78 V
+     - STATE_R18
+   * - R19
+     - vctrl carries 41 mV at 4.8 GHz from the tank's common mode through the varactor wells,
+       which the forced-vctrl reads never see, and the typical loop settled 20 mV from the
+       forced read.
+     - medium
+     - RF-ground the varactor wells inside the VCO, or read the tuning curve through the
+       filter's impedance. The vco bench prints the ripple.
+     - vco bench; model_agreement
+     - STATE_R19
