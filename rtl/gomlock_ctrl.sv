@@ -1,0 +1,428 @@
+// ------------------------------------------------------------------
+// gomlock_ctrl.sv: start-up sequencer, lock detection and registers
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module gomlock_ctrl (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       fb_clk,
+  input  logic       up,
+  input  logic       dn,
+  input  logic       reg_we,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic       bias_en,
+  output logic       vco_en,
+  output logic       inj_en,
+  output logic       cp_en,
+  output logic       hold,
+  output logic [2:0] band,
+  output logic [2:0] trim,
+  output logic [1:0] p,
+  output logic [1:0] icp,
+  output logic       lock,
+  output logic       lol,
+  output logic       trim_error
+);
+
+  // ================================================================ constants
+
+  localparam int unsigned BIAS_CYCLES   = 100;   // 1 us at 100 MHz
+  localparam int unsigned SETTLE_CYCLES = 100;   // 1 us before every search window
+  localparam int unsigned SEARCH_TARGET = 512;   // long window, any DIV ratio
+  localparam int unsigned LOCK_TARGET   = 256;   // short window
+  localparam int unsigned TRIM_LIMIT    = 10;    // 0.65 of a 3 % trim step in 512
+  localparam int unsigned BAND_LIMIT    = 18;    // 3.5 %, half the narrowest band
+  localparam int unsigned LOCK_WINDOWS  = 4;
+  localparam int unsigned PHASE_RUN     = 8;
+
+  localparam logic [2:0] ADDR_CTRL   = 3'd0;
+  localparam logic [2:0] ADDR_TRIM   = 3'd1;
+  localparam logic [2:0] ADDR_BAND   = 3'd2;
+  localparam logic [2:0] ADDR_STATUS = 3'd3;
+  localparam logic [2:0] ADDR_COUNT0 = 3'd4;
+  localparam logic [2:0] ADDR_COUNT1 = 3'd5;
+  localparam logic [2:0] ADDR_DIV    = 3'd6;
+  localparam logic [2:0] ADDR_ICP    = 3'd7;
+
+  typedef enum logic [2:0] {
+    IDLE   = 3'd0,
+    BIAS   = 3'd1,
+    TRIM   = 3'd2,
+    BAND   = 3'd3,
+    CLOSE  = 3'd4,
+    LOCKED = 3'd5,
+    HALT   = 3'd6
+  } state_t;
+
+  typedef enum logic [1:0] {
+    SEARCH_BITS,
+    SEARCH_CHOSEN,
+    SEARCH_NEIGHBOUR
+  } step_t;
+
+  // ================================================================ resets
+
+  logic ref_rst_n;
+
+  gomlock_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
+
+  // ================================================================ registers
+
+  logic       enable;
+  logic       manual_trim;
+  logic       manual_band;
+  logic       restart;
+  logic       lol_clear;
+  logic [2:0] trim_code;
+  logic [2:0] band_code;
+  logic [1:0] div_code;
+  logic [1:0] icp_code;
+  logic       band_error;
+
+  state_t      state;
+  step_t       step;
+  logic [11:0] last_count;
+
+  wire write_ctrl = reg_we && reg_addr == ADDR_CTRL;
+  wire write_trim = reg_we && reg_addr == ADDR_TRIM;
+  wire write_band = reg_we && reg_addr == ADDR_BAND;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      enable      <= 1'b1;
+      manual_trim <= 1'b0;
+      manual_band <= 1'b0;
+      restart     <= 1'b0;
+      lol_clear   <= 1'b0;
+      div_code    <= 2'b10;
+      icp_code    <= 2'b01;
+    end else begin
+      restart   <= write_ctrl && reg_wdata[1];
+      lol_clear <= write_ctrl && reg_wdata[4];
+
+      if (write_ctrl) begin
+        enable      <= reg_wdata[0];
+        manual_trim <= reg_wdata[2];
+        manual_band <= reg_wdata[3];
+      end
+      if (reg_we && reg_addr == ADDR_DIV) div_code <= reg_wdata[1:0];
+      if (reg_we && reg_addr == ADDR_ICP) icp_code <= reg_wdata[1:0];
+    end
+  end
+
+  always_comb begin
+    case (reg_addr)
+      ADDR_CTRL:   reg_rdata = {3'b000, 1'b0, manual_band, manual_trim, 1'b0, enable};
+      ADDR_TRIM:   reg_rdata = {5'b00000, trim};
+      ADDR_BAND:   reg_rdata = {5'b00000, band};
+      ADDR_STATUS: reg_rdata = {1'b0, state, band_error, trim_error, lol, lock};
+      ADDR_COUNT0: reg_rdata = last_count[7:0];
+      ADDR_COUNT1: reg_rdata = {4'b0000, last_count[11:8]};
+      ADDR_DIV:    reg_rdata = {6'b000000, div_code};
+      ADDR_ICP:    reg_rdata = {6'b000000, icp_code};
+      default:     reg_rdata = 8'h00;
+    endcase
+  end
+
+  // ================================================================ window counter
+
+  logic        window_clear;
+  logic        window_start;
+  logic        window_long;
+  logic        window_busy;
+  logic        window_done;
+  logic        window_timeout;
+  logic [11:0] window_count;
+
+  gomlock_window counter (
+    .ref_clk     (ref_clk),
+    .ref_rst_n   (ref_rst_n),
+    .rst_n       (rst_n),
+    .fb_clk      (fb_clk),
+    .clear       (window_clear),
+    .start       (window_start),
+    .long_window (window_long),
+    .busy        (window_busy),
+    .done        (window_done),
+    .timeout     (window_timeout),
+    .count       (window_count)
+  );
+
+  // ================================================================ phase check
+
+  logic       ref_late;
+  logic       late_sample;
+  logic       phase_bad;
+  logic [3:0] phase_run;
+  logic       phase_dirty;
+
+  gomlock_delay phase_delay (.clk_in(ref_clk), .clk_late(ref_late));
+
+  always_ff @(posedge ref_late or negedge ref_rst_n) begin
+    if (!ref_rst_n) late_sample <= 1'b0;
+    else            late_sample <= up || dn;
+  end
+
+  // The late sample is taken again on ref_clk, nine of its ten nanoseconds
+  // later, which gives an edge that lands on the sample time room to settle.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      phase_bad <= 1'b0;
+      phase_run <= '0;
+    end else begin
+      phase_bad <= late_sample;
+      if (!phase_bad)                      phase_run <= '0;
+      else if (phase_run != 4'(PHASE_RUN)) phase_run <= phase_run + 4'd1;
+    end
+  end
+
+  wire phase_fault = (phase_run == 4'(PHASE_RUN));
+
+  // ================================================================ search compare
+
+  function automatic logic [11:0] distance(input logic [11:0] value, input logic [11:0] target);
+    distance = (value > target) ? value - target : target - value;
+  endfunction
+
+  wire [11:0] search_error = distance(window_count, 12'(SEARCH_TARGET));
+  wire [11:0] lock_error   = distance(window_count, 12'(LOCK_TARGET));
+
+  // The search keeps a bit while the count stays at or below its target,
+  // because both the ring and the VCO run faster at higher codes.
+  wire keep_bit = (window_count <= 12'(SEARCH_TARGET));
+
+  logic [2:0] search_code;
+  logic [1:0] search_bit;
+
+  wire [2:0] kept_code = keep_bit ? search_code : search_code & ~(3'b001 << search_bit);
+
+  // ================================================================ sequencer
+
+  logic [6:0]  wait_timer;
+  logic        settling;
+  logic [11:0] chosen_error;
+  logic [2:0]  good_windows;
+
+  wire searching = (state == TRIM && !manual_trim) || (state == BAND && !manual_band);
+
+  assign window_long = (state == TRIM) || (state == BAND);
+
+  // end of a search: the chosen code against its upper neighbour
+  logic        finish;
+  logic [2:0]  final_code;
+  logic [11:0] final_error;
+
+  always_comb begin
+    finish      = 1'b0;
+    final_code  = search_code;
+    final_error = search_error;
+    if (searching && window_done) begin
+      if (step == SEARCH_CHOSEN && search_code == 3'b111) finish = 1'b1;
+      if (step == SEARCH_NEIGHBOUR) begin
+        finish = 1'b1;
+        if (search_error >= chosen_error) begin
+          final_code  = search_code - 3'd1;
+          final_error = chosen_error;
+        end
+      end
+    end
+  end
+
+  wire [11:0] search_limit = (state == TRIM) ? 12'(TRIM_LIMIT) : 12'(BAND_LIMIT);
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      state        <= IDLE;
+      step         <= SEARCH_BITS;
+      wait_timer   <= '0;
+      settling     <= 1'b1;
+      search_bit   <= 2'd2;
+      search_code  <= 3'b100;
+      chosen_error <= '0;
+      good_windows <= '0;
+      trim_code    <= 3'b100;
+      band_code    <= 3'b100;
+      last_count   <= '0;
+      lock         <= 1'b0;
+      lol          <= 1'b0;
+      trim_error   <= 1'b0;
+      band_error   <= 1'b0;
+      window_clear <= 1'b1;
+      window_start <= 1'b0;
+      phase_dirty  <= 1'b0;
+    end else begin
+      window_start <= 1'b0;
+      window_clear <= 1'b0;
+
+      // host writes are ignored while the search owns the code
+      if (write_trim && !(state == TRIM && !manual_trim)) trim_code <= reg_wdata[2:0];
+      if (write_band && !(state == BAND && !manual_band)) band_code <= reg_wdata[2:0];
+
+      if (window_done) last_count <= window_count;
+
+      if (window_start)   phase_dirty <= 1'b0;
+      else if (phase_bad) phase_dirty <= 1'b1;
+
+      if (lol_clear) lol <= 1'b0;
+
+      if (!enable || restart) begin
+        state        <= IDLE;
+        lock         <= 1'b0;
+        window_clear <= 1'b1;
+      end else begin
+        case (state)
+
+          // ---------------------------------------------------------- idle
+          IDLE: begin
+            state        <= BIAS;
+            wait_timer   <= '0;
+            trim_error   <= 1'b0;
+            band_error   <= 1'b0;
+            good_windows <= '0;
+            window_clear <= 1'b1;
+          end
+
+          // ---------------------------------------------------------- bias
+          BIAS: begin
+            window_clear <= 1'b1;
+            if (wait_timer == 7'(BIAS_CYCLES - 1)) begin
+              if (manual_trim) state <= BAND;
+              else             state <= TRIM;
+              wait_timer  <= '0;
+              settling    <= 1'b1;
+              step        <= SEARCH_BITS;
+              search_bit  <= 2'd2;
+              search_code <= 3'b100;
+            end else begin
+              wait_timer <= wait_timer + 7'd1;
+            end
+          end
+
+          // ---------------------------------------------------------- trim and band search
+          TRIM, BAND: begin
+            if (settling) begin
+              if (wait_timer == 7'(SETTLE_CYCLES - 1)) begin
+                settling   <= 1'b0;
+                wait_timer <= '0;
+                if (searching) window_start <= 1'b1;
+                else           state        <= CLOSE;
+              end else begin
+                wait_timer <= wait_timer + 7'd1;
+              end
+
+            end else if (window_timeout) begin
+              lol   <= 1'b1;
+              state <= HALT;
+              if (state == TRIM) trim_error <= 1'b1;
+              else               band_error <= 1'b1;
+
+            end else if (finish) begin
+              if (state == TRIM) trim_code <= final_code;
+              else               band_code <= final_code;
+
+              if (final_error > search_limit) begin
+                lol   <= 1'b1;
+                state <= HALT;
+                if (state == TRIM) trim_error <= 1'b1;
+                else               band_error <= 1'b1;
+              end else begin
+                if (state == TRIM) state <= BAND;
+                else               state <= CLOSE;
+                settling    <= 1'b1;
+                step        <= SEARCH_BITS;
+                search_bit  <= 2'd2;
+                search_code <= 3'b100;
+              end
+
+            end else if (window_done) begin
+              settling <= 1'b1;
+              case (step)
+                SEARCH_BITS: begin
+                  if (search_bit == 2'd0) begin
+                    step        <= SEARCH_CHOSEN;
+                    search_code <= kept_code;
+                  end else begin
+                    search_bit  <= search_bit - 2'd1;
+                    search_code <= kept_code | (3'b001 << (search_bit - 2'd1));
+                  end
+                end
+
+                default: begin
+                  chosen_error <= search_error;
+                  step         <= SEARCH_NEIGHBOUR;
+                  search_code  <= search_code + 3'd1;
+                end
+              endcase
+            end
+          end
+
+          // ---------------------------------------------------------- loop closed
+          CLOSE, LOCKED: begin
+            if (!window_busy && !window_start && !window_done) window_start <= 1'b1;
+
+            if (window_timeout) begin
+              good_windows <= '0;
+            end else if (window_done) begin
+              if (lock_error <= 12'd1 && !phase_dirty && !phase_bad) begin
+                if (good_windows != 3'(LOCK_WINDOWS)) good_windows <= good_windows + 3'd1;
+              end else begin
+                good_windows <= '0;
+              end
+            end
+
+            if (state == CLOSE && good_windows == 3'(LOCK_WINDOWS)) begin
+              state <= LOCKED;
+              lock  <= 1'b1;
+            end
+
+            if (state == LOCKED
+                && (phase_fault || window_timeout || (window_done && lock_error >= 12'd2))) begin
+              state        <= CLOSE;
+              lock         <= 1'b0;
+              lol          <= 1'b1;
+              good_windows <= '0;
+            end
+          end
+
+          // ---------------------------------------------------------- halt after an error
+          default: begin
+            window_clear <= 1'b1;
+          end
+        endcase
+      end
+    end
+  end
+
+  // ================================================================ outputs
+
+  // Every output to the analog blocks leaves a flop, so no decode glitch
+  // reaches an enable or a code.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      bias_en <= 1'b0;
+      vco_en  <= 1'b0;
+      inj_en  <= 1'b0;
+      cp_en   <= 1'b0;
+      hold    <= 1'b0;
+      trim    <= 3'b100;
+      band    <= 3'b100;
+      p       <= 2'b10;
+      icp     <= 2'b01;
+    end else begin
+      bias_en <= (state != IDLE);
+      vco_en  <= (state == BAND) || (state == CLOSE) || (state == LOCKED);
+      inj_en  <= (state == BAND) || (state == CLOSE) || (state == LOCKED);
+      cp_en   <= (state == CLOSE) || (state == LOCKED);
+      hold    <= (state == BIAS) || (state == TRIM) || (state == BAND) || (state == HALT);
+      trim    <= (state == TRIM && !manual_trim) ? search_code : trim_code;
+      band    <= (state == BAND && !manual_band) ? search_code : band_code;
+      p       <= div_code;
+      icp     <= icp_code;
+    end
+  end
+
+endmodule
