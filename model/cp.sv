@@ -1,0 +1,49 @@
+// ------------------------------------------------------------------
+// cp.sv: charge pump with hold and current code
+// ------------------------------------------------------------------
+
+`timescale 1ns/1fs
+
+module cp (
+  input  logic       up,
+  input  logic       dn,
+  input  logic       cp_en,
+  input  logic       hold,
+  input  logic       ready,
+  input  logic [1:0] icp,
+  input  real        vout,
+  output real        current_a,
+  output int         compliance_faults
+);
+  import rnm_params::*;
+
+  real icp_a;
+  real vdd;
+  real headroom;
+
+  initial begin
+    current_a         = 0.0;
+    compliance_faults = 0;
+    icp_a             = value_of("icp_a");
+    vdd               = value_of("vdd");
+    headroom          = value_of("pump_headroom_v");
+  end
+
+  // Codes 0 to 3 give 0.75 to 1.5 of the current at code 1, where icp_a was measured
+  always @(up or dn or cp_en or hold or ready or icp)
+    if (cp_en && !hold && ready)
+      current_a = icp_a * (3.0 + icp) / 4.0 * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0));
+    else
+      current_a = 0.0;
+
+  // Compliance
+  always @(posedge up or posedge dn)
+    if (cp_en && !hold && ready)
+      assert (vout >= headroom && vout <= vdd - headroom)
+      else begin
+        if (compliance_faults == 0)
+          $warning("model: pump out of compliance, output at %.3f V", vout);
+        compliance_faults++;
+      end
+
+endmodule

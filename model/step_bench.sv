@@ -1,0 +1,80 @@
+// ------------------------------------------------------------------
+// step_bench.sv: model response to a reference phase step
+// ------------------------------------------------------------------
+
+`timescale 1ns/1fs
+
+module step_bench;
+  import rnm_params::*;
+
+  logic       ref_in  = 1'b0;
+  logic       bias_en = 1'b0;
+  logic       vco_en  = 1'b1;
+  logic       inj_en  = 1'b1;
+  logic       cp_en   = 1'b0;
+  logic       hold    = 1'b0;
+  logic [2:0] band;
+  logic [2:0] trim;
+  logic [1:0] p       = 2'b10;
+  logic [1:0] icp     = 2'b01;
+  logic       ref_clk, fb_clk, up, dn;
+
+  gomlock_model dut (.*);
+
+  real period_ns, step_ns, settle_ns, length_ns, step_at_ns, stop_ns;
+  bit  recording = 0;
+
+  initial begin
+    real value;
+
+    if (!$value$plusargs("step_s=%f", value))   $fatal(1, "bench: no +step_s");
+    step_ns = 1e9 * value;
+    if (!$value$plusargs("length_s=%f", value)) $fatal(1, "bench: no +length_s");
+    length_ns = 1e9 * value;
+    if (!$value$plusargs("settle_s=%f", value)) $fatal(1, "bench: no +settle_s");
+    settle_ns = 1e9 * value;
+
+    period_ns  = 1e9 / value_of("ref_hz");
+    band       = int'(value_of("band_code"));
+    trim       = int'(value_of("trim_code"));
+    step_at_ns = settle_ns;
+    stop_ns    = step_at_ns + length_ns + 2 * period_ns;
+
+    // Start in lock: filter at the preset, pump on once the bias is up
+    #1;
+    bias_en = 1'b1;
+    dut.xlf.preset(value_of("vctrl_preset_v"));
+    wait (dut.ready);
+    cp_en = 1'b1;
+  end
+
+  // ---------------------------------------------------------------- reference with its step
+  initial begin : reference
+    real edge_ns;
+    #0;
+    for (int k = 1; ; k++) begin
+      edge_ns = k * period_ns;
+      if (edge_ns >= step_at_ns)
+        edge_ns = edge_ns + step_ns;
+      #(edge_ns - $realtime) ref_in = 1'b1;
+      #(period_ns / 2)       ref_in = 1'b0;
+    end
+  end
+
+  // ---------------------------------------------------------------- record
+  initial begin
+    #0;
+    #(step_at_ns - period_ns);
+    $display("settled_error_s %.6e", dut.phase_error_s);
+    $display("settled_vctrl_v %.6f", dut.vctrl);
+    recording = 1;
+    #(stop_ns - $realtime);
+    $display("faults %0d %0d %0d %0d", dut.window_faults, dut.lock_faults, dut.ratio_faults, dut.compliance_faults);
+    $display("done");
+    $finish;
+  end
+
+  always @(posedge ref_clk) if (recording) $display("ref %.12e", `NOW_S);
+  always @(posedge fb_clk)  if (recording) $display("fb %.12e", `NOW_S);
+
+endmodule

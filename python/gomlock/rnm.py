@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------
+# rnm.py: real-number model runs and loop figures
+# ------------------------------------------------------------------
+
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from gomlock import measure
+
+ROOT  = Path(__file__).resolve().parents[2]
+MODEL = ROOT / "model"
+BLOCKS = ["rnm_params.sv", "bias.sv", "ref_buf.sv", "pfd.sv", "cp.sv", "loop_filter.sv", "vco.sv",
+          "prescaler.sv", "mmd.sv", "gomlock_model.sv"]
+
+F_REF = 100e6
+
+# ---------------------------------------------------------------- model constants
+# Design values that the characterisation does not measure
+PFD_RESET_S    = 250e-12
+# Thevenin resistance of the pump's VDD/2 hold divider (two 2.5k halves) plus its switches
+HOLD_OHM       = 2.5e3
+BIAS_START_S   = 200e-9
+PUMP_HEADROOM  = 0.3
+WINDOW_MARGIN  = 0.3
+# Half the prescaler's lock range at the tank. The row guarantees 2.30 to 2.50 GHz about a trim
+# at 2.4 GHz, so the model holds lock within 100 MHz of four times the free-running ring.
+PSC_LOCK_HALF  = 100e6
+# The trim count runs through the divide-by-6
+TRIM_RATIO     = 6
+
+SETTLE_S = 6e-6
+TIME_OUT = 600
+
+CHARACTERISATION_KEYS = ("vdd", "temp", "n_div", "trim_code", "trim_rates_hz", "band_code", "band_rates_hz",
+                         "tune_vctrl_v", "tune_freq_hz", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f",
+                         "icp_a", "filter", "delay_ref_s", "delay_fb_s")
+FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- parameters
+
+def load(path):
+    """A characterisation file, checked for the keys that the model reads."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"no characterisation at {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+    check(data, str(path))
+    return data
+
+
+def check(data, where="characterisation"):
+    if not isinstance(data, dict):
+        raise ModelError(f"{where}: not a table of values")
+    missing = [key for key in CHARACTERISATION_KEYS if key not in data]
+    missing += [f"filter.{key}" for key in FILTER_KEYS if key not in data.get("filter", {})]
+    if missing:
+        raise ModelError(f"{where}: missing {', '.join(missing)}")
+    for key in CHARACTERISATION_KEYS:
+        values = data[key].values() if key == "filter" else np.atleast_1d(data[key])
+        try:
+            numbers = np.asarray(list(values), dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"{where}: {key} is not numeric") from None
+        if not np.all(np.isfinite(numbers)):
+            raise ModelError(f"{where}: {key} is not finite")
+    if len(data["trim_rates_hz"]) != 8 or len(data["band_rates_hz"]) != 8:
+        raise ModelError(f"{where}: trim_rates_hz and band_rates_hz need 8 codes each")
+    if len(data["tune_vctrl_v"]) != len(data["tune_freq_hz"]) or len(data["tune_vctrl_v"]) < 2:
+        raise ModelError(f"{where}: tuning curve needs two or more matching points")
+    if np.any(np.diff(data["tune_vctrl_v"]) <= 0):
+        raise ModelError(f"{where}: tuning curve vctrl is not rising")
+    if min(data["filter"].values()) <= 0 or data["icp_a"] <= 0:
+        raise ModelError(f"{where}: filter values and icp_a must be positive")
+
+
+def params_text(main, others=()):
+    """Parameter file of the model: the corner's characterisation, and optionally the same
+    blocks characterised at other temperatures for a ramp."""
+    check(main)
+    points = sorted([main, *others], key=lambda data: data["temp"])
+    for data in others:
+        check(data, f"characterisation at {data.get('temp')} C")
+    if len({data["temp"] for data in points}) != len(points):
+        raise ModelError("two characterisations at one temperature")
+
+    filt = main["filter"]
+    values = [("vdd", main["vdd"]), ("temperature_c", main["temp"]), ("n_div", main["n_div"]),
+              ("ref_hz", F_REF), ("icp_a", main["icp_a"]),
+              ("r1_ohm", filt["r1_ohm"]), ("c1_f", filt["c1_f"]), ("c2_f", filt["c2_f"]),
+              ("r3_ohm", filt["r3_ohm"]), ("c3_f", filt["c3_f"]), ("vctrl_load_f", main["vctrl_load_f"]),
+              ("delay_ref_s", main["delay_ref_s"]), ("delay_fb_s", main["delay_fb_s"]),
+              ("pfd_reset_s", PFD_RESET_S), ("hold_ohm", HOLD_OHM), ("bias_start_s", BIAS_START_S),
+              ("pump_headroom_v", PUMP_HEADROOM), ("window_margin_v", WINDOW_MARGIN),
+              ("psc_lock_half_hz", PSC_LOCK_HALF), ("trim_ratio", TRIM_RATIO),
+              ("band_code", main["band_code"]), ("trim_code", main["trim_code"]),
+              ("vctrl_preset_v", main["vctrl_preset_v"]), ("temp_points", len(points))]
+    for j, data in enumerate(points):
+        values += [(f"temp_{j}", data["temp"]), (f"band_code_{j}", data["band_code"]),
+                   (f"tune_points_{j}", len(data["tune_vctrl_v"]))]
+        values += [(f"tune_vctrl_{j}_{k}", v) for k, v in enumerate(data["tune_vctrl_v"])]
+        values += [(f"tune_freq_{j}_{k}", f) for k, f in enumerate(data["tune_freq_hz"])]
+        values += [(f"band_rate_{j}_{b}", f) for b, f in enumerate(data["band_rates_hz"])]
+        values += [(f"trim_rate_{j}_{c}", f) for c, f in enumerate(data["trim_rates_hz"])]
+    return "".join(f"{name} {float(value):.12g}\n" for name, value in values)
+
+
+def write_params(path, main, others=()):
+    path = Path(path)
+    path.write_text(params_text(main, others))
+    return path
+
+
+# ---------------------------------------------------------------- Icarus runs
+
+def compile_bench(folder, bench, extra=()):
+    """Compile the model with one bench module; returns the vvp image."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise ModelError("iverilog or vvp is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{bench}.vvp"
+    sources = [str(MODEL / name) for name in BLOCKS] + [str(path) for path in extra]
+    sources.append(str(MODEL / f"{bench}.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-s", bench, "-o", str(image), *sources],
+                          capture_output=True, text=True)
+    (folder / f"{bench}.compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not image.exists():
+        raise ModelError(f"iverilog failed on {bench}: {(done.stdout + done.stderr).strip()[:2000]}")
+    return image
+
+
+def run_bench(image, folder, plusargs, name, time_out=TIME_OUT):
+    """Run a compiled bench; returns its output lines. A fatal, a time-out or no 'done' raises."""
+    try:
+        done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True,
+                              text=True, timeout=time_out)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"model run {name} timed out after {time_out} s") from None
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    lines = log.splitlines()
+    if done.returncode != 0 or "done" not in lines or any(line.startswith(("FATAL", "ERROR")) for line in lines):
+        raise ModelError(f"model run {name} failed (exit {done.returncode}); see {Path(folder) / (name + '.log')}")
+    return lines
+
+
+def step_response(params_json_path, folder, step_s=0.5e-9, length_s=300e-9):
+    """Model from lock with the reference delayed by step_s: reference edge times from the first one
+    after the step, and the phase error (fb minus ref, s) at each."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = write_params(folder / "step_params.txt", load(params_json_path))
+    image = compile_bench(folder, "step_bench")
+    lines = run_bench(image, folder, [f"+params={params}", f"+step_s={step_s:.6g}", f"+length_s={length_s:.6g}",
+                                      f"+settle_s={SETTLE_S:.6g}"], "step")
+    ref, fb = edge_lists(lines)
+    after = ref[ref >= SETTLE_S]
+    if after.size < 2:
+        raise ModelError("the model gave fewer than two reference edges after the step")
+    try:
+        errors = measure.phase_errors(after, fb)
+    except ValueError as error:
+        raise ModelError(f"model step response: {error}") from None
+    return after, errors
+
+
+def edge_lists(lines):
+    ref, fb = [], []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0] in ("ref", "fb"):
+            try:
+                (ref if words[0] == "ref" else fb).append(float(words[1]))
+            except ValueError:
+                raise ModelError(f"unreadable model line: {line}") from None
+    if not ref or not fb:
+        raise ModelError("the model printed no reference or feedback edges")
+    return np.array(ref), np.array(fb)
+
+
+# ---------------------------------------------------------------- linear loop
+
+def loop_gain(params, freq, kvco=None, icp_code=1):
+    """Open-loop gain of the charge-pump loop at freq (Hz), with the sampling delay of half a
+    reference period and the divider's own delay."""
+    check(params)
+    filt = params["filter"]
+    kvco = params["kvco_hz_per_v"] if kvco is None else kvco
+    icp = params["icp_a"] * (3 + icp_code) / 4
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    c3 = filt["c3_f"] + params["vctrl_load_f"]
+    zero_branch = filt["r1_ohm"] + 1 / (s * filt["c1_f"])
+    out_branch = filt["r3_ohm"] + 1 / (s * c3)
+    admittance = s * filt["c2_f"] + 1 / zero_branch + 1 / out_branch
+    transfer = 1 / admittance / (1 + s * filt["r3_ohm"] * c3)
+    delay = 0.5 / F_REF + params["delay_fb_s"]
+    return icp * transfer * kvco / (params["n_div"] * s) * np.exp(-s * delay)
+
+
+def loop_figures(params, kvco=None, icp_code=1):
+    """Unity-gain frequency (Hz), phase margin (deg) and closed-loop -3 dB frequency (Hz)."""
+    freq = np.logspace(4, 9, 4001)
+    gain = loop_gain(params, freq, kvco, icp_code)
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0 or magnitude[0] < 1:
+        raise ModelError("the open-loop gain does not cross unity between 10 kHz and 1 GHz")
+    index = below[0]
+    low, high = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    fraction = low / (low - high)
+    crossing = math.exp(np.log(freq[index - 1]) + fraction * (np.log(freq[index]) - np.log(freq[index - 1])))
+    # Phase unwrapped from 10 kHz, where a type-II loop sits just above -180 degrees
+    angle = np.degrees(np.unwrap(np.angle(gain)))
+    angle -= 360.0 * round((angle[0] + 180.0) / 360.0)
+    margin = 180.0 + float(np.interp(np.log(crossing), np.log(freq), angle))
+    closed = np.abs(gain / (1 + gain))
+    falling = np.nonzero(closed < closed[0] / math.sqrt(2))[0]
+    if falling.size == 0:
+        raise ModelError("the closed-loop response does not fall 3 dB below 1 GHz")
+    return float(crossing), margin, float(freq[falling[0]])
+

@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------
+# test_rnm.py: real-number model and loop figures
+# ------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gomlock import rnm
+from gomlock.compare import model_error_pct
+
+CASES   = Path(__file__).parent / "cases"
+TYPICAL = CASES / "characterisation_typical.json"
+NS      = 1e-9
+
+
+def typical():
+    return json.loads(TYPICAL.read_text())
+
+
+def write(folder, data, name="case.json"):
+    path = Path(folder) / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+def scaled_pump(folder, factor):
+    data = typical()
+    data["icp_a"] *= factor
+    return write(folder, data, f"pump_{factor}.json")
+
+
+def first_order(kvco, icp=29e-6):
+    """Pump into R1 alone: C1 so large that it does not integrate, C2, C3 and R3 negligible.
+    The pump is small so that a pulse moves vctrl by 0.145 V and the tank by tens of MHz."""
+    data = typical()
+    data["icp_a"] = icp
+    data["filter"] = {"r1_ohm": 5000.0, "c1_f": 1e-6, "c2_f": 10e-15, "r3_ohm": 10.0, "c3_f": 10e-15}
+    data["vctrl_load_f"] = 1e-15
+    data["tune_vctrl_v"] = [0.3, 0.9, 1.5]
+    data["tune_freq_hz"] = [2.4e9 - 0.6 * kvco, 2.4e9, 2.4e9 + 0.6 * kvco]
+    data["vctrl_preset_v"] = 0.9
+    data["kvco_hz_per_v"] = kvco
+    return data
+
+
+# ---------------------------------------------------------------- step response
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nominal")
+    return rnm.step_response(TYPICAL, folder)
+
+
+def test_step_starts_at_the_step(nominal):
+    times, errors = nominal
+    assert errors[0] == pytest.approx(-0.5 * NS, abs=5e-12)
+    assert np.all(np.diff(times) == pytest.approx(10 * NS, rel=1e-3))
+    assert times[-1] - times[0] >= 290 * NS
+
+
+def test_model_against_itself_is_zero(nominal, tmp_path):
+    times, errors = rnm.step_response(TYPICAL, tmp_path)
+    assert model_error_pct(*nominal, times, errors) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_doubled_and_halved_gain_fail(nominal, tmp_path, factor):
+    times, errors = rnm.step_response(scaled_pump(tmp_path, factor), tmp_path)
+    assert model_error_pct(*nominal, times, errors) > 20
+
+
+def test_one_and_a_half_gain(nominal, tmp_path):
+    times, errors = rnm.step_response(scaled_pump(tmp_path, 1.5), tmp_path)
+    assert 25 < model_error_pct(*nominal, times, errors) < 40
+
+
+# Each cycle's pump pulse moves the feedback edge by kvco * icp * R1 / f_vco of the error
+@pytest.mark.parametrize("kvco, ratio", [(496.6e6, 0.97), (248.3e6, 0.985)])
+def test_first_order_loop_decays_by_known_ratio(tmp_path, kvco, ratio):
+    data = first_order(kvco)
+    assert 1 - kvco * 29e-6 * 5000 / 2.4e9 == pytest.approx(ratio, abs=1e-4)
+    times, errors = rnm.step_response(write(tmp_path, data), tmp_path, length_s=300 * NS)
+    assert np.all(errors[:25] < 0)
+    slope = np.polyfit(np.arange(25), np.log(-errors[:25]), 1)[0]
+    assert math.exp(slope) == pytest.approx(ratio, abs=0.004)
+
+
+# ---------------------------------------------------------------- linear loop
+
+def test_first_order_loop_figures():
+    kvco = 2 * math.pi * 24 * 1e6 / (290e-6 * 5000)
+    data = first_order(kvco, icp=290e-6)
+    data["delay_fb_s"] = 0.0
+    crossing, margin, closed = rnm.loop_figures(data)
+    assert crossing == pytest.approx(1e6, rel=0.01)
+    assert margin == pytest.approx(90 - 360 * 1e6 * 5 * NS, abs=0.3)
+    assert closed == pytest.approx(1e6, rel=0.05)
+
+
+def test_pump_code_scales_the_gain():
+    low = rnm.loop_figures(typical(), icp_code=0)[0]
+    high = rnm.loop_figures(typical(), icp_code=3)[0]
+    assert high > 1.6 * low
+
+
+def test_c1_decade_small_loses_margin():
+    data = typical()
+    margin = rnm.loop_figures(data)[1]
+    data["filter"]["c1_f"] /= 10
+    assert rnm.loop_figures(data)[1] < margin - 15
+
+
+# ---------------------------------------------------------------- parameters and bad input
+
+def test_params_carry_c1_and_each_temperature():
+    hot = typical()
+    hot["temp"] = 125
+    hot["tune_freq_hz"] = [f - 40e6 for f in hot["tune_freq_hz"]]
+    text = rnm.params_text(typical(), [hot])
+    assert "c1_f 7e-11\n" in text
+    assert "temp_points 2\n" in text
+    assert "temp_1 125\n" in text
+    assert f"tune_freq_1_0 {2.325e9:.12g}\n" in text
+
+
+@pytest.mark.parametrize("name", ["characterisation_garbled.json", "characterisation_no_c1.json", "absent.json"])
+def test_bad_characterisation_fails(tmp_path, name):
+    with pytest.raises(rnm.ModelError):
+        rnm.step_response(CASES / name, tmp_path)
+
+
+def test_same_temperature_twice_fails():
+    with pytest.raises(rnm.ModelError):
+        rnm.params_text(typical(), [typical()])
+
+
+def test_parameter_file_without_a_value_fails(tmp_path):
+    text = "".join(line + "\n" for line in rnm.params_text(typical()).splitlines() if not line.startswith("c1_f "))
+    (tmp_path / "params.txt").write_text(text)
+    image = rnm.compile_bench(tmp_path, "step_bench")
+    with pytest.raises(rnm.ModelError):
+        rnm.run_bench(image, tmp_path, [f"+params={tmp_path / 'params.txt'}", "+step_s=5e-10", "+length_s=1e-7",
+                                        "+settle_s=1e-6"], "short")
+
+
+def test_unstable_gain_has_no_margin():
+    data = typical()
+    data["filter"]["c1_f"] = 1e-13
+    assert rnm.loop_figures(data)[1] < 30
