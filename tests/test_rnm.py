@@ -13,7 +13,7 @@ from gomlock import rnm
 from gomlock.compare import model_error_pct
 
 CASES   = Path(__file__).parent / "cases"
-TYPICAL = CASES / "characterisation_typical.json"
+TYPICAL = CASES / "model_typical.json"
 NS      = 1e-9
 
 
@@ -120,7 +120,7 @@ def test_params_carry_c1_and_each_temperature():
     hot = typical()
     hot["temp"] = 125
     hot["tune_freq_hz"] = [f - 40e6 for f in hot["tune_freq_hz"]]
-    text = rnm.params_text(typical(), [hot])
+    text = rnm.params_text(typical(), [typical(), hot])
     assert "c1_f 7e-11\n" in text
     assert "temp_points 2\n" in text
     assert "temp_1 125\n" in text
@@ -135,7 +135,7 @@ def test_bad_characterisation_fails(tmp_path, name):
 
 def test_same_temperature_twice_fails():
     with pytest.raises(rnm.ModelError):
-        rnm.params_text(typical(), [typical()])
+        rnm.params_text(typical(), [typical(), typical()])
 
 
 def test_parameter_file_without_a_value_fails(tmp_path):

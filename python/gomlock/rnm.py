@@ -86,14 +86,34 @@ def check(data, where="characterisation"):
         raise ModelError(f"{where}: filter values and icp_a must be positive")
 
 
-def params_text(main, others=()):
-    """Parameter file of the model: the corner's characterisation, and optionally the same
-    blocks characterised at other temperatures for a ramp."""
+POINT_KEYS = ("temp", "band_code", "band_rates_hz", "trim_rates_hz", "tune_vctrl_v", "tune_freq_hz")
+
+
+def check_point(point):
+    where = f"characterisation at {point.get('temp')} C"
+    missing = [key for key in POINT_KEYS if key not in point]
+    if missing:
+        raise ModelError(f"{where}: missing {', '.join(missing)}")
+    for key in POINT_KEYS:
+        numbers = np.asarray(np.atleast_1d(point[key]), dtype=float)
+        if not np.all(np.isfinite(numbers)):
+            raise ModelError(f"{where}: {key} is not finite")
+    if len(point["trim_rates_hz"]) != 8 or len(point["band_rates_hz"]) != 8:
+        raise ModelError(f"{where}: trim_rates_hz and band_rates_hz need 8 codes each")
+    if len(point["tune_vctrl_v"]) != len(point["tune_freq_hz"]) or len(point["tune_vctrl_v"]) < 2:
+        raise ModelError(f"{where}: tuning curve needs two or more matching points")
+    if np.any(np.diff(point["tune_vctrl_v"]) <= 0):
+        raise ModelError(f"{where}: tuning curve vctrl is not rising")
+
+
+def params_text(main, points=None):
+    """Parameter file of the model: the corner's characterisation, and the VCO and prescaler at
+    one or more temperatures (by default the corner's own) for a ramp."""
     check(main)
-    points = sorted([main, *others], key=lambda data: data["temp"])
-    for data in others:
-        check(data, f"characterisation at {data.get('temp')} C")
-    if len({data["temp"] for data in points}) != len(points):
+    points = sorted(points if points else [main], key=lambda point: point["temp"])
+    for point in points:
+        check_point(point)
+    if len({point["temp"] for point in points}) != len(points):
         raise ModelError("two characterisations at one temperature")
 
     filt = main["filter"]
@@ -117,9 +137,9 @@ def params_text(main, others=()):
     return "".join(f"{name} {float(value):.12g}\n" for name, value in values)
 
 
-def write_params(path, main, others=()):
+def write_params(path, main, points=None):
     path = Path(path)
-    path.write_text(params_text(main, others))
+    path.write_text(params_text(main, points))
     return path
 
 
