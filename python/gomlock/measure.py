@@ -204,3 +204,43 @@ def settle_time(times, errors, bound):
     if outside.size == 0:
         return 0.0
     return float(times[outside[-1]] - times[0])
+
+
+# ---------------------------------------------------------------- divider count and correction
+
+def cycle_counts(tank_edges, fb_edges):
+    """Tank rising edges in each interval from one fb_clk edge up to the next."""
+    tank = _finite(tank_edges, "tank edges")
+    fb = _finite(fb_edges, "feedback edges")
+    if fb.size < 2:
+        raise ValueError("need two or more feedback edges")
+    if np.any(np.diff(tank) <= 0) or np.any(np.diff(fb) <= 0):
+        raise ValueError("edges are not in time order")
+    if tank[0] > fb[0] or tank[-1] < fb[-1]:
+        raise ValueError("the tank edges do not span the feedback edges")
+    return np.diff(np.searchsorted(tank, fb))
+
+
+def count_error(counts, ratio):
+    """Largest difference of a count from the divide ratio."""
+    counts = _finite(counts, "counts")
+    if np.any(counts != np.round(counts)):
+        raise ValueError("counts must be whole numbers")
+    return float(np.abs(counts - ratio).max())
+
+
+def correction_sign(errors, vctrl, gain):
+    """+1 when, from the first cycle to the last, the phase error shrinks and vctrl moves the way
+    that pulls the feedback edge toward the reference (up when fb lags and gain is positive)."""
+    errors = _finite(errors, "errors")
+    vctrl = _finite(vctrl, "vctrl")
+    if errors.size < 3 or errors.size != vctrl.size:
+        raise ValueError(f"need three or more errors with one vctrl each, got {errors.size} and {vctrl.size}")
+    gain = float(gain)
+    if not np.isfinite(gain) or gain == 0:
+        raise ValueError("gain must be finite and not zero")
+    if errors[0] == 0:
+        raise ValueError("the first error is zero, so there is nothing to correct")
+    shrinks = abs(errors[-1]) < abs(errors[0])
+    toward = np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0]) * np.sign(gain)
+    return 1 if shrinks and toward else -1

@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------
+# test_characterise.py: fits and reads of the loop characterisation
+# ------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gomlock import ngspice
+from gomlock.characterise import fb_delay, fit_filter, load, preset, ripple
+
+CASES = Path(__file__).parent / "cases"
+T_VCO = 1 / 2.4e9
+
+
+# ---------------------------------------------------------------- filter fit
+
+def admittances(r1, c1, c2, r3, c3):
+    freq = np.logspace(4, 10, 121)
+    s = 2j * np.pi * freq
+    y_in = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    y_out = s * c3 + 1 / r3
+    return freq, y_in, y_out
+
+
+@pytest.mark.parametrize("values", [(5e3, 70e-12, 3.5e-12, 2e3, 0.5e-12), (2e3, 35e-12, 7e-12, 5e3, 1.2e-12)])
+def test_filter_fit_known_values(values):
+    found = fit_filter(*admittances(*values))
+    for key, value in zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), values):
+        assert found[key] == pytest.approx(value, rel=0.01)
+
+
+def test_filter_fit_bad_input():
+    freq, y_in, y_out = admittances(5e3, 70e-12, 3.5e-12, 2e3, 0.5e-12)
+    y_in[5] = np.nan
+    with pytest.raises(ValueError):
+        fit_filter(freq, y_in, y_out)
+    with pytest.raises(ValueError):
+        fit_filter(freq[:5], y_in[:5], y_out[:5])
+
+
+def test_filter_fit_wrong_topology():
+    # a plain RC at the input, which the third-order filter cannot fit
+    freq, _, y_out = admittances(5e3, 70e-12, 3.5e-12, 2e3, 0.5e-12)
+    s = 2j * np.pi * freq
+    with pytest.raises(ValueError):
+        fit_filter(freq, 1 / (1e3 + 1 / (s * 10e-12)), y_out)
+
+
+# ---------------------------------------------------------------- preset and gain
+
+def test_preset_rising_curve():
+    volts = np.array([0.6, 0.75, 0.9, 1.05, 1.2])
+    rates = np.array([2.30e9, 2.34e9, 2.37e9, 2.43e9, 2.46e9])
+    vctrl, gain = preset(volts, rates)
+    assert vctrl == pytest.approx(0.975)
+    assert gain == pytest.approx(400e6)
+
+
+def test_preset_falling_curve():
+    volts = np.array([0.6, 0.75, 0.9, 1.05, 1.2])
+    rates = np.array([2.46e9, 2.43e9, 2.37e9, 2.34e9, 2.30e9])
+    vctrl, gain = preset(volts, rates)
+    assert vctrl == pytest.approx(0.825)
+    assert gain == pytest.approx(-400e6)
+
+
+def test_preset_out_of_reach():
+    with pytest.raises(ngspice.SimulationError):
+        preset(np.array([0.6, 0.9, 1.2]), np.array([2.41e9, 2.43e9, 2.45e9]))
+
+
+# ---------------------------------------------------------------- ripple and delay
+
+def test_ripple_on_a_slow_ramp():
+    time = np.arange(0, 6e-9, T_VCO / 100)
+    vctrl = 0.8 + 2e6 * time + 0.041 * np.sin(2 * np.pi * 4.8e9 * time)
+    assert ripple(time, vctrl, T_VCO) == pytest.approx(0.041, rel=0.03)
+
+
+def test_delay_through_both_dividers():
+    time = np.arange(0, 60e-9, T_VCO / 40)
+    tank = np.sin(2 * np.pi * time / T_VCO)
+    # clk600 rises 0.3 ns after every fourth tank edge, fb_clk 0.5 ns after every sixth clk600 edge
+    clk600 = ((time - 0.3e-9) % (4 * T_VCO) < 2 * T_VCO) & (time > 0.3e-9)
+    fb_clk = ((time - 0.8e-9) % (24 * T_VCO) < 12 * T_VCO) & (time > 0.8e-9)
+    found = fb_delay(time, tank, clk600 * 1.8, fb_clk * 1.8, 0.9, 5e-9)
+    assert found == pytest.approx(0.8e-9, abs=0.03e-9)
+
+
+# ---------------------------------------------------------------- the file
+
+def test_load_good_case():
+    data = load(CASES / "characterisation_loop.json")
+    assert data["band_code"] == 3
+    assert data["filter"]["c1_f"] == pytest.approx(70e-12)
+
+
+@pytest.mark.parametrize("change", ["drop_key", "drop_filter_key", "nan", "text"])
+def test_load_bad_cases(tmp_path, change):
+    data = json.loads((CASES / "characterisation_loop.json").read_text())
+    if change == "drop_key":
+        del data["icp_a"]
+    elif change == "drop_filter_key":
+        del data["filter"]["r3_ohm"]
+    elif change == "nan":
+        data["tune_freq_hz"][2] = float("nan")
+    else:
+        data["delay_fb_s"] = "late"
+    path = tmp_path / "characterisation.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        load(path)
+
+
+def test_load_garbled_file(tmp_path):
+    path = tmp_path / "characterisation.json"
+    path.write_text('{"corner": "typical", "vdd": ')
+    with pytest.raises(ValueError):
+        load(path)
+    with pytest.raises(ValueError):
+        load(tmp_path / "missing.json")
