@@ -1,0 +1,245 @@
+# ------------------------------------------------------------------
+# model.py: loop figures and temperature ramp from the model
+# ------------------------------------------------------------------
+
+import importlib
+import json
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gomlock import characterise, ngspice, rnm
+
+F_VCO = 2.4e9
+F_REF = 100e6
+COLD  = -40.0
+HOT   = 125.0
+
+RAMP_S       = 1e-3
+LOCK_LIMIT_S = 300e-6
+RAMP_TIMEOUT = 1200
+# The logic's ICP register resets to code 1, and nothing in start-up changes it
+ICP_CODE = 1
+
+LOGIC = ["gomlock_ctrl.sv", "gomlock_delay.sv", "gomlock_sync.sv", "gomlock_window.sv"]
+
+
+# ---------------------------------------------------------------- other temperatures
+
+def at_temperature(ctx, temp):
+    """A copy of the context whose header sets another temperature, with its own folder."""
+    text = ctx["header"].read_text()
+    if not re.search(r"(?m)^\.temp\s", text):
+        raise ngspice.SimulationError(f"{ctx['header']} sets no .temp")
+    label = f"temp_{'m' if temp < 0 else ''}{abs(temp):g}"
+    folder = ctx["folder"] / label
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text))
+    return dict(ctx, header=header, folder=folder, temp=temp)
+
+
+class Corner:
+    """Trim rates, band rates and tuning curves at the corner's process and supply, each
+    temperature and code pair simulated once."""
+
+    def __init__(self, ctx, main):
+        self.ctx = ctx
+        self.main = main
+        self.contexts = {}
+        self.rates = {}
+        self.curves = {}
+        self.rates[main["temp"]] = (main["trim_rates_hz"], main["band_rates_hz"], main["trim_code"], main["band_code"])
+        self.curves[(main["temp"], main["band_code"], main["trim_code"])] = (main["tune_vctrl_v"], main["tune_freq_hz"])
+
+    def context(self, temp):
+        if temp == self.main["temp"]:
+            return self.ctx
+        if temp not in self.contexts:
+            self.contexts[temp] = at_temperature(self.ctx, temp)
+        return self.contexts[temp]
+
+    def codes(self, temp):
+        """Trim and band that a start-up at temp chooses: nearest to 100 MHz and to 2.4 GHz."""
+        if temp not in self.rates:
+            ctx = self.context(temp)
+            trims = list(map(float, characterise.trim_rates(ctx)))
+            trim = int(np.argmin(np.abs(np.array(trims) - F_REF)))
+            bands = list(map(float, characterise.band_rates(ctx, trim)))
+            band = int(np.argmin(np.abs(np.array(bands) - F_VCO)))
+            self.rates[temp] = (trims, bands, trim, band)
+        return self.rates[temp]
+
+    def curve(self, temp, band, trim):
+        key = (temp, band, trim)
+        if key not in self.curves:
+            found = characterise.tuning(self.context(temp), band, trim)
+            self.curves[key] = (list(map(float, found["tune_vctrl_v"])), list(map(float, found["tune_freq_hz"])))
+        return self.curves[key]
+
+    def point(self, temp, band, trim):
+        """One temperature point of the model's parameter file, in the given codes."""
+        trims, bands, _, _ = self.codes(temp)
+        volts, freqs = self.curve(temp, band, trim)
+        return {"temp": temp, "band_code": band, "band_rates_hz": bands, "trim_rates_hz": trims,
+                "tune_vctrl_v": volts, "tune_freq_hz": freqs}
+
+
+def lock_point(volts, freqs):
+    """vctrl where the curve crosses 2.4 GHz and the gain there. Off the measured span the end
+    segment is extended, and the point is flagged."""
+    volts, freqs = np.asarray(volts), np.asarray(freqs)
+    for index in range(len(volts) - 1):
+        low, high = sorted(freqs[index:index + 2])
+        if low <= F_VCO <= high:
+            slope = (freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index])
+            return volts[index] + (F_VCO - freqs[index]) / slope, slope, True
+    index = 0 if abs(freqs[0] - F_VCO) < abs(freqs[-1] - F_VCO) else len(volts) - 2
+    slope = (freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index])
+    return volts[index] + (F_VCO - freqs[index]) / slope, slope, False
+
+
+# ---------------------------------------------------------------- loop figures
+
+def loop_points(corner, ramps):
+    """Bandwidth, phase margin and gain at the lock point and at both ends of each ramp."""
+    main = corner.main
+    rows = {"lock": (main["vctrl_preset_v"], main["kvco_hz_per_v"], True)}
+    for name, (start, end, trim, band) in ramps.items():
+        for where, temp in (("start", start), ("end", end)):
+            rows[f"{name}_{where}"] = lock_point(*corner.curve(temp, band, trim))
+    figures = {}
+    for name, (volts, gain, inside) in rows.items():
+        crossing, margin, closed = rnm.loop_figures(main, kvco=gain, icp_code=ICP_CODE)
+        figures[name] = {"vctrl_v": volts, "kvco_mhz_per_v": gain / 1e6, "bandwidth_mhz": crossing / 1e6,
+                         "phase_margin_deg": margin, "closed_loop_3db_mhz": closed / 1e6, "measured_span": inside}
+    return figures
+
+
+# ---------------------------------------------------------------- ramps
+
+def ramp(ctx, corner, name, start, end, trim, band):
+    """Start-up with the logic at start, then a 1 ms ramp to end with the codes frozen."""
+    root = ctx["root"]
+    logic = [root / "rtl" / source for source in LOGIC]
+    missing = [str(path) for path in logic if not path.exists()]
+    if missing:
+        raise rnm.ModelError(f"the logic is missing: {', '.join(missing)}")
+    folder = ctx["folder"] / f"ramp_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    points = [corner.point(start, band, trim), corner.point(end, band, trim)]
+    if min(start, end) < corner.main["temp"] < max(start, end):
+        points.append(corner.point(corner.main["temp"], corner.main["band_code"], corner.main["trim_code"]))
+    params = rnm.write_params(folder / "params.txt", corner.main, points)
+
+    image = rnm.compile_bench(folder, "ramp_bench", logic)
+    lines = rnm.run_bench(image, folder, [f"+params={params}", f"+start_c={start:g}", f"+end_c={end:g}",
+                                          f"+ramp_s={RAMP_S:g}", f"+lock_limit_s={LOCK_LIMIT_S:g}"],
+                          "ramp", RAMP_TIMEOUT)
+    found = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and re.fullmatch(r"[a-z_]+", words[0]):
+            try:
+                found[words[0]] = float(words[1])
+            except ValueError:
+                continue
+    if "locked" not in found:
+        raise rnm.ModelError(f"ramp {name}: no start-up result in the model's output")
+    if found["locked"] and "losses" not in found:
+        raise rnm.ModelError(f"ramp {name}: no loss count in the model's output")
+    return found
+
+
+# ---------------------------------------------------------------- main
+
+def cpu_minutes():
+    """CPU time of this process and of every simulator run that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
+
+
+def main():
+    ctx = ngspice.context()
+    failures = []
+
+    main_char = characterise.characterise(ctx)
+    corner = Corner(ctx, main_char)
+    print(f"trim_code = {main_char['trim_code']}")
+    print(f"band_code = {main_char['band_code']}")
+    ngspice.report("kvco_mhz_per_v", main_char["kvco_hz_per_v"] / 1e6)
+    ngspice.report("icp_ua", main_char["icp_a"] * 1e6)
+    ngspice.report("c1_pf", main_char["filter"]["c1_f"] * 1e12)
+
+    # codes that each ramp's start-up chooses, held to its far end
+    ramps = {}
+    for name, start, end in (("rise", COLD, HOT), ("fall", HOT, COLD)):
+        _, _, trim, band = corner.codes(start)
+        ramps[name] = (start, end, trim, band)
+        print(f"{name}_trim_code = {trim}")
+        print(f"{name}_band_code = {band}")
+
+    figures = loop_points(corner, ramps)
+    for name, values in figures.items():
+        ngspice.report(f"vctrl_{name}_v", values["vctrl_v"])
+        ngspice.report(f"kvco_{name}_mhz_per_v", values["kvco_mhz_per_v"])
+        ngspice.report(f"bandwidth_{name}_mhz", values["bandwidth_mhz"])
+        ngspice.report(f"phase_margin_{name}_deg", values["phase_margin_deg"])
+        if not values["measured_span"]:
+            print(f"model bench: {name} lies off the measured tuning curve, gain from its end segment", file=sys.stderr)
+    ngspice.report("closed_loop_3db_mhz", figures["lock"]["closed_loop_3db_mhz"])
+
+    # The row is judged on every value printed under its name, so the narrowest and widest
+    # bandwidth both stand against the range
+    widths = [values["bandwidth_mhz"] for values in figures.values()]
+    ngspice.report("bandwidth_mhz", min(widths))
+    ngspice.report("bandwidth_mhz", max(widths))
+    ngspice.report("phase_margin_deg", min(values["phase_margin_deg"] for values in figures.values()))
+    (ctx["folder"] / "loop_points.json").write_text(json.dumps(figures, indent=2) + "\n")
+
+    # noise budget
+    try:
+        budget = importlib.import_module("gomlock.budget")
+    except ImportError:
+        budget = None
+    if budget is None or not hasattr(budget, "jitter"):
+        print("model bench: no noise budget (gomlock.budget.jitter), jitter_ps not printed", file=sys.stderr)
+    else:
+        try:
+            jitter, _ = budget.jitter(ctx, main_char, ctx["folder"] / "budget")
+            ngspice.report("jitter_ps", jitter * 1e12)
+        except (ngspice.SimulationError, ValueError, RuntimeError) as error:
+            failures.append(f"noise budget: {error}")
+
+    # temperature ramps with the logic
+    losses = 0
+    for name, (start, end, trim, band) in ramps.items():
+        found = ramp(ctx, corner, name, start, end, trim, band)
+        if not found["locked"]:
+            print(f"model bench: ramp {name} did not lock at {start:g} C within {LOCK_LIMIT_S * 1e6:g} us "
+                  f"(trim_error {found.get('start_trim_error', float('nan')):g}); counted as a loss", file=sys.stderr)
+            losses += 1
+            continue
+        losses += int(found["losses"])
+        for key in ("lock_time_s", "vctrl_start_v", "vctrl_end_v", "vctrl_low_v", "vctrl_high_v", "peak_error_s"):
+            ngspice.report(f"ramp_{name}_{key}", found[key])
+        for key in ("band_code", "trim_code", "losses"):
+            print(f"ramp_{name}_{key} = {int(found[key])}")
+    print(f"ramp_lock_losses = {losses}", flush=True)
+
+    ngspice.report("cpu_minutes", cpu_minutes())
+    if failures:
+        raise ngspice.SimulationError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, rnm.ModelError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------
+# test_model_bench.py: lock point and temperature header of the model bench
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from gomlock import ngspice
+from gomlock.benches.model import at_temperature, lock_point
+
+VOLTS = [0.6, 0.75, 0.9, 1.05, 1.2]
+
+
+def line(gain, at_volts):
+    return [2.4e9 + gain * (v - at_volts) for v in VOLTS]
+
+
+# ---------------------------------------------------------------- lock point
+
+def test_crossing_and_gain_on_a_straight_curve():
+    volts, gain, inside = lock_point(VOLTS, line(140e6, 0.85))
+    assert volts == pytest.approx(0.85, abs=1e-9)
+    assert gain == pytest.approx(140e6, rel=1e-9)
+    assert inside
+
+
+def test_gain_of_the_segment_that_crosses():
+    freqs = [2.30e9, 2.35e9, 2.38e9, 2.42e9, 2.44e9]
+    volts, gain, _ = lock_point(VOLTS, freqs)
+    assert gain == pytest.approx(0.04e9 / 0.15, rel=1e-9)
+    assert volts == pytest.approx(0.975, abs=1e-9)
+
+
+def test_falling_curve_gives_negative_gain():
+    volts, gain, inside = lock_point(VOLTS, line(-140e6, 0.95))
+    assert gain == pytest.approx(-140e6, rel=1e-9)
+    assert volts == pytest.approx(0.95, abs=1e-9)
+    assert inside
+
+
+@pytest.mark.parametrize("at_volts", [0.3, 1.5])
+def test_off_the_curve_is_extended_and_flagged(at_volts):
+    volts, gain, inside = lock_point(VOLTS, line(100e6, at_volts))
+    assert not inside
+    assert volts == pytest.approx(at_volts, abs=1e-9)
+    assert gain == pytest.approx(100e6, rel=1e-9)
+
+
+# ---------------------------------------------------------------- temperature header
+
+def test_header_gets_the_new_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models tt\n.temp 27\n.param vdd=1.8\n")
+    ctx = {"header": header, "folder": tmp_path, "temp": 27.0}
+    cold = at_temperature(ctx, -40.0)
+    text = Path(cold["header"]).read_text()
+    assert ".temp -40\n" in text and ".temp 27" not in text
+    assert cold["temp"] == -40.0 and cold["folder"] != tmp_path
+    assert ctx["header"] == header
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models tt\n")
+    with pytest.raises(ngspice.SimulationError):
+        at_temperature({"header": header, "folder": tmp_path, "temp": 27.0}, 125.0)
