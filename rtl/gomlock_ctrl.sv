@@ -38,6 +38,9 @@ module gomlock_ctrl (
   localparam int unsigned BAND_LIMIT    = 18;    // 3.5 %, half the narrowest band
   localparam int unsigned LOCK_WINDOWS  = 4;
   localparam int unsigned PHASE_RUN     = 8;
+  localparam int unsigned ALIGN_CYCLES  = 1023;  // longest wait for a quiet phase, 10 us
+  localparam int unsigned QUIET_RUN     = 2;
+  localparam int unsigned ACQUIRE_LIMIT = 16;    // short windows before the hold is retried
 
   localparam logic [2:0] ADDR_CTRL   = 3'd0;
   localparam logic [2:0] ADDR_TRIM   = 3'd1;
@@ -182,6 +185,27 @@ module gomlock_ctrl (
 
   wire phase_fault = (phase_run == 4'(PHASE_RUN));
 
+  // dn still high at the reference edge means that fb_clk leads. With the
+  // late sample this brackets the phase error from both sides.
+  logic lead_meta;
+  logic phase_lead;
+  logic [1:0] quiet_run;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      lead_meta  <= 1'b0;
+      phase_lead <= 1'b0;
+      quiet_run  <= '0;
+    end else begin
+      lead_meta  <= dn;
+      phase_lead <= lead_meta;
+      if (phase_lead || phase_bad)        quiet_run <= '0;
+      else if (quiet_run != 2'(QUIET_RUN)) quiet_run <= quiet_run + 2'd1;
+    end
+  end
+
+  wire phase_quiet = (quiet_run == 2'(QUIET_RUN));
+
   // ================================================================ search compare
 
   function automatic logic [11:0] distance(input logic [11:0] value, input logic [11:0] target);
@@ -206,6 +230,9 @@ module gomlock_ctrl (
   logic        settling;
   logic [11:0] chosen_error;
   logic [2:0]  good_windows;
+  logic        releasing;
+  logic [9:0]  align_timer;
+  logic [4:0]  acquire_windows;
 
   wire searching = (state == TRIM && !manual_trim) || (state == BAND && !manual_band);
 
@@ -244,6 +271,9 @@ module gomlock_ctrl (
       search_code  <= 3'b100;
       chosen_error <= '0;
       good_windows <= '0;
+      releasing    <= 1'b1;
+      align_timer  <= '0;
+      acquire_windows <= '0;
       trim_code    <= 3'b100;
       band_code    <= 3'b100;
       last_count   <= '0;
@@ -310,6 +340,9 @@ module gomlock_ctrl (
                 wait_timer <= '0;
                 if (searching) window_start <= 1'b1;
                 else           state        <= CLOSE;
+                releasing       <= 1'b1;
+                align_timer     <= '0;
+                acquire_windows <= '0;
               end else begin
                 wait_timer <= wait_timer + 7'd1;
               end
@@ -332,6 +365,9 @@ module gomlock_ctrl (
               end else begin
                 if (state == TRIM) state <= BAND;
                 else               state <= CLOSE;
+                releasing       <= 1'b1;
+                align_timer     <= '0;
+                acquire_windows <= '0;
                 settling    <= 1'b1;
                 step        <= SEARCH_BITS;
                 search_bit  <= 2'd2;
@@ -362,9 +398,27 @@ module gomlock_ctrl (
 
           // ---------------------------------------------------------- loop closed
           CLOSE, LOCKED: begin
-            if (!window_busy && !window_start && !window_done) window_start <= 1'b1;
+            if (releasing) begin
+              // The pump is enabled on a quiet phase, because a first pulse
+              // of several nanoseconds drives vctrl far enough through R1 to
+              // unlock the prescaler, whose free-running rate can then hold
+              // the loop at a rail.
+              window_clear <= 1'b1;
+              align_timer  <= align_timer + 10'd1;
+              if ((phase_quiet && align_timer >= 10'(SETTLE_CYCLES)) || align_timer == 10'(ALIGN_CYCLES)) begin
+                releasing       <= 1'b0;
+                acquire_windows <= '0;
+                good_windows    <= '0;
+              end
 
-            if (window_timeout) begin
+            end else if (!window_busy && !window_start && !window_done) begin
+              window_start <= 1'b1;
+            end
+
+            if (releasing) begin
+              // held
+
+            end else if (window_timeout) begin
               good_windows <= '0;
             end else if (window_done) begin
               if (lock_error <= 12'd1 && !phase_dirty && !phase_bad) begin
@@ -379,12 +433,22 @@ module gomlock_ctrl (
               lock  <= 1'b1;
             end
 
+            // acquisition retried from the hold
+            if (state == CLOSE && !releasing && (window_done || window_timeout)) begin
+              acquire_windows <= acquire_windows + 5'd1;
+              if (acquire_windows == 5'(ACQUIRE_LIMIT - 1)) begin
+                releasing   <= 1'b1;
+                align_timer <= '0;
+              end
+            end
+
             if (state == LOCKED
                 && (phase_fault || window_timeout || (window_done && lock_error >= 12'd2))) begin
-              state        <= CLOSE;
-              lock         <= 1'b0;
-              lol          <= 1'b1;
-              good_windows <= '0;
+              state           <= CLOSE;
+              lock            <= 1'b0;
+              lol             <= 1'b1;
+              good_windows    <= '0;
+              acquire_windows <= '0;
             end
           end
 
@@ -416,8 +480,9 @@ module gomlock_ctrl (
       bias_en <= (state != IDLE);
       vco_en  <= (state == BAND) || (state == CLOSE) || (state == LOCKED);
       inj_en  <= (state == BAND) || (state == CLOSE) || (state == LOCKED);
-      cp_en   <= (state == CLOSE) || (state == LOCKED);
-      hold    <= (state == BIAS) || (state == TRIM) || (state == BAND) || (state == HALT);
+      cp_en   <= (state == CLOSE && !releasing) || (state == LOCKED);
+      hold    <= (state == BIAS) || (state == TRIM) || (state == BAND) || (state == HALT)
+                 || (state == CLOSE && releasing);
       trim    <= (state == TRIM && !manual_trim) ? search_code : trim_code;
       band    <= (state == BAND && !manual_band) ? search_code : band_code;
       p       <= div_code;
