@@ -151,3 +151,28 @@ def test_unstable_gain_has_no_margin():
     data = typical()
     data["filter"]["c1_f"] = 1e-13
     assert rnm.loop_figures(data)[1] < 30
+
+
+# ---------------------------------------------------------------- against the linear loop
+
+def linear_step(data, times, step=0.5 * NS):
+    """Phase error of the continuous-time loop (no sampling, no delay) after a reference step."""
+    from scipy import signal
+
+    filt = data["filter"]
+    c3 = filt["c3_f"] + data["vctrl_load_f"]
+    s = np.poly1d([1, 0])
+    zero = np.poly1d([filt["r1_ohm"] * filt["c1_f"], 1])
+    pole = np.poly1d([filt["r3_ohm"] * c3, 1])
+    admittance = s * filt["c2_f"] * zero * pole + s * filt["c1_f"] * pole + s * c3 * zero
+    gain = data["icp_a"] * data["kvco_hz_per_v"] / data["n_div"]
+    error = signal.lti((s * admittance * pole).coeffs, (s * admittance * pole + gain * zero * pole).coeffs)
+    fine = np.linspace(0, times[-1], 20001)
+    _, response = signal.step(error, T=fine)
+    return -step * np.interp(times, fine, response)
+
+
+def test_model_follows_the_linear_loop(nominal):
+    times, errors = nominal
+    linear = linear_step(typical(), times - times[0])
+    assert model_error_pct(times, linear, times, errors) < 8
