@@ -215,9 +215,11 @@ module gomlock_ctrl (
   wire [11:0] search_error = distance(window_count, 12'(SEARCH_TARGET));
   wire [11:0] lock_error   = distance(window_count, 12'(LOCK_TARGET));
 
-  // The search keeps a bit while the count stays at or below its target,
-  // because both the ring and the VCO run faster at higher codes.
-  wire keep_bit = (window_count <= 12'(SEARCH_TARGET));
+  // A search keeps a bit while the count stays at or below its target,
+  // because the ring and the VCO both run faster at higher codes.
+  wire ring_slow = (window_count <= 12'(SEARCH_TARGET));
+  wire tank_slow = (window_count <= 12'(SEARCH_TARGET));
+  wire keep_bit  = (state == TRIM) ? ring_slow : tank_slow;
 
   logic [2:0] search_code;
   logic [1:0] search_bit;
