@@ -170,8 +170,8 @@ module gomlock_ctrl (
     else            late_sample <= up || dn;
   end
 
-  // The late sample is taken again on ref_clk, nine of its ten nanoseconds
-  // later, which gives an edge that lands on the sample time room to settle.
+  // The late sample is retimed on ref_clk nine nanoseconds later, so a flop
+  // that caught an edge of up or dn has time to settle.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       phase_bad <= 1'b0;
@@ -216,7 +216,9 @@ module gomlock_ctrl (
   wire [11:0] lock_error   = distance(window_count, 12'(LOCK_TARGET));
 
   // A search keeps a bit while the count stays at or below its target,
-  // because the ring and the VCO both run faster at higher codes.
+  // because the ring and the VCO both run faster at higher codes. A trial
+  // band outside the prescaler's lock range counts at the ring's own rate,
+  // so its sign is right only while the ring pulls toward the tank.
   wire ring_slow = (window_count <= 12'(SEARCH_TARGET));
   wire tank_slow = (window_count <= 12'(SEARCH_TARGET));
   wire keep_bit  = (state == TRIM) ? ring_slow : tank_slow;
