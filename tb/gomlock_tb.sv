@@ -250,6 +250,7 @@ module gomlock_tb;
     wait_lock(budget_us, reached);
     check(reached, $sformatf("%s: no lock within %.0f us", what, budget_us));
     if (!reached) return;
+    $display("%s: lock after %.2f us with trim %0d, band %0d", what, now_us() - started, trim, band);
 
     wait_us(20.0);
     check(lock && !trim_error, $sformatf("%s: lock %0b, trim_error %0b after 20 us", what, lock, trim_error));
