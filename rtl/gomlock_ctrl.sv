@@ -117,14 +117,17 @@ module gomlock_ctrl (
     end
   end
 
+  wire [7:0] count_low  = last_count[7:0];
+  wire [7:0] count_high = {4'b0000, last_count[11:8]};
+
   always_comb begin
     case (reg_addr)
       ADDR_CTRL:   reg_rdata = {3'b000, 1'b0, manual_band, manual_trim, 1'b0, enable};
       ADDR_TRIM:   reg_rdata = {5'b00000, trim};
       ADDR_BAND:   reg_rdata = {5'b00000, band};
       ADDR_STATUS: reg_rdata = {1'b0, state, band_error, trim_error, lol, lock};
-      ADDR_COUNT0: reg_rdata = last_count[7:0];
-      ADDR_COUNT1: reg_rdata = {4'b0000, last_count[11:8]};
+      ADDR_COUNT0: reg_rdata = count_low;
+      ADDR_COUNT1: reg_rdata = count_high;
       ADDR_DIV:    reg_rdata = {6'b000000, div_code};
       ADDR_ICP:    reg_rdata = {6'b000000, icp_code};
       default:     reg_rdata = 8'h00;

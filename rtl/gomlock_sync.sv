@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// gomlock_sync.sv: two-flop synchroniser and reset synchroniser
+// gomlock_sync.sv: two-flop synchroniser
 // ------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -27,25 +27,3 @@ module gomlock_sync #(
 
 endmodule
 
-
-// Reset is asserted at once and released on the second clock edge, so a
-// domain whose clock is stopped stays in reset until its clock returns.
-module gomlock_reset_sync (
-  input  logic clk,
-  input  logic rst_n,
-  output logic rst_sync_n
-);
-
-  logic meta;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      meta       <= 1'b0;
-      rst_sync_n <= 1'b0;
-    end else begin
-      meta       <= 1'b1;
-      rst_sync_n <= meta;
-    end
-  end
-
-endmodule
