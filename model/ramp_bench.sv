@@ -8,7 +8,7 @@ module ramp_bench;
   import rnm_params::*;
 
   logic       ref_in = 1'b0;
-  logic       rst_n  = 1'b0;
+  logic       rst_n;
   logic       ref_clk, fb_clk, up, dn;
   logic       bias_en, vco_en, inj_en, cp_en, hold;
   logic [2:0] band, trim;
@@ -55,6 +55,8 @@ module ramp_bench;
     if (!$value$plusargs("lock_limit_s=%f", value))    $fatal(1, "bench: no +lock_limit_s");
     lock_limit_ns = 1e9 * value;
 
+    // The reset must fall from unknown, so that the logic's asynchronous resets see an edge
+    rst_n = 1'b0;
     #1;
     dut.temperature_c = start_c;
     #19;

@@ -197,6 +197,38 @@ def step_response(params_json_path, folder, step_s=0.5e-9, length_s=300e-9):
     return after, errors
 
 
+def logic_sources(root=ROOT):
+    """Every source of the logic; gomlock_ctrl.sv must be among them."""
+    sources = sorted((Path(root) / "rtl").glob("*.sv"))
+    if not any(path.name == "gomlock_ctrl.sv" for path in sources):
+        raise ModelError(f"the logic is missing: no {Path(root) / 'rtl' / 'gomlock_ctrl.sv'}")
+    return sources
+
+
+def temperature_ramp(params, folder, logic, start_c, end_c, ramp_s=1e-3, lock_limit_s=300e-6, time_out=TIME_OUT):
+    """Start-up with the logic at start_c, then a ramp to end_c with the codes frozen. Returns the
+    figures that the ramp bench prints; 'locked' is 0 when start-up did not reach lock."""
+    missing = [str(path) for path in logic if not Path(path).exists()]
+    if missing:
+        raise ModelError(f"the logic is missing: {', '.join(missing)}")
+    image = compile_bench(folder, "ramp_bench", logic)
+    lines = run_bench(image, folder, [f"+params={params}", f"+start_c={start_c:g}", f"+end_c={end_c:g}",
+                                      f"+ramp_s={ramp_s:g}", f"+lock_limit_s={lock_limit_s:g}"], "ramp", time_out)
+    found = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].replace("_", "").isalpha():
+            try:
+                found[words[0]] = float(words[1])
+            except ValueError:
+                raise ModelError(f"unreadable model line: {line}") from None
+    if "locked" not in found:
+        raise ModelError("no start-up result in the model's output")
+    if found["locked"] and "losses" not in found:
+        raise ModelError("no loss count in the model's output")
+    return found
+
+
 def edge_lists(lines):
     ref, fb = [], []
     for line in lines:

@@ -7,7 +7,6 @@ import json
 import re
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -24,7 +23,6 @@ RAMP_TIMEOUT = 1200
 # The logic's ICP register resets to code 1, and nothing in start-up changes it
 ICP_CODE = 1
 
-LOGIC = ["gomlock_ctrl.sv", "gomlock_delay.sv", "gomlock_sync.sv", "gomlock_window.sv"]
 
 
 # ---------------------------------------------------------------- other temperatures
@@ -123,36 +121,14 @@ def loop_points(corner, ramps):
 
 def ramp(ctx, corner, name, start, end, trim, band):
     """Start-up with the logic at start, then a 1 ms ramp to end with the codes frozen."""
-    root = ctx["root"]
-    logic = [root / "rtl" / source for source in LOGIC]
-    missing = [str(path) for path in logic if not path.exists()]
-    if missing:
-        raise rnm.ModelError(f"the logic is missing: {', '.join(missing)}")
     folder = ctx["folder"] / f"ramp_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-
     points = [corner.point(start, band, trim), corner.point(end, band, trim)]
     if min(start, end) < corner.main["temp"] < max(start, end):
         points.append(corner.point(corner.main["temp"], corner.main["band_code"], corner.main["trim_code"]))
     params = rnm.write_params(folder / "params.txt", corner.main, points)
-
-    image = rnm.compile_bench(folder, "ramp_bench", logic)
-    lines = rnm.run_bench(image, folder, [f"+params={params}", f"+start_c={start:g}", f"+end_c={end:g}",
-                                          f"+ramp_s={RAMP_S:g}", f"+lock_limit_s={LOCK_LIMIT_S:g}"],
-                          "ramp", RAMP_TIMEOUT)
-    found = {}
-    for line in lines:
-        words = line.split()
-        if len(words) == 2 and re.fullmatch(r"[a-z_]+", words[0]):
-            try:
-                found[words[0]] = float(words[1])
-            except ValueError:
-                continue
-    if "locked" not in found:
-        raise rnm.ModelError(f"ramp {name}: no start-up result in the model's output")
-    if found["locked"] and "losses" not in found:
-        raise rnm.ModelError(f"ramp {name}: no loss count in the model's output")
-    return found
+    logic = rnm.logic_sources(ctx["root"])
+    return rnm.temperature_ramp(params, folder, logic, start, end, RAMP_S, LOCK_LIMIT_S, RAMP_TIMEOUT)
 
 
 # ---------------------------------------------------------------- main

@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------
+# test_model_ramp.py: temperature ramp of the model around the logic
+# ------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from gomlock import rnm
+
+ROOT    = Path(__file__).resolve().parents[1]
+TYPICAL = ROOT / "tests" / "cases" / "model_typical.json"
+RAMP_S  = 100e-6
+
+
+def hot_point(tune_shift_hz=0.0, trim_scale=1.0):
+    """The typical point moved to 125 C: tuning curve shifted, free-running ring scaled."""
+    data = json.loads(TYPICAL.read_text())
+    data["temp"] = 125
+    data["tune_freq_hz"] = [f + tune_shift_hz for f in data["tune_freq_hz"]]
+    data["band_rates_hz"] = [f + tune_shift_hz for f in data["band_rates_hz"]]
+    data["trim_rates_hz"] = [f * trim_scale for f in data["trim_rates_hz"]]
+    return data
+
+
+def run(tmp_path, hot):
+    main = json.loads(TYPICAL.read_text())
+    params = rnm.write_params(tmp_path / "params.txt", main, [main, hot])
+    return rnm.temperature_ramp(params, tmp_path, rnm.logic_sources(), 27, 125, ramp_s=RAMP_S)
+
+
+def test_small_drift_keeps_lock(tmp_path):
+    found = run(tmp_path, hot_point(-30e6, 0.99))
+    assert found["locked"] == 1
+    assert found["losses"] == 0
+    # 30 MHz lower at 140 MHz/V is about 0.21 V higher on vctrl
+    assert found["vctrl_end_v"] - found["vctrl_start_v"] == pytest.approx(0.214, abs=0.02)
+
+
+def test_drift_past_the_window_is_a_loss(tmp_path):
+    found = run(tmp_path, hot_point(-150e6, 1.0))
+    assert found["locked"] == 1
+    assert found["losses"] >= 1
+
+
+def test_ring_drift_past_the_lock_range_is_a_loss(tmp_path):
+    found = run(tmp_path, hot_point(0.0, 1.06))
+    assert found["locked"] == 1
+    assert found["losses"] >= 1
+
+
+def test_missing_logic_fails(tmp_path):
+    with pytest.raises(rnm.ModelError):
+        rnm.logic_sources(tmp_path)
+    main = json.loads(TYPICAL.read_text())
+    params = rnm.write_params(tmp_path / "params.txt", main)
+    with pytest.raises(rnm.ModelError):
+        rnm.temperature_ramp(params, tmp_path, [tmp_path / "absent.sv"], 27, 125, ramp_s=RAMP_S)
