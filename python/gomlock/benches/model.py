@@ -41,17 +41,16 @@ def at_temperature(ctx, temp):
 
 
 class Corner:
-    """Trim rates, band rates and tuning curves at the corner's process and supply, each
-    temperature and code pair simulated once."""
+    """Trim rates and tuning curves at the corner's process and supply, each temperature and
+    code pair simulated once. Away from the corner's own temperature every band is taken to move
+    by the same ratio as the corner's band at VDD/2, which saves a sweep of the eight bands."""
 
     def __init__(self, ctx, main):
         self.ctx = ctx
         self.main = main
         self.contexts = {}
-        self.rates = {}
-        self.curves = {}
-        self.rates[main["temp"]] = (main["trim_rates_hz"], main["band_rates_hz"], main["trim_code"], main["band_code"])
-        self.curves[(main["temp"], main["band_code"], main["trim_code"])] = (main["tune_vctrl_v"], main["tune_freq_hz"])
+        self.rates = {main["temp"]: (main["trim_rates_hz"], main["band_rates_hz"], main["trim_code"], main["band_code"])}
+        self.curves = {(main["temp"], main["band_code"], main["trim_code"]): (main["tune_vctrl_v"], main["tune_freq_hz"])}
 
     def context(self, temp):
         if temp == self.main["temp"]:
@@ -61,12 +60,15 @@ class Corner:
         return self.contexts[temp]
 
     def codes(self, temp):
-        """Trim and band that a start-up at temp chooses: nearest to 100 MHz and to 2.4 GHz."""
+        """Trim rates and band rates at temp, and the trim and band that a start-up there chooses
+        (nearest to 100 MHz and to 2.4 GHz)."""
         if temp not in self.rates:
-            ctx = self.context(temp)
-            trims = list(map(float, characterise.trim_rates(ctx)))
+            trims = list(map(float, characterise.trim_rates(self.context(temp))))
             trim = int(np.argmin(np.abs(np.array(trims) - F_REF)))
-            bands = list(map(float, characterise.band_rates(ctx, trim)))
+            half = self.main["vdd"] / 2
+            volts, freqs = self.curve(temp, self.main["band_code"], trim)
+            ratio = np.interp(half, volts, freqs) / np.interp(half, self.main["tune_vctrl_v"], self.main["tune_freq_hz"])
+            bands = [float(rate * ratio) for rate in self.main["band_rates_hz"]]
             band = int(np.argmin(np.abs(np.array(bands) - F_VCO)))
             self.rates[temp] = (trims, bands, trim, band)
         return self.rates[temp]
