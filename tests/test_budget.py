@@ -165,12 +165,28 @@ def test_edge_jitter_of_a_white_floor():
     assert variance == pytest.approx(1e-16 * bandwidth / slope ** 2, rel=1e-3)
 
 
-def test_vco_phase_of_white_current():
+def flat(level):
+    return lambda f: np.full(np.shape(f), level)
+
+
+def test_vco_phase_of_independent_white_node_currents():
+    """Equal independent noise S on each node splits into S/2 common and S/2 differential."""
     mean, cosines, sines = 2e11, np.array([6e11, 0.0]), np.array([0.0, 1e11])
     freq = np.array([1e5, 1e6])
-    phase = budget.vco_phase(freq, mean, cosines, sines, lambda f: np.full(np.shape(f), 1e-22), CARRIER)
+    phase = budget.vco_phase(freq, mean, cosines, sines, flat(0.5e-22), flat(0.5e-22), CARRIER)
     rms2 = mean ** 2 + (6e11 ** 2 + 1e11 ** 2) / 2
     assert np.allclose(phase, 2 * rms2 * 1e-22 / (2 * np.pi * freq) ** 2)
+
+
+def test_common_noise_sees_the_mean_and_even_terms_only():
+    freq = np.array([1e6])
+    odd = budget.vco_phase(freq, 0.0, np.array([6e11]), np.array([0.0]), flat(1e-22), flat(0.0), CARRIER)
+    assert odd[0] == 0
+    mean = budget.vco_phase(freq, 2e11, np.array([6e11]), np.array([0.0]), flat(1e-22), flat(0.0), CARRIER)
+    assert mean[0] == pytest.approx((2 * 2e11) ** 2 * 1e-22 / (2 * np.pi * 1e6) ** 2)
+    differential = budget.vco_phase(freq, 2e11, np.array([0.0, 3e11]), np.array([0.0, 0.0]),
+                                    flat(0.0), flat(1e-22), CARRIER)
+    assert differential[0] == 0
 
 
 def test_vco_flicker_goes_through_the_mean_only():
@@ -179,12 +195,10 @@ def test_vco_flicker_goes_through_the_mean_only():
     def current(f):
         return 1e-22 + 1e-14 / np.asarray(f)
 
-    with_mean = budget.vco_phase(freq, 1e11, np.array([5e11]), np.array([0.0]), current, CARRIER)
-    without = budget.vco_phase(freq, 0.0, np.array([5e11]), np.array([0.0]), current, CARRIER)
-    slope_with = math.log10(with_mean[0] / with_mean[1])
-    slope_without = math.log10(without[0] / without[1])
-    assert slope_without == pytest.approx(2, abs=1e-6)
-    assert slope_with > 2.5
+    with_mean = budget.vco_phase(freq, 1e11, np.array([5e11]), np.array([0.0]), current, current, CARRIER)
+    without = budget.vco_phase(freq, 0.0, np.array([5e11]), np.array([0.0]), current, current, CARRIER)
+    assert math.log10(without[0] / without[1]) == pytest.approx(2, abs=1e-6)
+    assert math.log10(with_mean[0] / with_mean[1]) > 2.5
 
 
 # ---------------------------------------------------------------- ISF from kicks

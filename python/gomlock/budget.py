@@ -234,10 +234,14 @@ def isf_kicks(time, tank, kicks, charge, cycles_settle=SETTLE):
     if not np.isfinite(period):
         raise BudgetError("the tank does not oscillate")
 
-    bounds = [crossings[0] - period] + list(kicks) + [time[-1]]
+    if kicks.size < 2:
+        raise BudgetError("under two kicks")
+
+    # the window before the first kick is as long as the others, so the start-up stays out of it
+    bounds = [2 * kicks[0] - kicks[1]] + list(kicks) + [time[-1]]
     fits = []
     for index in range(len(bounds) - 1):
-        start = bounds[index] + (cycles_settle * period if index else 0.0)
+        start = bounds[index] + cycles_settle * period
         stop = bounds[index + 1] - 0.5 * period
         chosen = np.nonzero((crossings > start) & (crossings < stop))[0]
         if chosen.size < 3:
@@ -268,15 +272,21 @@ def isf_series(phases, sensitivity, order=HARMONICS):
     return values[0], values[1::2], values[2::2]
 
 
-def vco_phase(freq, mean, cosines, sines, current_density, carrier, nodes=2):
-    """Phase density (rad^2/Hz) of the free-running VCO. Noise near each harmonic n of the carrier
-    turns into phase through the n-th ISF term, and slow noise (flicker) through the mean.
-    current_density(f) is one tank node's noise current (A^2/Hz); the other node is alike and independent."""
+def vco_phase(freq, mean, cosines, sines, common, differential, carrier):
+    """Phase density (rad^2/Hz) of the free-running VCO from the ISF of one tank node (rad/C).
+
+    common(f) and differential(f) are the densities (A^2/Hz) of (i_p + i_n)/2 and (i_p - i_n)/2,
+    the noise currents into the two tank nodes. By symmetry the other node's ISF is this one's half
+    a cycle on, so common noise sees twice the mean and the even terms, differential noise twice the
+    odd terms. Noise near harmonic n of the carrier turns into phase through the n-th term, and slow
+    noise (flicker) through the mean."""
     freq = np.asarray(freq, dtype=float)
-    slow = mean ** 2 * current_density(freq)
-    fast = sum((c ** 2 + s ** 2) / 2 * current_density(np.array([n * carrier]))[0]
-               for n, (c, s) in enumerate(zip(cosines, sines), start=1))
-    return nodes * (slow + fast) / (2 * np.pi * freq) ** 2
+    slow = (2 * mean) ** 2 * common(freq)
+    fast = 0.0
+    for n, (c, s) in enumerate(zip(cosines, sines), start=1):
+        density = common if n % 2 == 0 else differential
+        fast += 4 * (c ** 2 + s ** 2) / 2 * density(np.array([n * carrier]))[0]
+    return (slow + fast) / (2 * np.pi * freq) ** 2
 
 
 def shape(params, freq, sources):
@@ -347,7 +357,7 @@ def levels(name, code):
     return {f"{name}{bit}": (code >> bit) & 1 for bit in range(3)}
 
 
-def vco_lines(params, kicks=None):
+def vco_lines(params):
     """VCO with coil, both dividers and vctrl fed through the loop filter from the preset."""
     lines = bias_lines("v", iref_vco="iref_vco", iref_div="iref_div", iref_psc="iref_psc")
     for port, level in {**levels("band", params["band_code"]), **levels("trim", params["trim_code"])}.items():
@@ -394,22 +404,32 @@ def kick_deck(ctx, params):
     lines = kit_lines(ctx, "VCO impulse sensitivity by charge kicks", coil=True, klu=True)
     lines += vco_lines(params) + [kick_source(kicks)]
     control = [f"tran {step:.4g} {end:.6g} 0 {step:.4g}",
-               "wrdata kicks.txt v(tank_p) v(tank_n) v(xmmd.mod0) v(xpsc.c1)"]
+               "wrdata kicks.txt v(tank_p) v(tank_n) v(xmmd.mod0) v(xpsc.o4p) v(xpsc.o4n) v(xpsc.vbn)"]
     return ngspice.deck(lines, control), kicks
 
 
-def tank_deck(ctx, params, common):
-    """Tank nodes held at their running common mode, so the current into each holding source is the
-    noise that the devices, coil and loads put into that node."""
-    lines = kit_lines(ctx, "VCO tank noise", coil=True)
+def tank_deck(ctx, params, common, converter_common, converter_bias):
+    """Tank nodes held at their running common mode, so the currents into the holding sources are the
+    noise that the devices, coil and loads put into the tank. The prescaler's output converter is
+    copied beside it at its switching point (inputs equal), with its next stage as load."""
+    lines = kit_lines(ctx, "VCO tank and prescaler converter noise", coil=True)
     lines += vco_lines(params)
     lines += [f"vtp tank_p 0 {common:.6g} ac 1",
               f"vtn tank_n 0 {common:.6g}",
-              "hsense sense 0 vtp 1"]
-    control = [f"noise v(sense) vtp {NOISE_SWEEP}",
-               "setplot noise1", "wrdata tank_noise.txt onoise_spectrum", "setplot const",
-               f"noise v(xpsc.c1) vtp {NOISE_SWEEP}",
-               "setplot noise3", "wrdata converter_noise.txt onoise_spectrum"]
+              "hcommon tank_common 0 poly(2) vtp vtn 0 0.5 0.5",
+              "hdiff tank_diff 0 poly(2) vtp vtn 0 0.5 -0.5",
+              f"vconv_p conv_p 0 {converter_common:.6g} ac 1",
+              f"vconv_n conv_n 0 {converter_common:.6g}",
+              f"vconv_bias conv_vbn 0 {converter_bias:.6g}",
+              "xconv conv_p conv_n conv_out conv_vbn vdd 0 psc_conv",
+              "xconv_lp conv_next conv_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 mult=1",
+              "xconv_ln conv_next conv_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=1"]
+    runs = [("tank_common", "v(tank_common) vtp"), ("tank_diff", "v(tank_diff) vtp"),
+            ("converter", "v(conv_out) vconv_p")]
+    control = ["op", "wrdata tank_op.txt v(conv_out) i(vtp) i(vtn)"]
+    for index, (name, probe) in enumerate(runs):
+        control += [f"noise {probe} {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                    f"wrdata {name}_noise.txt onoise_spectrum inoise_spectrum"]
     return ngspice.deck(lines, control)
 
 
@@ -569,19 +589,21 @@ def run_vco(ctx, params, folder):
     tank = table["v(tank_p)"] - table["v(tank_n)"]
     charge = KICK_AMPS * (KICK_FLAT + KICK_RAMP)
     phases, steps, carrier = isf_kicks(time, tank, kicks, charge)
+
     late = time > START
     common = float(np.mean(0.5 * (table["v(tank_p)"][late] + table["v(tank_n)"][late])))
     swing = float(np.ptp(table["v(tank_p)"][late]))
+    ring_p, ring_n = table["v(xpsc.o4p)"][late], table["v(xpsc.o4n)"][late]
+    ring_common = float(np.mean(0.5 * (ring_p + ring_n)))
+    ring_bias = float(np.mean(table["v(xpsc.vbn)"][late]))
 
-    ngspice.run(tank_deck(ctx, params, common), folder, "budget_tank")
-    tank_noise = spectrum(folder / "tank_noise.txt")
-    converter = spectrum(folder / "converter_noise.txt")
-
-    converter_out = table["v(xpsc.c1)"][late]
-    mid = 0.5 * (converter_out.min() + converter_out.max())
+    ngspice.run(tank_deck(ctx, params, common, ring_common, ring_bias), folder, "budget_tank")
     return {"phases": phases, "steps": steps, "carrier": carrier, "common": common, "swing": swing,
-            "tank_noise": tank_noise, "converter_noise": converter,
-            "mod_wave": (time[late], table["v(xmmd.mod0)"][late]), "converter_wave": (time[late], converter_out, mid)}
+            "tank_common": spectrum(folder / "tank_common_noise.txt"),
+            "tank_diff": spectrum(folder / "tank_diff_noise.txt"),
+            "converter": spectrum(folder / "converter_noise.txt"),
+            "mod_wave": (time[late], table["v(xmmd.mod0)"][late]),
+            "ring_wave": (time[late], ring_p - ring_n)}
 
 
 def run_paths(ctx, params, folder):
@@ -641,23 +663,23 @@ def sources(params, paths, vco, freq):
                                                   min(0.5 / rise_time(mod_time, mod_wave, 0.0, params["vdd"]), unity),
                                                   F_REF, freq))
 
-    # prescaler output converter; the ring's own noise near its 600 MHz resonance is held by the
-    # injection, so the converter's noise counts only below half the ring frequency
-    conv_time, conv_wave, conv_mid = vco["converter_wave"]
-    conv = vco["converter_noise"]
-    ring = carrier / 4
-    found["prescaler"] = ("edge", edge_jitter(conv["frequency"], conv["output"],
-                                              slope_at(conv_time, conv_wave, conv_mid), ring / 2, F_REF, freq))
+    # prescaler output converter; the ring's own noise is held by the injection and is left out
+    ring_time, ring_wave = vco["ring_wave"]
+    conv = vco["converter"]
+    found["prescaler"] = ("edge", edge_jitter(conv["frequency"], conv["input"], slope_at(ring_time, ring_wave, 0.0),
+                                              min(0.5 / rise_time(ring_time, ring_wave, ring_wave.min(), ring_wave.max()),
+                                                  unity_frequency(conv)), F_REF, freq))
 
     # VCO
     mean, cosines, sines = isf_series(vco["phases"], vco["steps"])
-    found["VCO"] = ("vco", vco_phase(freq, mean, cosines, sines, tank_current(vco["tank_noise"]), carrier))
+    common, differential = tank_current(vco["tank_common"]), tank_current(vco["tank_diff"])
+    found["VCO"] = ("vco", vco_phase(freq, mean, cosines, sines, common, differential, carrier))
+    free = vco_phase(np.array([1e6]), mean, cosines, sines, common, differential, carrier)[0]
 
     figures = {"pump_on_s": paths["on_time"], "pump_duty": duty,
                "isf_mean_rad_per_c": mean,
                "isf_rms_rad_per_c": math.sqrt(mean ** 2 + 0.5 * float(np.sum(cosines ** 2 + sines ** 2))),
-               "vco_free_1mhz_dbc": float(dbc(vco_phase(np.array([1e6]), mean, cosines, sines,
-                                                        tank_current(vco["tank_noise"]), carrier))[0])}
+               "vco_free_1mhz_dbc": float(dbc(free))}
     return found, figures
 
 
