@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists loop vco prescaler plots test check clean
+.PHONY: all netlists loop loop-full vco prescaler plots test check clean
 
 all: netlists
 
@@ -54,7 +54,14 @@ vco: netlists
 
 loop: netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m gomlock.plots lock $(call SIM,loop)/$(CORNER) doc/lock_transient_$(CORNER).png --label "$(CORNER) corner, schematic"
+	$(PYTHON) -m gomlock.plots lock $(call SIM,loop)/$(CORNER) doc/lock_settling_$(CORNER).png --run settling \
+	  --label "$(CORNER) corner, behavioural VCO and dividers"
+	$(PYTHON) -m gomlock.plots lock $(call SIM,loop)/$(CORNER) doc/lock_transistor_$(CORNER).png --run transistor \
+	  --label "$(CORNER) corner, schematic"
+
+# whole-transistor closed run of 1.5 us at typical, about an hour of one core, kept out of CI
+loop-full: netlists
+	GOMLOCK_LOOP=full signoff sim $(CONFIG) loop --corner typical
 
 # ---------------------------------------------------------------- checks
 

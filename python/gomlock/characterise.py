@@ -19,7 +19,7 @@ TMAX_RF   = 1 / F_VCO / 50
 TMAX_TRIM = 30e-12
 TMAX_PUMP = 25e-12
 
-TRIM_END   = 60e-9
+TRIM_END   = 50e-9
 TRIM_START = 20e-9
 
 BAND_END   = 9e-9

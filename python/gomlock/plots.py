@@ -33,14 +33,19 @@ def tuning(folder, out, label):
 
 # ---------------------------------------------------------------- lock transient
 
-def lock(folder, out, label):
+RUNS = {"settling":   ("settle.txt", "settle_phase_error.txt"),
+        "transistor": ("transistor.txt", "phase_error.txt")}
+
+
+def lock(folder, out, label, run="settling"):
     folder = Path(folder)
-    table = ngspice.read_table(folder / "loop.txt")
-    errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
+    waveform, trajectory = RUNS[run]
+    table = ngspice.read_table(folder / waveform)
+    errors = np.loadtxt(folder / trajectory, ndmin=2)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     upper.plot(table["time"] * 1e6, table["v(vctrl)"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Lock transient, {label}")
+    upper.set_title(f"Lock transient, {run} run, {label}")
     upper.grid(alpha=0.3)
     lower.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, marker=".", linewidth=0.8)
     lower.axhline(50, color="0.6", linestyle="--")
@@ -58,8 +63,12 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("out")
     parser.add_argument("--label", default="")
+    parser.add_argument("--run", choices=sorted(RUNS), default="settling")
     options = parser.parse_args()
-    {"tuning": tuning, "lock": lock}[options.kind](options.folder, options.out, options.label)
+    if options.kind == "lock":
+        lock(options.folder, options.out, options.label, options.run)
+    else:
+        tuning(options.folder, options.out, options.label)
 
 
 if __name__ == "__main__":
