@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,10 +26,10 @@ GAP       = 12             # VCO cycles between kicks
 SETTLE    = 6              # cycles left out after a kick while the amplitude recovers
 START     = 30e-9          # tank and vctrl settle before the first kick
 HARMONICS = 4              # ISF Fourier terms fitted besides the mean
-STEPS     = 100            # time steps a VCO cycle for the kick run
+STEPS     = 200            # time steps a VCO cycle in the kick run
 
 REF_EDGE  = 100e-12        # rise and fall of the reference source, as in the loop bench
-SOURCE    = 50             # ohm, the reference source and the clock drives
+SOURCE    = 50             # ohm, reference source impedance
 
 # ngspice writes noise spectra as densities (V/sqrt(Hz)); they are squared where read
 NOISE_SWEEP = "dec 20 1k 100g"
@@ -54,6 +53,15 @@ CODES   = ("band_code", "trim_code")
 FILTER  = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
 
 
+def _array(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise BudgetError(f"{what} is empty or not 1-D")
+    if not np.all(np.isfinite(values)):
+        raise BudgetError(f"{what} holds NaN or inf")
+    return values
+
+
 def _number(value, what, positive=True):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise BudgetError(f"{what} is not a number: {value!r}")
@@ -66,7 +74,7 @@ def _number(value, what, positive=True):
 
 
 def check_params(params):
-    """The characterisation values that the budget needs, checked. Anything missing or garbled raises."""
+    """The characterisation values that the budget uses. Anything missing or garbled raises."""
     if not isinstance(params, dict):
         raise BudgetError("the characterisation is not a table")
     missing = [key for key in (*NUMBERS, *CODES, "filter") if key not in params]
@@ -123,7 +131,7 @@ def filter_impedance(filt, load_f, freq):
 
 
 def open_loop(params, freq):
-    """Loop gain with the divider: pump (A/rad), filter, VCO (rad/s/V) over s, 1/N and the feedback delay."""
+    """Open-loop gain: pump (A/rad), filter, VCO over s, 1/N and the feedback delay."""
     freq = np.asarray(freq, dtype=float)
     s = 2j * np.pi * freq
     z = filter_impedance(params["filter"], params["vctrl_load_f"], freq)
@@ -156,9 +164,9 @@ def crossover(params):
 # ---------------------------------------------------------------- integration
 
 def integrate(freq, density, low=F_LOW, high=F_HIGH):
-    """Integral of a one-sided density between low and high, log-log interpolated onto a fine grid."""
-    freq = measure._finite(freq, "frequency")
-    density = measure._finite(density, "density")
+    """Integral of a one-sided density from low to high, log-log interpolated onto a fine grid."""
+    freq = _array(freq, "frequency")
+    density = _array(density, "density")
     if freq.size != density.size or freq.size < 2:
         raise BudgetError("frequency and density differ in length or have under two points")
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
@@ -187,8 +195,8 @@ def dbc(phase_density):
 # ---------------------------------------------------------------- source models
 
 def gated(freq, density, duty, white):
-    """Noise that reaches the filter only during the pump's on-time each reference cycle.
-    Slow noise passes at duty squared; the white floor folds in at duty (1 - duty)."""
+    """Pump noise reaches the filter only during the on-time of each reference cycle. Slow noise
+    passes at duty squared and the white floor folds in at duty times (1 - duty)."""
     duty = _number(duty, "duty")
     if duty >= 1:
         raise BudgetError(f"duty must be under 1, got {duty}")
@@ -197,7 +205,7 @@ def gated(freq, density, duty, white):
 
 
 def white_floor(freq, density, low, high):
-    """Mean density between low and high, the floor of a spectrum past its flicker corner."""
+    """Mean density from low to high."""
     freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
     inside = (freq >= low) & (freq <= high)
     if np.count_nonzero(inside) < 2:
@@ -206,11 +214,10 @@ def white_floor(freq, density, low, high):
 
 
 def edge_jitter(freq, density, slope, bandwidth, sample, offsets):
-    """Time-jitter density (s^2/Hz) of an edge sampled once a period 1/sample. The noise voltage
-    density at the switching point is divided by the slope there; what lies above sample/2, up to
-    the edge's own bandwidth, folds flat into the band."""
-    freq = measure._finite(freq, "frequency")
-    density = measure._finite(density, "density")
+    """Time-jitter density (s^2/Hz) of an edge that the detector samples once a period. Noise above
+    half the sampling rate, up to the edge's own bandwidth, folds flat into the band."""
+    freq = _array(freq, "frequency")
+    density = _array(density, "density")
     slope = _number(abs(slope), "slope")
     offsets = np.asarray(offsets, dtype=float)
     if offsets[-1] > sample / 2:
@@ -221,13 +228,12 @@ def edge_jitter(freq, density, slope, bandwidth, sample, offsets):
 
 
 def isf_kicks(time, tank, kicks, charge, cycles_settle=SETTLE):
-    """Phase step per unit charge (rad/C) of each kick and the oscillator phase at which it landed.
-
-    Rising zero crossings of the differential tank are fitted line by line between kicks (edge time
-    against edge count). The step is the jump of the fitted cycle count at the kick's centre."""
+    """Phase step per unit charge (rad/C) of each kick, the tank phase where it landed, and the
+    frequency. Crossing times are fitted against crossing count between kicks, and the step is the
+    jump of the fitted count at the kick's centre."""
     charge = _number(charge, "kick charge")
     crossings = measure.edges(time, tank, 0.0)
-    kicks = measure._finite(kicks, "kick times")
+    kicks = _array(kicks, "kick times")
     if np.any(np.diff(kicks) <= 0):
         raise BudgetError("kick times must rise")
     period = np.median(np.diff(crossings)) if crossings.size > 2 else float("nan")
@@ -260,9 +266,9 @@ def isf_kicks(time, tank, kicks, charge, cycles_settle=SETTLE):
 
 
 def isf_series(phases, sensitivity, order=HARMONICS):
-    """Least-squares Fourier series of the sensitivity: the mean and the cosine and sine terms."""
-    phases = measure._finite(phases, "kick phases")
-    sensitivity = measure._finite(sensitivity, "sensitivity")
+    """Least-squares Fourier series of the ISF: mean, cosine and sine terms."""
+    phases = _array(phases, "kick phases")
+    sensitivity = _array(sensitivity, "sensitivity")
     if phases.size != sensitivity.size or phases.size < 2 * order + 3:
         raise BudgetError(f"{phases.size} kicks are too few for {order} harmonics")
     columns = [np.ones_like(phases)]
@@ -273,13 +279,11 @@ def isf_series(phases, sensitivity, order=HARMONICS):
 
 
 def vco_phase(freq, mean, cosines, sines, common, differential, carrier):
-    """Phase density (rad^2/Hz) of the free-running VCO from the ISF of one tank node (rad/C).
+    """Phase density (rad^2/Hz) of the free-running VCO from the ISF of tank_p (rad/C).
 
-    common(f) and differential(f) are the densities (A^2/Hz) of (i_p + i_n)/2 and (i_p - i_n)/2,
-    the noise currents into the two tank nodes. By symmetry the other node's ISF is this one's half
-    a cycle on, so common noise sees twice the mean and the even terms, differential noise twice the
-    odd terms. Noise near harmonic n of the carrier turns into phase through the n-th term, and slow
-    noise (flicker) through the mean."""
+    common(f) and differential(f) are the densities (A^2/Hz) of (i_p + i_n)/2 and (i_p - i_n)/2.
+    The ISF of tank_n is that of tank_p half a cycle later, so common noise sees twice the mean and
+    the even terms, and differential noise twice the odd terms."""
     freq = np.asarray(freq, dtype=float)
     slow = (2 * mean) ** 2 * common(freq)
     fast = 0.0
@@ -290,9 +294,8 @@ def vco_phase(freq, mean, cosines, sines, common, differential, carrier):
 
 
 def shape(params, freq, sources):
-    """Output phase density of each source through the loop. sources maps a name to (kind, density):
-    'pump' (A^2/Hz at the filter input), 'vctrl' (V^2/Hz at vctrl with the pump open),
-    'edge' (s^2/Hz of a detector input edge) or 'vco' (rad^2/Hz free running)."""
+    """Output phase density of each source through the loop. Kinds: pump (A^2/Hz into the filter),
+    vctrl (V^2/Hz, pump open), edge (s^2/Hz at a detector input) and vco (rad^2/Hz, free running)."""
     low, high = closed_loop(open_loop(params, freq))
     carrier = params["n_div"] * F_REF
     detector = params["icp_a"] / (2 * np.pi)
@@ -313,7 +316,7 @@ def shape(params, freq, sources):
 
 
 def summarise(params, freq, shaped):
-    """Jitter of each source and of their root-sum-square, all taken as independent."""
+    """Jitter of each source and their root-sum-square."""
     carrier = params["n_div"] * F_REF
     each = {name: jitter_from_phase(freq, density, carrier) for name, density in shaped.items()}
     total = math.sqrt(sum(value ** 2 for value in each.values()))
@@ -323,7 +326,7 @@ def summarise(params, freq, shaped):
 # ---------------------------------------------------------------- decks
 
 def side(capacitance):
-    """Square cap_mim_m3_1 side (um) for a capacitance, at the kit's 2 fF/um^2 and 0.15 um edge growth."""
+    """Side (um) of a square cap_mim_m3_1, at the kit's 2 fF/um^2 and 0.15 um edge growth."""
     return math.sqrt(capacitance / 2e-15) - 0.15
 
 
@@ -338,11 +341,11 @@ def kit_lines(ctx, title, coil=False, klu=False):
 
 
 def bias_lines(prefix, iref_cp=None, iref_vco=None, iref_div=None, iref_psc=None):
-    """The bias cell with kit diodes on every output that the deck does not use."""
+    """The bias cell with a kit diode on each output that the deck leaves unused."""
     nodes = {"cp": iref_cp, "vco": iref_vco, "div": iref_div, "psc": iref_psc}
     names = {key: node or f"{prefix}_iref_{key}" for key, node in nodes.items()}
     lines = [f"x{prefix}_bias bias_en {names['cp']} {names['vco']} {names['div']} {names['psc']} vdd 0 bias"]
-    # sourcing outputs into an NMOS diode, the VCO's sinking output from a PMOS diode, near their cells' inputs
+    # diodes near the input devices of the cells they stand for
     for key in ("cp", "div", "psc"):
         if nodes[key] is None:
             lines.append(f"x{prefix}_load_{key} {names[key]} {names[key]} 0 0 sky130_fd_pr__nfet_01v8 "
@@ -358,7 +361,7 @@ def levels(name, code):
 
 
 def vco_lines(params):
-    """VCO with coil, both dividers and vctrl fed through the loop filter from the preset."""
+    """VCO, coil and both dividers, with vctrl fed from the preset through the loop filter."""
     lines = bias_lines("v", iref_vco="iref_vco", iref_div="iref_div", iref_psc="iref_psc")
     for port, level in {**levels("band", params["band_code"]), **levels("trim", params["trim_code"])}.items():
         lines.append(f"v{port} {port} 0 {level * params['vdd']:.4g}")
@@ -409,9 +412,9 @@ def kick_deck(ctx, params):
 
 
 def tank_deck(ctx, params, common, converter_common, converter_bias):
-    """Tank nodes held at their running common mode, so the currents into the holding sources are the
-    noise that the devices, coil and loads put into the tank. The prescaler's output converter is
-    copied beside it at its switching point (inputs equal), with its next stage as load."""
+    """Both tank nodes are held at the running common mode, so the currents into the holding sources
+    are the noise of the devices, coil and loads. A second prescaler converter stands beside it at
+    its switching point (inputs equal), with its next stage as load."""
     lines = kit_lines(ctx, "VCO tank and prescaler converter noise", coil=True)
     lines += vco_lines(params)
     lines += [f"vtp tank_p 0 {common:.6g} ac 1",
@@ -422,8 +425,10 @@ def tank_deck(ctx, params, common, converter_common, converter_bias):
               f"vconv_n conv_n 0 {converter_common:.6g}",
               f"vconv_bias conv_vbn 0 {converter_bias:.6g}",
               "xconv conv_p conv_n conv_out conv_vbn vdd 0 psc_conv",
-              "xconv_lp conv_next conv_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 mult=1",
-              "xconv_ln conv_next conv_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=1"]
+              "xconv_lp conv_next conv_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 "
+              "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1",
+              "xconv_ln conv_next conv_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 "
+              "ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1"]
     runs = [("tank_common", "v(tank_common) vtp"), ("tank_diff", "v(tank_diff) vtp"),
             ("converter", "v(conv_out) vconv_p")]
     control = ["op", "wrdata tank_op.txt v(conv_out) i(vtp) i(vtn)"]
@@ -434,7 +439,7 @@ def tank_deck(ctx, params, common, converter_common, converter_bias):
 
 
 def path_lines(level="0"):
-    """Reference path, ref_buf into the detector's ref input, driven through a noiseless 50 ohm source."""
+    """ref_buf into the detector's ref input, from a noiseless 50 ohm source."""
     return [f"vref_src ref_src 0 {level} ac 1",
             f"rref ref_src ref_in {SOURCE} noisy=0",
             "xref ref_in ref_clk vdd 0 ref_buf",
@@ -442,8 +447,8 @@ def path_lines(level="0"):
 
 
 def pump_lines(params):
-    """Pump with both sources steered to the output, held at the preset vctrl, and the filter
-    on its own, with the VCO's vctrl load and a 1 Tohm noiseless bias in place of the open pump."""
+    """The pump with both sources steered to its output, held at the preset vctrl, and the filter
+    alone with the VCO's vctrl load. A noiseless 1 Tohm resistor gives the open pump node its DC."""
     code = params["icp_code"]
     load = side(params["vctrl_load_f"])
     lines = bias_lines("p", iref_cp="iref_cp")
@@ -463,7 +468,7 @@ def pump_lines(params):
 
 
 def sweep_deck(ctx, window=None, step=5e-3):
-    """DC transfer of the reference path, over the rails or over a window around a first trip."""
+    """DC transfer of the reference path, rail to rail or over a window."""
     window = window or (0.0, ctx["vdd"])
     lines = kit_lines(ctx, "reference path, DC transfer") + path_lines()
     control = [f"dc vref_src {window[0]:.6g} {window[1]:.6g} {step:.3g}", f"wrdata ref_dc.txt v({REF_NODE})"]
@@ -532,9 +537,8 @@ def unity_frequency(noise):
 
 
 def trip(table, name, level, near=None):
-    """Input level where the output rises through level in a DC sweep. The TSPC divider's DC transfer
-    has extra solutions near the rails, so the rising crossing nearest the middle of the sweep (or
-    nearest a given level) is taken."""
+    """Input level where the output rises through level in a DC sweep: the rising crossing nearest
+    to near, or to the middle of the sweep."""
     if name not in table or len(table) < 2:
         raise BudgetError(f"the sweep table lacks {name}")
     source = table[list(table)[0]]
@@ -700,6 +704,7 @@ def jitter(ctx, params, folder):
 
     Returns (jitter_s, table). table holds the offsets, L(f) in dBc/Hz of each source and of the
     total at the VCO, each source's jitter, and the loop and extraction figures behind them."""
+    label = params.get("corner", ctx.get("corner", "")) if isinstance(params, dict) else ""
     params = check_params(params)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -723,7 +728,7 @@ def jitter(ctx, params, folder):
              "total_dbc": dbc(sum(shaped.values())),
              "jitter_s": each,
              "figures": figures}
-    plot(table, folder / "phase_noise.png", f"{params.get('corner', ctx.get('corner', ''))}")
+    plot(table, folder / "phase_noise.png", label)
     return total, table
 
 
