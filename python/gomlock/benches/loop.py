@@ -28,6 +28,8 @@ SETTLE_END  = 2.05e-6
 START_MIN   = 12e-9
 START_END   = 35e-9
 AFTER_STEP  = 300e-9
+CHARGE_END  = 20e-9
+WIRE_VCTRL  = 40e-15
 SWING_MIN   = 0.4
 POWER_SPAN  = 100e-9
 
@@ -152,11 +154,7 @@ def levels_for(char):
     return levels
 
 
-def filter_nodes():
-    return ["xtop.cp_out", "vctrl", "xtop.xlf.z"]
-
-
-def top_deck(ctx, char, reference, enable, end, tmax):
+def top_deck(ctx, char, reference, enable, end, tmax, preset=None):
     """The top cell started from its operating point with the VCO disabled, then enabled at once,
     as the sequencer enables it in BAND. With vco_en low the operating point is unique; with it high
     gmin stepping has landed in a state with the VCO's enable inverter half on."""
@@ -181,7 +179,7 @@ def top_deck(ctx, char, reference, enable, end, tmax):
             lines.append(f"v{param_name(port)} {port} 0 {levels[port] * ctx['vdd']:.4g}")
     lines += ["",
               "* reference through 50 ohm",
-              *(clock_source("ref", "ref_in", reference) if reference is not None else ["vref ref_in 0 0"]),
+              *clock_source("ref", "ref_in", reference if reference is not None else 1.0),
               "",
               "* output loads",
               "cload_i  ck_i  0 100f",
@@ -191,10 +189,27 @@ def top_deck(ctx, char, reference, enable, end, tmax):
               "",
               "* 0.5 pC into one side starts the tank",
               "ikick 0 xtop.tank_p pulse(0 5m 0.3n 20p 20p 100p)",
-              filter_ics(filter_nodes(), char["vctrl_preset_v"])]
+              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in (preset or start_charge(char)).items())]
     control = [f"tran {tmax:.3g} {end:.6g} 0 {tmax:.3g}",
-               "wrdata top.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.tank_p) v(xtop.tank_n) i(vdd)"]
+               "wrdata top.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlf.z) v(xtop.tank_p) v(xtop.tank_n) i(vdd)"]
     return ngspice.deck(lines, control)
+
+
+def start_charge(char, injected=0.0):
+    """Filter node voltages at t = 0. The tank's start puts charge on vctrl through the varactor,
+    so C2 and C3 start low by that charge, and vctrl then reaches the preset with C1 already there."""
+    values = char["filter"]
+    near = values["c2_f"] + values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL
+    preset = char["vctrl_preset_v"]
+    return {"xtop.cp_out": preset - injected / near, "vctrl": preset - injected / near, "xtop.xlf.z": preset}
+
+
+def injected_charge(char, table):
+    """Charge that the start put on the filter, from its node voltages at the end of a start run."""
+    values = char["filter"]
+    near = values["c2_f"] + values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL
+    preset = char["vctrl_preset_v"]
+    return float(near * (table["v(vctrl)"][-1] - preset) + values["c1_f"] * (table["v(xtop.xlf.z)"][-1] - preset))
 
 
 def start_check(ctx, table, fb):
@@ -216,7 +231,14 @@ def start_check(ctx, table, fb):
 
 def transistor_run(ctx, char):
     half = ctx["vdd"] / 2
-    ngspice.run(top_deck(ctx, char, None, None, START_END, TMAX_RF), ctx["folder"], "start")
+
+    # charge that the tank's start puts on vctrl, with every filter node at the preset
+    ngspice.run(top_deck(ctx, char, None, None, CHARGE_END, TMAX_RF), ctx["folder"], "charge")
+    injected = injected_charge(char, ngspice.read_table(ctx["folder"] / "top.txt"))
+    preset = start_charge(char, injected)
+
+    # start with that charge taken off, checked before the reference starts
+    ngspice.run(top_deck(ctx, char, None, None, START_END, TMAX_RF, preset), ctx["folder"], "start")
     table = ngspice.read_table(ctx["folder"] / "top.txt")
     fb = measure.edges(table["time"], table["v(fb_clk)"], half)
     swing = start_check(ctx, table, fb)
@@ -229,10 +251,12 @@ def transistor_run(ctx, char):
     source_edge = first_ref + STEP - char["delay_ref_s"] - EDGE / 2
     enable = first_ref + STEP + 3e-9
     end = first_ref + PERIOD + AFTER_STEP + 2e-9
-    ngspice.run(top_deck(ctx, char, source_edge, enable, end, TMAX_RF), ctx["folder"], "transistor")
+    ngspice.run(top_deck(ctx, char, source_edge, enable, end, TMAX_RF, preset), ctx["folder"], "transistor")
     table = ngspice.read_table(ctx["folder"] / "top.txt")
     (ctx["folder"] / "top.txt").rename(ctx["folder"] / "transistor.txt")
-    return judge_transistor(ctx, char, table, enable, swing, start_vctrl)
+    figures, ref, errors = judge_transistor(ctx, char, table, enable, swing, start_vctrl)
+    figures["start_charge_pc"] = injected * 1e12
+    return figures, ref, errors
 
 
 def judge_transistor(ctx, char, table, enable, swing, start_vctrl):
