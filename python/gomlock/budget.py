@@ -783,13 +783,21 @@ def main(argv=None):
     parser.add_argument("params", help="characterisation JSON")
     parser.add_argument("folder", help="run folder")
     options = parser.parse_args(argv)
+    load_params(options.params)
     raw = json.loads(Path(options.params).read_text())
-    check_params(raw)
     ctx = local_context(Path.cwd(), options.folder, raw)
     total, table = jitter(ctx, raw, options.folder)
+
+    # table by source
+    freq = table["frequency_hz"]
+    columns = [int(np.argmin(np.abs(freq - offset))) for offset in (1e5, 1e6, 1e7)]
     print(f"* {ESTIMATE}")
+    print(f"* {'source':28s} {'jitter fs':>10s} {'L(100k)':>9s} {'L(1M)':>9s} {'L(10M)':>9s}")
     for name, value in table["jitter_s"].items():
-        print(f"* {name:28s} {value * 1e15:9.1f} fs")
+        levels = " ".join(f"{table['phase_noise_dbc'][name][i]:9.1f}" for i in columns)
+        print(f"* {name:28s} {value * 1e15:10.1f} {levels}")
+    print(f"* {'total':28s} {total * 1e15:10.1f} " + " ".join(f"{table['total_dbc'][i]:9.1f}" for i in columns))
+
     ngspice.report("jitter_ps", total * 1e12)
     for name, value in table["figures"].items():
         ngspice.report(name, value)
