@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -774,6 +775,12 @@ def local_context(root, folder, params):
     header.write_text(kit.read_text() + f".temp {params['temp']}\n.param vdd={params['vdd']}\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join(cell.read_text() for cell in cells))
+
+    # the same start-up settings as signoff's runs; without ng_nomodcheck the slow corner's models
+    # stop ngspice at 125 C on a negative Pclm in the prescaler's long start-up device
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                       "set numdgt=10\nset ngbehavior=hsa\n")
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(folder))
     return {"header": header, "netlist": netlist, "folder": folder, "corner": params.get("corner", process),
             "process": process, "vdd": params["vdd"], "temp": params["temp"], "root": root}
 
