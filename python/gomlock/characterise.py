@@ -19,7 +19,7 @@ TMAX_RF   = 1 / F_VCO / 50
 TMAX_TRIM = 30e-12
 TMAX_PUMP = 25e-12
 
-TRIM_END   = 50e-9
+TRIM_END   = 60e-9
 TRIM_START = 20e-9
 
 BAND_END   = 9e-9
@@ -113,7 +113,14 @@ def oscillator(vctrl_node):
             "cw_q_n    q_n    0  15f",
             "",
             "* 0.5 pC into one side starts the tank",
-            "ikick 0 tank_p pulse(0 5m 0.1n 20p 20p 100p)"]
+            "ikick 0 tank_p pulse(0 5m 0.1n 20p 20p 100p)",
+            prescaler_nodeset("xpsc")]
+
+
+def prescaler_nodeset(instance):
+    """The compensation generator also has an off state, and the operating point can land in it,
+    after which the ring takes about 200 ns to start. This steers the operating point to the on state."""
+    return f".nodeset v({instance}.vctrl)=0.85 v({instance}.pb)=0.66"
 
 
 def check_swing(tank_p, tank_n, what):
@@ -139,7 +146,8 @@ def trim_rates(ctx):
         "xmmd  clk600 on off fb_clk vdd 0 mmd",
         "xpfd  off fb_clk up upb dn dnb vdd 0 pfd",
         "cw_clk600 clk600 0 10f",
-        "cw_fb_clk fb_clk 0 20f"]
+        "cw_fb_clk fb_clk 0 20f",
+        prescaler_nodeset("xpsc")]
     control = []
     for code in range(CODES):
         control += alter_code("trim", code)

@@ -189,6 +189,7 @@ def top_deck(ctx, char, reference, enable, end, tmax, preset=None):
               "",
               "* 0.5 pC into one side starts the tank",
               "ikick 0 xtop.tank_p pulse(0 5m 0.3n 20p 20p 100p)",
+              characterise.prescaler_nodeset("xtop.xpsc"),
               ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in (preset or start_charge(char)).items())]
     control = [f"tran {tmax:.3g} {end:.6g} 0 {tmax:.3g}",
                "wrdata top.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlf.z) v(xtop.tank_p) v(xtop.tank_n) i(vdd)"]
