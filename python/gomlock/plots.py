@@ -43,7 +43,12 @@ def lock(folder, out, label, run="settling"):
     table = ngspice.read_table(folder / waveform)
     errors = np.loadtxt(folder / trajectory, ndmin=2)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    upper.plot(table["time"] * 1e6, table["v(vctrl)"], linewidth=0.8)
+    time, vctrl = table["time"], table["v(vctrl)"]
+    upper.plot(time * 1e6, vctrl, linewidth=0.5, color="0.75", label="vctrl")
+    grid = np.arange(time[0], time[-1], 10e-12)
+    mean = np.convolve(np.interp(grid, time, vctrl), np.ones(200) / 200, mode="same")
+    upper.plot(grid[100:-100] * 1e6, mean[100:-100], linewidth=0.9, label="mean over 2 ns")
+    upper.legend(fontsize=7)
     upper.set_ylabel("vctrl (V)")
     upper.set_title(f"Lock transient, {run} run, {label}")
     upper.grid(alpha=0.3)
