@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import importlib
+import importlib.util
 import json
 import re
 import resource
@@ -181,10 +182,7 @@ def main():
     (ctx["folder"] / "loop_points.json").write_text(json.dumps(figures, indent=2) + "\n")
 
     # noise budget
-    try:
-        budget = importlib.import_module("gomlock.budget")
-    except ImportError:
-        budget = None
+    budget = importlib.import_module("gomlock.budget") if importlib.util.find_spec("gomlock.budget") else None
     if budget is None or not hasattr(budget, "jitter"):
         print("model bench: no noise budget (gomlock.budget.jitter), jitter_ps not printed", file=sys.stderr)
     else:
@@ -204,6 +202,9 @@ def main():
             losses += 1
             continue
         losses += int(found["losses"])
+        if (int(found["band_code"]), int(found["trim_code"])) != (band, trim):
+            print(f"model bench: ramp {name} started in band {int(found['band_code'])} and trim "
+                  f"{int(found['trim_code'])}, its loop figures are for band {band} and trim {trim}", file=sys.stderr)
         for key in ("lock_time_s", "vctrl_start_v", "vctrl_end_v", "vctrl_low_v", "vctrl_high_v", "peak_error_s"):
             ngspice.report(f"ramp_{name}_{key}", found[key])
         for key in ("band_code", "trim_code", "losses"):
