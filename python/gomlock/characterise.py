@@ -19,8 +19,8 @@ TMAX_RF   = 1 / F_VCO / 50
 TMAX_TRIM = 30e-12
 TMAX_PUMP = 25e-12
 
-TRIM_END   = 60e-9
-TRIM_START = 20e-9
+TRIM_END   = 45e-9
+TRIM_START = 12e-9
 
 BAND_END   = 9e-9
 BAND_START = 4e-9
@@ -147,6 +147,9 @@ def trim_rates(ctx):
         "xpfd  off fb_clk up upb dn dnb vdd 0 pfd",
         "cw_clk600 clk600 0 10f",
         "cw_fb_clk fb_clk 0 20f",
+        "",
+        "* 30 uA for 0.3 ns into one ring node, since a balanced ring with no injection can sit still",
+        "ikick xpsc.o1p 0 pulse(0 30u 0.1n 0.1n 0.1n 0.3n)",
         prescaler_nodeset("xpsc")]
     control = []
     for code in range(CODES):
