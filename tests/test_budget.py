@@ -189,6 +189,14 @@ def test_common_noise_sees_the_mean_and_even_terms_only():
     assert differential[0] == 0
 
 
+def test_pushing_figure_replaces_twice_the_mean():
+    freq = np.array([1e6])
+    default = budget.vco_phase(freq, 2e11, np.array([0.0]), np.array([0.0]), flat(1e-22), flat(0.0), CARRIER)
+    pushed = budget.vco_phase(freq, 2e11, np.array([0.0]), np.array([0.0]), flat(1e-22), flat(0.0), CARRIER,
+                              slow=6e11)
+    assert pushed[0] / default[0] == pytest.approx((6e11 / 4e11) ** 2)
+
+
 def test_vco_flicker_goes_through_the_mean_only():
     freq = np.array([1e4, 1e5])
 
@@ -231,6 +239,29 @@ def test_isf_recovered_from_synthetic_kicks(sign):
     assert cosines[0] == pytest.approx(sign * 4e11, rel=0.02)
     assert sines[0] == pytest.approx(sign * -2e11, rel=0.02)
     assert np.all(np.abs(cosines[1:]) < 5e9)
+
+
+def stepped_tank(shift, step=50e-9, end=80e-9):
+    """A unit sine at 2.4 GHz whose frequency moves by shift at step, settling over 2 ns."""
+    time = np.arange(0, end, 1 / CARRIER / 100)
+    rate = CARRIER + shift * np.clip((time - step) / 2e-9, 0, 1)
+    phase = 2 * np.pi * np.cumsum(rate) * (time[1] - time[0])
+    return time, np.sin(phase)
+
+
+@pytest.mark.parametrize("shift, current", [(-1.1e6, 20e-6), (1.1e6, 20e-6), (-1.1e6, -20e-6)])
+def test_pushing_of_a_known_frequency_step(shift, current):
+    time, tank = stepped_tank(shift)
+    value = budget.pushing(time, tank, 50e-9, current)
+    assert value == pytest.approx(2 * np.pi * shift / current, rel=0.01)
+
+
+def test_pushing_needs_its_windows():
+    time, tank = stepped_tank(1e6, end=60e-9)
+    with pytest.raises(BudgetError):
+        budget.pushing(time, tank, 50e-9, 20e-6)
+    with pytest.raises(BudgetError):
+        budget.pushing(*stepped_tank(1e6), 50e-9, 0.0)
 
 
 def test_isf_needs_an_oscillation_and_enough_kicks():

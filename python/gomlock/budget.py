@@ -27,6 +27,9 @@ GAP       = 12             # VCO cycles between kicks
 SETTLE    = 6              # cycles left out after a kick while the amplitude recovers
 START     = 30e-9          # tank and vctrl settle before the first kick
 HARMONICS = 4              # ISF Fourier terms fitted besides the mean
+PUSH      = 20e-6          # common current step into each tank node after the kicks
+PUSH_WAIT = 15e-9          # vctrl through R3 and the tail bias recover within a few ns
+PUSH_READ = 10e-9
 STEPS     = 200            # time steps a VCO cycle in the kick run
 
 REF_EDGE  = 100e-12        # rise and fall of the reference source, as in the loop bench
@@ -228,7 +231,7 @@ def edge_jitter(freq, density, slope, bandwidth, sample, offsets):
     return (direct + 2 * folded / sample) / slope ** 2
 
 
-def isf_kicks(time, tank, kicks, charge, cycles_settle=SETTLE):
+def isf_kicks(time, tank, kicks, charge, cycles_settle=SETTLE, end=None):
     """Phase step per unit charge (rad/C) of each kick, the tank phase where it landed, and the
     frequency. Crossing times are fitted against crossing count between kicks, and the step is the
     jump of the fitted count at the kick's centre."""
@@ -245,7 +248,7 @@ def isf_kicks(time, tank, kicks, charge, cycles_settle=SETTLE):
         raise BudgetError("under two kicks")
 
     # the window before the first kick is as long as the others, so the start-up stays out of it
-    bounds = [2 * kicks[0] - kicks[1]] + list(kicks) + [time[-1]]
+    bounds = [2 * kicks[0] - kicks[1]] + list(kicks) + [time[-1] if end is None else end]
     fits = []
     for index in range(len(bounds) - 1):
         start = bounds[index] + cycles_settle * period
@@ -266,6 +269,22 @@ def isf_kicks(time, tank, kicks, charge, cycles_settle=SETTLE):
     return np.array(phases), np.array(steps), 1 / period
 
 
+def pushing(time, tank, step, current, wait=PUSH_WAIT, read=PUSH_READ):
+    """Slow sensitivity (rad/C) to a common current into both tank nodes, from the frequency just
+    before a current step and once it has settled. Kicks settle in a few cycles and miss the slower
+    recovery of vctrl and the tail bias, which slow noise sees in full."""
+    current = _number(current, "push current", positive=False)
+    if current == 0:
+        raise BudgetError("the push current is zero")
+    if time[0] > step - read or time[-1] < step + wait + read:
+        raise BudgetError("the run does not cover the push step and its reading windows")
+    early = (time >= step - read) & (time <= step)
+    late = (time >= step + wait) & (time <= step + wait + read)
+    before = measure.frequency(time[early], tank[early], 0.0)
+    after = measure.frequency(time[late], tank[late], 0.0)
+    return 2 * np.pi * (after - before) / current
+
+
 def isf_series(phases, sensitivity, order=HARMONICS):
     """Least-squares Fourier series of the ISF: mean, cosine and sine terms."""
     phases = _array(phases, "kick phases")
@@ -279,19 +298,21 @@ def isf_series(phases, sensitivity, order=HARMONICS):
     return values[0], values[1::2], values[2::2]
 
 
-def vco_phase(freq, mean, cosines, sines, common, differential, carrier):
+def vco_phase(freq, mean, cosines, sines, common, differential, carrier, slow=None):
     """Phase density (rad^2/Hz) of the free-running VCO from the ISF of tank_p (rad/C).
 
     common(f) and differential(f) are the densities (A^2/Hz) of (i_p + i_n)/2 and (i_p - i_n)/2.
     The ISF of tank_n is that of tank_p half a cycle later, so common noise sees twice the mean and
-    the even terms, and differential noise twice the odd terms."""
+    the even terms, and differential noise twice the odd terms. slow replaces twice the mean for
+    slow common noise where a pushing figure is known."""
     freq = np.asarray(freq, dtype=float)
-    slow = (2 * mean) ** 2 * common(freq)
+    slow = 2 * mean if slow is None else slow
+    result = slow ** 2 * common(freq)
     fast = 0.0
     for n, (c, s) in enumerate(zip(cosines, sines), start=1):
         density = common if n % 2 == 0 else differential
         fast += 4 * (c ** 2 + s ** 2) / 2 * density(np.array([n * carrier]))[0]
-    return (slow + fast) / (2 * np.pi * freq) ** 2
+    return (result + fast) / (2 * np.pi * freq) ** 2
 
 
 def shape(params, freq, sources):
@@ -400,13 +421,19 @@ def kick_times(carrier):
     return np.array([START + k * GAP * period + k * period / KICKS for k in range(KICKS)])
 
 
+def push_time(carrier):
+    return kick_times(carrier)[-1] + 3 * GAP / carrier
+
+
 def kick_deck(ctx, params):
     carrier = params["n_div"] * F_REF
     kicks = kick_times(carrier)
-    end = kicks[-1] + GAP / carrier
+    step_at = push_time(carrier)
+    end = step_at + PUSH_WAIT + PUSH_READ
     step = 1 / carrier / STEPS
+    push = f"pwl(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {PUSH:.4g})"
     lines = kit_lines(ctx, "VCO impulse sensitivity by charge kicks", coil=True, klu=True)
-    lines += vco_lines(params) + [kick_source(kicks)]
+    lines += vco_lines(params) + [kick_source(kicks), f"ipush_p 0 tank_p {push}", f"ipush_n 0 tank_n {push}"]
     control = [f"tran {step:.4g} {end:.6g} 0 {step:.4g}",
                "wrdata kicks.txt v(tank_p) v(tank_n) v(xmmd.mod0) v(xpsc.o4p) v(xpsc.o4n) v(xpsc.vbn)"]
     return ngspice.deck(lines, control), kicks
@@ -593,9 +620,11 @@ def run_vco(ctx, params, folder):
     time = table["time"]
     tank = table["v(tank_p)"] - table["v(tank_n)"]
     charge = KICK_AMPS * (KICK_FLAT + KICK_RAMP)
-    phases, steps, carrier = isf_kicks(time, tank, kicks, charge)
+    step_at = push_time(params["n_div"] * F_REF)
+    phases, steps, carrier = isf_kicks(time, tank, kicks, charge, end=step_at)
+    slow = pushing(time, tank, step_at, PUSH)
 
-    late = time > START
+    late = (time > START) & (time < step_at)
     common = float(np.mean(0.5 * (table["v(tank_p)"][late] + table["v(tank_n)"][late])))
     swing = float(np.ptp(table["v(tank_p)"][late]))
     ring_p, ring_n = table["v(xpsc.o4p)"][late], table["v(xpsc.o4n)"][late]
@@ -603,7 +632,7 @@ def run_vco(ctx, params, folder):
     ring_bias = float(np.mean(table["v(xpsc.vbn)"][late]))
 
     ngspice.run(tank_deck(ctx, params, common, ring_common, ring_bias), folder, "budget_tank")
-    return {"phases": phases, "steps": steps, "carrier": carrier, "common": common, "swing": swing,
+    return {"phases": phases, "steps": steps, "carrier": carrier, "common": common, "swing": swing, "slow": slow,
             "tank_common": spectrum(folder / "tank_common_noise.txt"),
             "tank_diff": spectrum(folder / "tank_diff_noise.txt"),
             "converter": spectrum(folder / "converter_noise.txt"),
@@ -678,11 +707,11 @@ def sources(params, paths, vco, freq):
     # VCO
     mean, cosines, sines = isf_series(vco["phases"], vco["steps"])
     common, differential = tank_current(vco["tank_common"]), tank_current(vco["tank_diff"])
-    found["VCO"] = ("vco", vco_phase(freq, mean, cosines, sines, common, differential, carrier))
-    free = vco_phase(np.array([1e6]), mean, cosines, sines, common, differential, carrier)[0]
+    found["VCO"] = ("vco", vco_phase(freq, mean, cosines, sines, common, differential, carrier, vco["slow"]))
+    free = vco_phase(np.array([1e6]), mean, cosines, sines, common, differential, carrier, vco["slow"])[0]
 
     figures = {"pump_on_s": paths["on_time"], "pump_duty": duty,
-               "isf_mean_rad_per_c": mean,
+               "isf_mean_rad_per_c": mean, "pushing_rad_per_c": vco["slow"],
                "isf_rms_rad_per_c": math.sqrt(mean ** 2 + 0.5 * float(np.sum(cosines ** 2 + sines ** 2))),
                "vco_free_1mhz_dbc": float(dbc(free))}
     return found, figures
