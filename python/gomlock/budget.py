@@ -28,8 +28,8 @@ SETTLE    = 6              # cycles left out after a kick while the amplitude re
 START     = 30e-9          # tank and vctrl settle before the first kick
 HARMONICS = 4              # ISF Fourier terms fitted besides the mean
 PUSH      = 20e-6          # common current step into each tank node after the kicks
-PUSH_WAIT = 15e-9          # vctrl through R3 and the tail bias recover within a few ns
-PUSH_READ = 10e-9
+PUSH_WAIT = 12e-9          # vctrl through R3 and the tail bias recover within a few ns
+PUSH_READ = 6e-9
 STEPS     = 200            # time steps a VCO cycle in the kick run
 
 REF_EDGE  = 100e-12        # rise and fall of the reference source, as in the loop bench
@@ -422,14 +422,14 @@ def kick_times(carrier):
 
 
 def push_time(carrier):
-    return kick_times(carrier)[-1] + 3 * GAP / carrier
+    return kick_times(carrier)[-1] + 2 * GAP / carrier + PUSH_READ
 
 
 def kick_deck(ctx, params):
     carrier = params["n_div"] * F_REF
     kicks = kick_times(carrier)
     step_at = push_time(carrier)
-    end = step_at + PUSH_WAIT + PUSH_READ
+    end = step_at + PUSH_WAIT + PUSH_READ + 0.5e-9
     step = 1 / carrier / STEPS
     push = f"pwl(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {PUSH:.4g})"
     lines = kit_lines(ctx, "VCO impulse sensitivity by charge kicks", coil=True, klu=True)
