@@ -6,6 +6,8 @@
 
 // Free-running, the ring runs at six times the trim count's fb_clk rate for its code. Injected
 // within half the lock range of four times that frequency, it follows the tank at a quarter of it.
+// Outside the range it is pulled toward the tank's quarter by Adler's beat relation, so its mean
+// frequency stays between that quarter and its own free-running frequency.
 module prescaler (
   input  real        vco_hz,
   input  real        temperature_c,
@@ -52,13 +54,20 @@ module prescaler (
   endfunction
 
   always @(vco_hz or temperature_c or inj_en or vco_en or ready or trim) begin
-    real free;
-    free = free_running(trim, temperature_c);
-    locked = ready && vco_en && inj_en && vco_hz > 0.0 && (vco_hz / 4.0 - free) <= lock_half_hz / 4.0
-                                                   && (free - vco_hz / 4.0) <= lock_half_hz / 4.0;
-    if (!ready)      out_hz = 0.0;
-    else if (locked) out_hz = vco_hz / 4.0;
-    else             out_hz = free;
+    real free, offset, half;
+    free   = free_running(trim, temperature_c);
+    offset = vco_hz / 4.0 - free;
+    half   = lock_half_hz / 4.0;
+    locked = ready && vco_en && inj_en && vco_hz > 0.0 && offset <= half && -offset <= half;
+
+    if (!ready)
+      out_hz = 0.0;
+    else if (locked)
+      out_hz = vco_hz / 4.0;
+    else if (vco_en && inj_en && vco_hz > 0.0)
+      out_hz = vco_hz / 4.0 - (offset > 0.0 ? 1.0 : -1.0) * $sqrt(offset * offset - half * half);
+    else
+      out_hz = free;
   end
 
 endmodule

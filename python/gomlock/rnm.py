@@ -145,15 +145,16 @@ def write_params(path, main, points=None):
 
 # ---------------------------------------------------------------- Icarus runs
 
-def compile_bench(folder, bench, extra=()):
-    """Compile the model with one bench module; returns the vvp image."""
+def compile_bench(folder, bench, extra=(), blocks=BLOCKS, source=None):
+    """Compile model blocks with one bench module (model/BENCH.sv unless source is given);
+    returns the vvp image."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise ModelError("iverilog or vvp is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{bench}.vvp"
-    sources = [str(MODEL / name) for name in BLOCKS] + [str(path) for path in extra]
-    sources.append(str(MODEL / f"{bench}.sv"))
+    sources = [str(MODEL / name) for name in blocks] + [str(path) for path in extra]
+    sources.append(str(source if source else MODEL / f"{bench}.sv"))
     done = subprocess.run(["iverilog", "-g2012", "-s", bench, "-o", str(image), *sources],
                           capture_output=True, text=True)
     (folder / f"{bench}.compile.log").write_text(done.stdout + done.stderr)
