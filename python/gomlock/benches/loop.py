@@ -24,11 +24,12 @@ TMAX_RF     = 1 / F_VCO / 50
 TMAX_SETTLE = 500e-12
 SETTLE_END  = 2.05e-6
 
-# the transistor run waits this long for the tank and the prescaler before the first reference edge
-START_MIN   = 12e-9
-START_END   = 35e-9
+# At slow the tank starts about 20 ns after vco_en and the prescaler locks within two fb_clk
+# periods after that, so the reference waits for START_END and the count is checked from START_MIN.
+START_MIN   = 25e-9
+START_END   = 52e-9
 AFTER_STEP  = 300e-9
-CHARGE_END  = 20e-9
+CHARGE_END  = 30e-9
 WIRE_VCTRL  = 40e-15
 SWING_MIN   = 0.4
 POWER_SPAN  = 100e-9
