@@ -22,14 +22,14 @@ FIRST_CYCLES   = 10
 
 TMAX_RF     = 1 / F_VCO / 50
 TMAX_SETTLE = 500e-12
-SETTLE_END  = 2.05e-6
+SETTLE_END  = 2.0e-6
 
 # At slow the tank starts about 20 ns after vco_en and the prescaler locks within two fb_clk
 # periods after that, so the reference waits for START_END and the count is checked from START_MIN.
 START_MIN   = 25e-9
 START_END   = 52e-9
 AFTER_STEP  = 300e-9
-CHARGE_END  = 30e-9
+CHARGE_END  = 25e-9
 WIRE_VCTRL  = 40e-15
 SWING_MIN   = 0.4
 POWER_SPAN  = 100e-9
