@@ -64,22 +64,12 @@ C {lab_pin.sym} 1120 130 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1120 190 0 0 {name=l28 lab=btop}
 C {lab_pin.sym} 1080 160 0 0 {name=l29 lab=en_b}
 C {lab_pin.sym} 1120 160 0 0 {name=l30 lab=vdd}
-T {switch, carries 3.5 uA} 1040 205 0 0 0.18 0.18 {}
+T {switch, carries 9.6 uA} 1040 205 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 360 0 0 {name=R5 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 330 0 0 {name=l31 lab=btop}
-C {lab_pin.sym} 1120 390 0 0 {name=l32 lab=b1}
+C {lab_pin.sym} 1120 390 0 0 {name=l32 lab=ntb}
 C {lab_pin.sym} 1100 360 0 0 {name=l33 lab=vss}
-T {300k: 3.5 uA, value not critical} 1060 405 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 560 0 0 {name=R6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 530 0 0 {name=l34 lab=b1}
-C {lab_pin.sym} 1120 590 0 0 {name=l35 lab=b2}
-C {lab_pin.sym} 1100 560 0 0 {name=l36 lab=vss}
-T {300k: 3.5 uA, value not critical} 1060 605 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 760 0 0 {name=R7 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 730 0 0 {name=l37 lab=b2}
-C {lab_pin.sym} 1120 790 0 0 {name=l38 lab=ntb}
-C {lab_pin.sym} 1100 760 0 0 {name=l39 lab=vss}
-T {300k: 3.5 uA, value not critical} 1060 805 0 0 0.18 0.18 {}
+T {100k: 9.6 uA, so that ntb is up a few ns after the supply} 1060 405 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=M5 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 970 0 0 {name=l40 lab=ntb}
 C {lab_pin.sym} 1120 1030 0 0 {name=l41 lab=vss}
@@ -97,7 +87,7 @@ C {lab_pin.sym} 1120 1170 0 0 {name=l48 lab=ntail}
 C {lab_pin.sym} 1120 1230 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1080 1200 0 0 {name=l50 lab=ntb}
 C {lab_pin.sym} 1120 1200 0 0 {name=l51 lab=vss}
-T {amplifier tail 7 uA, x2} 1040 1245 0 0 0.18 0.18 {}
+T {amplifier tail 19 uA, x2} 1040 1245 0 0 0.18 0.18 {}
 T {Error amplifier} 1400 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 160 0 0 {name=M7 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 130 0 0 {name=l52 lab=vdd}
@@ -122,7 +112,7 @@ C {lab_pin.sym} 1820 370 0 0 {name=l64 lab=pgate}
 C {lab_pin.sym} 1820 430 0 0 {name=l65 lab=ntail}
 C {lab_pin.sym} 1780 400 0 0 {name=l66 lab=vref}
 C {lab_pin.sym} 1820 400 0 0 {name=l67 lab=vss}
-T {LVT pair, 3.5 uA each} 1740 445 0 0 0.18 0.18 {}
+T {LVT pair, 10 uA each} 1740 445 0 0 0.18 0.18 {}
 T {Reference branch} 2100 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 160 0 0 {name=M11 L=2 W=16 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 130 0 0 {name=l68 lab=vdd}
@@ -212,3 +202,43 @@ C {lab_pin.sym} 3220 530 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 3180 500 0 0 {name=l121 lab=nsink}
 C {lab_pin.sym} 3220 500 0 0 {name=l122 lab=vss}
 T {iref_vco 100 uA, x5} 3140 545 0 0 0.18 0.18 {}
+T {Start-up} 4200 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 160 0 0 {name=M19 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 130 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 4320 190 0 0 {name=l201 lab=sense}
+C {lab_pin.sym} 4280 160 0 0 {name=l202 lab=pgate}
+C {lab_pin.sym} 4320 160 0 0 {name=l203 lab=vdd}
+T {half a mirror unit: 10 uA when settled} 4240 205 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 400 0 0 {name=M20 L=2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 370 0 0 {name=l204 lab=sense}
+C {lab_pin.sym} 4320 430 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 4280 400 0 0 {name=l206 lab=ntb}
+C {lab_pin.sym} 4320 400 0 0 {name=l207 lab=vss}
+T {0.75 of M5: sense rises near 70 % of the final current} 4240 445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 160 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 130 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} 4620 190 0 0 {name=l209 lab=sense}
+C {lab_pin.sym} 4580 160 0 0 {name=l210 lab=bias_en}
+C {lab_pin.sym} 4620 160 0 0 {name=l211 lab=vdd}
+T {holds sense high while off} 4540 205 0 0 0.18 0.18 {}
+C {sky130_stdcells/nor2_1.sym} 4660 400 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 4600 380 0 0 {name=l212 lab=sense}
+C {lab_pin.sym} 4600 420 0 0 {name=l213 lab=en_b}
+C {lab_pin.sym} 4720 400 0 0 {name=l214 lab=kick}
+T {kick while enabled and below 70 %} 4600 445 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 4660 560 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 4620 560 0 0 {name=l215 lab=kick}
+C {lab_pin.sym} 4700 560 0 0 {name=l216 lab=kick_b}
+T {static, minimum size} 4600 605 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 700 0 0 {name=M22 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 670 0 0 {name=l217 lab=pgate}
+C {lab_pin.sym} 4320 730 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 4280 700 0 0 {name=l219 lab=kick}
+C {lab_pin.sym} 4320 700 0 0 {name=l220 lab=vss}
+T {about 100 uA: moves the mirror gate in 10 to 20 ns} 4240 745 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 700 0 0 {name=M23 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 670 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 4620 730 0 0 {name=l222 lab=nsink}
+C {lab_pin.sym} 4580 700 0 0 {name=l223 lab=kick_b}
+C {lab_pin.sym} 4620 700 0 0 {name=l224 lab=vdd}
+T {charges the sink mirror gate alongside the kick} 4540 745 0 0 0.18 0.18 {}
