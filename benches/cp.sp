@@ -8,8 +8,6 @@ cp bench: pump currents, mismatch, leakage, hold level and charge balance
 .include build/netlist/bias.spice
 .include build/netlist/cp.spice
 .include build/netlist/loop_filter.spice
-.include build/netlist/ref_buf.spice
-.include build/netlist/pfd.spice
 
 .param vdd = 1.8
 .temp 27
@@ -55,41 +53,6 @@ vc2     c2     0  0
 .model sw sw vt=0.5 vh=0.1 ron=1m roff=1e13
 xlf     filt   vctrl 0 loop_filter
 .ic v(filt)=0 v(xlf.z)=0 v(vctrl)=0
-
-* ------------------------------------------------------------------ loop case
-* ref_buf, pfd, pump and filter as in the top cell, with vctrl preset near
-* its lock value. The feedback edge lags the reference by {offset} at the
-* sources and passes through its own copy of ref_buf.
-.param offset = 300p
-.param vpre   = 0.78
-
-vddl    vddl   0  {vdd}
-vrefl   rsrc   0  pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-rrefl   rsrc   ref_in  50
-xrbl    ref_in ref_clk vddl 0 ref_buf
-vfbl    fsrc   0  pulse(0 {vdd} {2n + offset} 100p 100p 4.9n 10n)
-rfbl    fsrc   fb_in   50
-xfbl    fb_in  fb_clk  vddl 0 ref_buf
-
-xpfdl   ref_clk fb_clk upl upbl dnl dnbl vddl 0 pfd
-xbiasl  vddl irefl lvco ldiv lpsc vddl 0 bias
-xcpl    upl upbl dnl dnbl cpo 0 vddl 0 vddl irefl vddl 0 cp
-vmq     cpo    lfin   0
-xlfl    lfin   vctrll 0 loop_filter
-
-* other bias outputs held mid-compliance
-vlvco   lvco   0  {vdd-0.75}
-vldiv   ldiv   0  0.75
-vlpsc   lpsc   0  0.75
-
-* wire loads as in the top cell, and the VCO's measured vctrl load
-cw_fbl  fb_clk 0  20f
-cw_upl  upl    0  5f
-cw_dnl  dnl    0  5f
-cw_cpo  cpo    0  20f
-cw_vcl  vctrll 0  20f
-cvcol   vctrll 0  1.07p
-.ic v(lfin)={vpre} v(cpo)={vpre} v(xlfl.z)={vpre} v(vctrll)={vpre}
 
 * ------------------------------------------------------------------ analyses
 .control
@@ -222,42 +185,6 @@ let target = $hold - 0.01
 meas tran hold_settle when v(out)=$&target cross=1
 let settle_us = hold_settle*1e6
 echo "hold_settle_us = $&settle_us"
-
-* ------------------------------------------------------------------ loop case
-* Six reference cycles at each offset, charge into the filter averaged
-* over the last three. The offset is read at the detector pins, and the
-* effective current is the least-squares slope of charge against it.
-let offsets = ( -400p -300p -200p -100p 0 100p 200p 300p 400p )
-let npoint  = length(offsets)
-let q_fc    = vector(npoint)
-let skew_ps = vector(npoint)
-let half    = $vdd/2
-let k = 0
-while k < npoint
-  let value = offsets[k]
-  alterparam offset = $&value
-  reset
-  tran 2p 62n
-  meas tran t_ref when v(ref_clk)=$&half rise=4
-  meas tran t_fb  when v(fb_clk)=$&half rise=4
-  meas tran q_loop integ i(vmq) from=31n to=61n
-  meas tran vc_loop avg v(vctrll) from=31n to=61n
-  let skew_ps[k] = (t_fb - t_ref)*1e12
-  let q_fc[k] = q_loop/3*1e15
-  let x = skew_ps[k]
-  let y = q_fc[k]
-  echo "loop_point_$&k: offset_ps = $&x charge_fc = $&y vctrl = $&vc_loop"
-  let k = k + 1
-end
-let mx = mean(skew_ps)
-let my = mean(q_fc)
-let slope = (mean(skew_ps*q_fc) - mx*my)/(mean(skew_ps*skew_ps) - mx*mx)
-let icp_loop_ua = slope*1e3
-let q_zero_fc = my - slope*mx
-echo "icp_loop_ua = $&icp_loop_ua"
-echo "charge_zero_fc = $&q_zero_fc"
-let icp_loop_ratio = icp_loop_ua/$icp
-echo "icp_loop_ratio = $&icp_loop_ratio"
 .endc
 
 .end

@@ -125,11 +125,17 @@ echo "tank_start_ns = $&x"
 let x = min(swp, swn)
 echo "tank_swing_end_vpp = $&x"
 
-* final levels of the mirror gate and the VCO's reference input
-meas tran pgate_v avg v(xbias.pgate) from=$&tfinal to=$&tend
-meas tran iref_vco_v avg v(ivco) from=$&tfinal to=$&tend
+* settled levels, for comparison with an operating point of the top
+meas tran pgate_v     avg v(xbias.pgate) from=$&tfinal to=$&tend
+meas tran iref_vco_v  avg v(ivco)        from=$&tfinal to=$&tend
+meas tran pbias_v     avg v(xvco.pbias)  from=$&tfinal to=$&tend
+meas tran en_b_v      avg v(xvco.en_b)   from=$&tfinal to=$&tend
+meas tran kick_v      avg v(xbias.kick)  from=$&tfinal to=$&tend
+meas tran psc_vctrl_v avg v(xpsc.vctrl)  from=$&tfinal to=$&tend
+meas tran psc_pb_v    avg v(xpsc.pb)     from=$&tfinal to=$&tend
+meas tran tank_cm_v   avg v(tank_p)      from=$&tfinal to=$&tend
 
-wrdata startup.txt v(xbias.pgate) v(ivco) v(tank_p) v(tank_n) i(vmcp) i(vmvco) i(vmdiv) i(vmpsc) v(vctrl)
+wrdata startup.txt v(xbias.pgate) v(ivco) v(tank_p) v(tank_n) i(vmcp) i(vmvco) i(vmdiv) i(vmpsc) v(vctrl) v(xpsc.vctrl) v(clk600) v(fb_clk)
 .endc
 
 .end
