@@ -15,7 +15,7 @@ cp loop bench: charge per cycle against the phase offset at lock
 .param vpre   = 0.78
 .param offset = 300p
 .temp 27
-.option method=trap klu
+.option method=trap
 
 * ------------------------------------------------------------------ supplies
 vdd     vdd    0  {vdd}
@@ -25,11 +25,13 @@ vddfb   vddfb  0  {vdd}
 * ------------------------------------------------------------------ clocks
 * 100 MHz through 50 ohm with 100 ps edges. The feedback edge lags by
 * {offset} at the source and passes through its own copy of ref_buf,
-* which stands for the divider's output driver.
+* which stands for the divider's output driver. The extra 1 ps is there
+* because a feedback edge at exactly 11.85 ns stopped ngspice with a
+* collapsed time step.
 vref    rsrc   0  pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rref    rsrc   ref_in  50
 xrefbuf ref_in ref_clk vdd 0 ref_buf
-vfb     fsrc   0  pulse(0 {vdd} {2n + offset} 100p 100p 4.9n 10n)
+vfb     fsrc   0  pulse(0 {vdd} {2.001n + offset} 100p 100p 4.9n 10n)
 rfb     fsrc   fb_in   50
 xfbbuf  fb_in  fb_clk  vddfb 0 ref_buf
 
@@ -85,7 +87,7 @@ foreach offset -300p -150p 0 150p 300p
   set charges = ( $charges $&charge )
   set widths = ( $widths $&width )
   echo "offset $offset: skew $&skew ps, charge $&charge fC, up minus dn $&width ps, vctrl $&vc_run V"
-  wrdata cp_loop_{$offset}.txt i(vmeter) v(up) v(dn) v(xcp.upg) v(xcp.dng) v(ref_clk) v(fb_clk) v(cp_out) v(xcp.dummy) v(xcp.pu) v(xcp.nd)
+  wrdata cp_loop_{$offset}.txt i(vmeter) v(up) v(dn) v(xcp.upg) v(xcp.dng) v(ref_clk) v(fb_clk) v(cp_out) v(xcp.dummy) v(xcp.pu) v(xcp.nd) v(xbias.sense) v(xbias.kick)
 end
 
 * least-squares slopes over the five offsets
