@@ -5,6 +5,9 @@ startup bench: bias and VCO from a supply ramp
 * Run from the project root: ngspice -b benches/startup.sp
 * Other corners: swap the kit include, vdd and .temp (signoff's deck
 * runner does this itself, with the corner's resistors and capacitors).
+* At ss the combined library stops on a BSIM4 check (negative pclm) of
+* the prescaler's pfet_01v8 W 0.42 L 20, so the slow corner needs the
+* kit's ngspice library (ss, with .option wnflag=1) instead.
 
 .include build/kit/tt.spice
 .include build/netlist/bias.spice
