@@ -185,6 +185,9 @@ def main():
     budget = importlib.import_module("gomlock.budget") if importlib.util.find_spec("gomlock.budget") else None
     if budget is None or not hasattr(budget, "jitter"):
         print("model bench: no noise budget (gomlock.budget.jitter), jitter_ps not printed", file=sys.stderr)
+    elif ctx["corner"] != "typical":
+        # the jitter rows are judged at typical alone, and the budget costs about 10 minutes of one core
+        print(f"model bench: noise budget run at typical only, jitter_ps not printed at {ctx['corner']}", file=sys.stderr)
     else:
         try:
             jitter, _ = budget.jitter(ctx, main_char, ctx["folder"] / "budget")
