@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists loop loop-full vco prescaler crossings plots test check clean
+.PHONY: all netlists loop loop-full model logic vco prescaler crossings test check clean
 
 all: netlists
 
@@ -58,6 +58,14 @@ loop: netlists
 	  --label "$(CORNER) corner, behavioural VCO and dividers"
 	$(PYTHON) -m gomlock.plots lock $(call SIM,loop)/$(CORNER) doc/lock_transistor_$(CORNER).png --run transistor \
 	  --label "$(CORNER) corner, schematic"
+
+# the noise budget writes its plot of phase noise by source at typical, where the jitter rows are judged
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	if [ "$(CORNER)" = typical ]; then cp $(call SIM,model)/$(CORNER)/budget/phase_noise.png doc/phase_noise_typical.png; fi
+
+logic:
+	signoff sim $(CONFIG) logic --corner typical
 
 # whole-transistor closed run of 1.5 us at typical, about an hour of one core, kept out of CI
 loop-full: netlists

@@ -90,12 +90,15 @@ own plain-deck testbench on the schematic at the typical corner (tt, 1.8 V, 27 C
    * - cp
      - cascoded always-on sources in 10 uA units, lvt transmission-gate steering, dummy branch
        driven by a folded-cascode buffer, hold divider
-     - 440 uA, up/dn mismatch 1.0 % over 0.3 to 1.5 V, 1.29 mW in lock
-     - benches/cp.sp
+     - 440 uA at DC, up/dn mismatch 1.0 % over 0.3 to 1.5 V, 1.29 mW in lock, 290 uA
+       effective with the detector's pulses at vctrl 0.78 V
+     - benches/cp.sp, benches/cp_loop.sp
    * - bias
-     - amplifier forcing VDD/2 across nine R1 units, PMOS and NMOS mirrors
-     - iref_cp 20.0 uA, iref_vco 101 uA, 0.24 mW
-     - benches/bias.sp
+     - amplifier forcing VDD/2 across nine R1 units, PMOS and NMOS mirrors, start-up kick
+       released by a replica of the mirror current
+     - iref_cp 20.1 uA, iref_vco 99.3 uA, 0.29 mW, currents within 5 % 50 ns after a 5 ns
+       supply ramp
+     - benches/bias.sp, benches/startup.sp
    * - loop_filter
      - R1 5 kohm, C1 70 pF, C2 3.5 pF, R3 2 kohm, C3 0.5 pF
      - 2.0 MHz, 58.8 degrees at 150 MHz/V (behavioural loop)
@@ -126,9 +129,10 @@ own plain-deck testbench on the schematic at the typical corner (tt, 1.8 V, 27 C
 4 Performance
 =============
 
-The table below gives the figures that the specification's rows judge, from the schematic
-netlists. The VCO and prescaler figures come from one signoff run of the vco and prescaler benches
-on a clean clone (commit 2297a11), worst over the corners and temperatures that each row names.
+The figures that the specification's rows judge are listed in the README's results table, each
+with the run that made it. The VCO and prescaler figures below come from one signoff run of the
+vco and prescaler benches on a clean clone (commit 2297a11), worst over the corners and
+temperatures that each row names, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -161,11 +165,89 @@ on a clean clone (commit 2297a11), worst over the corners and temperatures that 
      - >= 2.50 GHz
      - 2.555 GHz
      - typical, 125 C
-   * - lock on transistors
-     - <= 50 ps
-     - not met
-     - typical
 
-The closed loop does not lock yet because the whole-loop deck starts from a poor operating point
-(failure note 6.4). Bandwidth, phase margin, jitter, spur, quadrature, the temperature ramp and
-the logic have no bench yet and are listed in signoff/pending.
+5 Closed loop
+=============
+
+The loop is judged in two runs. The settling run puts ref_buf, pfd, cp, loop_filter and bias on
+transistors and replaces the VCO and the dividers with a behavioural oscillator fitted to the
+corner's characterisation (tuning curve, vctrl load, divider delay and fb_clk edge). It starts
+from the preset codes and vctrl with the reference 0.5 ns from the feedback edge and runs 2 us.
+The transistor run puts the whole top cell on transistors, starts in lock from an operating
+point with vco_en low (vco_en rises at 0.2 ns), and runs 300 ns past the first comparison. The
+reference is fed through 50 ohm with 100 ps edges in both runs.
+
+The characterisation inside the loop bench gave the values below (schematic, session runs of the
+loop bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+CHAR_ROWS
+
+The loop figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run
+LOOP_ROWS
+
+6 Start-up logic
+================
+
+gomlock_ctrl runs BIAS (1 us), TRIM, BAND, CLOSE and LOCKED from ref_clk. TRIM holds the VCO off
+and the injection off, searches the trim code by successive approximation on 512-cycle counts of
+fb_clk at the DIV ratio, then counts the chosen code's neighbour and keeps the nearer. It sets
+trim_error, lol and HALT when the nearest code is more than 10 counts from 512 or a count does
+not return within two windows. BAND holds vctrl at VDD/2 and searches the band the same way
+after 1 us of settling. CLOSE enables the pump on a quiet phase and declares lock after four
+256-cycle counts within one count of target with a clean phase check. LOCKED raises the sticky
+lol on a count error of two or more, on up or dn still high 1 ns after the reference edge for
+eight cycles running, or on a count that does not return. fb_clk is counted in its own domain
+and the count crosses by a handshake.
+
+The registers are listed below (8 bits, synchronous write).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+   * - 0
+     - CTRL
+     - bit 0 enable (1 after reset), bit 1 restart, bit 2 manual_trim, bit 3 manual_band,
+       bit 4 lol_clear
+   * - 1
+     - TRIM
+     - trim[2:0], read back as used
+   * - 2
+     - BAND
+     - band[2:0], read back as used
+   * - 3
+     - STATUS
+     - lock, lol, trim_error, band_error, state[2:0] (HALT is 6)
+   * - 4, 5
+     - COUNT
+     - last window count, 12 bits
+   * - 6
+     - DIV
+     - mmd p[1:0], reset 2'b10, also used by TRIM
+   * - 7
+     - ICP
+     - icp[1:0], reset 2'b01
+
+The logic bench closes the sequencer around the real-number model in Icarus and runs fifteen
+cases. Fourteen pass. The stored-trim case (trim kept from 27 C, band searched again at 125 C)
+does not lock within 90 us, because the model's prescaler lock range is the row's minimum rather
+than the prescaler's measured range (failure note 8.2).

@@ -31,7 +31,7 @@ that covers it. "Exists" says whether that run is built in this repository today
        0.5 pF. Bandwidth is the open-loop unity-gain frequency.
      - rows bandwidth and phase_margin (model bench); vco bench prints vctrl_load_pf;
        benches/loop_behavioural.sp gives 2.0 MHz and 58.8 degrees without the sampling delay
-     - partly
+     - yes
    * - R2
      - A sign-only band search can end a whole band from 2.4 GHz, and with 0.35 V of drift the
        ramp then leaves the tuning window at 1.71 V.
@@ -39,14 +39,14 @@ that covers it. "Exists" says whether that run is built in this repository today
      - The search counts the neighbour band and keeps the nearer; bands overlap by 75 % or more
        at 1.71 V.
      - row temperature_ramp; logic bench case of a search one step off
-     - no
+     - yes
    * - R3
      - The trim search never counted its final code or code 000, and flagged trim_error with no
        margin.
      - high
      - Count the chosen code and its neighbour, keep the nearer, flag beyond 0.65 of a step.
      - logic bench cases (row logic_trim_error)
-     - no
+     - yes
    * - R4
      - A trim made at -40 C and ramped to 125 C needed more lock range than the prescaler row
        gave. One manual bit tied trim and band overrides together.
@@ -54,7 +54,7 @@ that covers it. "Exists" says whether that run is built in this repository today
      - Trim step 3 %, range +-10.5 %, lock range designed for 2.15 to 2.65 GHz after a 27 C
        trim. Separate manual_trim and manual_band.
      - rows prescaler_lock_low and prescaler_lock_high (prescaler bench); temperature_ramp
-     - partly
+     - yes: stored-trim case misses
    * - R5
      - With the injection gates on the tank, the injection devices are off in TRIM and on in
        lock, so the trimmed ring is not the injected ring.
@@ -77,13 +77,13 @@ that covers it. "Exists" says whether that run is built in this repository today
      - Phase check on up and dn, a count timeout of two windows, ramp losses taken from the
        model's own state.
      - logic bench cases
-     - no
+     - yes
    * - R8
      - TRIM forced divide-by-6, so a second reference rate would exhaust the trim.
      - medium
      - TRIM counts through the DIV ratio; the icp code scales the loop gain.
      - logic bench case at DIV 5
-     - no
+     - yes
    * - R9
      - The jitter allocation summed to 1.1 ps while the in-band floor alone integrated to about
        1.09 ps.
@@ -91,7 +91,7 @@ that covers it. "Exists" says whether that run is built in this repository today
      - In-band floor budgeted as a whole at -108 dBc/Hz, flicker corner of the pump below
        100 kHz, total 0.9 ps.
      - row jitter and its noise budget by source (model bench)
-     - no
+     - yes
    * - R10
      - One converter and an inverter per phase pair let a duty error move IB's edge by d times
        360 degrees.
@@ -123,7 +123,8 @@ shows it.
      - high
      - model_error_pct is the RMS difference over the first 300 ns after the step, taken
        relative to the RMS of the transistor run's response over the same window (R16).
-     - STATE_S1
+     - built: the loop bench prints model_error_pct over the first 300 ns relative to the
+       transistor response; tests with doubled and halved gain fail as they must
    * - S2
      - Bandwidth is judged near mid-rail, but with the band frozen over a temperature ramp vctrl
        may end 0.49 V from mid-rail, where the VCO gain can be 90 MHz/V and the bandwidth about
@@ -132,7 +133,8 @@ shows it.
      - The model bench evaluates bandwidth and phase margin also at both vctrl extremes that a
        frozen band reaches over temperature, with the gain measured there, and reports the worst
        in the existing rows.
-     - STATE_S2
+     - built: the model bench takes bandwidth and phase margin as the worst of the lock
+       point and both ends of both temperature ramps with the codes frozen
 
 3 Review of the first loop
 ==========================
@@ -161,7 +163,8 @@ runs' waveforms.
        +-8 %), a varactor centred on the window, a filter with margin at the top.
      - rows bandwidth and phase_margin at every corner, worst of the lock point and both ramp
        ends; vco bench prints the gain across the window
-     - STATE_R11
+     - partly: rows run at every corner and miss the bandwidth (README); a first VCO with
+       temperature-tracked varactor bias did not settle in the loop (failure note 4.8)
    * - R12
      - Most of the spread is temperature at a fixed band (207 MHz/V at -40 C and 85 MHz/V at
        125 C, slow corner, band 4), so no frozen icp code holds the ramp.
@@ -170,7 +173,7 @@ runs' waveforms.
        band.
      - rows bandwidth and phase_margin at both ramp ends; vco bench prints the gain at a fixed
        band at -40 and 125 C
-     - STATE_R12
+     - partly: as R11; icp calibration in BAND not built
    * - R13
      - The 1.5 us whole-transistor loop run costs 54 minutes of one core at typical, 74 with its
        characterisation, over the 30 minutes a corner allowed.
@@ -180,7 +183,8 @@ runs' waveforms.
        loop-full, outside CI.
      - rows lock_typical, lock_corners, lock_count_*, lock_correction_*; CPU time a corner in
        the README
-     - STATE_R13
+     - yes: loop bench in two runs, loop-full outside CI; 30 to 32 minutes a corner, still
+       over 30
    * - R14
      - The whole top's operating point fails gmin stepping and leaves the VCO's enable inverter
        half on. From a 5 ns supply ramp at fast the bias took over 100 ns and the tank had not
@@ -190,7 +194,8 @@ runs' waveforms.
        times. Transistor runs start from a supply ramp or from an operating point shown correct
        at every corner.
      - rows lock_count_corners and lock_correction_corners; start-up deck of bias and VCO
-     - STATE_R14
+     - yes: benches/startup.sp and benches/top_op.sp at three corners; the transistor
+       run starts from the operating point and checks the tank and the count first
    * - R15
      - VCO cycles per reference cycle cannot show that the dividers count 24. A free-running
        prescaler 0.25 % fast shows the same excess per cycle as a correct loop removing a step.
@@ -198,7 +203,7 @@ runs' waveforms.
      - count_error_cycles counts tank cycles between consecutive fb_clk edges, exactly 24 while
        the prescaler is injection-locked.
      - rows lock_count_typical and lock_count_corners; test of the counter on an unlocked chain
-     - STATE_R15
+     - yes
    * - R16
      - model_error_pct taken relative to the step passes a model with twice the loop gain (about
        20 %).
@@ -206,13 +211,13 @@ runs' waveforms.
      - The RMS difference is taken relative to the RMS of the transistor response over the same
        300 ns. Twice or half the gain then scores about 55 %.
      - row model_agreement; tests with the model's gain doubled and halved
-     - STATE_R16
+     - yes: row not met at typical and fast
    * - R17
      - The loop bench drove ref_in from an ideal pulse source.
      - low
      - 50 ohm and real edges on every clock a bench feeds.
      - loop and spur benches
-     - STATE_R17
+     - yes: loop bench; spur bench not built
    * - R18
      - The CI loop run at typical ended frequency-locked with a static phase error of +921 ps.
        Device bypass in ngspice broke charge conservation in the varactor and made the VCO draw
@@ -221,7 +226,8 @@ runs' waveforms.
      - No device bypass in any deck. The loop is sized from the pump's effective current in the
        loop's own conditions, and the pump's bench has a case there.
      - rows lock_typical and lock_corners; pump bench case at vctrl 0.78 V
-     - STATE_R18
+     - yes: no bypass; benches/cp_loop.sp; the pump's loss is not mended (failure note
+       5.10)
    * - R19
      - vctrl carries 41 mV at 4.8 GHz from the tank's common mode through the varactor wells,
        which the forced-vctrl reads never see, and the typical loop settled 20 mV from the
@@ -230,4 +236,5 @@ runs' waveforms.
      - RF-ground the varactor wells inside the VCO, or read the tuning curve through the
        filter's impedance. The vco bench prints the ripple.
      - vco bench; model_agreement
-     - STATE_R19
+     - partly: the loop bench reads the tuning curve through the filter and prints the
+       ripple; the vco bench still forces vctrl

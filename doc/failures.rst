@@ -114,6 +114,19 @@ corner named.
    drain at vss) is monotonic at every corner and was chosen, so the gain is positive and the pump
    raises vctrl on up.
 
+4.8 Gain spread over corners, first attempt (not taken into the design)
+   The gain at the lock point spans 80 to 207 MHz/V over the nine corner and temperature
+   points, which puts the bandwidth below 1.5 MHz at the hot ends. AC-coupled varactor gates
+   on three groups, biased through 500 kohm from a level string under a weak-inversion diode
+   that tracks the varactor's flat-band shift, cut the spread to 98 to 163 MHz/V and kept
+   every VCO row, with the filter resized to 8.85 kohm, 100 pF, 1 pF and 1 kohm. The gain
+   across the window still missed +-15 % at three points (ratio up to 1.375), and the closed
+   loop's settling run at typical on that VCO and filter ended at 62.6 ps over the last 20
+   reference cycles, over the 50 ps row, without settling inside its 2 us. The transistor run
+   on it began 82 ps from the feedback edge instead of 500 ps and gave a correction sign of -1.
+   The change was therefore not taken into the design. The 500 kohm gate bias settles in 0.1
+   to 1 us, which fast tuning reads compress, and is the first suspect.
+
 5 Charge pump, bias and filter
 ==============================
 
@@ -183,3 +196,105 @@ corner named.
    clean operating point at typical, where band 0 reads 2.318 GHz with 2.46 Vpp across the tank.
    At the fast corner the operating point is still wrong (band 0 reads 2.61 GHz and the tank rings
    down), and no closed run has been made to its end since the fix.
+
+5.9 Bias start-up slower than the VCO needs
+   The mirror gate, about 2 pF of gates, was pulled down only by the error amplifier's 7 uA
+   tail, whose own bias came up through 300 kohm in about 15 ns. From a 5 ns supply ramp the
+   currents took 196 to 250 ns to settle and the tank had not started after 150 ns. A kick of
+   about 100 uA on the mirror gate, released by a replica of the mirror current near 70 % of
+   its final value, and a 19 uA amplifier tail bring the currents within 5 % in 39 to 69 ns
+   (benches/startup.sp).
+
+5.10 Pump's effective current in the loop is two thirds of its DC current
+   In the loop's own conditions (benches/cp_loop.sp) the pump delivers 290, 242 and 329 uA at
+   typical, slow and fast against 442, 360 and 554 uA at DC. While one switch points at the
+   output the dummy branch carries the other source unbalanced, its buffer cannot follow, and
+   the charge shared when the second switch closes removes part of the pulse. The loop is
+   sized from the effective current. An eight times larger dummy capacitor raises it to
+   347 uA at typical, but the pump's other figures were not run again with it, so it is not
+   in the cell.
+
+6.5 Static phase error of about 1 ns from device bypass
+   With ngspice's device bypass the VCO and its loads drew a false 13 to 33 uA from a floating
+   vctrl, and the loop held a static phase error of +921 ps at typical. Bypass is set in no
+   deck.
+
+6.6 Behavioural VCO stepped across feedback edges
+   A B-source VCO in the settling run let the simulator step over fb_clk edges with 500 ps
+   steps, and the first phase errors scattered by over 100 ps. An XSPICE oscillator with a
+   separate delay element and a ramped output puts a breakpoint on every edge, so the first
+   error lands at -500.2 ps for a -500 ps step.
+
+6.7 Oscillator rise delay ignored
+   The XSPICE oscillator's own rise_delay did not delay its output in this ngspice, so the
+   divider delay is a delay element of its own.
+
+6.8 Tank start-up charge on the filter
+   In the transistor run the tank's start put 0.25 to 0.4 pC onto vctrl, which drained into C1
+   over about 50 ns, so the VCO started about 7 MHz fast and the first error was -587 ps. A
+   short start run measures that charge and presets C2 and C3 lower by it.
+
+6.9 Feedback edges moved between the start run and the main run
+   The two decks had different reference inputs, and the feedback edges fell 50 ps apart.
+   Every start run now carries the same 50 ohm reference source, with its first edge after the
+   end of the run.
+
+6.10 Ring still at slow in the trim deck
+   With no injection a balanced ring can sit at its metastable point, and at slow codes 0, 4, 5
+   and 7 never started. A 30 uA kick of 0.3 ns into one ring node starts it.
+
+6.11 Tank late at slow
+   The tank starts about 20 ns after vco_en at slow, and the start check read 26 tank cycles
+   per fb_clk period. The reference now waits until 52 ns.
+
+7 Real-number model
+===================
+
+7.1 Time read in femtoseconds
+   $realtime inside a package function returns the package's time unit, so every time was off
+   by 10^6. Time is read through a macro that expands inside each module.
+
+7.2 Phase margin wrapped
+   An unstable loop read 351 degrees of margin. The phase is unwrapped from 10 kHz.
+
+7.3 Unlocked prescaler free-ran
+   With no pulling in the prescaler model, an unlocked ring counted at its own rate, so at
+   fast and -40 C a band that was too fast counted slow and the band search climbed to band 7.
+   The unlocked ring's mean frequency now follows Adler's relation, between its free-running
+   frequency and the tank's quarter, as the band search assumes.
+
+7.4 Reset never asserted in the benches
+   rst_n declared with an initial 0 has no falling edge, so the asynchronous resets never
+   fired and TRIM timed out. The benches drive rst_n from unknown to 0.
+
+8 Logic
+=======
+
+8.1 Slow start pinned at the rail
+   Released with the phase 5 ns off, the pump pulled vctrl to the rail through R1 and the
+   unlocked prescaler held fb_clk fast. The pump is now enabled on a quiet phase (dn sampled at
+   the reference edge and up and dn 1 ns after it, clean for two cycles), and the loop is held
+   and closed again when no lock follows within 16 short windows.
+
+8.2 Stored trim at 125 C does not lock (open)
+   With the trim stored at 27 C, the lock range's centre at 125 C sits at 2.318 GHz, and with
+   the model's lock range of +-100 MHz at the tank (the prescaler row's minimum, not the
+   prescaler bench's measured range) the VCO overshoots past 2.418 GHz during acquisition. The
+   unlocked prescaler then counts slow and vctrl runs into the rail. The case stays in the
+   logic bench as a listed miss until the model takes the prescaler's measured lock range.
+
+9 Noise budget
+==============
+
+9.1 Noise densities read as powers
+   ngspice writes noise spectra in V/sqrt(Hz). Read as V^2/Hz the pump looked like
+   35 uA/sqrt(Hz). The reader squares them.
+
+9.2 Reference path switching point
+   The path gains about 10^4, so a 1 mV sweep step left the node at a rail. A second sweep in
+   10 uV steps finds the switching point, and the node must sit between 10 and 90 % of VDD.
+
+9.3 Slow sensitivity of the VCO under-read
+   The mean of the kick ISF under-read the slow sensitivity by 1.47 times, because vctrl and
+   the tail bias recover more slowly than the fit window. A current step after the kicks in
+   the same run gives it.

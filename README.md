@@ -11,77 +11,101 @@ oscillator with a 3-bit capacitor bank.
 
 ```
  ref_in ─► ref_buf ─► pfd ─up/dn─► cp ─► loop_filter ──vctrl──► vco ◄── coil (pi model)
-                       ▲            ▲ hold, cp_en, icp          │ band[2:0], vco_en
-                       │ fb_clk                                 ├──► div2_cml ─► out_buf ×4 ─► ck_i ck_q ck_ib ck_qb
-                       └──── mmd ÷6 ◄── 600 MHz ── prescaler ÷4 ◄┘ (inj_en, trim[2:0])
-                                         bias ─► iref_cp, iref_vco, iref_div, iref_psc
+            │          ▲            ▲ hold, cp_en, icp          │ band[2:0], vco_en
+            │          │ fb_clk                                 ├──► div2_cml ─► out_buf ×4 ─► ck_i ck_q ck_ib ck_qb
+            │          └──── mmd ÷6 ◄── 600 MHz ── prescaler ÷4 ◄┘ (inj_en, trim[2:0])
+            ▼                  │ fb_clk          bias ─► iref_cp, iref_vco, iref_div, iref_psc
+        gomlock_ctrl (SystemVerilog): sequencer, counters, lock detection, registers
 ```
 
 Each leaf block is an xschem schematic in `cells/NAME/`, with the reason for each device's size
 beside it. The levels above are SPICE in `spice/`: the coil model and the top cell `gomlock`, which
-wires every block and the estimated wire loads.
+wires every block and the estimated wire loads. The start-up logic is `rtl/gomlock_ctrl.sv`, and
+`model/` holds the real-number models that its bench and the loop's model runs use.
 
 ## 2 Results
 
-The figures below come from the schematic netlists (no layout yet). VCO and prescaler figures
-were printed by the vco and prescaler benches in one `signoff run signoff/gomlock.toml` on a clean
-clone on 2026-12-20 (commit 2297a11), at the typical, slow and fast corners and at each
-temperature the rows name. The loop numbers of the behavioural deck come from
-`benches/loop_behavioural.sp`, which models the blocks as ideal phase-domain elements.
+Every figure below names the run that made it and whether it comes from the schematic (transistor
+netlists of the xschem cells), the settling run (pump path on transistors, VCO and dividers
+behavioural and fitted at the corner), the transistor run (the whole top cell on transistors,
+started in lock) or the real-number model. Runs marked *session* were made with
+`signoff sim signoff/gomlock.toml BENCH --corner C` on the commit that this README describes;
+the VCO and prescaler figures come from a signoff run on a clean clone of commit 2297a11, whose
+VCO, prescaler, mmd and bias cells are unchanged since apart from the bias start-up (failure note
+5.9).
 
-| Row | Limit | Result | Source |
+| Row | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| VCO covered range, worst low end | <= 2.34 GHz | 2.286 GHz over all nine points (fast, -40 C) | | | schematic, vco bench |
+| VCO covered range, worst high end | >= 2.46 GHz | 2.543 GHz over all nine points (slow, 125 C) | | | schematic, vco bench |
+| Adjacent band overlap, least | >= 20 % | 75.9 % over all nine points (slow, 125 C) | | | schematic, vco bench |
+| Tank swing per node, least | >= 0.8 Vpp | 0.899 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench |
+| Prescaler lock, low end, worst | <= 2.30 GHz | 2.273 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench |
+| Prescaler lock, high end, worst | >= 2.50 GHz | 2.555 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench |
+| Lock error, last 20 cycles | <= 50 ps | LE_T ps | LE_S ps | LE_F ps | settling run, loop bench, session |
+| Settling time to 50 ps | | ST_T ns | ST_S ns | ST_F ns | settling run, loop bench, session |
+| Tank cycles per fb_clk period, error | 0 | CE_T | CE_S | CE_F | transistor run, loop bench, session |
+| Correction sign | +1 | CS_T | CS_S | CS_F | transistor run, loop bench, session |
+| Power in lock | <= 36 mW | PW_T mW | PW_S mW | PW_F mW | transistor run, loop bench, session |
+| Model against transistor run | <= 20 % | ME_T % (not met) | ME_S % | ME_F % | model and transistor run, loop bench, session |
+| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | BW_T | BW_S | BW_F | model bench, MODEL_RUNS |
+| Phase margin, worst | >= 50 deg | PM_T | PM_S | PM_F | model bench, MODEL_RUNS |
+| Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | JT_T ps (estimate) | | | model bench and noise budget, session |
+| Lock losses over the temperature ramps | 0 | RL_T | RL_S | RL_F | model with the logic, MODEL_RUNS |
+| Logic bench failures | 0 | 1 (stored_trim, not met) | | | RTL and model, logic bench, session |
+| Trim exhausted ends with trim_error | 1 | 1 | | | RTL and model, logic bench, session |
+| Unknown outputs after reset | 0 | 0 | | | RTL, Icarus reset test, session |
+
+The jitter is an estimate: ngspice's devices are silent in transient, so the budget takes device
+noise from .noise at the cycle's bias points and the VCO's sensitivity from charge kicks in one
+transient, and shapes each source through the loop built from the characterisation. Its plot by
+source is below. The settling and transistor runs at typical are plotted below as well.
+
+The characterisation inside the loop bench picks trim TRIM_T, band BAND_T and a vctrl preset of
+PRESET_T V at typical, with KVCO_T MHz/V at the preset and an effective pump current of ICP_T uA.
+In the loop's own conditions the pump gives about two thirds of its 440 uA at DC (failure note
+5.10), which together with the gain falling at the hot end of a frozen band leaves the bandwidth
+under 1.5 MHz. Rows not met stand in `signoff/pending` with their figures and reasons.
+
+The whole-transistor settling run of 1.5 us at typical (`make loop-full`, outside CI) gave a lock
+error of 17.7 ps and a settling time of 360 ns in 50.9 minutes of one core. It was run from the
+loop bench's full mode before the last change to the transistor run's start.
+
+### 2.1 CPU time
+
+The loop bench's CPU time a corner, of one core on a machine loaded with other runs, is given
+below with the model bench's.
+
+| Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| VCO covered range, worst low end | ≤ 2.34 GHz | 2.286 GHz (fast, −40 °C) | schematic, vco bench |
-| VCO covered range, worst high end | ≥ 2.46 GHz | 2.543 GHz (slow, 125 °C) | schematic, vco bench |
-| Adjacent band overlap, least | ≥ 20 % | 75.9 % (slow, 125 °C) | schematic, vco bench |
-| Tank swing per node, least | ≥ 0.8 Vpp | 0.899 Vpp (slow, 125 °C) | schematic, vco bench |
-| Prescaler lock, low end, worst | ≤ 2.30 GHz | 2.273 GHz (fast, 125 °C) | schematic, prescaler bench |
-| Prescaler lock, high end, worst | ≥ 2.50 GHz | 2.555 GHz (typical, 125 °C) | schematic, prescaler bench |
-| Lock on transistors, typical | ≤ 50 ps | not met, see below | schematic, loop bench |
-| Power at typical | ≤ 36 mW | not measured, see below | schematic, loop bench |
-| Bandwidth, phase margin | 1.5 to 3 MHz, ≥ 50° | 2.0 MHz, 58.8° at 150 MHz/V, no sampling delay | behavioural deck |
+| loop (characterisation, settling run, transistor run, model) | CPU_LT min | CPU_LS min | CPU_LF min |
+| model (characterisation, ramps, noise budget at typical) | CPU_MT min | CPU_MS min | CPU_MF min |
 
-At typical and 27 °C the VCO covers 2.229 to 2.626 GHz with a gain of 137 MHz/V at the lock
-point and 1.07 pF on vctrl. The gain at the lock point ranges from 80 to 207 MHz/V over the nine
-corner and temperature points, wider than the 120 to 180 MHz/V that the loop was sized for. The
-prescaler is trimmed at 27 °C to code 4 at typical (594 MHz free-running), 6 at slow and 3 at fast.
-The centre of its lock range lies up to 2.1 % from four times the trimmed free-running frequency,
-against a design target of 1 %. The prescaler draws 1.3 to 1.4 mW.
+The loop bench is over the 30 minutes a corner that the specification allows; its transistor run
+of 360 ns on the whole top cell is most of it, and the item stands in `signoff/pending`.
 
-The closed loop on transistors has not locked yet. In the deck of the whole top cell ngspice's
-operating point was poor (dynamic gmin stepping failed), so the tank rang down during the short
-runs in which the loop bench reads the band and the vctrl preset, and the loop started far from
-2.4 GHz. Nodesets on the VCO's bias now give a clean operating point at typical, where the reads
-agree with the VCO bench, but the closed run has not been repeated to its end, and the fast corner
-still starts wrong. `doc/failures.rst` (6.4) has the details, and the rows stand in
-`signoff/pending`. A 500 ns closed run of the whole top cell took 12 minutes of one core on a
-loaded machine, so the 1.5 us run with its characterisation is expected to take 45 to 60 minutes a
-corner, over the 30 minutes that the specification allows before the loop is split into a
-behavioural settling run and ten reference cycles on transistors.
+![Lock transient, settling run](doc/lock_settling_typical.png)
+
+![Lock transient, transistor run](doc/lock_transistor_typical.png)
+
+![Phase noise by source](doc/phase_noise_typical.png)
 
 ![VCO tuning](doc/vco_tuning.png)
 
 ## 3 Running
 
-Set up once (ngspice, xschem and the SKY130 PDK under `$PDK_ROOT` come with the machine):
+On a fresh machine with ngspice, xschem, Icarus Verilog, signoff and the SKY130 PDK under
+`$PDK_ROOT`, two commands set up and run the main job (the loop at typical, which also writes the
+lock transient plots) and then the tests with the whole sign-off:
 
 ```
-python3 -m pip install -r requirements.txt
-```
-
-Run the closed loop on transistors at typical, which also writes `doc/lock_transient_typical.png`:
-
-```
-make loop CORNER=typical
-```
-
-Run the tests and the whole sign-off, as CI does:
-
-```
+python3 -m pip install -r requirements.txt && make loop CORNER=typical
 make check
 ```
 
-`make vco` and `make prescaler` run the other benches at one corner (`CORNER=slow` or `fast`).
+`make vco`, `make prescaler`, `make model` and `make logic` run the other benches (`CORNER=slow`
+or `fast`). `make loop-full` runs the 1.5 us whole-transistor loop at typical and `make crossings`
+runs each block's shortest bench at the corner crossings; both stay outside CI.
 
 ## 4 Sign-off
 
@@ -97,4 +121,6 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is l
 | `doc/design_review.rst` | review findings of the plan, their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `benches/` | plain ngspice decks of single blocks |
-| `python/gomlock/benches/` | command benches run by signoff (vco, prescaler, loop) |
+| `python/gomlock/benches/` | command benches run by signoff (vco, prescaler, loop, model, logic) |
+| `model/` | real-number SystemVerilog models of the analog blocks |
+| `rtl/`, `tb/` | the start-up logic gomlock_ctrl, its self-checking bench and reset test |
