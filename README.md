@@ -42,16 +42,16 @@ VCO, prescaler, mmd and bias cells are unchanged since apart from the bias start
 | Tank swing per node, least | >= 0.8 Vpp | 0.899 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench |
 | Prescaler lock, low end, worst | <= 2.30 GHz | 2.273 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench |
 | Prescaler lock, high end, worst | >= 2.50 GHz | 2.555 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench |
-| Lock error, last 20 cycles | <= 50 ps | LE_T ps | LE_S ps | LE_F ps | settling run, loop bench, session |
-| Settling time to 50 ps | | ST_T ns | ST_S ns | ST_F ns | settling run, loop bench, session |
-| Tank cycles per fb_clk period, error | 0 | CE_T | CE_S | CE_F | transistor run, loop bench, session |
-| Correction sign | +1 | CS_T | CS_S | CS_F | transistor run, loop bench, session |
-| Power in lock | <= 36 mW | PW_T mW | PW_S mW | PW_F mW | transistor run, loop bench, session |
-| Model against transistor run | <= 20 % | ME_T % (not met) | ME_S % | ME_F % | model and transistor run, loop bench, session |
-| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | BW_T | BW_S | BW_F | model bench, MODEL_RUNS |
-| Phase margin, worst | >= 50 deg | PM_T | PM_S | PM_F | model bench, MODEL_RUNS |
-| Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | JT_T ps (estimate) | | | model bench and noise budget, session |
-| Lock losses over the temperature ramps | 0 | RL_T | RL_S | RL_F | model with the logic, MODEL_RUNS |
+| Lock error, last 20 cycles | <= 50 ps | 17.05 ps | 11.17 ps | 26.39 ps | settling run, loop bench, session |
+| Settling time to 50 ps | | 360 ns | 410 ns | 390 ns | settling run, loop bench, session |
+| Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench, session |
+| Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench, session |
+| Power in lock | <= 36 mW | 17.64 mW | 15.02 mW | 21.74 mW | transistor run, loop bench, session |
+| Model against transistor run | <= 20 % | 22.19 % (not met) | 18.84 % | 20.80 (not met) % | model and transistor run, loop bench, session |
+| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | BW_S | BW_F | model bench, MODEL_RUNS |
+| Phase margin, worst | >= 50 deg | 47.7 deg (not met) | PM_S | PM_F | model bench, MODEL_RUNS |
+| Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | 1.477 ps (estimate) | | | model bench and noise budget, session |
+| Lock losses over the temperature ramps | 0 | 0 | RL_S | RL_F | model with the logic, MODEL_RUNS |
 | Logic bench failures | 0 | 1 (stored_trim, not met) | | | RTL and model, logic bench, session |
 | Trim exhausted ends with trim_error | 1 | 1 | | | RTL and model, logic bench, session |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus reset test, session |
@@ -61,8 +61,8 @@ noise from .noise at the cycle's bias points and the VCO's sensitivity from char
 transient, and shapes each source through the loop built from the characterisation. Its plot by
 source is below. The settling and transistor runs at typical are plotted below as well.
 
-The characterisation inside the loop bench picks trim TRIM_T, band BAND_T and a vctrl preset of
-PRESET_T V at typical, with KVCO_T MHz/V at the preset and an effective pump current of ICP_T uA.
+The characterisation inside the loop bench picks trim 4, band 3 and a vctrl preset of
+0.837 V at typical, with 176 MHz/V at the preset and an effective pump current of 282 uA.
 In the loop's own conditions the pump gives about two thirds of its 440 uA at DC (failure note
 5.10), which together with the gain falling at the hot end of a frozen band leaves the bandwidth
 under 1.5 MHz. Rows not met stand in `signoff/pending` with their figures and reasons.
@@ -78,8 +78,8 @@ below with the model bench's.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (characterisation, settling run, transistor run, model) | CPU_LT min | CPU_LS min | CPU_LF min |
-| model (characterisation, ramps, noise budget at typical) | CPU_MT min | CPU_MS min | CPU_MF min |
+| loop (characterisation, settling run, transistor run, model) | 31.6 min | 30.0 min | 35.0 min |
+| model (characterisation, ramps, noise budget at typical) | 29.3 min | CPU_MS min | CPU_MF min |
 
 The loop bench is over the 30 minutes a corner that the specification allows; its transistor run
 of 360 ns on the whole top cell is most of it, and the item stands in `signoff/pending`.
