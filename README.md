@@ -29,8 +29,8 @@ Every figure below names the run that made it and whether it comes from the sche
 netlists of the xschem cells), the settling run (pump path on transistors, VCO and dividers
 behavioural and fitted at the corner), the transistor run (the whole top cell on transistors,
 started in lock) or the real-number model. Runs marked *session* were made with
-`signoff sim signoff/gomlock.toml BENCH --corner C` on the commit that this README describes;
-the VCO and prescaler figures come from a signoff run on a clean clone of commit 2297a11, whose
+`signoff sim signoff/gomlock.toml BENCH --corner C` on the sources that this README describes,
+and the *clean-clone CI run* is `.ci/run` on a clean clone of commit b6e5766 (2026-12-21); the VCO and prescaler figures come from a signoff run on a clean clone of commit 2297a11, whose
 VCO, prescaler, mmd and bias cells are unchanged since apart from the bias start-up (failure note
 5.9).
 
@@ -47,11 +47,11 @@ VCO, prescaler, mmd and bias cells are unchanged since apart from the bias start
 | Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench, session |
 | Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench, session |
 | Power in lock | <= 36 mW | 17.64 mW | 15.02 mW | 21.74 mW | transistor run, loop bench, session |
-| Model against transistor run | <= 20 % | 22.19 % (not met) | 18.84 % | 20.80 (not met) % | model and transistor run, loop bench, session |
-| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | BW_S | BW_F | model bench, MODEL_RUNS |
-| Phase margin, worst | >= 50 deg | 47.7 deg (not met) | PM_S | PM_F | model bench, MODEL_RUNS |
+| Model against transistor run | <= 20 % | 22.19 % (not met) | 18.84 % | 20.80 % (not met) | model and transistor run, loop bench, session |
+| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | 0.647 MHz (not met) | 1.291 MHz (not met) | model bench, typical session run; slow and fast clean-clone CI run |
+| Phase margin, worst | >= 50 deg | 47.7 deg (not met) | 53.0 deg | 52.1 deg | model bench, typical session run; slow and fast clean-clone CI run |
 | Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | 1.477 ps (estimate) | | | model bench and noise budget, session |
-| Lock losses over the temperature ramps | 0 | 0 | RL_S | RL_F | model with the logic, MODEL_RUNS |
+| Lock losses over the temperature ramps | 0 | 0 | 0 | 0 | model with the logic, typical session run; slow and fast clean-clone CI run |
 | Logic bench failures | 0 | 1 (stored_trim, not met) | | | RTL and model, logic bench, session |
 | Trim exhausted ends with trim_error | 1 | 1 | | | RTL and model, logic bench, session |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus reset test, session |
@@ -79,7 +79,7 @@ below with the model bench's.
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
 | loop (characterisation, settling run, transistor run, model) | 31.6 min | 30.0 min | 35.0 min |
-| model (characterisation, ramps, noise budget at typical) | 29.3 min | CPU_MS min | CPU_MF min |
+| model (characterisation, ramps, noise budget at typical) | 29.3 min (34.9 in the CI run) | 21.2 min | 15.8 min |
 
 The loop bench is over the 30 minutes a corner that the specification allows; its transistor run
 of 360 ns on the whole top cell is most of it, and the item stands in `signoff/pending`.
