@@ -187,9 +187,41 @@ loop bench).
      - Typical
      - Slow
      - Fast
-CHAR_ROWS
+   * - trim code (fb_clk rate, VCO off)
+     - 4
+     - 6
+     - 3
+   * - band code
+     - 3
+     - 5
+     - 1
+   * - vctrl preset
+     - 0.837 V
+     - 0.759 V
+     - 0.903 V
+   * - VCO gain at the preset
+     - 176 MHz/V
+     - 161 MHz/V
+     - 164 MHz/V
+   * - VCO load on vctrl
+     - 1.20 pF
+     - 1.09 pF
+     - 1.23 pF
+   * - 4.8 GHz ripple on vctrl (half peak to peak)
+     - 42 mV
+     - 22 mV
+     - 74 mV
+   * - pump's effective current
+     - 282 uA
+     - 229 uA
+     - 335 uA
+   * - ref_in to ref_clk
+     - 138 ps
+     - 173 ps
+     - 115 ps
 
-The loop figures are listed below.
+The loop figures are listed below. The model's slow and fast figures come from the clean-clone CI
+run of commit b6e5766, the rest from session runs of the loop and model benches.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +232,66 @@ The loop figures are listed below.
      - Slow
      - Fast
      - Run
-LOOP_ROWS
+   * - lock error, last 20 cycles
+     - <= 50 ps
+     - 17.05 ps
+     - 11.17 ps
+     - 26.39 ps
+     - settling
+   * - settling time to 50 ps
+     - 
+     - 360 ns
+     - 410 ns
+     - 390 ns
+     - settling
+   * - tank cycles per fb_clk period, error
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistor
+   * - correction sign
+     - +1
+     - +1
+     - +1
+     - +1
+     - transistor
+   * - power in lock
+     - <= 36 mW
+     - 17.64 mW
+     - 15.02 mW
+     - 21.74 mW
+     - transistor
+   * - model against transistor run
+     - <= 20 %
+     - 22.19 %
+     - 18.84 %
+     - 20.80 %
+     - model, transistor
+   * - bandwidth, worst
+     - 1.5 to 3 MHz
+     - 0.661 MHz
+     - 0.647 MHz
+     - 1.291 MHz
+     - model
+   * - phase margin, worst
+     - >= 50 deg
+     - 47.7 deg
+     - 53.0 deg
+     - 52.1 deg
+     - model
+   * - closed-loop -3 dB at the lock point
+     - 
+     - 2.61 MHz
+     - 
+     - 
+     - model
+   * - integrated jitter, estimate
+     - <= 1.5 ps
+     - 1.477 ps
+     - 
+     - 
+     - model, noise budget
 
 6 Start-up logic
 ================
