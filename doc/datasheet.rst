@@ -131,7 +131,7 @@ own plain-deck testbench on the schematic at the typical corner (tt, 1.8 V, 27 C
 
 The figures that the specification's rows judge are listed in the README's results table, each
 with the run that made it. The VCO and prescaler figures below come from one signoff run of the
-vco and prescaler benches on a clean clone (commit 2297a11), worst over the corners and
+vco and prescaler benches on a clean clone (commit b6e5766), worst over the corners and
 temperatures that each row names, on the schematic.
 
 .. list-table::
@@ -143,7 +143,7 @@ temperatures that each row names, on the schematic.
      - Point
    * - VCO covered range, low end
      - <= 2.34 GHz
-     - 2.286 GHz
+     - 2.285 GHz
      - fast, -40 C
    * - VCO covered range, high end
      - >= 2.46 GHz
@@ -155,7 +155,7 @@ temperatures that each row names, on the schematic.
      - slow, 125 C
    * - least tank swing per node
      - >= 0.8 Vpp
-     - 0.899 Vpp
+     - 0.901 Vpp
      - slow, 125 C
    * - prescaler lock, low end
      - <= 2.30 GHz

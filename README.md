@@ -30,18 +30,17 @@ netlists of the xschem cells), the settling run (pump path on transistors, VCO a
 behavioural and fitted at the corner), the transistor run (the whole top cell on transistors,
 started in lock) or the real-number model. Runs marked *session* were made with
 `signoff sim signoff/gomlock.toml BENCH --corner C` on the sources that this README describes,
-and the *clean-clone CI run* is `.ci/run` on a clean clone of commit b6e5766 (2026-12-21); the VCO and prescaler figures come from a signoff run on a clean clone of commit 2297a11, whose
-VCO, prescaler, mmd and bias cells are unchanged since apart from the bias start-up (failure note
-5.9).
+and the *clean-clone CI run* is `.ci/run` on a clean clone of commit b6e5766 (2026-12-21), which
+has the same circuits, benches and logic.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| VCO covered range, worst low end | <= 2.34 GHz | 2.286 GHz over all nine points (fast, -40 C) | | | schematic, vco bench |
-| VCO covered range, worst high end | >= 2.46 GHz | 2.543 GHz over all nine points (slow, 125 C) | | | schematic, vco bench |
-| Adjacent band overlap, least | >= 20 % | 75.9 % over all nine points (slow, 125 C) | | | schematic, vco bench |
-| Tank swing per node, least | >= 0.8 Vpp | 0.899 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench |
-| Prescaler lock, low end, worst | <= 2.30 GHz | 2.273 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench |
-| Prescaler lock, high end, worst | >= 2.50 GHz | 2.555 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench |
+| VCO covered range, worst low end | <= 2.34 GHz | 2.285 GHz over all nine points (fast, -40 C) | | | schematic, vco bench, clean-clone CI run |
+| VCO covered range, worst high end | >= 2.46 GHz | 2.543 GHz over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
+| Adjacent band overlap, least | >= 20 % | 75.9 % over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
+| Tank swing per node, least | >= 0.8 Vpp | 0.901 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
+| Prescaler lock, low end, worst | <= 2.30 GHz | 2.273 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench, clean-clone CI run |
+| Prescaler lock, high end, worst | >= 2.50 GHz | 2.555 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench, clean-clone CI run |
 | Lock error, last 20 cycles | <= 50 ps | 17.05 ps | 11.17 ps | 26.39 ps | settling run, loop bench, session |
 | Settling time to 50 ps | | 360 ns | 410 ns | 390 ns | settling run, loop bench, session |
 | Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench, session |
