@@ -10,17 +10,17 @@ import numpy as np
 
 from gomlock import characterise, measure, ngspice
 
-F_VCO  = 2.4e9
-F_REF  = 100e6
+F_VCO  = characterise.F_VCO
+F_REF  = characterise.F_REF
 PERIOD = 1 / F_REF
-N_DIV  = 24
+N_DIV  = characterise.N_DIV
 STEP   = 0.5e-9
 EDGE   = 100e-12
 LAST_CYCLES    = 20
 SETTLE_BOUND   = 0.1 * STEP
 FIRST_CYCLES   = 10
 
-TMAX_RF     = 1 / F_VCO / 50
+TMAX_RF     = characterise.TMAX_RF
 TMAX_SETTLE = 500e-12
 SETTLE_END  = 2.0e-6
 
