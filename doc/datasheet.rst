@@ -166,6 +166,70 @@ temperatures that each row names, on the schematic.
      - 2.555 GHz
      - typical, 125 C
 
+Corner crossings
+----------------
+
+The block benches also run at four crossings of the kit's corners that the three signoff corners
+do not reach (``make crossings``, outside CI). The table gives the plain decks of bias, pfd, cp,
+mmd and div2 on the schematic, from one run of python/gomlock/crossings.py on commit de9e6db. The
+vco and prescaler command benches were not run at the crossings. Every block works at every
+crossing. The pump's hold leakage rises to 82 nA at fast transistors, low resistors and 125 C,
+which gives a static phase offset of 4.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, high RC, 1.71 V, -40 C
+     - ff, low RC, 1.71 V, 125 C
+     - ss, low RC, 1.71 V, 125 C
+     - ff, high RC, 1.89 V, -40 C
+   * - bias start-up (us)
+     - 0.026
+     - 0.023
+     - 0.029
+     - 0.016
+   * - pump current, code 1 (uA)
+     - 381
+     - 462
+     - 468
+     - 415
+   * - worst pump mismatch over codes (%)
+     - 0.98
+     - 3.40
+     - 4.69
+     - 0.72
+   * - pump leakage (nA)
+     - 0.003
+     - 82.3
+     - 2.7
+     - 0.004
+   * - least detector pulse (ps)
+     - 514
+     - 352
+     - 536
+     - 275
+   * - detector slope
+     - 1.016
+     - 1.012
+     - 1.013
+     - 1.013
+   * - mmd ratio failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - quadrature spacing error (deg)
+     - 0.41
+     - 0.17
+     - 0.19
+     - 0.20
+   * - quadrature duty error (%)
+     - 0.57
+     - 0.72
+     - 0.33
+     - 0.36
+
 5 Closed loop
 =============
 
