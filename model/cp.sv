@@ -17,22 +17,26 @@ module cp (
 );
   import rnm_params::*;
 
-  real icp_a;
+  real up_a;
+  real dn_a;
   real vdd;
   real headroom;
 
   initial begin
     current_a         = 0.0;
     compliance_faults = 0;
-    icp_a             = value_of("icp_a");
+    up_a              = has("icp_up_a") ? value_of("icp_up_a") : value_of("icp_a");
+    dn_a              = has("icp_dn_a") ? value_of("icp_dn_a") : value_of("icp_a");
     vdd               = value_of("vdd");
     headroom          = value_of("pump_headroom_v");
   end
 
-  // Codes 0 to 3 give 0.75 to 1.5 of the current at code 1, where icp_a was measured
+  // Net charge per comparison is up_a or dn_a times the phase error, each measured on its own side.
+  // While both pulses are high the two sources cancel, so the overlap adds no charge.
+  // Codes 0 to 3 give 0.75 to 1.5 of the current at code 1, where it was measured.
   always @(up or dn or cp_en or hold or ready or icp)
-    if (cp_en && !hold && ready)
-      current_a = icp_a * (3.0 + icp) / 4.0 * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0));
+    if (cp_en && !hold && ready && up != dn)
+      current_a = (3.0 + icp) / 4.0 * (up ? up_a : -dn_a);
     else
       current_a = 0.0;
 

@@ -97,6 +97,14 @@ module loop_filter (
     publish();
   endtask
 
+  // Charge moved onto the filter at once: near_v on the pump and vctrl nodes, zero_v on C1
+  task automatic shift(real near_v, real zero_v);
+    advance(`NOW_S - last, 0);
+    last = `NOW_S;
+    v1 = clamp(v1 + near_v);  vz = clamp(vz + zero_v);  v3 = clamp(v3 + near_v);
+    publish();
+  endtask
+
   // ---------------------------------------------------------------- stepping
   initial begin : stepping
     real now, previous;

@@ -21,7 +21,8 @@ module step_bench;
 
   gomlock_model dut (.*);
 
-  real period_ns, step_ns, settle_ns, length_ns, step_at_ns, stop_ns;
+  real period_ns, step_ns, settle_ns, length_ns, step_at_ns, stop_ns, enable_ns;
+  real start_near_v, start_zero_v;
   bit  recording = 0;
 
   initial begin
@@ -33,12 +34,15 @@ module step_bench;
     length_ns = 1e9 * value;
     if (!$value$plusargs("settle_s=%f", value)) $fatal(1, "bench: no +settle_s");
     settle_ns = 1e9 * value;
+    if (!$value$plusargs("start_near_v=%f", start_near_v)) start_near_v = 0.0;
+    if (!$value$plusargs("start_zero_v=%f", start_zero_v)) start_zero_v = 0.0;
 
     period_ns  = 1e9 / value_of("ref_hz");
     band       = int'(value_of("band_code"));
     trim       = int'(value_of("trim_code"));
     step_at_ns = settle_ns;
-    stop_ns    = step_at_ns + length_ns + 2 * period_ns;
+    enable_ns  = step_at_ns + step_ns + 1e9 * value_of("delay_ref_s") + 3.0;
+    stop_ns    = enable_ns + length_ns + 2 * period_ns;
 
     // Start in lock: filter at the preset, pump on once the bias is up
     #1;
@@ -61,12 +65,21 @@ module step_bench;
     end
   end
 
-  // ---------------------------------------------------------------- record
+  // ---------------------------------------------------------------- step as the transistor run takes it
+  // The pump is off across the first stepped reference edge and on 3 ns after it, and the filter
+  // takes any start charge half a period before that edge. The first comparison with the pump on
+  // is then the second stepped edge, as in the transistor run.
   initial begin
     #0;
     #(step_at_ns - period_ns);
     $display("settled_error_s %.6e", dut.phase_error_s);
     $display("settled_vctrl_v %.6f", dut.vctrl);
+    #(period_ns / 2);
+    cp_en = 1'b0;
+    dut.xlf.shift(start_near_v, start_zero_v);
+    #(enable_ns - $realtime);
+    cp_en = 1'b1;
+    $display("enable %.12e", `NOW_S);
     recording = 1;
     #(stop_ns - $realtime);
     $display("faults %0d %0d %0d %0d", dut.window_faults, dut.lock_faults, dut.ratio_faults, dut.compliance_faults);

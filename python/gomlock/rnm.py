@@ -40,6 +40,7 @@ CHARACTERISATION_KEYS = ("vdd", "temp", "n_div", "trim_code", "trim_rates_hz", "
                          "tune_vctrl_v", "tune_freq_hz", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f",
                          "icp_a", "filter", "delay_ref_s", "delay_fb_s")
 FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
+PUMP_SIDE_KEYS = ("icp_up_a", "icp_dn_a")
 
 
 class ModelError(RuntimeError):
@@ -127,6 +128,7 @@ def params_text(main, points=None):
               ("psc_lock_half_hz", PSC_LOCK_HALF), ("trim_ratio", TRIM_RATIO),
               ("band_code", main["band_code"]), ("trim_code", main["trim_code"]),
               ("vctrl_preset_v", main["vctrl_preset_v"]), ("temp_points", len(points))]
+    values += pump_sides(main)
     for j, data in enumerate(points):
         values += [(f"temp_{j}", data["temp"]), (f"band_code_{j}", data["band_code"]),
                    (f"tune_points_{j}", len(data["tune_vctrl_v"]))]
@@ -135,6 +137,23 @@ def params_text(main, points=None):
         values += [(f"band_rate_{j}_{b}", f) for b, f in enumerate(data["band_rates_hz"])]
         values += [(f"trim_rate_{j}_{c}", f) for c, f in enumerate(data["trim_rates_hz"])]
     return "".join(f"{name} {float(value):.12g}\n" for name, value in values)
+
+
+def pump_sides(main):
+    """The pump's current on each side of zero phase error, where the characterisation gives them;
+    the model uses icp_a for both otherwise."""
+    sides = [key for key in PUMP_SIDE_KEYS if key in main]
+    if not sides:
+        return []
+    if len(sides) != len(PUMP_SIDE_KEYS):
+        raise ModelError(f"characterisation gives {sides[0]} alone; the pump needs both sides or neither")
+    try:
+        values = [float(main[key]) for key in PUMP_SIDE_KEYS]
+    except (TypeError, ValueError):
+        raise ModelError("icp_up_a or icp_dn_a is not a number") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ModelError("icp_up_a and icp_dn_a must be positive")
+    return list(zip(PUMP_SIDE_KEYS, values))
 
 
 def write_params(path, main, points=None):
@@ -178,24 +197,47 @@ def run_bench(image, folder, plusargs, name, time_out=TIME_OUT):
     return lines
 
 
-def step_response(params_json_path, folder, step_s=0.5e-9, length_s=300e-9):
-    """Model from lock with the reference delayed by step_s: reference edge times from the first one
-    after the step, and the phase error (fb minus ref, s) at each."""
+def step_response(params_json_path, folder, step_s=0.5e-9, length_s=300e-9, start=None):
+    """Model from lock with the reference delayed by step_s, taken as the transistor run takes it:
+    pump off across the first stepped edge and on 3 ns after it. start, when given, is the charge that
+    the transistor run's filter holds beyond its lock point half a period before that edge, as volts
+    on (the pump and vctrl nodes, C1). Returns the reference edges from the first comparison with
+    the pump on, and the phase error (fb minus ref, s) at each."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = write_params(folder / "step_params.txt", load(params_json_path))
+    plusargs = [f"+params={params}", f"+step_s={step_s:.6g}", f"+length_s={length_s:.6g}",
+                f"+settle_s={SETTLE_S:.6g}"]
+    if start is not None:
+        try:
+            near, zero = (float(value) for value in start)
+        except (TypeError, ValueError):
+            raise ModelError(f"start state is not two volts: {start!r}") from None
+        if not (math.isfinite(near) and math.isfinite(zero)):
+            raise ModelError(f"start state is not finite: {start!r}")
+        plusargs += [f"+start_near_v={near:.9g}", f"+start_zero_v={zero:.9g}"]
     image = compile_bench(folder, "step_bench")
-    lines = run_bench(image, folder, [f"+params={params}", f"+step_s={step_s:.6g}", f"+length_s={length_s:.6g}",
-                                      f"+settle_s={SETTLE_S:.6g}"], "step")
+    lines = run_bench(image, folder, plusargs, "step")
+    enable = enable_time(lines)
     ref, fb = edge_lists(lines)
-    after = ref[ref >= SETTLE_S]
+    after = ref[ref > enable]
     if after.size < 2:
-        raise ModelError("the model gave fewer than two reference edges after the step")
+        raise ModelError("the model gave fewer than two reference edges after the pump came on")
     try:
         errors = measure.phase_errors(after, fb)
     except ValueError as error:
         raise ModelError(f"model step response: {error}") from None
     return after, errors
+
+
+def enable_time(lines):
+    found = [line.split() for line in lines if line.startswith("enable ")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise ModelError("the step bench did not print one pump enable time")
+    try:
+        return float(found[0][1])
+    except ValueError:
+        raise ModelError(f"unreadable model line: {' '.join(found[0])}") from None
 
 
 def logic_sources(root=ROOT):
