@@ -2,10 +2,12 @@
 # test_compare.py: model agreement figure on known trajectories
 # ------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from gomlock.compare import model_error_pct
+from gomlock.compare import agreement, model_error_pct, start_state, transistor_start
 
 NS     = 1e-9
 STEP   = 0.5 * NS
@@ -80,3 +82,75 @@ def test_bad_model_input_fails(times, errors):
 def test_zero_reference_fails():
     with pytest.raises(ValueError):
         model_error_pct(TIMES, np.zeros_like(TIMES), TIMES, response())
+
+
+# ---------------------------------------------------------------- start state of a transistor run
+
+F_VCO  = 2.4e9
+VOLTS  = [0.6, 0.9, 1.2]
+FREQS  = [2.37e9, 2.40e9, 2.43e9]
+GAIN   = 100e6
+
+
+def transistor_run(near, zero, vco_offset, ripple=0.04):
+    """Filter held near + lock and zero + lock, vctrl carrying the tank's ripple, and fb_clk edges
+    from a VCO that runs vco_offset above the tuning curve. Lock is where that VCO makes F_VCO."""
+    lock = 0.9 - vco_offset / GAIN
+    time = np.arange(0, 200 * NS, 5e-12)
+    vctrl = lock + near + ripple * np.sin(2 * np.pi * 2 * F_VCO * time)
+    zero_node = np.full_like(time, lock + zero)
+    made = np.interp(lock + near, VOLTS, FREQS) + vco_offset
+    edges = np.arange(1, 200 * NS * made / 24) * 24 / made
+    return time, vctrl, zero_node, edges
+
+
+@pytest.mark.parametrize("near, zero, offset", [(15e-3, 5e-3, 0.6e6), (-8e-3, 3e-3, -0.6e6), (3e-3, -12e-3, 1.2e6)])
+def test_start_state_known_answer(near, zero, offset):
+    time, vctrl, zero_node, edges = transistor_run(near, zero, offset)
+    found = start_state(time, vctrl, zero_node, edges, 100 * NS, VOLTS, FREQS, 24, F_VCO)
+    assert found == pytest.approx((near, zero), abs=0.2e-3)
+
+
+def test_start_state_takes_the_vco_offset_from_vctrl():
+    """With the two nodes swapped the VCO seems 1 MHz fast at the held voltage, which moves the
+    lock point 10 mV down."""
+    time, vctrl, zero_node, edges = transistor_run(15e-3, 5e-3, 0.0)
+    found = start_state(time, zero_node, vctrl, edges, 100 * NS, VOLTS, FREQS, 24, F_VCO)
+    assert found == pytest.approx((15e-3, 25e-3), abs=0.2e-3)
+
+
+@pytest.mark.parametrize("change", ["few_edges", "late", "early", "falling_curve", "nan", "short_zero"])
+def test_start_state_bad_input_fails(change):
+    time, vctrl, zero_node, edges = transistor_run(15e-3, 5e-3, 0.6e6)
+    volts, freqs, at = VOLTS, FREQS, 100 * NS
+    if change == "few_edges":
+        edges = edges[:5]
+    elif change == "late":
+        at = 300 * NS
+    elif change == "early":
+        at = 0.1 * NS
+    elif change == "falling_curve":
+        freqs = FREQS[::-1]
+    elif change == "nan":
+        vctrl = np.where(time > 50 * NS, np.nan, vctrl)
+    elif change == "short_zero":
+        zero_node = zero_node[:-1]
+    with pytest.raises(ValueError):
+        start_state(time, vctrl, zero_node, edges, at, volts, freqs, 24, F_VCO)
+
+
+@pytest.mark.parametrize("missing", ["transistor.txt", "phase_error.txt"])
+def test_agreement_needs_each_file(tmp_path, missing):
+    (tmp_path / "characterisation.json").write_text((Path(__file__).parent / "cases" / "model_typical.json").read_text())
+    np.savetxt(tmp_path / "phase_error.txt", np.column_stack([TIMES, response()]))
+    (tmp_path / "transistor.txt").write_text("time v(ref_clk)\n0 0\n1e-9 1.8\n")
+    (tmp_path / missing).unlink()
+    with pytest.raises((ValueError, RuntimeError), match=missing.split(".")[0]):
+        agreement(tmp_path)
+
+
+def test_transistor_table_without_the_zero_node_fails():
+    time, vctrl, zero_node, edges = transistor_run(15e-3, 5e-3, 0.0)
+    table = {"time": time, "v(ref_clk)": vctrl, "v(fb_clk)": vctrl, "v(vctrl)": vctrl}
+    with pytest.raises(ValueError):
+        transistor_start(table, {"vdd": 1.8}, 100e6)

@@ -89,6 +89,63 @@ def test_first_order_loop_decays_by_known_ratio(tmp_path, kvco, ratio):
     assert math.exp(slope) == pytest.approx(ratio, abs=0.004)
 
 
+# The whole filter held 10 mV off lock runs the VCO 1.4 MHz off 2.4 GHz along the 140 MHz/V
+# segment. With the pump off, the mmd's edge 14.25 ns after the start (15 ns less the 0.9 ns
+# divider delay plus the 0.15 ns reference delay) moves by 14.25 ns x 1.4 / 2401.4 = 8.31 ps.
+@pytest.mark.parametrize("volts, drift", [(10e-3, -8.308e-12), (-10e-3, 8.317e-12)])
+def test_start_charge_moves_the_first_comparison(tmp_path, volts, drift):
+    times, errors = rnm.step_response(TYPICAL, tmp_path, start=(volts, volts))
+    assert errors[0] == pytest.approx(-0.5 * NS + drift, abs=0.3e-12)
+
+
+def test_start_charge_on_c1_alone_is_slower(tmp_path):
+    near = rnm.step_response(TYPICAL, tmp_path, start=(10e-3, 0.0))[1]
+    whole = rnm.step_response(TYPICAL, tmp_path, start=(10e-3, 10e-3))[1]
+    assert 0 < near[0] - whole[0] < 4e-12
+
+
+@pytest.mark.parametrize("start", [(1e-3,), ("a", 0.0), (float("nan"), 0.0)])
+def test_bad_start_fails(tmp_path, start):
+    with pytest.raises(rnm.ModelError):
+        rnm.step_response(TYPICAL, tmp_path, start=start)
+
+
+# ---------------------------------------------------------------- pump sides
+
+def sided_pump(folder, up, down, name="sided.json"):
+    data = typical()
+    data["icp_up_a"], data["icp_dn_a"] = up, down
+    return write(folder, data, name)
+
+
+def test_equal_sides_match_icp(nominal, tmp_path):
+    data = typical()
+    times, errors = rnm.step_response(sided_pump(tmp_path, data["icp_a"], data["icp_a"]), tmp_path)
+    assert model_error_pct(*nominal, times, errors) < 0.1
+
+
+def test_down_side_sets_the_early_response(nominal, tmp_path):
+    """A reference step late by 0.5 ns gives negative errors for the first cycles, which only the
+    down current corrects: doubling the up side leaves them alone, doubling the down side does not."""
+    icp = typical()["icp_a"]
+    up = rnm.step_response(sided_pump(tmp_path, 2 * icp, icp, "up.json"), tmp_path)[1]
+    down = rnm.step_response(sided_pump(tmp_path, icp, 2 * icp, "down.json"), tmp_path)[1]
+    early = nominal[1] < -50e-12
+    assert np.count_nonzero(early) >= 10
+    assert up[early] == pytest.approx(nominal[1][early], abs=0.5e-12)
+    assert np.max(np.abs(down[early] - nominal[1][early])) > 50e-12
+    assert model_error_pct(*nominal, nominal[0], down) > 20
+
+
+@pytest.mark.parametrize("sides", [{"icp_up_a": 3e-4}, {"icp_up_a": 3e-4, "icp_dn_a": -1e-4},
+                                   {"icp_up_a": 3e-4, "icp_dn_a": "x"}])
+def test_bad_pump_sides_fail(sides):
+    data = typical()
+    data.update(sides)
+    with pytest.raises(rnm.ModelError):
+        rnm.params_text(data)
+
+
 # ---------------------------------------------------------------- linear loop
 
 def test_first_order_loop_figures():
