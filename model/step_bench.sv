@@ -21,7 +21,7 @@ module step_bench;
 
   gomlock_model dut (.*);
 
-  real period_ns, step_ns, settle_ns, length_ns, step_at_ns, stop_ns, enable_ns;
+  real period_ns, step_ns, settle_ns, length_ns, step_at_ns, stop_ns, first_ns, enable_ns;
   real start_near_v, start_zero_v;
   bit  recording = 0;
 
@@ -41,7 +41,8 @@ module step_bench;
     band       = int'(value_of("band_code"));
     trim       = int'(value_of("trim_code"));
     step_at_ns = settle_ns;
-    enable_ns  = step_at_ns + step_ns + 1e9 * value_of("delay_ref_s") + 3.0;
+    first_ns   = step_at_ns + step_ns + 1e9 * value_of("delay_ref_s");
+    enable_ns  = first_ns + 3.0;
     stop_ns    = enable_ns + length_ns + 2 * period_ns;
 
     // Start in lock: filter at the preset, pump on once the bias is up
@@ -66,7 +67,7 @@ module step_bench;
   end
 
   // ---------------------------------------------------------------- step as the transistor run takes it
-  // The pump is off across the first stepped reference edge and on 3 ns after it, and the filter
+  // The pump is off across the first stepped edge at ref_clk and on 3 ns after it, and the filter
   // takes any start charge half a period before that edge. The first comparison with the pump on
   // is then the second stepped edge, as in the transistor run.
   initial begin
@@ -74,7 +75,7 @@ module step_bench;
     #(step_at_ns - period_ns);
     $display("settled_error_s %.6e", dut.phase_error_s);
     $display("settled_vctrl_v %.6f", dut.vctrl);
-    #(period_ns / 2);
+    #(first_ns - period_ns / 2 - $realtime);
     cp_en = 1'b0;
     dut.xlf.shift(start_near_v, start_zero_v);
     #(enable_ns - $realtime);

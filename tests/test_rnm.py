@@ -90,9 +90,10 @@ def test_first_order_loop_decays_by_known_ratio(tmp_path, kvco, ratio):
 
 
 # The whole filter held 10 mV off lock runs the VCO 1.4 MHz off 2.4 GHz along the 140 MHz/V
-# segment. With the pump off, the mmd's edge 14.25 ns after the start (15 ns less the 0.9 ns
-# divider delay plus the 0.15 ns reference delay) moves by 14.25 ns x 1.4 / 2401.4 = 8.31 ps.
-@pytest.mark.parametrize("volts, drift", [(10e-3, -8.308e-12), (-10e-3, 8.317e-12)])
+# segment. The charge lands half a period before the first stepped edge at ref_clk, and the mmd
+# edge that meets the next one comes 13.6 ns later (15 ns less the 0.9 ns divider delay and the
+# 0.5 ns step), so it moves by 13.6 ns x 1.4 / 2401.4 = 7.93 ps.
+@pytest.mark.parametrize("volts, drift", [(10e-3, -7.929e-12), (-10e-3, 7.938e-12)])
 def test_start_charge_moves_the_first_comparison(tmp_path, volts, drift):
     times, errors = rnm.step_response(TYPICAL, tmp_path, start=(volts, volts))
     assert errors[0] == pytest.approx(-0.5 * NS + drift, abs=0.3e-12)

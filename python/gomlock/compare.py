@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from gomlock import measure, ngspice, rnm
+
 # Each trajectory must reach this share of the window, so that a short run cannot pass
 COVERAGE = 0.9
 
@@ -99,8 +101,6 @@ def start_state(time, vctrl, zero, fb_edges, at, tune_vctrl, tune_freq, n_div, f
 def transistor_start(table, char, f_ref):
     """start_state of a transistor run's table (ngspice columns) half a reference period before its
     first reference edge, which is the first stepped edge."""
-    from gomlock import measure
-
     names = ("time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlf.z)")
     missing = [name for name in names if name not in table]
     if missing:
@@ -114,11 +114,10 @@ def transistor_start(table, char, f_ref):
                        char["tune_vctrl_v"], char["tune_freq_hz"], char["n_div"], char["n_div"] * f_ref)
 
 
-def agreement(folder, window_s=300e-9, step_s=0.5e-9):
+def agreement(folder, scratch=None, window_s=300e-9, step_s=0.5e-9):
     """model_error_pct of a loop bench folder (characterisation.json, phase_error.txt, transistor.txt),
-    with the model started from the transistor run's own filter state."""
-    from gomlock import ngspice, rnm
-
+    with the model started from the transistor run's own filter state. The model runs in scratch,
+    by default the folder's model/."""
     folder = Path(folder)
     char = rnm.load(folder / "characterisation.json")
     try:
@@ -129,10 +128,12 @@ def agreement(folder, window_s=300e-9, step_s=0.5e-9):
         raise ValueError(f"{folder / 'phase_error.txt'}: {kept.shape[1]} columns, two expected")
     table = ngspice.read_table(folder / "transistor.txt")
     start = transistor_start(table, char, rnm.F_REF)
-    times, errors = rnm.step_response(folder / "characterisation.json", folder / "model", step_s=step_s,
-                                      length_s=window_s, start=start)
+    times, errors = rnm.step_response(folder / "characterisation.json", Path(scratch or folder / "model"),
+                                      step_s=step_s, length_s=window_s, start=start)
     return model_error_pct(kept[:, 0], kept[:, 1], times, errors, window_s), start
 
+
+# ---------------------------------------------------------------- command
 
 def main(folders):
     if not folders:
@@ -140,6 +141,7 @@ def main(folders):
         return 2
     for folder in folders:
         figure, (near, zero) = agreement(folder)
+        print(f"# {folder}")
         print(f"start_near_mv = {near * 1e3:.4g}")
         print(f"start_zero_mv = {zero * 1e3:.4g}")
         print(f"model_error_pct = {figure:.4g}")
