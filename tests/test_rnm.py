@@ -111,6 +111,12 @@ def test_bad_start_fails(tmp_path, start):
         rnm.step_response(TYPICAL, tmp_path, start=start)
 
 
+@pytest.mark.parametrize("lines", [["ref 1e-6", "done"], ["enable 1e-6", "enable 2e-6"], ["enable x"]])
+def test_pump_enable_must_print_once(lines):
+    with pytest.raises(rnm.ModelError):
+        rnm.enable_time(lines)
+
+
 # ---------------------------------------------------------------- pump sides
 
 def sided_pump(folder, up, down, name="sided.json"):
