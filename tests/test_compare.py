@@ -149,6 +149,21 @@ def test_agreement_needs_each_file(tmp_path, missing):
         agreement(tmp_path)
 
 
+def test_transistor_start_reads_half_a_period_before_the_first_reference_edge():
+    """vctrl falls 1 mV/ns until 60 ns and then holds. The first reference edge is at 50 ns, so the
+    state is read over the 1.04 ns before 45 ns, where vctrl is 15.52 mV above lock on average."""
+    time, _, zero_node, edges = transistor_run(0.0, 5e-3, 0.6e6)
+    lock = 0.9 - 0.6e6 / GAIN
+    vctrl = lock + np.where(time < 60 * NS, (60 * NS - time) * 1e6, 0.0) + 0.04 * np.sin(2 * np.pi * 2 * F_VCO * time)
+    ref_clk = np.where((time > 50 * NS) & ((time - 50 * NS) % (10 * NS) < 5 * NS), 1.8, 0.0)
+    fb_clk = np.zeros_like(time)
+    for edge in edges:
+        fb_clk[(time > edge) & (time < edge + 5 * NS)] = 1.8
+    table = {"time": time, "v(ref_clk)": ref_clk, "v(fb_clk)": fb_clk, "v(vctrl)": vctrl, "v(xtop.xlf.z)": zero_node}
+    char = {"vdd": 1.8, "tune_vctrl_v": VOLTS, "tune_freq_hz": FREQS, "n_div": 24}
+    assert transistor_start(table, char, 100e6) == pytest.approx((15.52e-3, 5e-3), abs=0.2e-3)
+
+
 def test_transistor_table_without_the_zero_node_fails():
     time, vctrl, zero_node, edges = transistor_run(15e-3, 5e-3, 0.0)
     table = {"time": time, "v(ref_clk)": vctrl, "v(fb_clk)": vctrl, "v(vctrl)": vctrl}
