@@ -19,6 +19,7 @@ module cp (
 
   real up_a;
   real dn_a;
+  real offset_a;
   real vdd;
   real headroom;
 
@@ -27,16 +28,18 @@ module cp (
     compliance_faults = 0;
     up_a              = has("icp_up_a") ? value_of("icp_up_a") : value_of("icp_a");
     dn_a              = has("icp_dn_a") ? value_of("icp_dn_a") : value_of("icp_a");
+    offset_a          = has("icp_offset_a") ? value_of("icp_offset_a") : 0.0;
     vdd               = value_of("vdd");
     headroom          = value_of("pump_headroom_v");
   end
 
-  // Net charge per comparison is up_a or dn_a times the phase error, each measured on its own side.
+  // Charge per comparison is up_a or dn_a times the phase error, each measured on its own side,
+  // plus the charge that the pump gives at zero error, spread as offset_a over the period.
   // While both pulses are high the two sources cancel, so the overlap adds no charge.
   // Codes 0 to 3 give 0.75 to 1.5 of the current at code 1, where it was measured.
   always @(up or dn or cp_en or hold or ready or icp)
-    if (cp_en && !hold && ready && up != dn)
-      current_a = (3.0 + icp) / 4.0 * (up ? up_a : -dn_a);
+    if (cp_en && !hold && ready)
+      current_a = offset_a + (up == dn ? 0.0 : (3.0 + icp) / 4.0 * (up ? up_a : -dn_a));
     else
       current_a = 0.0;
 

@@ -144,8 +144,31 @@ def test_down_side_sets_the_early_response(nominal, tmp_path):
     assert model_error_pct(*nominal, nominal[0], down) > 20
 
 
+def settled_error(folder, data):
+    params = folder / "params.txt"
+    params.write_text(rnm.params_text(data))
+    image = rnm.compile_bench(folder, "step_bench")
+    lines = rnm.run_bench(image, folder, [f"+params={params}", "+step_s=5e-10", "+length_s=2e-8",
+                                          f"+settle_s={rnm.SETTLE_S}"], "settle")
+    return float(next(line.split()[1] for line in lines if line.startswith("settled_error_s ")))
+
+
+# In lock the pump's offset over one period is cancelled by one side's pulse: 1 uA x 10 ns is
+# 34.5 ps of the 290 uA down side, or 17.2 ps of the 580 uA up side.
+@pytest.mark.parametrize("offset, error", [(1e-6, -34.48e-12), (-1e-6, 17.24e-12)])
+def test_pump_offset_sets_the_static_phase_error(tmp_path, offset, error):
+    data = typical()
+    data.update({"icp_up_a": 580e-6, "icp_dn_a": 290e-6, "icp_offset_a": offset})
+    assert settled_error(tmp_path, data) == pytest.approx(error, abs=0.5e-12)
+
+
+def test_no_offset_locks_at_zero_error(tmp_path):
+    assert settled_error(tmp_path, typical()) == pytest.approx(0.0, abs=0.2e-12)
+
+
 @pytest.mark.parametrize("sides", [{"icp_up_a": 3e-4}, {"icp_up_a": 3e-4, "icp_dn_a": -1e-4},
-                                   {"icp_up_a": 3e-4, "icp_dn_a": "x"}])
+                                   {"icp_up_a": 3e-4, "icp_dn_a": "x"}, {"icp_offset_a": 1e-6},
+                                   {"icp_up_a": 3e-4, "icp_dn_a": 3e-4, "icp_offset_a": float("inf")}])
 def test_bad_pump_sides_fail(sides):
     data = typical()
     data.update(sides)

@@ -140,20 +140,24 @@ def params_text(main, points=None):
 
 
 def pump_sides(main):
-    """The pump's current on each side of zero phase error, where the characterisation gives them;
-    the model uses icp_a for both otherwise."""
+    """The pump's current on each side of zero phase error and its mean current at zero error,
+    where the characterisation gives them. Without the two sides the model uses icp_a for both,
+    and without the offset none."""
     sides = [key for key in PUMP_SIDE_KEYS if key in main]
-    if not sides:
+    if not sides and "icp_offset_a" not in main:
         return []
     if len(sides) != len(PUMP_SIDE_KEYS):
-        raise ModelError(f"characterisation gives {sides[0]} alone; the pump needs both sides or neither")
+        raise ModelError("the pump needs icp_up_a and icp_dn_a together, and with them any icp_offset_a")
     try:
         values = [float(main[key]) for key in PUMP_SIDE_KEYS]
+        offset = float(main.get("icp_offset_a", 0.0))
     except (TypeError, ValueError):
-        raise ModelError("icp_up_a or icp_dn_a is not a number") from None
+        raise ModelError("icp_up_a, icp_dn_a or icp_offset_a is not a number") from None
     if not all(math.isfinite(value) and value > 0 for value in values):
         raise ModelError("icp_up_a and icp_dn_a must be positive")
-    return list(zip(PUMP_SIDE_KEYS, values))
+    if not math.isfinite(offset):
+        raise ModelError("icp_offset_a is not finite")
+    return list(zip(PUMP_SIDE_KEYS, values)) + [("icp_offset_a", offset)]
 
 
 def write_params(path, main, points=None):
