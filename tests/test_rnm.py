@@ -89,6 +89,93 @@ def test_first_order_loop_decays_by_known_ratio(tmp_path, kvco, ratio):
     assert math.exp(slope) == pytest.approx(ratio, abs=0.004)
 
 
+# The whole filter held 10 mV off lock runs the VCO 1.4 MHz off 2.4 GHz along the 140 MHz/V
+# segment. The charge lands half a period before the first stepped edge at ref_clk, and the mmd
+# edge that meets the next one comes 13.6 ns later (15 ns less the 0.9 ns divider delay and the
+# 0.5 ns step), so it moves by 13.6 ns x 1.4 / 2401.4 = 7.93 ps.
+@pytest.mark.parametrize("volts, drift", [(10e-3, -7.929e-12), (-10e-3, 7.938e-12)])
+def test_start_charge_moves_the_first_comparison(tmp_path, volts, drift):
+    times, errors = rnm.step_response(TYPICAL, tmp_path, start=(volts, volts))
+    assert errors[0] == pytest.approx(-0.5 * NS + drift, abs=0.3e-12)
+
+
+def test_start_charge_on_c1_alone_is_slower(tmp_path):
+    near = rnm.step_response(TYPICAL, tmp_path, start=(10e-3, 0.0))[1]
+    whole = rnm.step_response(TYPICAL, tmp_path, start=(10e-3, 10e-3))[1]
+    assert 0 < near[0] - whole[0] < 4e-12
+
+
+@pytest.mark.parametrize("start", [(1e-3,), ("a", 0.0), (float("nan"), 0.0)])
+def test_bad_start_fails(tmp_path, start):
+    with pytest.raises(rnm.ModelError):
+        rnm.step_response(TYPICAL, tmp_path, start=start)
+
+
+@pytest.mark.parametrize("lines", [["ref 1e-6", "done"], ["enable 1e-6", "enable 2e-6"], ["enable x"]])
+def test_pump_enable_must_print_once(lines):
+    with pytest.raises(rnm.ModelError):
+        rnm.enable_time(lines)
+
+
+# ---------------------------------------------------------------- pump sides
+
+def sided_pump(folder, up, down, name="sided.json"):
+    data = typical()
+    data["icp_up_a"], data["icp_dn_a"] = up, down
+    return write(folder, data, name)
+
+
+def test_equal_sides_match_icp(nominal, tmp_path):
+    data = typical()
+    times, errors = rnm.step_response(sided_pump(tmp_path, data["icp_a"], data["icp_a"]), tmp_path)
+    assert model_error_pct(*nominal, times, errors) < 0.1
+
+
+def test_down_side_sets_the_early_response(nominal, tmp_path):
+    """A reference step late by 0.5 ns gives negative errors for the first cycles, which only the
+    down current corrects: doubling the up side leaves them alone, doubling the down side does not."""
+    icp = typical()["icp_a"]
+    up = rnm.step_response(sided_pump(tmp_path, 2 * icp, icp, "up.json"), tmp_path)[1]
+    down = rnm.step_response(sided_pump(tmp_path, icp, 2 * icp, "down.json"), tmp_path)[1]
+    early = nominal[1] < -50e-12
+    assert np.count_nonzero(early) >= 10
+    assert up[early] == pytest.approx(nominal[1][early], abs=0.5e-12)
+    assert np.max(np.abs(down[early] - nominal[1][early])) > 50e-12
+    assert model_error_pct(*nominal, nominal[0], down) > 20
+
+
+def settled_error(folder, data):
+    params = folder / "params.txt"
+    params.write_text(rnm.params_text(data))
+    image = rnm.compile_bench(folder, "step_bench")
+    lines = rnm.run_bench(image, folder, [f"+params={params}", "+step_s=5e-10", "+length_s=2e-8",
+                                          f"+settle_s={rnm.SETTLE_S}"], "settle")
+    return float(next(line.split()[1] for line in lines if line.startswith("settled_error_s ")))
+
+
+# In lock the pump's offset over one period is cancelled by one side's pulse: 1 uA x 10 ns is
+# 34.5 ps of the 290 uA down side, or 17.2 ps of the 580 uA up side.
+@pytest.mark.parametrize("offset, error", [(1e-6, -34.48e-12), (-1e-6, 17.24e-12)])
+def test_pump_offset_sets_the_static_phase_error(tmp_path, offset, error):
+    data = typical()
+    data.update({"icp_up_a": 580e-6, "icp_dn_a": 290e-6, "icp_offset_a": offset})
+    assert settled_error(tmp_path, data) == pytest.approx(error, abs=0.5e-12)
+
+
+def test_no_offset_locks_at_zero_error(tmp_path):
+    assert settled_error(tmp_path, typical()) == pytest.approx(0.0, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("sides", [{"icp_up_a": 3e-4}, {"icp_up_a": 3e-4, "icp_dn_a": -1e-4},
+                                   {"icp_up_a": 3e-4, "icp_dn_a": "x"}, {"icp_offset_a": 1e-6},
+                                   {"icp_up_a": 3e-4, "icp_dn_a": 3e-4, "icp_offset_a": float("inf")}])
+def test_bad_pump_sides_fail(sides):
+    data = typical()
+    data.update(sides)
+    with pytest.raises(rnm.ModelError):
+        rnm.params_text(data)
+
+
 # ---------------------------------------------------------------- linear loop
 
 def test_first_order_loop_figures():
