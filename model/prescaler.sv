@@ -4,10 +4,11 @@
 
 `timescale 1ns/1fs
 
-// Free-running, the ring runs at six times the trim count's fb_clk rate for its code. Injected
-// within half the lock range of four times that frequency, it follows the tank at a quarter of it.
-// Outside the range it is pulled toward the tank's quarter by Adler's beat relation, so its mean
-// frequency stays between that quarter and its own free-running frequency.
+// Free-running, the ring runs at six times the trim count's fb_clk rate for its code. Injected,
+// it follows the tank at a quarter of it between the lock range's edges, which the prescaler's
+// own characterisation gives at the tank for each temperature point. Outside the range it is
+// pulled toward the tank's quarter by Adler's beat relation about the range's centre, so its
+// mean frequency stays between that quarter and the centre.
 module prescaler (
   input  real        vco_hz,
   input  real        temperature_c,
@@ -22,10 +23,16 @@ module prescaler (
 
   localparam int TEMPS = 3;
 
+  localparam int FREE = 0;
+  localparam int LOW  = 1;
+  localparam int HIGH = 2;
+
   int  temps;
   real temp_c[TEMPS];
   real trim_f[TEMPS][8];
-  real lock_half_hz;
+  real lock_low[TEMPS];
+  real lock_high[TEMPS];
+  int  lock_code[TEMPS];
   real trim_ratio;
 
   initial begin
@@ -34,40 +41,65 @@ module prescaler (
       temp_c[j] = item("temp", j);
       for (int c = 0; c < 8; c++)
         trim_f[j][c] = entry("trim_rate", j, c);
+      lock_low[j]  = item("psc_lock_low", j);
+      lock_high[j] = item("psc_lock_high", j);
+      lock_code[j] = int'(item("psc_lock_code", j));
+      if (!(lock_low[j] > 0.0 && lock_high[j] > lock_low[j]))
+        $fatal(1, "model: prescaler lock range %.6g to %.6g Hz at point %0d", lock_low[j], lock_high[j], j);
     end
-    lock_half_hz = value_of("psc_lock_half_hz");
-    trim_ratio   = value_of("trim_ratio");
+    trim_ratio = value_of("trim_ratio");
     out_hz = 0.0;
     locked = 1'b0;
   end
 
-  function automatic real free_running(int code, real t);
+  // The edges were measured in one trim code. Another code moves them by the ratio of the two
+  // codes' measured free-running rates at that point.
+  function automatic real at_point(int which, int j, int code);
+    case (which)
+      FREE:    return trim_ratio * trim_f[j][code];
+      LOW:     return lock_low[j] * trim_f[j][code] / trim_f[j][lock_code[j]];
+      default: return lock_high[j] * trim_f[j][code] / trim_f[j][lock_code[j]];
+    endcase
+  endfunction
+
+  function automatic real across(int which, int code, real t);
     int j;
+    real low, high;
     if (temps == 1 || t <= temp_c[0])
-      return trim_ratio * trim_f[0][code];
+      return at_point(which, 0, code);
     if (t >= temp_c[temps - 1])
-      return trim_ratio * trim_f[temps - 1][code];
+      return at_point(which, temps - 1, code);
     j = 0;
     while (t > temp_c[j + 1])
       j++;
-    return trim_ratio * (trim_f[j][code] + (trim_f[j + 1][code] - trim_f[j][code]) * (t - temp_c[j]) / (temp_c[j + 1] - temp_c[j]));
+    low  = at_point(which, j, code);
+    high = at_point(which, j + 1, code);
+    return low + (high - low) * (t - temp_c[j]) / (temp_c[j + 1] - temp_c[j]);
+  endfunction
+
+  function automatic real free_running(int code, real t);
+    return across(FREE, code, t);
   endfunction
 
   always @(vco_hz or temperature_c or inj_en or vco_en or ready or trim) begin
-    real free, offset, half;
-    free   = free_running(trim, temperature_c);
-    offset = vco_hz / 4.0 - free;
-    half   = lock_half_hz / 4.0;
-    locked = ready && vco_en && inj_en && vco_hz > 0.0 && offset <= half && -offset <= half;
+    real low, high, centre, half, offset;
+    bit  injected;
+    low      = across(LOW, trim, temperature_c);
+    high     = across(HIGH, trim, temperature_c);
+    centre   = (low + high) / 8.0;
+    half     = (high - low) / 8.0;
+    offset   = vco_hz / 4.0 - centre;
+    injected = vco_en && inj_en && vco_hz > 0.0;
+    locked   = ready && injected && vco_hz >= low && vco_hz <= high;
 
     if (!ready)
       out_hz = 0.0;
     else if (locked)
       out_hz = vco_hz / 4.0;
-    else if (vco_en && inj_en && vco_hz > 0.0)
+    else if (injected)
       out_hz = vco_hz / 4.0 - (offset > 0.0 ? 1.0 : -1.0) * $sqrt(offset * offset - half * half);
     else
-      out_hz = free;
+      out_hz = free_running(trim, temperature_c);
   end
 
 endmodule

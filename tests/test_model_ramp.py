@@ -21,6 +21,8 @@ def hot_point(tune_shift_hz=0.0, trim_scale=1.0):
     data["tune_freq_hz"] = [f + tune_shift_hz for f in data["tune_freq_hz"]]
     data["band_rates_hz"] = [f + tune_shift_hz for f in data["band_rates_hz"]]
     data["trim_rates_hz"] = [f * trim_scale for f in data["trim_rates_hz"]]
+    data["psc_lock_low_hz"] *= trim_scale
+    data["psc_lock_high_hz"] *= trim_scale
     return data
 
 

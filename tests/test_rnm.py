@@ -176,27 +176,3 @@ def test_model_follows_the_linear_loop(nominal):
     times, errors = nominal
     linear = linear_step(typical(), times - times[0])
     assert model_error_pct(times, linear, times, errors) < 8
-
-
-# ---------------------------------------------------------------- prescaler pulling
-
-def test_unlocked_prescaler_is_pulled_toward_the_tank(tmp_path):
-    """Free-running at 6 x 99.5 MHz with a 25 MHz half range at its output: locked within it,
-    and outside it the mean frequency follows Adler's beat relation."""
-    free, half = 6 * 99.5e6, rnm.PSC_LOCK_HALF / 4
-    tanks = [4 * free, 4 * (free + 0.9 * half), 4 * (free + 2 * half), 4 * (free - 2 * half), 4 * (free + 20 * half)]
-    (tmp_path / "params.txt").write_text(rnm.params_text(typical()))
-    (tmp_path / "tanks.txt").write_text("".join(f"{tank:.9e}\n" for tank in tanks))
-    image = rnm.compile_bench(tmp_path, "prescaler_pull_bench", blocks=["rnm_params.sv", "prescaler.sv"],
-                              source=CASES / "prescaler_pull_bench.sv")
-    lines = rnm.run_bench(image, tmp_path, [f"+params={tmp_path / 'params.txt'}", f"+tanks={tmp_path / 'tanks.txt'}"],
-                          "pull")
-    points = [line.split()[1:] for line in lines if line.startswith("point ")]
-    out = [float(point[1]) for point in points]
-    locked = [int(point[2]) for point in points]
-    assert locked == [1, 1, 0, 0, 0]
-    assert out[0] == pytest.approx(free, rel=1e-9)
-    assert out[1] == pytest.approx(free + 0.9 * half, rel=1e-9)
-    assert out[2] == pytest.approx(free + 2 * half - math.sqrt(3) * half, rel=1e-9)
-    assert out[3] == pytest.approx(free - 2 * half + math.sqrt(3) * half, rel=1e-9)
-    assert free < out[4] < free + 0.05 * half

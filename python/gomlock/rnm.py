@@ -27,9 +27,6 @@ HOLD_OHM       = 2.5e3
 BIAS_START_S   = 200e-9
 PUMP_HEADROOM  = 0.3
 WINDOW_MARGIN  = 0.3
-# Half the prescaler's lock range at the tank. The row guarantees 2.30 to 2.50 GHz about a trim
-# at 2.4 GHz, so the model holds lock within 100 MHz of four times the free-running ring.
-PSC_LOCK_HALF  = 100e6
 # The trim count runs through the divide-by-6
 TRIM_RATIO     = 6
 
@@ -87,15 +84,20 @@ def check(data, where="characterisation"):
 
 
 POINT_KEYS = ("temp", "band_code", "band_rates_hz", "trim_rates_hz", "tune_vctrl_v", "tune_freq_hz")
+# Prescaler lock range at the tank, from prescaler_range.lock_range in the trim code psc_lock_code
+LOCK_KEYS  = ("psc_lock_low_hz", "psc_lock_high_hz", "psc_lock_code")
 
 
 def check_point(point):
     where = f"characterisation at {point.get('temp')} C"
-    missing = [key for key in POINT_KEYS if key not in point]
+    missing = [key for key in POINT_KEYS + LOCK_KEYS if key not in point]
     if missing:
         raise ModelError(f"{where}: missing {', '.join(missing)}")
-    for key in POINT_KEYS:
-        numbers = np.asarray(np.atleast_1d(point[key]), dtype=float)
+    for key in POINT_KEYS + LOCK_KEYS:
+        try:
+            numbers = np.asarray(np.atleast_1d(point[key]), dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"{where}: {key} is not numeric") from None
         if not np.all(np.isfinite(numbers)):
             raise ModelError(f"{where}: {key} is not finite")
     if len(point["trim_rates_hz"]) != 8 or len(point["band_rates_hz"]) != 8:
@@ -104,6 +106,11 @@ def check_point(point):
         raise ModelError(f"{where}: tuning curve needs two or more matching points")
     if np.any(np.diff(point["tune_vctrl_v"]) <= 0):
         raise ModelError(f"{where}: tuning curve vctrl is not rising")
+    low, high, code = (point[key] for key in LOCK_KEYS)
+    if np.ndim(low) or np.ndim(high) or not 0 < low < high:
+        raise ModelError(f"{where}: prescaler lock range {low} to {high} Hz is not a rising pair")
+    if np.ndim(code) or code != int(code) or not 0 <= code <= 7:
+        raise ModelError(f"{where}: psc_lock_code {code} is not a trim code")
 
 
 def params_text(main, points=None):
@@ -124,7 +131,7 @@ def params_text(main, points=None):
               ("delay_ref_s", main["delay_ref_s"]), ("delay_fb_s", main["delay_fb_s"]),
               ("pfd_reset_s", PFD_RESET_S), ("hold_ohm", HOLD_OHM), ("bias_start_s", BIAS_START_S),
               ("pump_headroom_v", PUMP_HEADROOM), ("window_margin_v", WINDOW_MARGIN),
-              ("psc_lock_half_hz", PSC_LOCK_HALF), ("trim_ratio", TRIM_RATIO),
+              ("trim_ratio", TRIM_RATIO),
               ("band_code", main["band_code"]), ("trim_code", main["trim_code"]),
               ("vctrl_preset_v", main["vctrl_preset_v"]), ("temp_points", len(points))]
     for j, data in enumerate(points):
@@ -134,6 +141,8 @@ def params_text(main, points=None):
         values += [(f"tune_freq_{j}_{k}", f) for k, f in enumerate(data["tune_freq_hz"])]
         values += [(f"band_rate_{j}_{b}", f) for b, f in enumerate(data["band_rates_hz"])]
         values += [(f"trim_rate_{j}_{c}", f) for c, f in enumerate(data["trim_rates_hz"])]
+        values += [(f"psc_lock_low_{j}", data["psc_lock_low_hz"]), (f"psc_lock_high_{j}", data["psc_lock_high_hz"]),
+                   (f"psc_lock_code_{j}", data["psc_lock_code"])]
     return "".join(f"{name} {float(value):.12g}\n" for name, value in values)
 
 
