@@ -73,13 +73,13 @@ def test_both_edges_share_a_batch_and_steps_are_counted(ring):
 
 
 def test_range_past_the_first_bracket_is_extended(ring):
-    found_low, found_high = ring(2.05 * GHZ, 2.50 * GHZ, 2.40 * GHZ)
-    assert 2.05 * GHZ <= found_low < 2.05 * GHZ + prescaler_range.RESOLUTION
+    found_low, found_high = ring(1.60 * GHZ, 2.50 * GHZ, 2.40 * GHZ)
+    assert 1.60 * GHZ <= found_low < 1.60 * GHZ + prescaler_range.RESOLUTION
 
 
 def test_unbounded_range_fails(ring):
     with pytest.raises(prescaler_range.RangeError, match="still locked"):
-        ring(1.0 * GHZ, 2.50 * GHZ, 2.40 * GHZ)
+        ring(0.1 * GHZ, 2.50 * GHZ, 2.40 * GHZ)
 
 
 def test_ring_that_does_not_lock_at_its_centre_fails(ring):
@@ -91,6 +91,15 @@ def test_bad_trim_code_fails(monkeypatch):
     monkeypatch.setattr(prescaler_range, "Probe", FakeProbe)
     with pytest.raises(prescaler_range.RangeError):
         prescaler_range.lock_range({}, 8, 27)
+
+
+def test_window_sees_one_slip_near_an_edge():
+    # 200 MHz from the centre and 2.5 MHz outside: a beat of sqrt(2 * 200 * 2.5) = 31.6 MHz
+    assert prescaler_range.window(2.2e9, 2.4e9, 2.5e6) == pytest.approx(1 / 31.623e6, rel=1e-3)
+    assert prescaler_range.window(2.6e9, 2.4e9, 10e6) == pytest.approx(1 / 63.246e6, rel=1e-3)
+    floor = prescaler_range.PERIODS * 4 / 2.2e9
+    assert prescaler_range.window(2.2e9, 2.4e9, 100e6) == pytest.approx(floor)
+    assert prescaler_range.window(2.39e9, 2.4e9, 1e6) == prescaler_range.WINDOW_CAP
 
 
 # ---------------------------------------------------------------- parameter lines
@@ -138,13 +147,18 @@ def test_bad_lock_code_fails(code):
         rnm.params_text(typical(), [point])
 
 
-def test_logic_case_without_edges_fails(tmp_path, monkeypatch):
-    case = json.loads((CASES / "logic_typical.json").read_text())
-    del case["psc_lock_high_hz"]
-    (tmp_path / "logic_typical.json").write_text(json.dumps(case))
+@pytest.mark.parametrize("stripped", ["logic_typical.json", "logic_typical_hot.json"])
+def test_logic_case_without_edges_fails(tmp_path, monkeypatch, stripped):
+    """The corner's own file is not a temperature point of a ramp case, and is checked all the same."""
+    files = ["logic_typical.json", "logic_typical_cold.json", "logic_typical_hot.json"]
+    for name in files:
+        case = json.loads((CASES / name).read_text())
+        if name == stripped:
+            del case["psc_lock_high_hz"]
+        (tmp_path / name).write_text(json.dumps(case))
     monkeypatch.setattr(logic, "CASES", tmp_path)
-    with pytest.raises(logic.LogicError, match="psc_lock_high_hz"):
-        logic.run_bench(tmp_path, [logic.Case("start_typical", ["logic_typical.json"])])
+    with pytest.raises(logic.LogicError, match=f"{stripped}.*psc_lock_high_hz"):
+        logic.run_bench(tmp_path, [logic.Case("stored_trim", files)])
 
 
 def test_every_logic_case_file_carries_its_edges():

@@ -8,7 +8,7 @@ from gomlock import measure, ngspice
 from gomlock.benches import prescaler as bench
 
 RESOLUTION      = 2.5e6     # Hz at the tank
-SPAN            = 0.10      # first bracket of each edge, as a share of the centre
+SPAN            = 0.25      # first bracket of each edge, as a share of the centre
 MAX_STEPS       = 8         # bisection steps a bracket
 EXTENSIONS      = 2         # brackets added past a locked outer end
 STEPS_PER_CYCLE = 50        # of the injection

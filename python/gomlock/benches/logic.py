@@ -159,14 +159,26 @@ def characterisation(name):
 
 # ---------------------------------------------------------------- runs
 
+def case_data(case):
+    """The case's characterisations, each checked for what the model's temperature points need,
+    the prescaler's lock edges among them, also in a file that only supplies the corner."""
+    files = [characterisation(name) for name in case.files]
+    for name, data in zip(case.files, files):
+        try:
+            rnm.check_point(data)
+        except rnm.ModelError as problem:
+            raise LogicError(f"case {case.name}, {name}: {problem}") from None
+    return files
+
+
 def run_bench(folder, cases=BENCH_CASES):
+    loaded = [case_data(case) for case in cases]
     rtl, model = sources(ROOT)
     image = folder / "gomlock_tb.vvp"
     compile_top("gomlock_tb", model + rtl + [ROOT / "tb" / "gomlock_tb.sv"], image, folder)
 
     results = []
-    for case in cases:
-        main, *others = (characterisation(name) for name in case.files)
+    for case, (main, *others) in zip(cases, loaded):
         try:
             params = rnm.write_params(folder / f"{case.name}.params", main, others)
         except rnm.ModelError as problem:
