@@ -166,10 +166,7 @@ def lock_range(ctx, trim_code, temp):
     frequencies within RESOLUTION of an unlocked one."""
     probe = Probe(ctx, trim_code, temp)
     centre = bench.RATIO * probe.free_running()
-    width = SPAN * centre
-    steps = math.ceil(math.log2(width / RESOLUTION))
-    if steps > MAX_STEPS:
-        raise RangeError(f"a {width / 1e6:.0f} MHz bracket needs {steps} steps, over {MAX_STEPS}")
+    width = min(SPAN * centre, RESOLUTION * 2 ** MAX_STEPS)
 
     edges = [Edge("low", centre, centre - width, width), Edge("high", centre, centre + width, width)]
     known = {}

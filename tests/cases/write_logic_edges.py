@@ -92,29 +92,27 @@ def main():
     paths = [Path(path) for path in args.cases] or sorted(CASES.glob("logic_*.json"))
     cases = {path: json.loads(path.read_text()) for path in paths}
 
-    # one measurement for each corner, temperature and trim code
+    # one measurement for each corner, temperature and trim code, and its files written at once
     edges = {}
     for path, case in cases.items():
         key = (case["corner"], float(case["temp"]), int(case["trim_code"]))
-        if key in edges:
-            continue
-        corner = known[case["corner"]]
-        if (corner["process"], float(corner["vdd"])) != (case["process"], float(case["vdd"])):
-            raise SystemExit(f"{path.name}: process and supply differ from the {case['corner']} corner")
-        name, temp, code = key
-        started = cpu_seconds()
-        folder = out / f"{name}_{prescaler_range.label(temp)}_code{code}"
-        edges[key] = prescaler_range.lock_range(context(corner, temp, folder), code, temp)
-        low, high = edges[key]
-        print(f"{name} {temp:g} C code {code}: lock {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
-              f"cpu_s = {cpu_seconds() - started:.1f}", flush=True)
+        if key not in edges:
+            corner = known[case["corner"]]
+            if (corner["process"], float(corner["vdd"])) != (case["process"], float(case["vdd"])):
+                raise SystemExit(f"{path.name}: process and supply differ from the {case['corner']} corner")
+            name, temp, code = key
+            started = cpu_seconds()
+            folder = out / f"{name}_{prescaler_range.label(temp)}_code{code}"
+            edges[key] = prescaler_range.lock_range(context(corner, temp, folder), code, temp)
+            low, high = edges[key]
+            print(f"{name} {temp:g} C code {code}: lock {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
+                  f"cpu_s = {cpu_seconds() - started:.1f}", flush=True)
 
-    for path, case in cases.items():
-        low, high = edges[(case["corner"], float(case["temp"]), int(case["trim_code"]))]
+        low, high = edges[key]
         case.update({"psc_lock_low_hz": round(low), "psc_lock_high_hz": round(high),
                      "psc_lock_code": int(case["trim_code"]), "psc_lock_source": WRITTEN_BY})
         path.write_text(json.dumps(case, indent=1) + "\n")
-        print(f"wrote {path.name}")
+        print(f"wrote {path.name}", flush=True)
 
 
 if __name__ == "__main__":
