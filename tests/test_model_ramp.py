@@ -47,7 +47,8 @@ def test_drift_past_the_window_is_a_loss(tmp_path):
 
 
 def test_ring_drift_past_the_lock_range_is_a_loss(tmp_path):
-    found = run(tmp_path, hot_point(0.0, 1.06))
+    # the typical range reaches 17 % below its centre, so the ring moves by a quarter
+    found = run(tmp_path, hot_point(0.0, 1.25))
     assert found["locked"] == 1
     assert found["losses"] >= 1
 

@@ -131,7 +131,7 @@ def test_low_above_high_fails(low, high):
         rnm.params_text(typical(), [point])
 
 
-@pytest.mark.parametrize("value", ["2.3 GHz", None, [2.3e9, 2.4e9], float("nan")])
+@pytest.mark.parametrize("value", ["2.3 GHz", "2.3e9", None, True, [2.3e9, 2.4e9], float("nan")])
 def test_garbled_edge_fails(value):
     point = typical()
     point["psc_lock_low_hz"] = value

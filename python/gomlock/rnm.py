@@ -107,9 +107,11 @@ def check_point(point):
     if np.any(np.diff(point["tune_vctrl_v"]) <= 0):
         raise ModelError(f"{where}: tuning curve vctrl is not rising")
     low, high, code = (point[key] for key in LOCK_KEYS)
-    if np.ndim(low) or np.ndim(high) or not 0 < low < high:
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in (low, high, code)):
+        raise ModelError(f"{where}: prescaler lock edges and code must be single numbers")
+    if not 0 < low < high:
         raise ModelError(f"{where}: prescaler lock range {low} to {high} Hz is not a rising pair")
-    if np.ndim(code) or code != int(code) or not 0 <= code <= 7:
+    if code != int(code) or not 0 <= code <= 7:
         raise ModelError(f"{where}: psc_lock_code {code} is not a trim code")
 
 
