@@ -21,7 +21,8 @@ FREE_START = 8e-9
 # slip of a ring that lies as far outside an edge as the probe lies from the bracket's ends.
 # Near an edge the ring slips one injection cycle at Adler's beat, about sqrt(2 * h * d) for a
 # ring d outside an edge h from the centre, and between slips it looks locked. The window is
-# capped at the prescaler bench's 40 ns.
+# capped at the prescaler bench's 40 ns, so an edge can read a few MHz wide where the slips
+# come slower than that.
 SETTLE     = 6e-9
 PERIODS    = measure.LOCK_PERIODS + 2
 WINDOW_CAP = 40e-9
