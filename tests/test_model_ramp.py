@@ -21,6 +21,8 @@ def hot_point(tune_shift_hz=0.0, trim_scale=1.0):
     data["tune_freq_hz"] = [f + tune_shift_hz for f in data["tune_freq_hz"]]
     data["band_rates_hz"] = [f + tune_shift_hz for f in data["band_rates_hz"]]
     data["trim_rates_hz"] = [f * trim_scale for f in data["trim_rates_hz"]]
+    data["psc_lock_low_hz"] *= trim_scale
+    data["psc_lock_high_hz"] *= trim_scale
     return data
 
 
@@ -45,7 +47,8 @@ def test_drift_past_the_window_is_a_loss(tmp_path):
 
 
 def test_ring_drift_past_the_lock_range_is_a_loss(tmp_path):
-    found = run(tmp_path, hot_point(0.0, 1.06))
+    # the typical range reaches 17 % below its centre, so the ring moves by a quarter
+    found = run(tmp_path, hot_point(0.0, 1.25))
     assert found["locked"] == 1
     assert found["losses"] >= 1
 
