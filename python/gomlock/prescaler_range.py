@@ -11,7 +11,7 @@ RESOLUTION      = 2.5e6     # Hz at the tank
 SPAN            = 0.25      # first bracket of each edge, as a share of the centre
 MAX_STEPS       = 8         # bisection steps a bracket
 EXTENSIONS      = 2         # brackets added past a locked outer end
-STEPS_PER_CYCLE = 50        # of the injection
+STEPS_PER_CYCLE = 25        # of the injection
 
 # The free-running read only places the brackets, so it is short
 FREE_STOP  = 20e-9
@@ -28,9 +28,9 @@ PERIODS    = measure.LOCK_PERIODS + 2
 WINDOW_CAP = 40e-9
 
 
-def window(frequency, centre, distance):
+def window(frequency, centre, distance, resolution=RESOLUTION):
     """Lock window for a probe at frequency that must be told apart from distance away."""
-    beat = math.sqrt(2 * abs(frequency - centre) * max(distance, RESOLUTION / 4))
+    beat = math.sqrt(2 * abs(frequency - centre) * max(distance, resolution / 4))
     if beat == 0:
         return WINDOW_CAP
     return min(max(PERIODS * bench.RATIO / frequency, 1 / beat), WINDOW_CAP)
@@ -116,8 +116,9 @@ class Probe:
 class Edge:
     """Bracket of one edge: inner locked, outer unlocked, either possibly not simulated yet."""
 
-    def __init__(self, name, inner, outer, width):
+    def __init__(self, name, inner, outer, width, resolution=RESOLUTION):
         self.name = name
+        self.resolution = resolution
         self.inner = inner
         self.outer = outer
         self.width = width
@@ -125,7 +126,7 @@ class Edge:
         self.steps = 0
 
     def closed(self):
-        return abs(self.outer - self.inner) <= RESOLUTION
+        return abs(self.outer - self.inner) <= self.resolution
 
     def wanted(self, known):
         """Frequencies to simulate next, each with the distance that its flag must resolve."""
@@ -134,7 +135,7 @@ class Edge:
                 raise RangeError(f"{self.name} edge still {abs(self.outer - self.inner) / 1e6:.2f} MHz wide "
                                  f"after {MAX_STEPS} steps")
             return [((self.inner + self.outer) / 2, abs(self.outer - self.inner) / 2)]
-        return [(end, RESOLUTION) for end in (self.inner, self.outer) if end not in known]
+        return [(end, self.resolution) for end in (self.inner, self.outer) if end not in known]
 
     def update(self, known):
         if not self.closed():
@@ -161,15 +162,17 @@ class Edge:
         return self.closed() and known.get(self.inner) is True and known.get(self.outer) is False
 
 
-def lock_range(ctx, trim_code, temp):
+def lock_range(ctx, trim_code, temp, resolution=RESOLUTION):
     """Lowest and highest injection frequency (Hz at the tank) at which the prescaler stays
     locked, with trim_code at temp, at the corner of ctx's model header. The edges are locked
-    frequencies within RESOLUTION of an unlocked one."""
+    frequencies within resolution of an unlocked one, so the range never reads wider than the
+    ring's own."""
     probe = Probe(ctx, trim_code, temp)
     centre = bench.RATIO * probe.free_running()
-    width = min(SPAN * centre, RESOLUTION * 2 ** MAX_STEPS)
+    width = min(SPAN * centre, resolution * 2 ** MAX_STEPS)
 
-    edges = [Edge("low", centre, centre - width, width), Edge("high", centre, centre + width, width)]
+    edges = [Edge("low", centre, centre - width, width, resolution),
+             Edge("high", centre, centre + width, width, resolution)]
     known = {}
     rounds = (MAX_STEPS + 1) * (EXTENSIONS + 1) + 1
     for _ in range(rounds):
@@ -180,7 +183,7 @@ def lock_range(ctx, trim_code, temp):
             for frequency, distance in edge.wanted(known):
                 wanted[frequency] = min(distance, wanted.get(frequency, distance))
         if wanted:
-            windows = [window(frequency, centre, distance) for frequency, distance in wanted.items()]
+            windows = [window(frequency, centre, distance, resolution) for frequency, distance in wanted.items()]
             known.update(zip(wanted, probe.locked(list(wanted), windows)))
         for edge in edges:
             edge.update(known)
