@@ -2,6 +2,7 @@
 # prescaler.py: trim at 27 C, then lock range at the corner
 # ------------------------------------------------------------------
 
+import math
 import sys
 
 import numpy as np
@@ -17,15 +18,27 @@ TRIM_TEMP  = 27
 AMPLITUDE  = 0.4            # V per side, 0.8 Vpp
 SOURCE     = 200            # ohm per side
 TANK_CM    = 0.9
-TMAX       = 1 / (3e9 * 50)
+STEPS      = 50             # time steps a cycle of the fastest signal
 
-FREE_STOP  = 70e-9
-FREE_START = 25e-9
-LOCK_STOP  = 80e-9
-LOCK_START = 40e-9
+# free-running ring: the start from the kick varies by several ns with the step, so the count
+# begins well after it
+FREE_STOP  = 48e-9
+FREE_START = 28e-9
+FREE_STEPS = 100            # a 600 MHz cycle; the frequency moves 0.1 % between 50 and 100
 
-COARSE     = np.linspace(0.70, 1.30, 13)
-FINE       = 5              # points inside each edge bracket
+# full lock test, and the shorter probe that only guides the search
+LOCK_SETTLE  = 20e-9
+LOCK_WINDOW  = 40e-9
+PROBE_SETTLE = 15e-9
+PROBE_WINDOW = 25e-9
+
+RESOLUTION = 2.5e6          # Hz at the injection
+REACH      = 0.30           # first probe on each side, as a share of the centre
+EXTEND     = 0.15           # outward again while the first probe still locks
+EXTENSIONS = 2
+FULL_RUNS  = 10             # full lock tests on each edge before the search gives up
+SHORT_RUNS = 4
+SOFT_WIDTH = 30e6           # short probes stop once their bracket is this narrow
 
 
 # ---------------------------------------------------------------- decks
@@ -80,12 +93,24 @@ def circuit(ctx, trim_temp):
     return lines
 
 
-def point(settings, stop, name):
+def point(settings, stop, step, name):
     """Control lines for one transient with the given parameters."""
     lines = [f"alterparam {key}={value}" for key, value in settings.items()]
-    lines += ["reset", f"tran {TMAX / 4:.4g} {stop:.6g} 0 {TMAX:.4g}",
+    lines += ["reset", f"tran {step / 4:.4g} {stop:.6g} 0 {step:.4g}",
               f"wrdata {name}.txt v(clk600) v(fb_clk) i(vpsc)"]
     return lines
+
+
+def free_point(code, name):
+    b2, b1, b0 = bits(code)
+    return point({"b2": b2, "b1": b1, "b0": b0, "en": 0, "amp": 0}, FREE_STOP, 1 / (F_CLK * FREE_STEPS), name)
+
+
+def lock_point(code, frequency, full, name):
+    b2, b1, b0 = bits(code)
+    stop = LOCK_SETTLE + LOCK_WINDOW if full else PROBE_SETTLE + PROBE_WINDOW
+    return point({"b2": b2, "b1": b1, "b0": b0, "en": 1, "amp": AMPLITUDE, "finj": f"{frequency:.6e}"},
+                 stop, 1 / (frequency * STEPS), name)
 
 
 def waveform(ctx, name):
@@ -93,81 +118,244 @@ def waveform(ctx, name):
     return table["time"], table["v(clk600)"], table["v(fb_clk)"], -table["i(vpsc)"]
 
 
+def free_figures(ctx, name):
+    """Ring frequency and supply power after the start, and a check that the mmd divides by 6."""
+    time, clk, fb, current = waveform(ctx, name)
+    level = ctx["vdd"] / 2
+    f_clk = measure.frequency(time, clk, level, FREE_START)
+    fb_edges = measure.edges(time, fb, level)
+    fb_edges = fb_edges[fb_edges >= FREE_START / 2]
+    try:
+        counts = measure.cycle_counts(measure.edges(time, clk, level), fb_edges)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{name}: fb_clk against clk600: {error}") from None
+    if np.any(counts != DIVIDE):
+        raise ngspice.SimulationError(f"{name}: clk600 cycles between fb_clk edges {list(counts)}, not {DIVIDE}")
+    after = time >= FREE_START
+    power = ctx["vdd"] * np.trapezoid(current[after], time[after]) / (time[after][-1] - time[after][0])
+    return f_clk, power
+
+
 # ---------------------------------------------------------------- trim at 27 C
 
 def trim(ctx):
     control = []
     for code in range(CODES):
-        b2, b1, b0 = bits(code)
-        control += point({"b2": b2, "b1": b1, "b0": b0, "en": 0, "amp": 0}, FREE_STOP, f"trim{code}")
+        control += free_point(code, f"trim{code}")
     ngspice.run(ngspice.deck(circuit(ctx, True), control), ctx["folder"], "prescaler_trim")
 
-    level = ctx["vdd"] / 2
     frequencies, powers = [], []
     for code in range(CODES):
-        time, clk, fb, current = waveform(ctx, f"trim{code}")
-        f_clk = measure.frequency(time, clk, level, FREE_START)
-        f_fb = measure.frequency(time, fb, level, FREE_START)
-        if abs(f_clk / f_fb / DIVIDE - 1) > 0.01:
-            raise ngspice.SimulationError(f"trim code {code}: fb_clk is clk600 / {f_clk / f_fb:.2f}, not / {DIVIDE}")
+        f_clk, power = free_figures(ctx, f"trim{code}")
         frequencies.append(f_clk)
-        after = time >= FREE_START
-        powers.append(ctx["vdd"] * np.trapezoid(current[after], time[after]) / (time[after][-1] - time[after][0]))
+        powers.append(power)
 
     # the code nearest the target, as the logic keeps the nearer of a code and its neighbour
     code = int(np.argmin(np.abs(np.array(frequencies) - F_CLK)))
     return code, np.array(frequencies), powers[code]
 
 
-# ---------------------------------------------------------------- lock at the corner temperature
+# ---------------------------------------------------------------- lock edges
 
-def sweep(ctx, code, f_inj, name):
-    b2, b1, b0 = bits(code)
-    control = []
-    for index, frequency in enumerate(f_inj):
-        control += point({"b2": b2, "b1": b1, "b0": b0, "en": 1, "amp": AMPLITUDE, "finj": f"{frequency:.6e}"},
-                         LOCK_STOP, f"{name}{index}")
-    ngspice.run(ngspice.deck(circuit(ctx, False), control), ctx["folder"], f"prescaler_{name}")
-
-    flags = []
-    for index, frequency in enumerate(f_inj):
-        time, clk, _, _ = waveform(ctx, f"{name}{index}")
-        try:
-            flags.append(measure.locked(time, clk, frequency, RATIO, LOCK_START, level=ctx["vdd"] / 2))
-        except ValueError:
-            flags.append(False)         # too few output edges: the ring stalled
-    return flags
+def lock_test(time, clk, f_inj, start, level):
+    """The lock verdict over the window after start, and the mean output frequency there (NaN
+    with under three output edges)."""
+    try:
+        flag = measure.locked(time, clk, f_inj, RATIO, start, level=level)
+    except ValueError:
+        flag = False                        # too few output edges: the ring stalled or runs slow
+    try:
+        output = measure.frequency(time, clk, level, start)
+    except ValueError:
+        output = float("nan")
+    return flag, output
 
 
-def free_running(ctx, code):
-    b2, b1, b0 = bits(code)
-    control = point({"b2": b2, "b1": b1, "b0": b0, "en": 0, "amp": 0}, FREE_STOP, "free")
-    ngspice.run(ngspice.deck(circuit(ctx, False), control), ctx["folder"], "prescaler_free")
-    time, clk, _, _ = waveform(ctx, "free")
-    return measure.frequency(time, clk, ctx["vdd"] / 2, FREE_START)
+def edge_estimate(f_inj, f_out, centre):
+    """Lock edge from one unlocked point, by Adler's relation: the beat between the injection and
+    RATIO times the output is sqrt(offset^2 - half range^2). None where the beat is not below the offset."""
+    values = np.array([f_inj, f_out, centre], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"edge estimate needs positive frequencies, got {values}")
+    offset = f_inj - centre
+    beat = abs(f_inj - RATIO * f_out)
+    if beat >= abs(offset):
+        return None
+    return centre + math.copysign(math.sqrt(offset ** 2 - beat ** 2), offset)
 
 
-def lock_edges(ctx, code, centre):
-    coarse = centre * COARSE
-    flags = sweep(ctx, code, coarse, "coarse")
-    step = coarse[1] - coarse[0]
+def secant_estimate(near, far):
+    """Lock edge from two unlocked points (f_inj, beat) on one side. Near an edge the squared beat
+    is linear in the injection, whatever the centre; the line through two points outside a convex
+    curve meets zero on the unlocked side of the edge. None when the points give no slope."""
+    (f_near, beat_near), (f_far, beat_far) = near, far
+    values = np.array([f_near, beat_near, f_far, beat_far], dtype=float)
+    if not np.all(np.isfinite(values)) or f_near <= 0 or f_far <= 0:
+        raise ValueError(f"secant estimate needs finite frequencies, got {values}")
+    rise = beat_far ** 2 - beat_near ** 2
+    if rise <= 0 or f_near == f_far:
+        return None
+    return f_near - beat_near ** 2 * (f_far - f_near) / rise
 
-    # widen the sweep on a side that is still locked at its end
-    outer = []
-    if flags[0]:
-        outer += list(coarse[0] - step * np.arange(1, 4))
-    if flags[-1]:
-        outer += list(coarse[-1] + step * np.arange(1, 4))
-    if outer:
-        flags += sweep(ctx, code, outer, "outer")
-        coarse = np.concatenate((coarse, outer))
-    low, high = measure.lock_range(coarse, flags, centre)
 
-    # refine between each edge and its unlocked neighbour
-    inside = np.arange(1, FINE + 1) / (FINE + 1) * step
-    fine = np.concatenate((low - step + inside, high + inside))
-    flags += sweep(ctx, code, fine, "fine")
-    return measure.lock_range(np.concatenate((coarse, fine)), flags, centre)
+class EdgeSearch:
+    """One lock edge, found by full lock tests to within RESOLUTION. Short probes first narrow a
+    soft bracket, the beat of each unlocked point places the next run, and bisection finishes.
+    Only full tests set the edge. side is -1 for the low edge and +1 for the high edge."""
+
+    def __init__(self, side, centre, resolution=RESOLUTION, full_runs=FULL_RUNS):
+        if side not in (-1, 1):
+            raise ValueError(f"side must be -1 or +1, got {side}")
+        if not (np.isfinite(centre) and centre > 0 and np.isfinite(resolution) and resolution > 0):
+            raise ValueError("centre and resolution must be positive")
+        self.side, self.centre, self.resolution, self.full_runs = side, float(centre), float(resolution), full_runs
+        self.reach = centre * (1 + side * REACH)
+        self.extensions = 0
+        self.estimate = None
+        self.soft_in = self.centre
+        self.soft_out = None
+        self.inside = None
+        self.outside = None
+        self.misses = 0
+        self.locks = 0
+        self.beats = []
+        self.tests = []
+
+    def outward(self, a, b):
+        """True when a lies farther from the centre than b on this side."""
+        return self.side * (a - b) > 0
+
+    def nearer(self, a, b):
+        return b if self.outward(a, b) else a
+
+    def farther(self, a, b):
+        return a if self.outward(a, b) else b
+
+    def done(self):
+        return (self.inside is not None and self.outside is not None
+                and abs(self.outside - self.inside) <= self.resolution * (1 + 1e-9))
+
+    def short_stage(self):
+        shorts = len([test for test in self.tests if not test[2]])
+        if self.soft_out is None:
+            return True
+        return shorts < SHORT_RUNS and abs(self.soft_out - self.soft_in) > SOFT_WIDTH
+
+    def inside_soft(self, frequency):
+        """frequency if it lies inside the soft bracket with a margin, else the bracket's middle."""
+        margin = self.resolution / 2
+        if (frequency is not None and self.outward(frequency, self.soft_in + self.side * margin)
+                and self.outward(self.soft_out - self.side * margin, frequency)):
+            return frequency
+        return (self.soft_in + self.soft_out) / 2
+
+    def next(self):
+        """(frequency, full) of the next run."""
+        if self.done():
+            raise ValueError("the edge is already bracketed")
+        if self.short_stage():
+            if self.soft_out is None:
+                return self.reach, False
+            aim = None if self.estimate is None else self.estimate - self.side * SOFT_WIDTH / 2
+            return self.inside_soft(aim), False
+        if len([test for test in self.tests if test[2]]) >= self.full_runs:
+            raise ngspice.SimulationError(f"lock edge not bracketed within {self.full_runs} full tests: "
+                                          f"locked at {self.inside}, unlocked at {self.outside}")
+        step = self.resolution / 2
+        guess = None if self.estimate is None else self.estimate - self.side * step
+        if self.inside is None and self.outside is None:
+            frequency = self.inside_soft(guess)
+        elif self.inside is None:
+            # the nearer of the beat's guess and a doubling step, so that a guess stuck near the
+            # unlocked side still makes progress, but never past the soft bracket's locked end
+            frequency = self.outside - self.side * step * 2 ** self.misses
+            if guess is not None and self.outward(self.outside, guess):
+                frequency = self.nearer(frequency, guess)
+            if not self.outward(frequency, self.soft_in):
+                frequency = (self.soft_in + self.outside) / 2
+        elif self.outside is None:
+            frequency = self.inside + self.side * self.resolution * 2 ** (self.locks - 1)
+            if not self.outward(self.soft_out, frequency):
+                frequency = (self.inside + self.soft_out) / 2
+        else:
+            frequency = (self.inside + self.outside) / 2
+        if not self.outward(frequency, self.centre):
+            raise ngspice.SimulationError(f"the search for the {'high' if self.side > 0 else 'low'} edge "
+                                          f"reached the centre {self.centre:g} Hz with no lock")
+        return frequency, True
+
+    def record(self, frequency, full, flag, f_out):
+        """Take the verdict of one run; f_out is the mean output frequency (NaN if unknown)."""
+        frequency = float(frequency)
+        self.tests.append((frequency, bool(flag), bool(full)))
+        if not flag and np.isfinite(f_out) and f_out > 0:
+            estimate = edge_estimate(frequency, f_out, self.centre)
+            self.beats.append((frequency, abs(frequency - RATIO * f_out)))
+            if len(self.beats) >= 2:
+                near, far = sorted(self.beats, key=lambda pair: self.side * pair[0])[:2]
+                line = secant_estimate(near, far)
+                if line is not None and self.outward(near[0], line):
+                    estimate = line
+            if estimate is not None:
+                self.estimate = estimate
+
+        if not full:
+            if self.soft_out is None and flag:
+                self.extensions += 1
+                if self.extensions > EXTENSIONS:
+                    raise measure.RangeNotBounded(f"still locked at {frequency:g} Hz, the end of the search")
+                self.soft_in = frequency
+                self.reach = self.centre * (1 + self.side * (REACH + EXTEND * self.extensions))
+            elif flag:
+                self.soft_in = self.farther(self.soft_in, frequency)
+            else:
+                self.soft_out = frequency if self.soft_out is None else self.nearer(self.soft_out, frequency)
+            return
+
+        if flag:
+            if self.outside is not None and not self.outward(self.outside, frequency):
+                raise ngspice.SimulationError(f"locked at {frequency:g} Hz beyond an unlocked {self.outside:g} Hz")
+            self.inside = frequency if self.inside is None else self.farther(self.inside, frequency)
+            self.soft_in = self.farther(self.soft_in, frequency)
+            self.locks += 1
+        else:
+            if self.inside is not None and not self.outward(frequency, self.inside):
+                raise ngspice.SimulationError(f"unlocked at {frequency:g} Hz inside a locked {self.inside:g} Hz")
+            self.outside = frequency if self.outside is None else self.nearer(self.outside, frequency)
+            self.soft_out = self.nearer(self.soft_out, frequency) if self.soft_out is not None else frequency
+            self.misses += 1
+
+
+def lock_edges(ctx, code, centre, temp_code):
+    """Low and high lock edges by full lock tests, and the free-running ring at the corner's
+    temperature, which rides in the first deck."""
+    searches = [EdgeSearch(-1, centre), EdgeSearch(1, centre)]
+    level = ctx["vdd"] / 2
+    f_hot = None
+    for round_index in range(2 + 2 * FULL_RUNS + EXTENSIONS):
+        pending = [search for search in searches if not search.done()]
+        if not pending:
+            break
+        control, runs = [], []
+        if f_hot is None:
+            control += free_point(temp_code, "free")
+        for index, search in enumerate(pending):
+            frequency, full = search.next()
+            name = f"lock{round_index}_{index}"
+            control += lock_point(code, frequency, full, name)
+            runs.append((search, frequency, full, name))
+        ngspice.run(ngspice.deck(circuit(ctx, False), control), ctx["folder"], f"prescaler_lock{round_index}")
+
+        if f_hot is None:
+            f_hot, _ = free_figures(ctx, "free")
+        for search, frequency, full, name in runs:
+            time, clk, _, _ = waveform(ctx, name)
+            start = LOCK_SETTLE if full else PROBE_SETTLE
+            flag, f_out = lock_test(time, clk, frequency, start, level)
+            search.record(frequency, full, flag, f_out)
+    if not all(search.done() for search in searches):
+        raise ngspice.SimulationError("lock edges not bracketed within the run count")
+    return searches[0], searches[1], f_hot
 
 
 # ---------------------------------------------------------------- main
@@ -178,8 +366,7 @@ def main():
     f_free = frequencies[code]
     centre = RATIO * f_free
 
-    f_hot = free_running(ctx, code)
-    low, high = lock_edges(ctx, code, centre)
+    low, high, f_hot = lock_edges(ctx, code, centre, code)
 
     steps = np.diff(frequencies) / frequencies[:-1] * 100
     ngspice.report("trim_code", code)
@@ -188,9 +375,12 @@ def main():
     ngspice.report("trim_step_pct", steps.mean())
     ngspice.report("trim_range_pct", (frequencies[-1] / frequencies[0] - 1) * 100)
     ngspice.report("drift_pct", (f_hot / f_free - 1) * 100)
-    ngspice.report("lock_low_ghz", low / 1e9)
-    ngspice.report("lock_high_ghz", high / 1e9)
-    ngspice.report("center_offset_pct", ((low + high) / 2 / centre - 1) * 100)
+    ngspice.report("lock_low_ghz", low.inside / 1e9)
+    ngspice.report("lock_high_ghz", high.inside / 1e9)
+    ngspice.report("lock_low_bracket_mhz", abs(low.outside - low.inside) / 1e6)
+    ngspice.report("lock_high_bracket_mhz", abs(high.outside - high.inside) / 1e6)
+    ngspice.report("lock_runs", len(low.tests) + len(high.tests))
+    ngspice.report("center_offset_pct", ((low.inside + high.inside) / 2 / centre - 1) * 100)
     ngspice.report("power_mw", power * 1e3)
 
 
