@@ -65,3 +65,37 @@ def test_header_without_temperature_fails(tmp_path):
     header.write_text(".lib models tt\n")
     with pytest.raises(ngspice.SimulationError):
         at_temperature({"header": header, "folder": tmp_path, "temp": 27.0}, 125.0)
+
+
+# ---------------------------------------------------------------- characterisation reuse
+
+def fake_main(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    ctx = {"header": header, "folder": tmp_path, "temp": 27.0}
+    main = {"temp": 27.0, "vdd": 1.8, "trim_code": 4, "band_code": 3,
+            "trim_rates_hz": [86e6 + 3e6 * code for code in range(8)],
+            "band_rates_hz": [2.32e9 + 30e6 * code for code in range(8)],
+            "tune_vctrl_v": VOLTS, "tune_freq_hz": line(150e6, 0.9)}
+    return ctx, main
+
+
+def test_curve_is_run_once_for_a_temperature_and_band(tmp_path, monkeypatch):
+    from gomlock.benches import model
+    runs = []
+
+    def tuning(ctx, band, trim):
+        runs.append((ctx["temp"], band, trim))
+        return {"tune_vctrl_v": VOLTS, "tune_freq_hz": line(150e6 + 1e6 * band, 0.9)}
+    monkeypatch.setattr(model.characterise, "tuning", tuning)
+    corner = model.Corner(*fake_main(tmp_path))
+
+    first = corner.curve(-40.0, 3, 4)
+    again = corner.curve(-40.0, 3, 5)
+    other = corner.curve(-40.0, 2, 5)
+    assert runs == [(-40.0, 3, 4), (-40.0, 2, 5)]
+    assert again == first and other != first
+
+    # the corner's own curve is never run again, whatever the trim
+    assert corner.curve(27.0, 3, 6) == (VOLTS, line(150e6, 0.9))
+    assert len(runs) == 2

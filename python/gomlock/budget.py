@@ -19,13 +19,15 @@ F_HIGH    = 50e6
 F_REF     = 100e6
 GRID      = 400            # offsets on the log grid from F_LOW to F_HIGH
 
-KICKS     = 24
+# Twelve kicks a cycle apart in phase fit the four harmonics as well as 24 did (jitter the same
+# to 0.1 fs), and halve the longest run of the budget
+KICKS     = 12
 KICK_AMPS = 2e-3           # 2 mA for 10 ps flat plus two 5 ps ramps, 30 fC a kick
 KICK_FLAT = 10e-12
 KICK_RAMP = 5e-12
 GAP       = 12             # VCO cycles between kicks
 SETTLE    = 6              # cycles left out after a kick while the amplitude recovers
-START     = 30e-9          # tank and vctrl settle before the first kick
+START     = 20e-9          # tank within 3e-5 of its frequency by 12 ns
 HARMONICS = 4              # ISF Fourier terms fitted besides the mean
 PUSH      = 20e-6          # common current step into each tank node after the kicks
 PUSH_WAIT = 12e-9          # vctrl through R3 and the tail bias recover within a few ns

@@ -42,16 +42,20 @@ def at_temperature(ctx, temp):
 
 
 class Corner:
-    """Trim rates and tuning curves at the corner's process and supply, each temperature and
-    code pair simulated once. Away from the corner's own temperature every band is taken to move
-    by the same ratio as the corner's band at VDD/2, which saves a sweep of the eight bands."""
+    """Trim rates and tuning curves at the corner's process and supply, each temperature and band
+    simulated once. Away from the corner's own temperature every band is taken to move by the same
+    ratio as the corner's band at VDD/2, which saves a sweep of the eight bands.
+
+    A tuning curve is kept for its temperature and band whatever the trim code that the prescaler
+    ran at. The trim moves the tank by under 10 ppm (7 ppm between codes 4 and 5 at typical and
+    -40 C), far below what the loop figures resolve, so a second curve at another trim is not run."""
 
     def __init__(self, ctx, main):
         self.ctx = ctx
         self.main = main
         self.contexts = {}
         self.rates = {main["temp"]: (main["trim_rates_hz"], main["band_rates_hz"], main["trim_code"], main["band_code"])}
-        self.curves = {(main["temp"], main["band_code"], main["trim_code"]): (main["tune_vctrl_v"], main["tune_freq_hz"])}
+        self.curves = {(main["temp"], main["band_code"]): (main["tune_vctrl_v"], main["tune_freq_hz"])}
 
     def context(self, temp):
         if temp == self.main["temp"]:
@@ -75,7 +79,7 @@ class Corner:
         return self.rates[temp]
 
     def curve(self, temp, band, trim):
-        key = (temp, band, trim)
+        key = (temp, band)
         if key not in self.curves:
             found = characterise.tuning(self.context(temp), band, trim)
             self.curves[key] = (list(map(float, found["tune_vctrl_v"])), list(map(float, found["tune_freq_hz"])))

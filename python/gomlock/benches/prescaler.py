@@ -123,10 +123,12 @@ def free_figures(ctx, name):
     time, clk, fb, current = waveform(ctx, name)
     level = ctx["vdd"] / 2
     f_clk = measure.frequency(time, clk, level, FREE_START)
+    clk_edges = measure.edges(time, clk, level)
     fb_edges = measure.edges(time, fb, level)
-    fb_edges = fb_edges[fb_edges >= FREE_START / 2]
+    if clk_edges.size:
+        fb_edges = fb_edges[(fb_edges >= FREE_START / 2) & (fb_edges <= clk_edges[-1])]
     try:
-        counts = measure.cycle_counts(measure.edges(time, clk, level), fb_edges)
+        counts = measure.cycle_counts(clk_edges, fb_edges)
     except ValueError as error:
         raise ngspice.SimulationError(f"{name}: fb_clk against clk600: {error}") from None
     if np.any(counts != DIVIDE):
