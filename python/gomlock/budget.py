@@ -7,7 +7,6 @@ import json
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -741,10 +740,9 @@ def jitter(ctx, params, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        vco_job = pool.submit(run_vco, ctx, params, folder)
-        paths = run_paths(ctx, params, folder)
-        vco = vco_job.result()
+    # one simulator at a time, since signoff counts each bench as one core of its pool
+    paths = run_paths(ctx, params, folder)
+    vco = run_vco(ctx, params, folder)
 
     freq = grid()
     raw, figures = sources(params, paths, vco, freq)

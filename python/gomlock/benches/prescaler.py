@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import resource
 import sys
 
 import numpy as np
@@ -362,6 +363,13 @@ def lock_edges(ctx, code, centre, temp_code):
 
 # ---------------------------------------------------------------- main
 
+def cpu_minutes():
+    """CPU time of this process and of every simulator run that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
+
+
 def main():
     ctx = ngspice.context()
     code, frequencies, power = trim(ctx)
@@ -384,6 +392,7 @@ def main():
     ngspice.report("lock_runs", len(low.tests) + len(high.tests))
     ngspice.report("center_offset_pct", ((low.inside + high.inside) / 2 / centre - 1) * 100)
     ngspice.report("power_mw", power * 1e3)
+    ngspice.report("cpu_minutes", cpu_minutes())
 
 
 if __name__ == "__main__":
