@@ -139,3 +139,15 @@ def test_lock_test_with_a_stalled_ring():
     time = np.linspace(0, 60e-9, 1000)
     flag, f_out = prescaler.lock_test(time, np.full(time.size, 0.9), 2.4e9, 20e-9, 0.9)
     assert not flag and math.isnan(f_out)
+
+
+@pytest.mark.parametrize("lie", [+12e6, -12e6])
+def test_short_probes_wrong_near_the_edge_do_not_trap_the_search(lie):
+    # short probes move the edge by 12 MHz either way; full tests must still bracket it
+    truth = adler(2.2e9, 2.6e9)
+    shifted = adler(2.2e9, 2.6e9 + lie)
+
+    def run(frequency, full):
+        return truth(frequency, True) if full else shifted(frequency, False)
+    edge = search(1, run)
+    assert 2.6e9 - prescaler.RESOLUTION < edge.inside <= 2.6e9

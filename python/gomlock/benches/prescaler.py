@@ -28,9 +28,9 @@ FREE_START = 28e-9
 FREE_STEPS = 100            # a 600 MHz cycle; the frequency moves 0.1 % between 50 and 100
 
 # full lock test, and the shorter probe that only guides the search
-LOCK_SETTLE  = 20e-9
+LOCK_SETTLE  = 15e-9
 LOCK_WINDOW  = 40e-9
-PROBE_SETTLE = 15e-9
+PROBE_SETTLE = 12e-9
 PROBE_WINDOW = 25e-9
 
 RESOLUTION = 2.5e6          # Hz at the injection
@@ -269,6 +269,9 @@ class EdgeSearch:
         if self.inside is None and self.outside is None:
             frequency = self.inside_soft(guess)
         elif self.inside is None:
+            # a short probe that called lock where full tests find none no longer bounds the walk
+            if not self.outward(self.outside, self.soft_in + self.side * step):
+                self.soft_in = self.centre
             # the nearer of the beat's guess and a doubling step, so that a guess stuck near the
             # unlocked side still makes progress, but never past the soft bracket's locked end
             frequency = self.outside - self.side * step * 2 ** self.misses
@@ -278,7 +281,9 @@ class EdgeSearch:
                 frequency = (self.soft_in + self.outside) / 2
         elif self.outside is None:
             frequency = self.inside + self.side * self.resolution * 2 ** (self.locks - 1)
-            if not self.outward(self.soft_out, frequency):
+            if self.soft_out is not None and not self.outward(self.soft_out, self.inside + self.side * step):
+                self.soft_out = None
+            if self.soft_out is not None and not self.outward(self.soft_out, frequency):
                 frequency = (self.inside + self.soft_out) / 2
         else:
             frequency = (self.inside + self.outside) / 2
