@@ -58,6 +58,22 @@ def test_estimate_rejects_bad_input(values):
         prescaler.edge_estimate(*values)
 
 
+def test_secant_meets_zero_of_a_linear_squared_beat():
+    # beat^2 = 4e8 Hz * (f - 2.57 GHz): 30 and 60 MHz past the edge beat at 109.5 and 154.9 MHz
+    near = (2.60e9, math.sqrt(4e8 * 30e6))
+    far = (2.63e9, math.sqrt(4e8 * 60e6))
+    assert prescaler.secant_estimate(near, far) == pytest.approx(2.57e9, rel=1e-9)
+    assert prescaler.secant_estimate(far, near) == pytest.approx(2.57e9, rel=1e-9)
+    low_near, low_far = (2.10e9, near[1]), (2.07e9, far[1])
+    assert prescaler.secant_estimate(low_near, low_far) == pytest.approx(2.13e9, rel=1e-9)
+
+
+def test_secant_without_slope_is_none_and_garbled_input_fails():
+    assert prescaler.secant_estimate((2.6e9, 50e6), (2.63e9, 50e6)) is None
+    with pytest.raises(ValueError):
+        prescaler.secant_estimate((2.6e9, float("nan")), (2.63e9, 50e6))
+
+
 # ---------------------------------------------------------------- search
 
 @pytest.mark.parametrize("low, high", [(2.159e9, 2.555e9), (1.772e9, 2.907e9), (2.273e9, 2.612e9)])

@@ -187,18 +187,19 @@ def edge_estimate(f_inj, f_out, centre):
     return centre + math.copysign(math.sqrt(offset ** 2 - beat ** 2), offset)
 
 
-def secant_estimate(near, far):
-    """Lock edge from two unlocked points (f_inj, beat) on one side. Near an edge the squared beat
-    is linear in the injection, whatever the centre; the line through two points outside a convex
-    curve meets zero on the unlocked side of the edge. None when the points give no slope."""
-    (f_near, beat_near), (f_far, beat_far) = near, far
-    values = np.array([f_near, beat_near, f_far, beat_far], dtype=float)
-    if not np.all(np.isfinite(values)) or f_near <= 0 or f_far <= 0:
+def secant_estimate(first, second):
+    """Lock edge from two unlocked points (f_inj, beat) on one side: where the line through their
+    squared beats meets zero. Near an edge the squared beat is linear in the injection, whatever
+    the centre, and for points outside a convex curve the zero falls on the unlocked side. None
+    when the points give no slope."""
+    (f_first, beat_first), (f_second, beat_second) = first, second
+    values = np.array([f_first, beat_first, f_second, beat_second], dtype=float)
+    if not np.all(np.isfinite(values)) or f_first <= 0 or f_second <= 0:
         raise ValueError(f"secant estimate needs finite frequencies, got {values}")
-    rise = beat_far ** 2 - beat_near ** 2
-    if rise <= 0 or f_near == f_far:
+    rise = beat_second ** 2 - beat_first ** 2
+    if rise == 0 or f_first == f_second:
         return None
-    return f_near - beat_near ** 2 * (f_far - f_near) / rise
+    return f_first - beat_first ** 2 * (f_second - f_first) / rise
 
 
 class EdgeSearch:
