@@ -152,6 +152,7 @@ def main():
     failures = []
 
     main_char = characterise.characterise(ctx)
+    spent = {"characterisation": cpu_minutes()}
     corner = Corner(ctx, main_char)
     print(f"trim_code = {main_char['trim_code']}")
     print(f"band_code = {main_char['band_code']}")
@@ -168,6 +169,7 @@ def main():
         print(f"{name}_band_code = {band}")
 
     figures = loop_points(corner, ramps)
+    spent["temperatures"] = cpu_minutes() - sum(spent.values())
     for name, values in figures.items():
         ngspice.report(f"vctrl_{name}_v", values["vctrl_v"])
         ngspice.report(f"kvco_{name}_mhz_per_v", values["kvco_mhz_per_v"])
@@ -199,6 +201,8 @@ def main():
         except (ngspice.SimulationError, ValueError, RuntimeError) as error:
             failures.append(f"noise budget: {error}")
 
+    spent["budget"] = cpu_minutes() - sum(spent.values())
+
     # temperature ramps with the logic
     losses = 0
     for name, (start, end, trim, band) in ramps.items():
@@ -218,6 +222,9 @@ def main():
             print(f"ramp_{name}_{key} = {int(found[key])}")
     print(f"ramp_lock_losses = {losses}", flush=True)
 
+    spent["ramps"] = cpu_minutes() - sum(spent.values())
+    for name, minutes in spent.items():
+        ngspice.report(f"cpu_{name}_minutes", minutes)
     ngspice.report("cpu_minutes", cpu_minutes())
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
