@@ -18,8 +18,8 @@ F_HIGH    = 50e6
 F_REF     = 100e6
 GRID      = 400            # offsets on the log grid from F_LOW to F_HIGH
 
-# Twelve kicks a cycle apart in phase fit the four harmonics as well as 24 did (jitter the same
-# to 0.1 fs), and halve the longest run of the budget
+# Twelve kicks spread evenly over the cycle fit the four harmonics as well as 24 did (jitter
+# 1.478 against 1.477 ps at typical), and the kick run is the budget's longest
 KICKS     = 12
 KICK_AMPS = 2e-3           # 2 mA for 10 ps flat plus two 5 ps ramps, 30 fC a kick
 KICK_FLAT = 10e-12

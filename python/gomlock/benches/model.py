@@ -192,7 +192,7 @@ def main():
     if budget is None or not hasattr(budget, "jitter"):
         print("model bench: no noise budget (gomlock.budget.jitter), jitter_ps not printed", file=sys.stderr)
     elif ctx["corner"] != "typical":
-        # the jitter rows are judged at typical alone, and the budget costs about 10 minutes of one core
+        # the jitter rows are judged at typical alone, and the budget costs about 5 minutes of one core
         print(f"model bench: noise budget run at typical only, jitter_ps not printed at {ctx['corner']}", file=sys.stderr)
     else:
         try:
