@@ -42,16 +42,20 @@ def at_temperature(ctx, temp):
 
 
 class Corner:
-    """Trim rates and tuning curves at the corner's process and supply, each temperature and
-    code pair simulated once. Away from the corner's own temperature every band is taken to move
-    by the same ratio as the corner's band at VDD/2, which saves a sweep of the eight bands."""
+    """Trim rates and tuning curves at the corner's process and supply, each temperature and band
+    simulated once. Away from the corner's own temperature every band is taken to move by the same
+    ratio as the corner's band at VDD/2, which saves a sweep of the eight bands.
+
+    A tuning curve is kept for its temperature and band whatever the trim code that the prescaler
+    ran at. The trim moves the tank by under 10 ppm (7 ppm between codes 4 and 5 at typical and
+    -40 C), far below what the loop figures resolve, so a second curve at another trim is not run."""
 
     def __init__(self, ctx, main):
         self.ctx = ctx
         self.main = main
         self.contexts = {}
         self.rates = {main["temp"]: (main["trim_rates_hz"], main["band_rates_hz"], main["trim_code"], main["band_code"])}
-        self.curves = {(main["temp"], main["band_code"], main["trim_code"]): (main["tune_vctrl_v"], main["tune_freq_hz"])}
+        self.curves = {(main["temp"], main["band_code"]): (main["tune_vctrl_v"], main["tune_freq_hz"])}
 
     def context(self, temp):
         if temp == self.main["temp"]:
@@ -75,7 +79,7 @@ class Corner:
         return self.rates[temp]
 
     def curve(self, temp, band, trim):
-        key = (temp, band, trim)
+        key = (temp, band)
         if key not in self.curves:
             found = characterise.tuning(self.context(temp), band, trim)
             self.curves[key] = (list(map(float, found["tune_vctrl_v"])), list(map(float, found["tune_freq_hz"])))
@@ -148,6 +152,7 @@ def main():
     failures = []
 
     main_char = characterise.characterise(ctx)
+    spent = {"characterisation": cpu_minutes()}
     corner = Corner(ctx, main_char)
     print(f"trim_code = {main_char['trim_code']}")
     print(f"band_code = {main_char['band_code']}")
@@ -164,6 +169,7 @@ def main():
         print(f"{name}_band_code = {band}")
 
     figures = loop_points(corner, ramps)
+    spent["temperatures"] = cpu_minutes() - sum(spent.values())
     for name, values in figures.items():
         ngspice.report(f"vctrl_{name}_v", values["vctrl_v"])
         ngspice.report(f"kvco_{name}_mhz_per_v", values["kvco_mhz_per_v"])
@@ -186,7 +192,7 @@ def main():
     if budget is None or not hasattr(budget, "jitter"):
         print("model bench: no noise budget (gomlock.budget.jitter), jitter_ps not printed", file=sys.stderr)
     elif ctx["corner"] != "typical":
-        # the jitter rows are judged at typical alone, and the budget costs about 10 minutes of one core
+        # the jitter rows are judged at typical alone, and the budget costs about 5 minutes of one core
         print(f"model bench: noise budget run at typical only, jitter_ps not printed at {ctx['corner']}", file=sys.stderr)
     else:
         try:
@@ -194,6 +200,8 @@ def main():
             ngspice.report("jitter_ps", jitter * 1e12)
         except (ngspice.SimulationError, ValueError, RuntimeError) as error:
             failures.append(f"noise budget: {error}")
+
+    spent["budget"] = cpu_minutes() - sum(spent.values())
 
     # temperature ramps with the logic
     losses = 0
@@ -214,6 +222,9 @@ def main():
             print(f"ramp_{name}_{key} = {int(found[key])}")
     print(f"ramp_lock_losses = {losses}", flush=True)
 
+    spent["ramps"] = cpu_minutes() - sum(spent.values())
+    for name, minutes in spent.items():
+        ngspice.report(f"cpu_{name}_minutes", minutes)
     ngspice.report("cpu_minutes", cpu_minutes())
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
