@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from gomlock import characterise, ngspice, rnm
+from gomlock import characterise, ngspice, prescaler_range, rnm
 
 F_VCO = 2.4e9
 F_REF = 100e6
@@ -23,6 +23,8 @@ LOCK_LIMIT_S = 300e-6
 RAMP_TIMEOUT = 1200
 # The logic's ICP register resets to code 1, and nothing in start-up changes it
 ICP_CODE = 1
+# The lock range's edges read at most this far inside the ring's own
+LOCK_RESOLUTION = 10e6
 
 
 
@@ -56,6 +58,9 @@ class Corner:
         self.contexts = {}
         self.rates = {main["temp"]: (main["trim_rates_hz"], main["band_rates_hz"], main["trim_code"], main["band_code"])}
         self.curves = {(main["temp"], main["band_code"]): (main["tune_vctrl_v"], main["tune_freq_hz"])}
+        self.ranges = {}
+        if "psc_lock_low_hz" in main:
+            self.ranges[main["temp"]] = (main["psc_lock_low_hz"], main["psc_lock_high_hz"], main["psc_lock_code"])
 
     def context(self, temp):
         if temp == self.main["temp"]:
@@ -85,12 +90,22 @@ class Corner:
             self.curves[key] = (list(map(float, found["tune_vctrl_v"])), list(map(float, found["tune_freq_hz"])))
         return self.curves[key]
 
+    def lock_range(self, temp, trim):
+        """Prescaler lock edges at temp, measured once a temperature with the first trim code
+        asked for there. The model moves them to another code by the ratio of the codes' rates."""
+        if temp not in self.ranges:
+            low, high = prescaler_range.lock_range(self.context(temp), trim, temp, resolution=LOCK_RESOLUTION)
+            self.ranges[temp] = (low, high, trim)
+        return self.ranges[temp]
+
     def point(self, temp, band, trim):
         """One temperature point of the model's parameter file, in the given codes."""
         trims, bands, _, _ = self.codes(temp)
         volts, freqs = self.curve(temp, band, trim)
+        low, high, code = self.lock_range(temp, trim)
         return {"temp": temp, "band_code": band, "band_rates_hz": bands, "trim_rates_hz": trims,
-                "tune_vctrl_v": volts, "tune_freq_hz": freqs}
+                "tune_vctrl_v": volts, "tune_freq_hz": freqs,
+                "psc_lock_low_hz": low, "psc_lock_high_hz": high, "psc_lock_code": code}
 
 
 def lock_point(volts, freqs):
