@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from gomlock import ngspice
-from gomlock.benches.loop import WIRE_VCTRL, injected_charge, pairing, start_charge
+from gomlock.benches.loop import (PERIOD, START_CHECK, START_MIN, WIRE_VCTRL, closed_control, injected_charge,
+                                  pairing, placed, start_charge, start_check)
 from gomlock.characterise import load
 
 CHAR = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
@@ -49,3 +50,64 @@ def test_pairing_never():
     ref = 10e-9 * np.arange(1, 6)
     with pytest.raises(ngspice.SimulationError):
         pairing(ref, np.array([0.1e-9]))
+
+
+# ---------------------------------------------------------------- closed run
+
+
+def test_placed_reads_printed_times():
+    log = "fb_last             =  4.109000e-08\nfirst_ref = 4.82e-08\ncp_on = 5.17e-08\nend_time = 3.60e-07\n"
+    assert placed(log) == pytest.approx((4.82e-08, 5.17e-08, 3.60e-07))
+
+
+@pytest.mark.parametrize("log", ["first_ref = 4.82e-08\ncp_on = 5.17e-08\n",
+                                 "first_ref = 4.82e-08\ncp_on = garbled\nend_time = 3.6e-07\n", ""])
+def test_placed_missing_time(log):
+    with pytest.raises(ngspice.SimulationError):
+        placed(log)
+
+
+def test_closed_control_moves_both_edges_after_the_check():
+    control = closed_control({"vdd": 1.8}, CHAR, 312e-9, 8.33e-12)
+    assert control[0] == f"stop when time > {START_CHECK:.6g}"
+    assert control[1].startswith("tran 8.33e-12 ")
+    moves = [line for line in control if line.startswith("alter")]
+    assert moves == ["alter @vref[pulse] = [ 0 1.8 $&hold 1e-10 1e-10 4.9e-09 1e-08 ]",
+                     "alter @vcp_en[pulse] = [ 0 1.8 $&hold 1e-10 1e-10 1 2 ]",
+                     "alter @vref[pulse] = [ 0 1.8 $&ref_edge 1e-10 1e-10 4.9e-09 1e-08 ]",
+                     "alter @vcp_en[pulse] = [ 0 1.8 $&cp_on 1e-10 1e-10 1 2 ]"]
+    assert control.index(moves[2]) > control.index("meas tran first_ref when v(fb_clk)=0.9 rise=last")
+    lead = [line for line in control if line.startswith("let ref_edge")][0]
+    assert float(lead.split("+")[1]) == pytest.approx(0.5e-9 - CHAR["delay_ref_s"] - 50e-12)
+    assert control[-1] == "resume"
+
+
+def locked_start(counts, first_ref, first_fb=START_MIN - 4e-9):
+    """Tank at 2.4 GHz with feedback edges from first_fb, every count of its cycles."""
+    tank_period = PERIOD / 24
+    time = np.arange(0, first_ref + 30e-9, tank_period / 40)
+    tank = np.sin(2 * np.pi * time / tank_period + 0.3)
+    fb = [first_fb]
+    for count in counts:
+        fb.append(fb[-1] + count * tank_period)
+    table = {"time": time, "v(xtop.tank_p)": 0.9 + 0.5 * tank, "v(xtop.tank_n)": 0.9 - 0.5 * tank}
+    return table, np.array(fb)
+
+
+def test_start_check_counts_up_to_the_reference():
+    table, fb = locked_start([26, 24, 24, 24, 25], 55e-9)
+    assert start_check({}, table, fb, 55e-9) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("counts", [[24, 23, 24], [25, 24, 24]])
+def test_start_check_miscount(counts):
+    table, fb = locked_start(counts, 52e-9, START_MIN + 1e-9)
+    with pytest.raises(ngspice.SimulationError):
+        start_check({}, table, fb, 52e-9)
+
+
+def test_start_check_no_swing():
+    table, fb = locked_start([24, 24, 24], 52e-9)
+    table["v(xtop.tank_p)"] = np.full_like(table["time"], 0.9)
+    with pytest.raises(ngspice.SimulationError):
+        start_check({}, table, fb, 52e-9)

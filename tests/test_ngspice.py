@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gomlock import ngspice
 from gomlock.measure import edges
 from gomlock.ngspice import SimulationError, read_table, report
 
@@ -66,3 +67,31 @@ def test_read_table_not_finite(tmp_path):
     (tmp_path / "one.txt").write_text(" time\n")
     with pytest.raises(SimulationError):
         read_table(tmp_path / "one.txt")
+
+
+# ---------------------------------------------------------------- CPU time
+
+def test_cpu_minutes_by_prefix(monkeypatch):
+    monkeypatch.setattr(ngspice, "CPU_SECONDS", {"char_trim": 60.0, "char_band": 30.0, "settle": 120.0, "charge": 6.0})
+    assert ngspice.cpu_minutes("char_") == pytest.approx(1.5)
+    assert ngspice.cpu_minutes("settle") == pytest.approx(2.0)
+    assert ngspice.cpu_minutes("charge") == pytest.approx(0.1)
+    assert ngspice.cpu_minutes() == pytest.approx(3.6)
+    assert ngspice.cpu_minutes("transistor") == 0
+
+
+def test_run_records_cpu(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "CPU_SECONDS", {})
+    deck = ngspice.deck(["* divider", "v1 a 0 1", "r1 a b 1k", "r2 b 0 3k"], ["op", "let vb = v(b)", "print vb"])
+    log = ngspice.run(deck, tmp_path, "divider")
+    assert ngspice.measures(log)["vb"] == pytest.approx(0.75)
+    assert list(ngspice.CPU_SECONDS) == ["divider"]
+    assert 0 <= ngspice.CPU_SECONDS["divider"] < 60
+
+
+def test_run_failure_still_timed(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "CPU_SECONDS", {})
+    deck = ngspice.deck(["* broken", "v1 a 0 1", "x1 a b nosuchcell"], ["op"])
+    with pytest.raises(SimulationError):
+        ngspice.run(deck, tmp_path, "broken")
+    assert "broken" in ngspice.CPU_SECONDS

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -16,6 +17,10 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Ti
 
 class SimulationError(RuntimeError):
     pass
+
+
+# CPU seconds of one core of each ngspice run, by run name
+CPU_SECONDS = {}
 
 
 # ---------------------------------------------------------------- context
@@ -45,7 +50,9 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    before = child_cpu()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    CPU_SECONDS[name] = child_cpu() - before
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = ERRORS.search(log)
@@ -53,6 +60,16 @@ def run(deck, folder, name):
         reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
         raise SimulationError(f"ngspice run {name} failed ({reason}); see {folder / (name + '.log')}")
     return log
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_minutes(prefix=""):
+    """CPU minutes of the runs whose names start with prefix."""
+    return sum(seconds for name, seconds in CPU_SECONDS.items() if name.startswith(prefix)) / 60
 
 
 def deck(lines, control):

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import sys
 
 import numpy as np
@@ -20,21 +21,25 @@ LAST_CYCLES    = 20
 SETTLE_BOUND   = 0.1 * STEP
 FIRST_CYCLES   = 10
 
-TMAX_RF     = characterise.TMAX_RF
-TMAX_SETTLE = 500e-12
-SETTLE_END  = 2.0e-6
+TMAX_RF       = characterise.TMAX_RF
+TMAX_SETTLE   = 500e-12
+SETTLE_SPAN   = 2.0e-6
 
 # At slow the tank starts about 20 ns after vco_en and the prescaler locks within two fb_clk
-# periods after that, so the reference waits for START_END and the count is checked from START_MIN.
-START_MIN   = 25e-9
-START_END   = 52e-9
-AFTER_STEP  = 300e-9
-CHARGE_END  = 25e-9
-WIRE_VCTRL  = 40e-15
-SWING_MIN   = 0.4
-POWER_SPAN  = 100e-9
+# periods after that, so the count is checked from START_MIN and the reference follows the
+# first fb_clk edge after START_CHECK.
+START_MIN    = 25e-9
+START_CHECK  = 42e-9
+PLACEHOLDER  = 0.1e-9
+ENABLE_AFTER = 3e-9
+AFTER_STEP   = 300e-9
+CHARGE_END   = 25e-9
+WIRE_VCTRL   = 40e-15
+SWING_MIN    = 0.4
+POWER_SPAN   = 100e-9
+FULL_SPAN    = 1.45e-6
 
-FULL_END    = 1.5e-6
+TOP_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlf.z)", "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vdd)"]
 
 CONTROLS = ["band[2]", "band[1]", "band[0]", "trim[2]", "trim[1]", "trim[0]", "p[1]", "p[0]",
             "icp[1]", "icp[0]", "inj_en", "vco_en", "bias_en", "cp_en", "hold"]
@@ -77,7 +82,7 @@ def settling_deck(ctx, char):
     # the model's oscillator starts at phase 0, so its first rising edge comes half a period in
     first_fb = PERIOD / 2 + char["delay_fb_s"] + char["fb_rise_s"] / 1.2
     first_ref = first_fb + STEP
-    enable = first_ref + 3e-9
+    enable = first_ref + ENABLE_AFTER
     lines = [f"* gomlock settling run, corner {ctx['corner']}",
              f".include {ctx['header']}",
              f".include {ctx['netlist']}",
@@ -115,7 +120,7 @@ def settling_deck(ctx, char):
              "cw_cp_out cp_out 0  20f",
              "cw_vctrl  vctrl  0  20f",
              filter_ics(["cp_out", "vctrl", "xlf.z"], char["vctrl_preset_v"])]
-    control = [f"tran {TMAX_SETTLE:.3g} {SETTLE_END:.3g} 0 {TMAX_SETTLE:.3g}",
+    control = [f"tran {TMAX_SETTLE:.3g} {first_ref + SETTLE_SPAN:.6g} 0 {TMAX_SETTLE:.3g}",
                "wrdata settle.txt v(ref_clk) v(fb_clk) v(vctrl)"]
     return ngspice.deck(lines, control), enable
 
@@ -155,11 +160,17 @@ def levels_for(char):
     return levels
 
 
-def top_deck(ctx, char, reference, enable, end, tmax, preset=None):
+def held_enable(node, at):
+    """A level that rises once at `at`, written as a pulse so that its edge can be moved mid-run."""
+    return f"v{node} {node} 0 pulse(0 {{vdd}} {at:.6g} 100p 100p 1 2)"
+
+
+def top_deck(ctx, char, preset, control):
     """The top cell started from its operating point with the VCO disabled, then enabled at once,
     as the sequencer enables it in BAND. With vco_en low the operating point is unique; with it high
     gmin stepping has landed in a state with the VCO's enable inverter half on."""
     levels = levels_for(char)
+    placeholder = START_CHECK + PLACEHOLDER
     lines = [f"* gomlock transistor run, corner {ctx['corner']}",
              f".include {ctx['header']}",
              f".include {ctx['netlist']}",
@@ -173,14 +184,14 @@ def top_deck(ctx, char, reference, enable, end, tmax, preset=None):
              + " ref_clk fb_clk up dn vctrl vdd 0 gomlock"]
     for port in CONTROLS:
         if port == "cp_en":
-            lines.append(enable_source("cp_en", enable) if enable is not None else "vcp_en cp_en 0 0")
+            lines.append(held_enable("cp_en", placeholder))
         elif port == "vco_en":
             lines.append(enable_source("vco_en", 0.2e-9))
         else:
             lines.append(f"v{param_name(port)} {port} 0 {levels[port] * ctx['vdd']:.4g}")
     lines += ["",
-              "* reference through 50 ohm",
-              *clock_source("ref", "ref_in", reference if reference is not None else 1.0),
+              "* reference through 50 ohm, held low until the run places its first edge",
+              *clock_source("ref", "ref_in", placeholder),
               "",
               "* output loads",
               "cload_i  ck_i  0 100f",
@@ -191,10 +202,68 @@ def top_deck(ctx, char, reference, enable, end, tmax, preset=None):
               "* 0.5 pC into one side starts the tank",
               "ikick 0 xtop.tank_p pulse(0 5m 0.3n 20p 20p 100p)",
               characterise.prescaler_nodeset("xtop.xpsc"),
-              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in (preset or start_charge(char)).items())]
-    control = [f"tran {tmax:.3g} {end:.6g} 0 {tmax:.3g}",
-               "wrdata top.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlf.z) v(xtop.tank_p) v(xtop.tank_n) i(vdd)"]
-    return ngspice.deck(lines, control)
+              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in preset.items())]
+    return ngspice.deck(lines, control + ["wrdata top.txt " + " ".join(TOP_VECTORS)])
+
+
+def open_control(end, tmax):
+    return [f"tran {tmax:.3g} {end:.6g} 0 {tmax:.3g}"]
+
+
+def closed_control(ctx, char, span, tmax):
+    """Run to START_CHECK, wait for the next rising fb_clk edge, place the reference STEP after it
+    and the pump enable ENABLE_AFTER later, and stop span after that edge.
+
+    ngspice keeps a pulse's breakpoints only from one that is still pending when the pulse is
+    altered, and otherwise steps over the new edges. The sources' first edges therefore sit
+    PLACEHOLDER after START_CHECK in the deck and are moved twice: first to PLACEHOLDER after the
+    edge extrapolated from the last two, which is still ahead when the edge itself is seen, and
+    then to their places."""
+    vdd, half = ctx["vdd"], ctx["vdd"] / 2
+    lead = STEP - char["delay_ref_s"] - EDGE / 2
+
+    def move(when):
+        return [f"alter @vref[pulse] = [ 0 {vdd:.4g} $&{when['ref']} {EDGE:.3g} {EDGE:.3g} "
+                f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g} ]",
+                f"alter @vcp_en[pulse] = [ 0 {vdd:.4g} $&{when['cp']} 1e-10 1e-10 1 2 ]"]
+
+    return [f"stop when time > {START_CHECK:.6g}",
+            f"tran {tmax:.3g} {START_CHECK + 2 * PERIOD + span:.6g} 0 {tmax:.3g}",
+            "delete all",
+            "",
+            "* hold both edges just past the extrapolated feedback edge",
+            f"meas tran fb_last when v(fb_clk)={half:.6g} rise=last",
+            f"let cut = fb_last - {PERIOD / 2:.6g}",
+            f"meas tran fb_prev when v(fb_clk)={half:.6g} rise=last to=$&cut",
+            f"let hold = 2 * fb_last - fb_prev + {PLACEHOLDER:.6g}",
+            *move({"ref": "hold", "cp": "hold"}),
+            "",
+            "* next rising feedback edge",
+            f"stop when v(fb_clk) < {half:.6g}",
+            "resume",
+            "delete all",
+            f"stop when v(fb_clk) > {half:.6g}",
+            "resume",
+            "delete all",
+            f"meas tran first_ref when v(fb_clk)={half:.6g} rise=last",
+            "",
+            "* reference and pump enable placed from it",
+            f"let ref_edge = first_ref + {lead:.6g}",
+            f"let cp_on = first_ref + {STEP + ENABLE_AFTER:.6g}",
+            f"let end_time = first_ref + {span:.6g}",
+            "print hold cp_on end_time",
+            *move({"ref": "ref_edge", "cp": "cp_on"}),
+            "stop when time > $&end_time",
+            "resume"]
+
+
+def placed(log):
+    """First reference edge, pump enable and end time that the closed run printed."""
+    found = ngspice.measures(log)
+    missing = [name for name in ("first_ref", "cp_on", "end_time") if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"transistor run printed no {', '.join(missing)}")
+    return found["first_ref"], found["cp_on"], found["end_time"]
 
 
 def start_charge(char, injected=0.0):
@@ -214,15 +283,15 @@ def injected_charge(char, table):
     return float(near * (table["v(vctrl)"][-1] - preset) + values["c1_f"] * (table["v(xtop.xlf.z)"][-1] - preset))
 
 
-def start_check(ctx, table, fb):
+def start_check(ctx, table, fb, first_ref):
     """The tank swings and every fb_clk period holds 24 tank cycles before the reference starts."""
     time = table["time"]
-    late = time >= START_MIN
+    late = (time >= START_MIN) & (time <= first_ref)
     swing = min(np.ptp(table["v(xtop.tank_p)"][late]), np.ptp(table["v(xtop.tank_n)"][late]))
     if swing < SWING_MIN:
         raise ngspice.SimulationError(f"transistor run: tank swing {swing:.3g} Vpp after {START_MIN:g} s")
     tank = measure.edges(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0)
-    ready = fb[fb >= START_MIN]
+    ready = fb[(fb >= START_MIN) & (fb <= first_ref + PERIOD / 2)]
     if ready.size < 2:
         raise ngspice.SimulationError(f"transistor run: {ready.size} fb_clk edges after {START_MIN:g} s")
     counts = measure.cycle_counts(tank, ready)
@@ -231,30 +300,25 @@ def start_check(ctx, table, fb):
     return swing
 
 
+def closed_run(ctx, char, preset, span, name):
+    """The closed run from its start, checked up to its first reference edge."""
+    log = ngspice.run(top_deck(ctx, char, preset, closed_control(ctx, char, span, TMAX_RF)), ctx["folder"], name)
+    first_ref, enable, _ = placed(log)
+    table = ngspice.read_table(ctx["folder"] / "top.txt")
+    fb = measure.edges(table["time"], table["v(fb_clk)"], ctx["vdd"] / 2)
+    swing = start_check(ctx, table, fb, first_ref)
+    start_vctrl = float(np.interp(first_ref, table["time"], table["v(vctrl)"]))
+    return table, enable, swing, start_vctrl
+
+
 def transistor_run(ctx, char):
-    half = ctx["vdd"] / 2
-
     # charge that the tank's start puts on vctrl, with every filter node at the preset
-    ngspice.run(top_deck(ctx, char, None, None, CHARGE_END, TMAX_RF), ctx["folder"], "charge")
+    ngspice.run(top_deck(ctx, char, start_charge(char), open_control(CHARGE_END, TMAX_RF)), ctx["folder"], "charge")
     injected = injected_charge(char, ngspice.read_table(ctx["folder"] / "top.txt"))
-    preset = start_charge(char, injected)
 
-    # start with that charge taken off, checked before the reference starts
-    ngspice.run(top_deck(ctx, char, None, None, START_END, TMAX_RF, preset), ctx["folder"], "start")
-    table = ngspice.read_table(ctx["folder"] / "top.txt")
-    fb = measure.edges(table["time"], table["v(fb_clk)"], half)
-    swing = start_check(ctx, table, fb)
-    start_vctrl = float(table["v(vctrl)"][-1])
-
-    # The run repeats the start up to its first reference edge, so its feedback edges fall at the
-    # same times. The first reference edge follows the last feedback edge seen by the step, with the
-    # pump off, and the first comparison with the pump on is one period later.
-    first_ref = fb[-1]
-    source_edge = first_ref + STEP - char["delay_ref_s"] - EDGE / 2
-    enable = first_ref + STEP + 3e-9
-    end = first_ref + PERIOD + AFTER_STEP + 2e-9
-    ngspice.run(top_deck(ctx, char, source_edge, enable, end, TMAX_RF, preset), ctx["folder"], "transistor")
-    table = ngspice.read_table(ctx["folder"] / "top.txt")
+    # start with that charge taken off, then the step and AFTER_STEP of closed loop
+    table, enable, swing, start_vctrl = closed_run(ctx, char, start_charge(char, injected),
+                                                   PERIOD + AFTER_STEP + 2e-9, "transistor")
     (ctx["folder"] / "top.txt").rename(ctx["folder"] / "transistor.txt")
     figures, ref, errors = judge_transistor(ctx, char, table, enable, swing, start_vctrl)
     figures["start_charge_pc"] = injected * 1e12
@@ -286,18 +350,10 @@ def judge_transistor(ctx, char, table, enable, swing, start_vctrl):
 # ---------------------------------------------------------------- whole-transistor settling run
 
 def full_run(ctx, char):
-    """The closed loop on transistors for FULL_END, from the same start as the transistor run."""
-    half = ctx["vdd"] / 2
-    ngspice.run(top_deck(ctx, char, None, None, START_END, TMAX_RF), ctx["folder"], "full_start")
-    table = ngspice.read_table(ctx["folder"] / "top.txt")
-    fb = measure.edges(table["time"], table["v(fb_clk)"], half)
-    start_check(ctx, table, fb)
-    first_ref = fb[-1]
-    enable = first_ref + STEP + 3e-9
-    deck = top_deck(ctx, char, first_ref + STEP - char["delay_ref_s"] - EDGE / 2, enable, FULL_END, TMAX_RF)
-    ngspice.run(deck, ctx["folder"], "full")
-    table = ngspice.read_table(ctx["folder"] / "top.txt")
-    time = table["time"]
+    """The closed loop on transistors for FULL_SPAN after the step, from the transistor run's start
+    but without its charge correction."""
+    table, enable, _, _ = closed_run(ctx, char, start_charge(char), FULL_SPAN, "full")
+    time, half = table["time"], ctx["vdd"] / 2
     ref = measure.edges(time, table["v(ref_clk)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
     ref = ref[(ref > enable) & (ref < time[-1] - 0.6 * PERIOD)]
@@ -321,6 +377,15 @@ def model_agreement(ctx, ref, errors):
 
 # ---------------------------------------------------------------- main
 
+def report_cpu():
+    """CPU minutes of one core by stage, and of the whole bench with its own Python."""
+    ngspice.report("cpu_characterisation_min", ngspice.cpu_minutes("char_"))
+    ngspice.report("cpu_settling_min", ngspice.cpu_minutes("settle"))
+    ngspice.report("cpu_transistor_min", ngspice.cpu_minutes("charge") + ngspice.cpu_minutes("transistor"))
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    ngspice.report("cpu_total_min", (own.ru_utime + own.ru_stime + ngspice.child_cpu()) / 60)
+
+
 def main():
     ctx = ngspice.context()
     char = characterise.characterise(ctx)
@@ -333,6 +398,7 @@ def main():
     if os.environ.get("GOMLOCK_LOOP") == "full":
         for name, value in full_run(ctx, char).items():
             ngspice.report(name, value)
+        ngspice.report("cpu_full_min", ngspice.cpu_minutes("full"))
         return 0
 
     for name, value in settling_run(ctx, char).items():
@@ -349,6 +415,7 @@ def main():
         return 1
     if agreement is not None:
         ngspice.report("model_error_pct", agreement)
+    report_cpu()
     return 0
 
 
