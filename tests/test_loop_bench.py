@@ -56,12 +56,13 @@ def test_pairing_never():
 
 
 def test_placed_reads_printed_times():
-    log = "fb_last             =  4.109000e-08\nfirst_ref = 4.82e-08\ncp_on = 5.17e-08\nend_time = 3.60e-07\n"
+    log = "run_fb_last         =  4.109000e-08\nrun_first = 4.82e-08\nrun_cp = 5.17e-08\nrun_end = 3.60e-07\n"
     assert placed(log) == pytest.approx((4.82e-08, 5.17e-08, 3.60e-07))
 
 
-@pytest.mark.parametrize("log", ["first_ref = 4.82e-08\ncp_on = 5.17e-08\n",
-                                 "first_ref = 4.82e-08\ncp_on = garbled\nend_time = 3.6e-07\n", ""])
+@pytest.mark.parametrize("log", ["run_first = 4.82e-08\nrun_cp = 5.17e-08\n",
+                                 "run_first = 4.82e-08\nrun_cp = garbled\nrun_end = 3.6e-07\n",
+                                 "Index   time   run_hold   run_cp   run_end\n0   4.2e-08   5.1e-08   5.4e-08   3.6e-07\n", ""])
 def test_placed_missing_time(log):
     with pytest.raises(ngspice.SimulationError):
         placed(log)
@@ -72,12 +73,12 @@ def test_closed_control_moves_both_edges_after_the_check():
     assert control[0] == f"stop when time > {START_CHECK:.6g}"
     assert control[1].startswith("tran 8.33e-12 ")
     moves = [line for line in control if line.startswith("alter")]
-    assert moves == ["alter @vref[pulse] = [ 0 1.8 $&hold 1e-10 1e-10 4.9e-09 1e-08 ]",
-                     "alter @vcp_en[pulse] = [ 0 1.8 $&hold 1e-10 1e-10 1 2 ]",
-                     "alter @vref[pulse] = [ 0 1.8 $&ref_edge 1e-10 1e-10 4.9e-09 1e-08 ]",
-                     "alter @vcp_en[pulse] = [ 0 1.8 $&cp_on 1e-10 1e-10 1 2 ]"]
-    assert control.index(moves[2]) > control.index("meas tran first_ref when v(fb_clk)=0.9 rise=last")
-    lead = [line for line in control if line.startswith("let ref_edge")][0]
+    assert moves == ["alter @vref[pulse] = [ 0 1.8 $&run_hold 1e-10 1e-10 4.9e-09 1e-08 ]",
+                     "alter @vcp_en[pulse] = [ 0 1.8 $&run_hold 1e-10 1e-10 1 2 ]",
+                     "alter @vref[pulse] = [ 0 1.8 $&run_ref 1e-10 1e-10 4.9e-09 1e-08 ]",
+                     "alter @vcp_en[pulse] = [ 0 1.8 $&run_cp 1e-10 1e-10 1 2 ]"]
+    assert control.index(moves[2]) > control.index("meas tran run_first when v(fb_clk)=0.9 rise=last")
+    lead = [line for line in control if line.startswith("let run_ref")][0]
     assert float(lead.split("+")[1]) == pytest.approx(0.5e-9 - CHAR["delay_ref_s"] - 50e-12)
     assert control[-1] == "resume"
 

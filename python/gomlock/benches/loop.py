@@ -227,16 +227,17 @@ def closed_control(ctx, char, span, tmax):
                 f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g} ]",
                 f"alter @vcp_en[pulse] = [ 0 {vdd:.4g} $&{when['cp']} 1e-10 1e-10 1 2 ]"]
 
+    # control vectors carry a prefix, since a name such as hold is also a node of the top cell
     return [f"stop when time > {START_CHECK:.6g}",
             f"tran {tmax:.3g} {START_CHECK + 2 * PERIOD + span:.6g} 0 {tmax:.3g}",
             "delete all",
             "",
             "* hold both edges just past the extrapolated feedback edge",
-            f"meas tran fb_last when v(fb_clk)={half:.6g} rise=last",
-            f"let cut = fb_last - {PERIOD / 2:.6g}",
-            f"meas tran fb_prev when v(fb_clk)={half:.6g} rise=last to=$&cut",
-            f"let hold = 2 * fb_last - fb_prev + {PLACEHOLDER:.6g}",
-            *move({"ref": "hold", "cp": "hold"}),
+            f"meas tran run_fb_last when v(fb_clk)={half:.6g} rise=last",
+            f"let run_cut = run_fb_last - {PERIOD / 2:.6g}",
+            f"meas tran run_fb_prev when v(fb_clk)={half:.6g} rise=last to=$&run_cut",
+            f"let run_hold = 2 * run_fb_last - run_fb_prev + {PLACEHOLDER:.6g}",
+            *move({"ref": "run_hold", "cp": "run_hold"}),
             "",
             "* next rising feedback edge",
             f"stop when v(fb_clk) < {half:.6g}",
@@ -245,25 +246,27 @@ def closed_control(ctx, char, span, tmax):
             f"stop when v(fb_clk) > {half:.6g}",
             "resume",
             "delete all",
-            f"meas tran first_ref when v(fb_clk)={half:.6g} rise=last",
+            f"meas tran run_first when v(fb_clk)={half:.6g} rise=last",
             "",
             "* reference and pump enable placed from it",
-            f"let ref_edge = first_ref + {lead:.6g}",
-            f"let cp_on = first_ref + {STEP + ENABLE_AFTER:.6g}",
-            f"let end_time = first_ref + {span:.6g}",
-            "print hold cp_on end_time",
-            *move({"ref": "ref_edge", "cp": "cp_on"}),
-            "stop when time > $&end_time",
+            f"let run_ref = run_first + {lead:.6g}",
+            f"let run_cp = run_first + {STEP + ENABLE_AFTER:.6g}",
+            f"let run_end = run_first + {span:.6g}",
+            "print run_hold",
+            "print run_cp",
+            "print run_end",
+            *move({"ref": "run_ref", "cp": "run_cp"}),
+            "stop when time > $&run_end",
             "resume"]
 
 
 def placed(log):
     """First reference edge, pump enable and end time that the closed run printed."""
     found = ngspice.measures(log)
-    missing = [name for name in ("first_ref", "cp_on", "end_time") if name not in found]
+    missing = [name for name in ("run_first", "run_cp", "run_end") if name not in found]
     if missing:
         raise ngspice.SimulationError(f"transistor run printed no {', '.join(missing)}")
-    return found["first_ref"], found["cp_on"], found["end_time"]
+    return found["run_first"], found["run_cp"], found["run_end"]
 
 
 def start_charge(char, injected=0.0):
