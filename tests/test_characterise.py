@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from gomlock import ngspice
-from gomlock.characterise import fb_delay, fit_filter, load, preset, ripple
+from gomlock.characterise import fb_delay, fit_filter, load, preset, pump_sides, ripple
 
 CASES = Path(__file__).parent / "cases"
 T_VCO = 1 / 2.4e9
@@ -98,13 +98,17 @@ def test_load_good_case():
     assert data["filter"]["c1_f"] == pytest.approx(70e-12)
 
 
-@pytest.mark.parametrize("change", ["drop_key", "drop_filter_key", "nan", "text"])
+@pytest.mark.parametrize("change", ["drop_key", "drop_filter_key", "nan", "text", "drop_lock_edge", "drop_pump_side"])
 def test_load_bad_cases(tmp_path, change):
     data = json.loads((CASES / "characterisation_loop.json").read_text())
     if change == "drop_key":
         del data["icp_a"]
     elif change == "drop_filter_key":
         del data["filter"]["r3_ohm"]
+    elif change == "drop_lock_edge":
+        del data["psc_lock_high_hz"]
+    elif change == "drop_pump_side":
+        del data["icp_dn_a"]
     elif change == "nan":
         data["tune_freq_hz"][2] = float("nan")
     else:
@@ -122,3 +126,32 @@ def test_load_garbled_file(tmp_path):
         load(path)
     with pytest.raises(ValueError):
         load(tmp_path / "missing.json")
+
+
+# ---------------------------------------------------------------- pump sides
+
+def charge(error, up, down, q0):
+    return q0 + up * max(error, 0) + down * min(error, 0)
+
+
+@pytest.mark.parametrize("level", [0.0, 12e-12, -9e-12])
+def test_pump_sides_known_currents(level):
+    up, down, q0 = 300e-6, 270e-6, 7e-18
+    errors = [0.5e-9, -0.5e-9, level]
+    found = pump_sides(errors, [charge(error, up, down, q0) for error in errors])
+    assert found[0] == pytest.approx(up)
+    assert found[1] == pytest.approx(down)
+    assert found[2] == pytest.approx(q0, abs=1e-22)
+    assert found[3] == pytest.approx((charge(0.5e-9, up, down, q0) - charge(-0.5e-9, up, down, q0)) / 1e-9)
+
+
+@pytest.mark.parametrize("errors", [[0.5e-9, 0.2e-9, 0.0], [-0.5e-9, -0.1e-9, 0.0], [0.5e-9, -0.5e-9]])
+def test_pump_sides_need_both_signs(errors):
+    with pytest.raises(ValueError):
+        pump_sides(errors, [1e-13] * len(errors))
+
+
+def test_pump_sides_reversed_pump():
+    errors = [0.5e-9, -0.5e-9, 0.0]
+    with pytest.raises(ValueError):
+        pump_sides(errors, [charge(error, -300e-6, 270e-6, 0.0) for error in errors])

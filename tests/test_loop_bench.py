@@ -18,14 +18,25 @@ C1 = CHAR["filter"]["c1_f"]
 PRESET = CHAR["vctrl_preset_v"]
 
 
-def end_state(vctrl, z):
-    return {"v(vctrl)": np.array([PRESET, vctrl]), "v(xtop.xlf.z)": np.array([PRESET, z])}
+def end_state(vctrl, z, ripple=0.0):
+    """The last 2 ns of a start run, with the tank's ripple at twice 2.4 GHz riding on vctrl."""
+    time = np.linspace(23e-9, 25e-9, 4001)
+    wave = ripple * np.sin(2 * np.pi * 4.8e9 * time + 0.7)
+    return {"time": time, "v(vctrl)": vctrl + wave, "v(xtop.xlf.z)": np.full_like(time, z)}
 
 
 @pytest.mark.parametrize("vctrl, z", [(PRESET + 0.04, PRESET + 0.002), (PRESET - 0.01, PRESET + 0.003)])
-def test_injected_charge(vctrl, z):
+@pytest.mark.parametrize("ripple", [0.0, 0.042])
+def test_injected_charge(vctrl, z, ripple):
     expected = NEAR * (vctrl - PRESET) + C1 * (z - PRESET)
-    assert injected_charge(CHAR, end_state(vctrl, z)) == pytest.approx(expected, rel=1e-9)
+    assert injected_charge(CHAR, end_state(vctrl, z, ripple)) == pytest.approx(expected, rel=1e-3, abs=1e-17)
+
+
+def test_injected_charge_needs_samples():
+    state = end_state(PRESET, PRESET)
+    short = {name: values[::2000] for name, values in state.items()}
+    with pytest.raises(ngspice.SimulationError):
+        injected_charge(CHAR, short)
 
 
 def test_start_charge_lands_on_the_preset():

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from gomlock import measure, ngspice
+from gomlock import measure, ngspice, prescaler_range
 
 F_VCO    = 2.4e9
 F_REF    = 100e6
@@ -37,9 +37,13 @@ PUMP_SKIP   = 2
 
 SWING_MIN = 0.4
 
+# The prescaler's lock edges read at most this far inside the ring's own
+LOCK_RESOLUTION = 10e6
+
 KEYS = ("corner", "process", "vdd", "temp", "n_div", "trim_code", "trim_rates_hz", "band_code", "band_rates_hz",
         "tune_vctrl_v", "tune_freq_hz", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v",
-        "icp_a", "filter", "delay_ref_s", "delay_fb_s", "fb_rise_s")
+        "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "filter", "delay_ref_s", "delay_fb_s", "fb_rise_s",
+        "psc_lock_low_hz", "psc_lock_high_hz", "psc_lock_code")
 FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
 
 
@@ -300,9 +304,8 @@ def preset(volts, rates, target=F_VCO):
 
 # ---------------------------------------------------------------- pump and reference buffer
 
-def pump(ctx, vctrl, vctrl_load):
-    """Charge into the filter per reference cycle with fb_clk a known time after and before ref_clk,
-    through ref_buf, pfd and cp as in the loop, with vctrl near the lock point."""
+def pump_deck(ctx, vctrl, vctrl_load, runs):
+    """ref_buf, pfd, cp and the filter with fb_clk a set time after ref_in, one transient a run."""
     period = 1 / F_REF
     first = 5e-9
     end = first + (PUMP_CYCLES + 0.5) * period
@@ -335,36 +338,65 @@ def pump(ctx, vctrl, vctrl_load):
         "cw_fb    fb_clk  0  20f",
         ".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in ("cp_out", "lf_in", "vctrl", "xlf.z"))]
     control = []
-    for name, offset in (("late", PUMP_OFFSET), ("early", -PUMP_OFFSET)):
+    for name, offset in runs:
         control += [f"alterparam offset={offset:.6g}", "reset",
                     f"tran {TMAX_PUMP:.3g} {end:.6g} 0 {TMAX_PUMP:.3g}",
                     f"wrdata pump_{name}.txt v(ref_in) v(ref_clk) v(fb_clk) i(vprobe)", "destroy all"]
-    ngspice.run(ngspice.deck(lines, control), ctx["folder"], "char_pump")
+    return ngspice.deck(lines, control)
 
+
+def pump_cycle(ctx, name):
+    """Reference buffer delay, mean phase error at the detector and charge into the filter per
+    reference cycle of one pump run, over whole cycles after the first PUMP_SKIP."""
+    period = 1 / F_REF
     half = ctx["vdd"] / 2
-    offsets, per_cycle, delays = [], [], []
-    for name in ("late", "early"):
-        table = ngspice.read_table(ctx["folder"] / f"pump_{name}.txt")
-        time = table["time"]
-        ref_in = measure.edges(time, table["v(ref_in)"], half)
-        ref = measure.edges(time, table["v(ref_clk)"], half)
-        fb = measure.edges(time, table["v(fb_clk)"], half)
-        count = min(ref_in.size, ref.size, PUMP_CYCLES)
-        if count < PUMP_SKIP + 3:
-            raise ngspice.SimulationError(f"pump run {name}: {ref.size} reference edges")
-        delays.append(np.median(ref[:count] - ref_in[:count]))
-        errors = measure.phase_errors(ref[:count], fb)
-        offsets.append(float(np.mean(errors[PUMP_SKIP:count])))
+    table = ngspice.read_table(ctx["folder"] / f"pump_{name}.txt")
+    time = table["time"]
+    ref_in = measure.edges(time, table["v(ref_in)"], half)
+    ref = measure.edges(time, table["v(ref_clk)"], half)
+    fb = measure.edges(time, table["v(fb_clk)"], half)
+    count = min(ref_in.size, ref.size, PUMP_CYCLES)
+    if count < PUMP_SKIP + 3:
+        raise ngspice.SimulationError(f"pump run {name}: {ref.size} reference edges")
+    delay = float(np.median(ref[:count] - ref_in[:count]))
+    errors = measure.phase_errors(ref[:count], fb)
 
-        # whole cycles, each from half a period before its reference edge
-        current = table["i(vprobe)"]
-        charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
-        start, stop = ref[PUMP_SKIP] - period / 2, ref[count - 1] - period / 2
-        cycles = count - 1 - PUMP_SKIP
-        per_cycle.append((np.interp(stop, time, charge) - np.interp(start, time, charge)) / cycles)
+    # whole cycles, each from half a period before its reference edge
+    current = table["i(vprobe)"]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    start, stop = ref[PUMP_SKIP] - period / 2, ref[count - 1] - period / 2
+    cycles = count - 1 - PUMP_SKIP
+    return delay, float(np.mean(errors[PUMP_SKIP:count])), float((np.interp(stop, time, charge) - np.interp(start, time, charge)) / cycles)
 
-    icp = (per_cycle[0] - per_cycle[1]) / (offsets[0] - offsets[1])
-    return float(icp), float(np.mean(delays))
+
+def pump_sides(errors, charges):
+    """Up current, down current and charge at zero error from three (error, charge) points, with
+    Q = q0 + up * max(e, 0) + dn * min(e, 0). The secant through the outer two is kept as icp_a."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size != 3 or not (errors.max() > 0 > errors.min()):
+        raise ValueError(f"pump: errors {list(errors)} do not straddle zero")
+    matrix = np.column_stack([np.ones(3), np.maximum(errors, 0), np.minimum(errors, 0)])
+    q0, up, down = np.linalg.solve(matrix, charges)
+    if not (up > 0 and down > 0):
+        raise ValueError(f"pump: up {up:.3g} A, down {down:.3g} A")
+    secant = (charges[errors.argmax()] - charges[errors.argmin()]) / (errors.max() - errors.min())
+    return float(up), float(down), float(q0), float(secant)
+
+
+def pump(ctx, vctrl, vctrl_load):
+    """Charge into the filter per reference cycle with fb_clk a known time after and before ref_clk,
+    and then level with it, through ref_buf, pfd and cp as in the loop, with vctrl near the lock point.
+    The level run places fb_clk by the reference buffer's delay from the first two."""
+    outer = (("late", PUMP_OFFSET), ("early", -PUMP_OFFSET))
+    ngspice.run(pump_deck(ctx, vctrl, vctrl_load, outer), ctx["folder"], "char_pump")
+    found = [pump_cycle(ctx, name) for name, _ in outer]
+    delay = float(np.mean([delay for delay, _, _ in found]))
+    ngspice.run(pump_deck(ctx, vctrl, vctrl_load, [("level", delay)]), ctx["folder"], "char_pump_level")
+    found.append(pump_cycle(ctx, "level"))
+    up, down, q0, secant = pump_sides([error for _, error, _ in found], [charge for _, _, charge in found])
+    return {"icp_a": secant, "icp_up_a": up, "icp_dn_a": down, "icp_offset_a": q0 * F_REF,
+            "delay_ref_s": delay, "pump_level_error_s": found[2][1]}
 
 
 # ---------------------------------------------------------------- filter
@@ -433,8 +465,10 @@ def characterise(ctx):
 
     curve = tuning(ctx, band, trim)
     vctrl, kvco = preset(curve["tune_vctrl_v"], curve["tune_freq_hz"])
-    icp, delay_ref = pump(ctx, vctrl, curve["vctrl_load_f"])
+    pumped = pump(ctx, vctrl, curve["vctrl_load_f"])
     values = filter_values(ctx)
+    # the prescaler's injected lock range at this trim code and temperature, for the model
+    low, high = prescaler_range.lock_range(ctx, trim, ctx["temp"], resolution=LOCK_RESOLUTION)
 
     result = {"corner": ctx["corner"], "process": ctx["process"], "vdd": ctx["vdd"], "temp": ctx["temp"],
               "n_div": N_DIV, "trim_code": trim, "trim_rates_hz": list(map(float, trim_hz)),
@@ -442,8 +476,11 @@ def characterise(ctx):
               "tune_vctrl_v": list(map(float, curve["tune_vctrl_v"])),
               "tune_freq_hz": list(map(float, curve["tune_freq_hz"])),
               "vctrl_preset_v": vctrl, "kvco_hz_per_v": kvco, "vctrl_load_f": curve["vctrl_load_f"],
-              "vctrl_ripple_v": curve["vctrl_ripple_v"], "icp_a": icp, "filter": values,
-              "delay_ref_s": delay_ref, "delay_fb_s": curve["delay_fb_s"], "fb_rise_s": curve["fb_rise_s"]}
+              "vctrl_ripple_v": curve["vctrl_ripple_v"], "icp_a": pumped["icp_a"], "icp_up_a": pumped["icp_up_a"],
+              "icp_dn_a": pumped["icp_dn_a"], "icp_offset_a": pumped["icp_offset_a"],
+              "pump_level_error_s": pumped["pump_level_error_s"], "filter": values,
+              "delay_ref_s": pumped["delay_ref_s"], "delay_fb_s": curve["delay_fb_s"], "fb_rise_s": curve["fb_rise_s"],
+              "psc_lock_low_hz": low, "psc_lock_high_hz": high, "psc_lock_code": trim}
     (ctx["folder"] / "characterisation.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
 
@@ -473,7 +510,8 @@ def main():
     ctx = ngspice.context()
     result = characterise(ctx)
     for key in ("trim_code", "band_code", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v",
-                "icp_a", "delay_ref_s", "delay_fb_s", "fb_rise_s"):
+                "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "delay_ref_s", "delay_fb_s", "fb_rise_s",
+                "psc_lock_low_hz", "psc_lock_high_hz"):
         ngspice.report(key, result[key])
     for key, value in result["filter"].items():
         ngspice.report(key, value)

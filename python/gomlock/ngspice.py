@@ -19,7 +19,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-# CPU seconds of one core of each ngspice run, by run name
+# CPU seconds of one core of the ngspice runs, summed by run name
 CPU_SECONDS = {}
 
 
@@ -52,7 +52,7 @@ def run(deck, folder, name):
     path.write_text(deck)
     before = child_cpu()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    CPU_SECONDS[name] = child_cpu() - before
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + child_cpu() - before
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = ERRORS.search(log)

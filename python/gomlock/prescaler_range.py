@@ -75,7 +75,7 @@ class Probe:
                 f"alterparam amp={amplitude}", f"alterparam finj={frequency:.9e}", "reset"]
 
     def run(self, control):
-        name = f"batch{self.batches}"
+        name = f"range_batch{self.batches}"
         self.batches += 1
         ngspice.run(ngspice.deck(self.lines, control), self.folder, name)
 

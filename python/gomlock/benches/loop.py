@@ -35,6 +35,7 @@ ENABLE_AFTER = 3e-9
 AFTER_STEP   = 300e-9
 CHARGE_END   = 25e-9
 WIRE_VCTRL   = 40e-15
+RIPPLE_PERIODS = 5
 SWING_MIN    = 0.4
 POWER_SPAN   = 100e-9
 FULL_SPAN    = 1.45e-6
@@ -279,11 +280,21 @@ def start_charge(char, injected=0.0):
 
 
 def injected_charge(char, table):
-    """Charge that the start put on the filter, from its node voltages at the end of a start run."""
+    """Charge that the start put on the filter, from its node voltages at the end of a start run.
+    vctrl carries the tank's common mode at twice the VCO frequency, so each node is averaged over
+    the last RIPPLE_PERIODS periods of that ripple."""
     values = char["filter"]
     near = values["c2_f"] + values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL
     preset = char["vctrl_preset_v"]
-    return float(near * (table["v(vctrl)"][-1] - preset) + values["c1_f"] * (table["v(xtop.xlf.z)"][-1] - preset))
+    time = table["time"]
+    last = time >= time[-1] - RIPPLE_PERIODS / (2 * F_VCO)
+    if np.count_nonzero(last) < 4:
+        raise ngspice.SimulationError("charge run: fewer than four samples in its last ripple periods")
+
+    def mean(node):
+        return float(np.trapezoid(table[node][last], time[last]) / (time[last][-1] - time[last][0]))
+
+    return float(near * (mean("v(vctrl)") - preset) + values["c1_f"] * (mean("v(xtop.xlf.z)") - preset))
 
 
 def start_check(ctx, table, fb, first_ref):
@@ -367,22 +378,18 @@ def full_run(ctx, char):
 
 # ---------------------------------------------------------------- model agreement
 
-def model_agreement(ctx, ref, errors):
-    """model_error_pct when the real-number model and its comparison are in the tree, else None."""
-    here = ctx["root"] / "python/gomlock"
-    if not ((here / "rnm.py").exists() and (here / "compare.py").exists()):
-        return None
-    from gomlock import compare, rnm
-    t_model, e_model = rnm.step_response(ctx["folder"] / "characterisation.json", ctx["folder"] / "model",
-                                         step_s=STEP, length_s=AFTER_STEP)
-    return compare.model_error_pct(ref, errors, t_model, e_model, window_s=AFTER_STEP)
+def model_agreement(ctx):
+    """model_error_pct, with the model started from the transistor run's own filter state, and
+    that state (volts beyond the lock point on vctrl and on C1)."""
+    from gomlock import compare
+    return compare.agreement(ctx["folder"], window_s=AFTER_STEP, step_s=STEP)
 
 
 # ---------------------------------------------------------------- main
 
 def report_cpu():
     """CPU minutes of one core by stage, and of the whole bench with its own Python."""
-    ngspice.report("cpu_characterisation_min", ngspice.cpu_minutes("char_"))
+    ngspice.report("cpu_characterisation_min", ngspice.cpu_minutes("char_") + ngspice.cpu_minutes("range_"))
     ngspice.report("cpu_settling_min", ngspice.cpu_minutes("settle"))
     ngspice.report("cpu_transistor_min", ngspice.cpu_minutes("charge") + ngspice.cpu_minutes("transistor"))
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -394,8 +401,8 @@ def main():
     char = characterise.characterise(ctx)
     print(f"trim_code = {char['trim_code']}")
     print(f"band_code = {char['band_code']}")
-    for key in ("vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v", "icp_a", "delay_ref_s",
-                "delay_fb_s"):
+    for key in ("vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v", "icp_a", "icp_up_a", "icp_dn_a",
+                "icp_offset_a", "delay_ref_s", "delay_fb_s", "psc_lock_low_hz", "psc_lock_high_hz"):
         ngspice.report(key, char[key])
 
     if os.environ.get("GOMLOCK_LOOP") == "full":
@@ -412,12 +419,13 @@ def main():
 
     # the model is another block's code, so any failure of it fails the bench after the other figures
     try:
-        agreement = model_agreement(ctx, ref, errors)
+        agreement, (near, zero) = model_agreement(ctx)
     except Exception as error:
         print(f"loop bench failed: model agreement: {error}", file=sys.stderr)
         return 1
-    if agreement is not None:
-        ngspice.report("model_error_pct", agreement)
+    ngspice.report("start_near_mv", near * 1e3)
+    ngspice.report("start_zero_mv", zero * 1e3)
+    ngspice.report("model_error_pct", agreement)
     report_cpu()
     return 0
 
