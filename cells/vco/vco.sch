@@ -97,29 +97,13 @@ C {lab_pin.sym} 1260 630 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l45 lab=tank_p}
 C {lab_pin.sym} 1260 600 0 0 {name=l46 lab=vss}
 T {as MN1} 1290 575 0 0 0.2 0.2 {}
-T {Varactors in accumulation mode (body at vctrl, source and drain at vss): frequency rises with vctrl} 400 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 860 0 0 {name=MV1 L=0.5 W=5 nf=1 mult=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 830 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 460 890 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 420 860 0 0 {name=l49 lab=tank_p}
-C {lab_pin.sym} 460 860 0 0 {name=l50 lab=vctrl}
-T {44 units of 5u x 0.5u: about 150 MHz/V at
-mid-rail (typical). Units rather than fingers,
-because the model puts one body resistance in
-each instance} 490 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 860 0 0 {name=MV2 L=0.5 W=5 nf=1 mult=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 830 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1260 890 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 1220 860 0 0 {name=l53 lab=tank_n}
-C {lab_pin.sym} 1260 860 0 0 {name=l54 lab=vctrl}
-T {as MV1} 1290 835 0 0 0.2 0.2 {}
 T {Fixed tank capacitance} 400 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1100 0 0 {name=CFIX1 model=cap_mim_m3_1 W=14.55 L=14.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1100 0 0 {name=CFIX1 model=cap_mim_m3_1 W=12.7 L=12.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 1070 0 0 {name=l55 lab=tank_p}
 C {lab_pin.sym} 440 1130 0 0 {name=l56 lab=tank_n}
 T {14.55u square, 0.43 pF across the tank: places
 2.4 GHz mid-range with the divider loads} 470 1075 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1100 0 0 {name=CFIX2 model=cap_mim_m3_1 W=14.55 L=14.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1100 0 0 {name=CFIX2 model=cap_mim_m3_1 W=12.7 L=12.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 1070 0 0 {name=l57 lab=tank_n}
 C {lab_pin.sym} 1240 1130 0 0 {name=l58 lab=tank_p}
 T {as CFIX1, plates swapped for symmetry} 1270 1075 0 0 0.2 0.2 {}
@@ -274,3 +258,149 @@ C {devices/capa.sym} 1240 2760 0 0 {name=Cw3 m=1 value=5f}
 C {lab_pin.sym} 1240 2730 0 0 {name=l153 lab=vctrl}
 C {lab_pin.sym} 1240 2790 0 0 {name=l154 lab=vss}
 T {wire load estimate} 1270 2735 0 0 0.2 0.2 {}
+T {Varactors: gates AC-coupled from the tank, biased from three tracking levels, wells at vctrl} 2400 -260 0 0 0.3 0.3 {}
+T {group 0, gate bias lev0} 2400 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -160 0 0 {name=MV0P L=0.5 W=5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 -190 0 0 {name=v1 lab=vss}
+C {lab_pin.sym} 2460 -130 0 0 {name=v2 lab=vss}
+C {lab_pin.sym} 2420 -160 0 0 {name=v3 lab=vg0p}
+C {lab_pin.sym} 2460 -160 0 0 {name=v4 lab=vctrl}
+T {34 units of 5u x 0.5u: weight of lev0, from a fit of the summed C-V for a flat gain. Units, because the model puts one body resistance in each instance} 2490 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 -160 0 0 {name=CC0P model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2840 -190 0 0 {name=v5 lab=tank_p}
+C {lab_pin.sym} 2840 -130 0 0 {name=v6 lab=vg0p}
+T {31u square, about 2 pF: several times the varactor, so most of the swing reaches the gate} 2870 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3240 -160 0 0 {name=RB0P W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3240 -190 0 0 {name=v7 lab=vg0p}
+C {lab_pin.sym} 3240 -130 0 0 {name=v8 lab=lev0}
+C {lab_pin.sym} 3220 -160 0 0 {name=v9 lab=vss}
+T {41 kohm: loads the tank by under 1 % and passes the level} 3270 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 -160 0 0 {name=MV0N L=0.5 W=5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 -190 0 0 {name=v10 lab=vss}
+C {lab_pin.sym} 3660 -130 0 0 {name=v11 lab=vss}
+C {lab_pin.sym} 3620 -160 0 0 {name=v12 lab=vg0n}
+C {lab_pin.sym} 3660 -160 0 0 {name=v13 lab=vctrl}
+T {as MV0P} 3690 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 -160 0 0 {name=CC0N model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4040 -190 0 0 {name=v14 lab=tank_n}
+C {lab_pin.sym} 4040 -130 0 0 {name=v15 lab=vg0n}
+C {sky130_fd_pr/res_high_po.sym} 4440 -160 0 0 {name=RB0N W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4440 -190 0 0 {name=v16 lab=vg0n}
+C {lab_pin.sym} 4440 -130 0 0 {name=v17 lab=lev0}
+C {lab_pin.sym} 4420 -160 0 0 {name=v18 lab=vss}
+T {group 1, gate bias lev1} 2400 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 240 0 0 {name=MV1P L=0.5 W=5 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 210 0 0 {name=v19 lab=vss}
+C {lab_pin.sym} 2460 270 0 0 {name=v20 lab=vss}
+C {lab_pin.sym} 2420 240 0 0 {name=v21 lab=vg1p}
+C {lab_pin.sym} 2460 240 0 0 {name=v22 lab=vctrl}
+T {18 units of 5u x 0.5u: weight of lev1, from a fit of the summed C-V for a flat gain. Units, because the model puts one body resistance in each instance} 2490 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 240 0 0 {name=CC1P model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2840 210 0 0 {name=v23 lab=tank_p}
+C {lab_pin.sym} 2840 270 0 0 {name=v24 lab=vg1p}
+C {sky130_fd_pr/res_high_po.sym} 3240 240 0 0 {name=RB1P W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3240 210 0 0 {name=v25 lab=vg1p}
+C {lab_pin.sym} 3240 270 0 0 {name=v26 lab=lev1}
+C {lab_pin.sym} 3220 240 0 0 {name=v27 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 240 0 0 {name=MV1N L=0.5 W=5 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 210 0 0 {name=v28 lab=vss}
+C {lab_pin.sym} 3660 270 0 0 {name=v29 lab=vss}
+C {lab_pin.sym} 3620 240 0 0 {name=v30 lab=vg1n}
+C {lab_pin.sym} 3660 240 0 0 {name=v31 lab=vctrl}
+T {as MV1P} 3690 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 240 0 0 {name=CC1N model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4040 210 0 0 {name=v32 lab=tank_n}
+C {lab_pin.sym} 4040 270 0 0 {name=v33 lab=vg1n}
+C {sky130_fd_pr/res_high_po.sym} 4440 240 0 0 {name=RB1N W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4440 210 0 0 {name=v34 lab=vg1n}
+C {lab_pin.sym} 4440 270 0 0 {name=v35 lab=lev1}
+C {lab_pin.sym} 4420 240 0 0 {name=v36 lab=vss}
+T {group 2, gate bias lev2} 2400 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 640 0 0 {name=MV2P L=0.5 W=5 nf=1 mult=29 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 610 0 0 {name=v37 lab=vss}
+C {lab_pin.sym} 2460 670 0 0 {name=v38 lab=vss}
+C {lab_pin.sym} 2420 640 0 0 {name=v39 lab=vg2p}
+C {lab_pin.sym} 2460 640 0 0 {name=v40 lab=vctrl}
+T {29 units of 5u x 0.5u: weight of lev2, from a fit of the summed C-V for a flat gain. Units, because the model puts one body resistance in each instance} 2490 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 640 0 0 {name=CC2P model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2840 610 0 0 {name=v41 lab=tank_p}
+C {lab_pin.sym} 2840 670 0 0 {name=v42 lab=vg2p}
+C {sky130_fd_pr/res_high_po.sym} 3240 640 0 0 {name=RB2P W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3240 610 0 0 {name=v43 lab=vg2p}
+C {lab_pin.sym} 3240 670 0 0 {name=v44 lab=lev2}
+C {lab_pin.sym} 3220 640 0 0 {name=v45 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 640 0 0 {name=MV2N L=0.5 W=5 nf=1 mult=29 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 610 0 0 {name=v46 lab=vss}
+C {lab_pin.sym} 3660 670 0 0 {name=v47 lab=vss}
+C {lab_pin.sym} 3620 640 0 0 {name=v48 lab=vg2n}
+C {lab_pin.sym} 3660 640 0 0 {name=v49 lab=vctrl}
+T {as MV2P} 3690 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 640 0 0 {name=CC2N model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4040 610 0 0 {name=v50 lab=tank_n}
+C {lab_pin.sym} 4040 670 0 0 {name=v51 lab=vg2n}
+C {sky130_fd_pr/res_high_po.sym} 4440 640 0 0 {name=RB2N W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4440 610 0 0 {name=v52 lab=vg2n}
+C {lab_pin.sym} 4440 670 0 0 {name=v53 lab=lev2}
+C {lab_pin.sym} 4420 640 0 0 {name=v54 lab=vss}
+T {Varactor bias: levels hang below a weak-inversion lvt diode, so they rise with temperature as the C-V does} 2400 1140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 1240 0 0 {name=MREF L=0.25 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 1210 0 0 {name=v55 lab=nref}
+C {lab_pin.sym} 2460 1270 0 0 {name=v56 lab=vdd}
+C {lab_pin.sym} 2420 1240 0 0 {name=v57 lab=iref}
+C {lab_pin.sym} 2460 1240 0 0 {name=v58 lab=vdd}
+T {W 2u L 0.25u: a quarter of the tail diode, 25 uA} 2490 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 1440 0 0 {name=MNREF L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 1410 0 0 {name=v59 lab=nref}
+C {lab_pin.sym} 2460 1470 0 0 {name=v60 lab=vss}
+C {lab_pin.sym} 2420 1440 0 0 {name=v61 lab=nref}
+C {lab_pin.sym} 2460 1440 0 0 {name=v62 lab=vss}
+T {W 10u L 1u: diode of the level sink, near weak inversion} 2490 1415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 1640 0 0 {name=MSINK L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 1610 0 0 {name=v63 lab=lev0}
+C {lab_pin.sym} 2460 1670 0 0 {name=v64 lab=vss}
+C {lab_pin.sym} 2420 1640 0 0 {name=v65 lab=nref}
+C {lab_pin.sym} 2460 1640 0 0 {name=v66 lab=vss}
+T {as MNREF: stays saturated with lev0 down to 0.15 V} 2490 1615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 1240 0 0 {name=MDIODE L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3260 1210 0 0 {name=v67 lab=dn}
+C {lab_pin.sym} 3260 1270 0 0 {name=v68 lab=vdd}
+C {lab_pin.sym} 3220 1240 0 0 {name=v69 lab=dn}
+C {lab_pin.sym} 3260 1240 0 0 {name=v70 lab=vdd}
+T {lvt, W 80u L 0.5u: weak inversion at 25 uA, Vsg 0.44 V falling 1.8 mV/K, the drift of the varactor flat-band} 3290 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4040 1240 0 0 {name=RA W=0.35 L=61.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4040 1210 0 0 {name=v71 lab=vdd}
+C {lab_pin.sym} 4040 1270 0 0 {name=v72 lab=lev2}
+C {lab_pin.sym} 4020 1240 0 0 {name=v73 lab=vss}
+T {62 kohm with RB: lev2 sits at 0.7 of the diode drop below vdd, to reach the top of the window} 4070 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4040 1440 0 0 {name=RB W=0.35 L=25.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4040 1410 0 0 {name=v74 lab=lev2}
+C {lab_pin.sym} 4040 1470 0 0 {name=v75 lab=dn}
+C {lab_pin.sym} 4020 1440 0 0 {name=v76 lab=vss}
+T {26 kohm} 4070 1415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3240 1440 0 0 {name=RDM W=0.35 L=17.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3240 1410 0 0 {name=v77 lab=dn}
+C {lab_pin.sym} 3240 1470 0 0 {name=v78 lab=lev1}
+C {lab_pin.sym} 3220 1440 0 0 {name=v79 lab=vss}
+T {18 kohm: 0.45 V from dn to lev1 at 25 uA} 3270 1415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3240 1640 0 0 {name=RMB W=0.35 L=18.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3240 1610 0 0 {name=v80 lab=lev1}
+C {lab_pin.sym} 3240 1670 0 0 {name=v81 lab=lev0}
+C {lab_pin.sym} 3220 1640 0 0 {name=v82 lab=vss}
+T {19 kohm: 0.47 V from lev1 to lev0} 3270 1615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 1440 0 0 {name=CD0 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4440 1410 0 0 {name=v83 lab=lev0}
+C {lab_pin.sym} 4440 1470 0 0 {name=v84 lab=vss}
+T {22u square, about 1 pF: holds the level still at RF and filters the string noise} 4470 1415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4840 1440 0 0 {name=CD1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4840 1410 0 0 {name=v85 lab=lev1}
+C {lab_pin.sym} 4840 1470 0 0 {name=v86 lab=vss}
+T {as CD0} 4870 1415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5240 1440 0 0 {name=CD2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5240 1410 0 0 {name=v87 lab=lev2}
+C {lab_pin.sym} 5240 1470 0 0 {name=v88 lab=vss}
+T {as CD0} 5270 1415 0 0 0.2 0.2 {}
+T {RF ground of the wells} 2400 1840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 1940 0 0 {name=CRF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2440 1910 0 0 {name=v89 lab=vctrl}
+C {lab_pin.sym} 2440 1970 0 0 {name=v90 lab=vss}
+T {31u square, about 2 pF: returns the tank's common mode at 4.8 GHz that the wells couple onto vctrl. Part of C3} 2470 1915 0 0 0.2 0.2 {}
