@@ -12,7 +12,7 @@ import numpy as np
 F_REF    = 100e6
 F_LOW    = 1e3          # crossover search span (Hz)
 F_HIGH   = 1e9
-BISECTS  = 200
+BISECTS  = 80
 
 
 @dataclass(frozen=True)

@@ -2,6 +2,7 @@
 # vco.py: VCO bands, swing, gain and vctrl load
 # ------------------------------------------------------------------
 
+import re
 import sys
 
 import numpy as np
@@ -10,7 +11,7 @@ from gomlock import measure, ngspice
 
 F_TARGET = 2.4e9
 BANDS    = 8
-POINTS   = 5            # tuning points a band
+POINTS   = 7            # tuning points a band
 MARGIN   = 0.3          # tuning window is MARGIN to vdd - MARGIN (V)
 TMAX     = 1 / F_TARGET / 50
 
@@ -25,6 +26,8 @@ HOLD     = 12e-9
 WINDOW   = 8e-9         # measured at the end of each hold
 
 TRIM_MID = 4
+RAMP_ENDS = (-40, 125)  # temperature ends for the frozen lock band
+RAMP_FROM = 27          # the run that chooses the frozen band
 
 
 # ---------------------------------------------------------------- decks
@@ -33,12 +36,12 @@ def bits(code, width=3):
     return [(code >> index) & 1 for index in reversed(range(width))]
 
 
-def circuit(ctx, band, vctrl):
+def circuit(ctx, band, vctrl, header=None, filtered=False):
     """The VCO with its coil, fed by the bias cell and loaded by both dividers."""
     band_levels = bits(band)
     trim_levels = bits(TRIM_MID)
     lines = [f"* vco bench, corner {ctx['corner']}",
-             f".include {ctx['header']}",
+             f".include {header or ctx['header']}",
              f".include {ctx['netlist']}",
              f".include {ctx['root'] / 'spice/coil.spice'}",
              ".option method=trap",
@@ -51,9 +54,15 @@ def circuit(ctx, band, vctrl):
              "vinjen  inj_en  0  {vdd}"]
     lines += [f"vband{2 - index}  band{2 - index}   0  {{{level}*vdd}}" for index, level in enumerate(band_levels)]
     lines += [f"vtrim{2 - index}  trim{2 - index}   0  {{{level}*vdd}}" for index, level in enumerate(trim_levels)]
-    lines += [f"vvctrl  vctrl   0  {vctrl}",
-              "",
-              "* bias, with the charge pump's diode-connected input as the load of iref_cp",
+    if filtered:
+        # the pump's output node is held, so vctrl sees R3, C3 and the rest of the filter as in the loop
+        lines += [f"vvctrl  vpump   0  {vctrl}",
+                  "xlf vpump vctrl 0 loop_filter",
+                  ""]
+    else:
+        lines += [f"vvctrl  vctrl   0  {vctrl}",
+                  ""]
+    lines += ["* bias, with the charge pump's diode-connected input as the load of iref_cp",
               "xbias bias_en iref_cp iref_vco iref_div iref_psc vdd 0 bias",
               "xcpin iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
               "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1",
@@ -89,20 +98,20 @@ def pwl(levels, hold, start):
 
 # ---------------------------------------------------------------- sweep of every band
 
-def sweep(ctx, tuning):
+def sweep(ctx, tuning, codes=range(BANDS), header=None, tag=""):
     end = START + POINTS * SEGMENT
     control = []
-    for code in range(BANDS):
+    for code in codes:
         for index, level in enumerate(bits(code)):
             control.append(f"alter vband{2 - index} dc = {level * ctx['vdd']:.6g}")
         control += [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
-                    f"wrdata band{code}.txt v(tank_p) v(tank_n)"]
+                    f"wrdata band{code}{tag}.txt v(tank_p) v(tank_n)"]
     source = pwl(list(tuning), SEGMENT, START)
-    ngspice.run(ngspice.deck(circuit(ctx, 0, source), control), ctx["folder"], "vco_sweep")
+    ngspice.run(ngspice.deck(circuit(ctx, 0, source, header), control), ctx["folder"], f"vco_sweep{tag}")
 
     curves, swings = [], []
-    for code in range(BANDS):
-        table = ngspice.read_table(ctx["folder"] / f"band{code}.txt")
+    for code in codes:
+        table = ngspice.read_table(ctx["folder"] / f"band{code}{tag}.txt")
         time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
         curve = []
         for index in range(POINTS):
@@ -111,6 +120,30 @@ def sweep(ctx, tuning):
             swings.append(min(np.ptp(tank_p[inside]), np.ptp(tank_n[inside])))
         curves.append(curve)
     return np.array(curves), min(swings)
+
+
+def header_at(ctx, temp):
+    """A copy of the corner's header at another temperature."""
+    text = ctx["header"].read_text()
+    changed, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+    if count != 1:
+        raise ngspice.SimulationError(f"{ctx['header']} holds {count} .temp lines, expected one")
+    path = ctx["folder"] / f"header_{temp:g}.spice"
+    path.write_text(changed)
+    return path
+
+
+def lock_point(curve, tuning):
+    """vctrl where a band's curve crosses F_TARGET, or None when it stays out of the window."""
+    order = np.argsort(curve)
+    if not curve[order[0]] <= F_TARGET <= curve[order[-1]]:
+        return None
+    return float(np.interp(F_TARGET, curve[order], tuning[order]))
+
+
+def window_gains(curve, tuning):
+    """Gain of each step of the tuning curve (Hz/V)."""
+    return np.diff(curve) / np.diff(tuning)
 
 
 # ---------------------------------------------------------------- gain and vctrl load at 2.4 GHz
@@ -128,14 +161,14 @@ def mean_over(time, value, mask):
     return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
 
 
-def gain_and_load(ctx, band, centre):
+def gain_and_load(ctx, band, centre, header=None, tag=""):
     levels = [centre - STEP, centre + STEP, centre - STEP]
     end = LEAD + len(levels) * HOLD
     control = [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
-               "wrdata step.txt v(tank_p) v(tank_n) i(vvctrl) i(vddvco) i(viref)"]
-    ngspice.run(ngspice.deck(circuit(ctx, band, pwl(levels, HOLD, LEAD)), control), ctx["folder"], "vco_step")
+               f"wrdata step{tag}.txt v(tank_p) v(tank_n) i(vvctrl) i(vddvco) i(viref)"]
+    ngspice.run(ngspice.deck(circuit(ctx, band, pwl(levels, HOLD, LEAD), header), control), ctx["folder"], f"vco_step{tag}")
 
-    table = ngspice.read_table(ctx["folder"] / "step.txt")
+    table = ngspice.read_table(ctx["folder"] / f"step{tag}.txt")
     time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
     tank = tank_p - tank_n
 
@@ -158,7 +191,41 @@ def gain_and_load(ctx, band, centre):
     return gain, load, float(np.mean(modes)), float(np.mean(supplies)), float(np.mean(biases))
 
 
+# ---------------------------------------------------------------- ripple on vctrl through the filter
+
+def ripple(ctx, band, centre):
+    """Amplitude at twice the tank frequency and peak-to-peak of vctrl fed through the loop filter (V)."""
+    end = LEAD + HOLD
+    control = [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
+               "wrdata ripple.txt v(tank_p) v(tank_n) v(vctrl)"]
+    ngspice.run(ngspice.deck(circuit(ctx, band, centre, filtered=True), control), ctx["folder"], "vco_ripple")
+
+    table = ngspice.read_table(ctx["folder"] / "ripple.txt")
+    time, vctrl = table["time"], table["v(vctrl)"]
+    mask, edges = whole_cycles(time, table["v(tank_p)"] - table["v(tank_n)"], end - WINDOW, end)
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    phase = 2 * np.pi * 2 * frequency * time[mask]
+    span = time[mask][-1] - time[mask][0]
+    cosine = np.trapezoid(vctrl[mask] * np.cos(phase), time[mask]) * 2 / span
+    sine = np.trapezoid(vctrl[mask] * np.sin(phase), time[mask]) * 2 / span
+    return float(np.hypot(cosine, sine)), float(np.ptp(vctrl[mask]))
+
+
 # ---------------------------------------------------------------- figures
+
+def frozen_band(ctx, band, tuning, temp, centre):
+    """Lock point and gain of the 27 C lock band at another temperature, with the tuning curve's slope
+    at the 27 C lock point for comparison."""
+    header = header_at(ctx, temp)
+    tag = f"_{temp:g}".replace("-", "m")
+    curve = sweep(ctx, tuning, [band], header, tag)[0][0]
+    point = lock_point(curve, tuning)
+    slope = float(np.interp(centre, (tuning[1:] + tuning[:-1]) / 2, window_gains(curve, tuning)))
+    if point is None:
+        return None, None, slope
+    gain = gain_and_load(ctx, band, point, header, tag)[0]
+    return point, gain, slope
+
 
 def main():
     ctx = ngspice.context()
@@ -174,12 +241,17 @@ def main():
         # band search: vctrl held at mid-rail, nearest band kept
         middle = POINTS // 2
         band = int(np.argmin(np.abs(curves[:, middle] - F_TARGET)))
-        curve = curves[band]
-        order = np.argsort(curve)
-        if not curve[order[0]] <= F_TARGET <= curve[order[-1]]:
+        centre = lock_point(curves[band], tuning)
+        if centre is None:
             raise ngspice.SimulationError(f"band {band} does not reach {F_TARGET:g} Hz in the tuning window")
-        centre = float(np.interp(F_TARGET, curve[order], tuning[order]))
         gain, load, tank_cm, supply, bias = gain_and_load(ctx, band, centre)
+        steps = window_gains(curves[band], tuning)
+        ripple_amplitude, ripple_pp = ripple(ctx, band, centre)
+
+        # the band chosen here is frozen and taken to both temperature ends
+        ends = {}
+        if np.isclose(ctx["temp"], RAMP_FROM):
+            ends = {temp: frozen_band(ctx, band, tuning, temp, centre) for temp in RAMP_ENDS}
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"vco bench failed: {failure}", file=sys.stderr)
         return 1
@@ -197,6 +269,28 @@ def main():
     ngspice.report("lock_vctrl_v", centre)
     ngspice.report("supply_ma", supply * 1e3)
     ngspice.report("iref_ua", bias * 1e6)
+
+    # gain over the tuning window of the lock band
+    ngspice.report("gain_window_min_mhz_per_v", steps.min() / 1e6)
+    ngspice.report("gain_window_max_mhz_per_v", steps.max() / 1e6)
+    ngspice.report("gain_window_ratio", steps.max() / steps.min())
+
+    # 4.8 GHz on vctrl with the filter in place
+    ngspice.report("vctrl_ripple_mv", ripple_amplitude * 1e3)
+    ngspice.report("vctrl_ripple_pp_mv", ripple_pp * 1e3)
+
+    # frozen band at the temperature ends: a lock point outside the window prints as 0 in reach
+    gains = [gain]
+    for temp, (point, end_gain, slope) in ends.items():
+        name = "cold" if temp < RAMP_FROM else "hot"
+        ngspice.report(f"frozen_in_window_{name}", float(point is not None))
+        ngspice.report(f"frozen_slope_{name}_mhz_per_v", slope / 1e6)
+        if point is not None:
+            ngspice.report(f"frozen_vctrl_{name}_v", point)
+            ngspice.report(f"frozen_gain_{name}_mhz_per_v", end_gain / 1e6)
+            gains.append(end_gain)
+    if len(gains) == 3:
+        ngspice.report("frozen_gain_ratio", max(gains) / min(gains))
     return 0
 
 
