@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-F_REF    = 100e6
+F_VCO    = 2.4e9
 F_LOW    = 1e3          # crossover search span (Hz)
 F_HIGH   = 1e9
 BISECTS  = 80
@@ -126,13 +126,14 @@ def main(argv=None):
     parser.add_argument("--icp", type=float, nargs="+", default=[440e-6])
     parser.add_argument("--kvco", type=float, nargs="+", default=[150e6], help="Hz/V")
     parser.add_argument("--n", type=float, nargs="+", default=[24])
-    parser.add_argument("--delay", type=float, default=0.5 / F_REF, help="sampling delay (s)")
+    parser.add_argument("--delay", type=float, help="sampling delay (s), half a reference period by default")
     args = parser.parse_args(argv)
 
     print(f"{'load_pf':>8} {'icp_ua':>7} {'kvco_mhz_v':>10} {'n':>4} {'bandwidth_mhz':>13} {'phase_margin_deg':>16}")
     for load, icp, kvco, n in itertools.product(args.load, args.icp, args.kvco, args.n):
         part = Filter(args.r1, args.c1, args.c2, args.r3, args.c3 + load)
-        freq, margin = crossover(part, icp, kvco, n, args.delay)
+        delay = n / F_VCO / 2 if args.delay is None else args.delay
+        freq, margin = crossover(part, icp, kvco, n, delay)
         print(f"{load * 1e12:8.2f} {icp * 1e6:7.0f} {kvco / 1e6:10.1f} {n:4.0f} {freq / 1e6:13.3f} {margin:16.1f}")
     return 0
 

@@ -99,23 +99,26 @@ def pwl(levels, hold, start):
 # ---------------------------------------------------------------- sweep of every band
 
 def sweep(ctx, tuning, codes=range(BANDS), header=None, tag=""):
-    end = START + POINTS * SEGMENT
+    # every point starts from its own operating point, because the AC-coupled varactor gates take
+    # about a microsecond to follow a vctrl step and a stepped sweep would read the fast gain
+    end = START + SEGMENT
     control = []
     for code in codes:
         for index, level in enumerate(bits(code)):
             control.append(f"alter vband{2 - index} dc = {level * ctx['vdd']:.6g}")
-        control += [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
-                    f"wrdata band{code}{tag}.txt v(tank_p) v(tank_n)"]
-    source = pwl(list(tuning), SEGMENT, START)
-    ngspice.run(ngspice.deck(circuit(ctx, 0, source, header), control), ctx["folder"], f"vco_sweep{tag}")
+        for point, level in enumerate(tuning):
+            control += [f"alter vvctrl dc = {level:.6g}",
+                        f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
+                        f"wrdata band{code}_{point}{tag}.txt v(tank_p) v(tank_n)"]
+    ngspice.run(ngspice.deck(circuit(ctx, 0, tuning[0], header), control), ctx["folder"], f"vco_sweep{tag}")
 
     curves, swings = [], []
     for code in codes:
-        table = ngspice.read_table(ctx["folder"] / f"band{code}{tag}.txt")
-        time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
         curve = []
-        for index in range(POINTS):
-            inside = (time >= START + index * SEGMENT + SETTLE) & (time <= START + (index + 1) * SEGMENT)
+        for point in range(len(tuning)):
+            table = ngspice.read_table(ctx["folder"] / f"band{code}_{point}{tag}.txt")
+            time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
+            inside = time >= START + SETTLE
             curve.append(measure.frequency(time[inside], tank_p[inside] - tank_n[inside], 0.0))
             swings.append(min(np.ptp(tank_p[inside]), np.ptp(tank_n[inside])))
         curves.append(curve)
