@@ -11,26 +11,23 @@ C {iopin.sym} 40 120 0 0 {name=p1 lab=in}
 C {iopin.sym} 40 160 0 0 {name=p2 lab=vctrl}
 C {iopin.sym} 40 200 0 0 {name=p3 lab=vss}
 T {Loop filter} 200 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=29.43 L=29.43 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 300 230 0 0 {name=l2 lab=vss}
-T {C2 3.5 pF: 2 units, ripple pole with R1} 240 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
+T {C2 1 pF: the least that still holds the pump's pulses off R3} 240 245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1.41 L=35.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 600 230 0 0 {name=l4 lab=z}
 C {lab_pin.sym} 580 200 0 0 {name=l5 lab=vss}
-T {R1 5k: the zero, same unit as the bias reference} 540 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=C1 model=cap_mim_m3_1 W=29.43 L=29.43 MF=40 spiceprefix=X}
+T {R1 8.5k: crossover from the measured fast gain and the pump's effective current} 540 245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=C1 model=cap_mim_m3_1 W=29.43 L=29.43 MF=57 spiceprefix=X}
 C {lab_pin.sym} 600 420 0 0 {name=l6 lab=z}
 C {lab_pin.sym} 600 480 0 0 {name=l7 lab=vss}
-T {C1 70 pF: 40 units, integrator} 540 495 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R3 W=1.41 L=7.48 model=res_high_po spiceprefix=X mult=1}
+T {C1 100 pF: 57 units. A larger C1 gains little margin for its area} 540 495 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R3 W=1.41 L=3.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 0 {name=l8 lab=in}
 C {lab_pin.sym} 900 230 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 880 200 0 0 {name=l10 lab=vss}
-T {R3 2k: third pole with C3 and the varactor} 840 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l11 lab=vctrl}
-C {lab_pin.sym} 1200 230 0 0 {name=l12 lab=vss}
-T {C3 0.5 pF, the VCO adds about 1 pF} 1140 245 0 0 0.18 0.18 {}
-T {Capacitor bottom plates (c1) sit on vss, where their substrate capacitance does no harm.} 200 560 0 0 0.25 0.25 {}
+T {R3 1k: third pole near 50 MHz with the VCO's own vctrl load} 840 245 0 0 0.18 0.18 {}
+T {C3 is inside the VCO: its RF capacitor on vctrl and the varactor wells, about 3 pF.} 200 560 0 0 0.25 0.25 {}
+T {Capacitor bottom plates (c1) sit on vss, where their substrate capacitance does no harm.} 200 600 0 0 0.25 0.25 {}

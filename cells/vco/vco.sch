@@ -98,12 +98,12 @@ C {lab_pin.sym} 1220 600 0 0 {name=l45 lab=tank_p}
 C {lab_pin.sym} 1260 600 0 0 {name=l46 lab=vss}
 T {as MN1} 1290 575 0 0 0.2 0.2 {}
 T {Fixed tank capacitance} 400 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1100 0 0 {name=CFIX1 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1100 0 0 {name=CFIX1 model=cap_mim_m3_1 W=12.7 L=12.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 1070 0 0 {name=l55 lab=tank_p}
 C {lab_pin.sym} 440 1130 0 0 {name=l56 lab=tank_n}
-T {12.1u square, 0.3 pF across the tank: places
+T {12.7u square, 0.33 pF across the tank: places
 2.4 GHz mid-range with the divider loads} 470 1075 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1100 0 0 {name=CFIX2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1100 0 0 {name=CFIX2 model=cap_mim_m3_1 W=12.7 L=12.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 1070 0 0 {name=l57 lab=tank_n}
 C {lab_pin.sym} 1240 1130 0 0 {name=l58 lab=tank_p}
 T {as CFIX1, plates swapped for symmetry} 1270 1075 0 0 0.2 0.2 {}
@@ -289,12 +289,12 @@ C {lab_pin.sym} 4440 -190 0 0 {name=v16 lab=vg0n}
 C {lab_pin.sym} 4440 -130 0 0 {name=v17 lab=lev0}
 C {lab_pin.sym} 4420 -160 0 0 {name=v18 lab=vss}
 T {group 1, gate bias lev1} 2400 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 240 0 0 {name=MV1P L=0.5 W=5 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 240 0 0 {name=MV1P L=0.5 W=5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 210 0 0 {name=v19 lab=vss}
 C {lab_pin.sym} 2460 270 0 0 {name=v20 lab=vss}
 C {lab_pin.sym} 2420 240 0 0 {name=v21 lab=vg1p}
 C {lab_pin.sym} 2460 240 0 0 {name=v22 lab=vctrl}
-T {18 units of 5u x 0.5u: weight of lev1, from a fit of the summed C-V for a flat gain. Units, because the model puts one body resistance in each instance} 2490 215 0 0 0.2 0.2 {}
+T {12 units of 5u x 0.5u: weight of lev1, cut from the fit until the middle of the window no longer peaks at the slow corner. Units, because the model puts one body resistance in each instance} 2490 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 240 0 0 {name=CC1P model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2840 210 0 0 {name=v23 lab=tank_p}
 C {lab_pin.sym} 2840 270 0 0 {name=v24 lab=vg1p}
@@ -302,7 +302,7 @@ C {sky130_fd_pr/res_high_po.sym} 3240 240 0 0 {name=RB1P W=0.35 L=500 model=res_
 C {lab_pin.sym} 3240 210 0 0 {name=v25 lab=vg1p}
 C {lab_pin.sym} 3240 270 0 0 {name=v26 lab=lev1}
 C {lab_pin.sym} 3220 240 0 0 {name=v27 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3640 240 0 0 {name=MV1N L=0.5 W=5 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 240 0 0 {name=MV1N L=0.5 W=5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3660 210 0 0 {name=v28 lab=vss}
 C {lab_pin.sym} 3660 270 0 0 {name=v29 lab=vss}
 C {lab_pin.sym} 3620 240 0 0 {name=v30 lab=vg1n}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 5240 1410 0 0 {name=v87 lab=lev2}
 C {lab_pin.sym} 5240 1470 0 0 {name=v88 lab=vss}
 T {as CD0} 5270 1415 0 0 0.2 0.2 {}
 T {RF ground of the wells} 2400 1840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 1940 0 0 {name=CRF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 1940 0 0 {name=CRF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2440 1910 0 0 {name=v89 lab=vctrl}
 C {lab_pin.sym} 2440 1970 0 0 {name=v90 lab=vss}
-T {31u square, about 2 pF: returns the tank's common mode at 4.8 GHz that the wells couple onto vctrl. Part of C3} 2470 1915 0 0 0.2 0.2 {}
+T {22u square, about 1 pF: returns the 4.8 GHz common mode that the wells couple onto vctrl. It is the C3 of the loop filter, so it is kept small for phase margin} 2470 1915 0 0 0.2 0.2 {}
