@@ -24,8 +24,8 @@ class Filter:
     c3: float           # vctrl node, with the VCO's own load
 
 
-# Present cell, C3 = 0.5 pF in the filter plus the VCO's own load
-FILTER = Filter(r1=5e3, c1=70e-12, c2=3.5e-12, r3=2e3, c3=0.5e-12)
+# Present cell. C3 is inside the VCO, so the filter adds none
+FILTER = Filter(r1=8.5e3, c1=100e-12, c2=1e-12, r3=1e3, c3=0.0)
 
 
 def _value(value, what, zero=False):
@@ -122,8 +122,8 @@ def main(argv=None):
     parser.add_argument("--c2", type=float, default=FILTER.c2)
     parser.add_argument("--r3", type=float, default=FILTER.r3)
     parser.add_argument("--c3", type=float, default=FILTER.c3, help="filter C3 (F)")
-    parser.add_argument("--load", type=float, nargs="+", default=[1.07e-12], help="VCO vctrl load (F)")
-    parser.add_argument("--icp", type=float, nargs="+", default=[440e-6])
+    parser.add_argument("--load", type=float, nargs="+", default=[3e-12], help="VCO vctrl load (F)")
+    parser.add_argument("--icp", type=float, nargs="+", default=[275e-6, 300e-6], help="effective pump current (A)")
     parser.add_argument("--kvco", type=float, nargs="+", default=[150e6], help="Hz/V")
     parser.add_argument("--n", type=float, nargs="+", default=[24])
     parser.add_argument("--delay", type=float, help="sampling delay (s), half a reference period by default")

@@ -15,8 +15,8 @@ POINTS   = 7            # tuning points a band
 MARGIN   = 0.3          # tuning window is MARGIN to vdd - MARGIN (V)
 TMAX     = 1 / F_TARGET / 50
 
-START    = 10e-9        # start-up before the first tuning point
-SEGMENT  = 5e-9         # time at each tuning point
+START    = 10e-9        # start-up at each tuning point
+SEGMENT  = 5e-9         # measured after the start-up
 SETTLE   = 1.5e-9       # left out at the start of a segment
 RAMP     = 0.1e-9
 
@@ -25,7 +25,7 @@ LEAD     = 4e-9         # extra start-up before the first hold
 HOLD     = 12e-9
 WINDOW   = 8e-9         # measured at the end of each hold
 
-TRIM_MID = 4
+TRIM_MID  = 4
 RAMP_ENDS = (-40, 125)  # temperature ends for the frozen lock band
 RAMP_FROM = 27          # the run that chooses the frozen band
 
