@@ -15,11 +15,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L
 C {lab_pin.sym} 300 170 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 300 230 0 0 {name=l2 lab=vss}
 T {C2 1 pF: the least that still holds the pump's pulses off R3} 240 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1.41 L=37.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1.41 L=33.53 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 600 230 0 0 {name=l4 lab=z}
 C {lab_pin.sym} 580 200 0 0 {name=l5 lab=vss}
-T {R1 8.85k: crossover from the measured fast gain and the pump's effective current} 540 245 0 0 0.18 0.18 {}
+T {R1 8k: holds 110 to 200 MHz/V at 282 uA with the 3.5 pF vctrl load} 540 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=C1 model=cap_mim_m3_1 W=29.43 L=29.43 MF=57 spiceprefix=X}
 C {lab_pin.sym} 600 420 0 0 {name=l6 lab=z}
 C {lab_pin.sym} 600 480 0 0 {name=l7 lab=vss}
@@ -29,5 +29,5 @@ C {lab_pin.sym} 900 170 0 0 {name=l8 lab=in}
 C {lab_pin.sym} 900 230 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 880 200 0 0 {name=l10 lab=vss}
 T {R3 1k: third pole near 50 MHz with the VCO's own vctrl load} 840 245 0 0 0.18 0.18 {}
-T {C3 is inside the VCO: its RF capacitor on vctrl and the varactor wells, about 3 pF.} 200 560 0 0 0.25 0.25 {}
+T {C3 is inside the VCO: its RF capacitor on vctrl and the varactor wells, about 3.5 pF.} 200 560 0 0 0.25 0.25 {}
 T {Capacitor bottom plates (c1) sit on vss, where their substrate capacitance does no harm.} 200 600 0 0 0.25 0.25 {}

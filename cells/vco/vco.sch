@@ -270,11 +270,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 -160 0 0 {name=CC0P model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2840 -190 0 0 {name=v5 lab=tank_p}
 C {lab_pin.sym} 2840 -130 0 0 {name=v6 lab=vg0p}
 T {31u square, about 2 pF: several times the varactor, so most of the swing reaches the gate} 2870 -185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 -160 0 0 {name=RB0P W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 -160 0 0 {name=RB0P W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3240 -190 0 0 {name=v7 lab=vg0p}
 C {lab_pin.sym} 3240 -130 0 0 {name=v8 lab=lev0}
 C {lab_pin.sym} 3220 -160 0 0 {name=v9 lab=vss}
-T {500 kohm: the gate follows a vctrl step with a time constant near 1 us, which keeps that pole-zero pair a decade below the loop crossover} 3270 -185 0 0 0.2 0.2 {}
+T {About 2 kohm: with the level driven from under 1 kohm the gate follows a vctrl step within about 10 ns, so the gain has no pole-zero pair below 15 MHz. Costs about 2 % of tank swing} 3270 -185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3640 -160 0 0 {name=MV0N L=0.5 W=5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3660 -190 0 0 {name=v10 lab=vss}
 C {lab_pin.sym} 3660 -130 0 0 {name=v11 lab=vss}
@@ -284,7 +284,7 @@ T {as MV0P} 3690 -185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 -160 0 0 {name=CC0N model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4040 -190 0 0 {name=v14 lab=tank_n}
 C {lab_pin.sym} 4040 -130 0 0 {name=v15 lab=vg0n}
-C {sky130_fd_pr/res_high_po.sym} 4440 -160 0 0 {name=RB0N W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4440 -160 0 0 {name=RB0N W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4440 -190 0 0 {name=v16 lab=vg0n}
 C {lab_pin.sym} 4440 -130 0 0 {name=v17 lab=lev0}
 C {lab_pin.sym} 4420 -160 0 0 {name=v18 lab=vss}
@@ -298,7 +298,7 @@ T {12 units of 5u x 0.5u: weight of lev1, cut from the fit until the middle of t
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 240 0 0 {name=CC1P model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2840 210 0 0 {name=v23 lab=tank_p}
 C {lab_pin.sym} 2840 270 0 0 {name=v24 lab=vg1p}
-C {sky130_fd_pr/res_high_po.sym} 3240 240 0 0 {name=RB1P W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 240 0 0 {name=RB1P W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3240 210 0 0 {name=v25 lab=vg1p}
 C {lab_pin.sym} 3240 270 0 0 {name=v26 lab=lev1}
 C {lab_pin.sym} 3220 240 0 0 {name=v27 lab=vss}
@@ -311,7 +311,7 @@ T {as MV1P} 3690 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 240 0 0 {name=CC1N model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4040 210 0 0 {name=v32 lab=tank_n}
 C {lab_pin.sym} 4040 270 0 0 {name=v33 lab=vg1n}
-C {sky130_fd_pr/res_high_po.sym} 4440 240 0 0 {name=RB1N W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4440 240 0 0 {name=RB1N W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4440 210 0 0 {name=v34 lab=vg1n}
 C {lab_pin.sym} 4440 270 0 0 {name=v35 lab=lev1}
 C {lab_pin.sym} 4420 240 0 0 {name=v36 lab=vss}
@@ -325,7 +325,7 @@ T {36 units of 5u x 0.5u: weight of lev2, from a fit of the summed C-V for a fla
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 640 0 0 {name=CC2P model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2840 610 0 0 {name=v41 lab=tank_p}
 C {lab_pin.sym} 2840 670 0 0 {name=v42 lab=vg2p}
-C {sky130_fd_pr/res_high_po.sym} 3240 640 0 0 {name=RB2P W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 640 0 0 {name=RB2P W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3240 610 0 0 {name=v43 lab=vg2p}
 C {lab_pin.sym} 3240 670 0 0 {name=v44 lab=lev2}
 C {lab_pin.sym} 3220 640 0 0 {name=v45 lab=vss}
@@ -338,7 +338,7 @@ T {as MV2P} 3690 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 640 0 0 {name=CC2N model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4040 610 0 0 {name=v50 lab=tank_n}
 C {lab_pin.sym} 4040 670 0 0 {name=v51 lab=vg2n}
-C {sky130_fd_pr/res_high_po.sym} 4440 640 0 0 {name=RB2N W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4440 640 0 0 {name=RB2N W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4440 610 0 0 {name=v52 lab=vg2n}
 C {lab_pin.sym} 4440 670 0 0 {name=v53 lab=lev2}
 C {lab_pin.sym} 4420 640 0 0 {name=v54 lab=vss}
@@ -355,38 +355,38 @@ C {lab_pin.sym} 2460 1470 0 0 {name=v60 lab=vss}
 C {lab_pin.sym} 2420 1440 0 0 {name=v61 lab=nref}
 C {lab_pin.sym} 2460 1440 0 0 {name=v62 lab=vss}
 T {W 10u L 1u: diode of the level sink, near weak inversion} 2490 1415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 1640 0 0 {name=MSINK L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 1640 0 0 {name=MSINK L=1 W=10 nf=2 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 1610 0 0 {name=v63 lab=lev0}
 C {lab_pin.sym} 2460 1670 0 0 {name=v64 lab=vss}
 C {lab_pin.sym} 2420 1640 0 0 {name=v65 lab=nref}
 C {lab_pin.sym} 2460 1640 0 0 {name=v66 lab=vss}
-T {as MNREF: stays saturated with lev0 down to 0.15 V} 2490 1615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 1240 0 0 {name=MDIODE L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {48 units as MNREF: 1.2 mA down the string, so each level is driven from under 1 kohm. Saturated with lev0 down to 0.15 V} 2490 1615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 1240 0 0 {name=MDIODE L=0.5 W=80 nf=8 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3260 1210 0 0 {name=v67 lab=dn}
 C {lab_pin.sym} 3260 1270 0 0 {name=v68 lab=vdd}
 C {lab_pin.sym} 3220 1240 0 0 {name=v69 lab=dn}
 C {lab_pin.sym} 3260 1240 0 0 {name=v70 lab=vdd}
-T {lvt, W 80u L 0.5u: weak inversion at 25 uA, Vsg 0.44 V falling 1.8 mV/K, the drift of the varactor flat-band} 3290 1215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 1240 0 0 {name=RA W=0.35 L=53.8 model=res_high_po spiceprefix=X mult=1}
+T {lvt, 48 units of W 80u L 0.5u: weak inversion at 1.2 mA, Vsg 0.44 V falling 1.8 mV/K, the drift of the varactor flat-band} 3290 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4040 1240 0 0 {name=RA W=5.73 L=18.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4040 1210 0 0 {name=v71 lab=vdd}
 C {lab_pin.sym} 4040 1270 0 0 {name=v72 lab=lev2}
 C {lab_pin.sym} 4020 1240 0 0 {name=v73 lab=vss}
-T {55 kohm with RB: lev2 sits at 0.62 of the diode drop below vdd, to reach the top of the window} 4070 1215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 1440 0 0 {name=RB W=0.35 L=32.7 model=res_high_po spiceprefix=X mult=1}
+T {1.15 kohm with RB: lev2 sits at 0.62 of the diode drop below vdd, to reach the top of the window. Wide, so the end resistance stays small} 4070 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4040 1440 0 0 {name=RB W=5.73 L=11.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4040 1410 0 0 {name=v74 lab=lev2}
 C {lab_pin.sym} 4040 1470 0 0 {name=v75 lab=dn}
 C {lab_pin.sym} 4020 1440 0 0 {name=v76 lab=vss}
-T {34 kohm} 4070 1415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 1440 0 0 {name=RDM W=0.35 L=17.0 model=res_high_po spiceprefix=X mult=1}
+T {0.7 kohm} 4070 1415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3240 1440 0 0 {name=RDM W=5.73 L=5.32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3240 1410 0 0 {name=v77 lab=dn}
 C {lab_pin.sym} 3240 1470 0 0 {name=v78 lab=lev1}
 C {lab_pin.sym} 3220 1440 0 0 {name=v79 lab=vss}
-T {18 kohm: 0.45 V from dn to lev1 at 25 uA} 3270 1415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 1640 0 0 {name=RMB W=0.35 L=18.0 model=res_high_po spiceprefix=X mult=1}
+T {0.38 kohm: 0.45 V from dn to lev1 at 1.2 mA} 3270 1415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3240 1640 0 0 {name=RMB W=5.73 L=5.69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3240 1610 0 0 {name=v80 lab=lev1}
 C {lab_pin.sym} 3240 1670 0 0 {name=v81 lab=lev0}
 C {lab_pin.sym} 3220 1640 0 0 {name=v82 lab=vss}
-T {19 kohm: 0.47 V from lev1 to lev0} 3270 1615 0 0 0.2 0.2 {}
+T {0.4 kohm: 0.47 V from lev1 to lev0} 3270 1615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 1440 0 0 {name=CD0 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4440 1410 0 0 {name=v83 lab=lev0}
 C {lab_pin.sym} 4440 1470 0 0 {name=v84 lab=vss}

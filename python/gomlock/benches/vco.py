@@ -15,14 +15,14 @@ POINTS   = 7            # tuning points a band
 MARGIN   = 0.3          # tuning window is MARGIN to vdd - MARGIN (V)
 TMAX     = 1 / F_TARGET / 50
 
-START    = 10e-9        # start-up at each tuning point
+START    = 20e-9        # start-up at each tuning point
 SEGMENT  = 5e-9         # measured after the start-up
 SETTLE   = 1.5e-9       # left out at the start of a segment
 RAMP     = 0.1e-9
 
 STEP     = 25e-3        # vctrl steps v0 - STEP, v0 + STEP, v0 - STEP
 LEAD     = 4e-9         # extra start-up before the first hold
-HOLD     = 12e-9
+HOLD     = 30e-9
 WINDOW   = 8e-9         # measured at the end of each hold
 
 TRIM_MID  = 4
@@ -99,8 +99,8 @@ def pwl(levels, hold, start):
 # ---------------------------------------------------------------- sweep of every band
 
 def sweep(ctx, tuning, codes=range(BANDS), header=None, tag=""):
-    # every point starts from its own operating point, because the AC-coupled varactor gates take
-    # about a microsecond to follow a vctrl step and a stepped sweep would read the fast gain
+    # Every point starts from its own operating point. The tank's start pulls the varactor gates
+    # through their coupling capacitors, and they take about 15 ns to return to their levels.
     end = START + SEGMENT
     control = []
     for code in codes:
