@@ -274,7 +274,7 @@ C {sky130_fd_pr/res_high_po.sym} 3240 -160 0 0 {name=RB0P W=0.35 L=2 model=res_h
 C {lab_pin.sym} 3240 -190 0 0 {name=v7 lab=vg0p}
 C {lab_pin.sym} 3240 -130 0 0 {name=v8 lab=lev0}
 C {lab_pin.sym} 3220 -160 0 0 {name=v9 lab=vss}
-T {About 2 kohm: with the level driven from under 1 kohm the gate follows a vctrl step within about 10 ns, so the gain has no pole-zero pair below 15 MHz. Costs about 2 % of tank swing} 3270 -185 0 0 0.2 0.2 {}
+T {About 2 kohm: with the level driven from under 1 kohm the gate follows a vctrl step within about 10 ns, so the gain has no pole-zero pair below 15 MHz. Costs about 8 % of tank swing} 3270 -185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3640 -160 0 0 {name=MV0N L=0.5 W=5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3660 -190 0 0 {name=v10 lab=vss}
 C {lab_pin.sym} 3660 -130 0 0 {name=v11 lab=vss}
