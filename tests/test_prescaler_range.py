@@ -6,6 +6,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gomlock import prescaler_range, rnm
@@ -100,6 +101,35 @@ def test_window_sees_one_slip_near_an_edge():
     floor = prescaler_range.PERIODS * 4 / 2.2e9
     assert prescaler_range.window(2.2e9, 2.4e9, 100e6) == pytest.approx(floor)
     assert prescaler_range.window(2.39e9, 2.4e9, 1e6) == prescaler_range.WINDOW_CAP
+
+
+def test_free_running_read_runs_its_own_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(prescaler_range, "circuit", lambda ctx, temp: ["* deck"])
+    issued = []
+
+    def run(probe, control):
+        issued.extend(control)
+        time = np.arange(0, prescaler_range.FREE_STOP, 1e-12)
+        level = 1.8 * (np.sin(2 * math.pi * 0.6 * GHZ * time) > 0)
+        probe.folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(probe.folder / "free.txt", np.column_stack([time, level]), header="time v(clk600)", comments="")
+
+    monkeypatch.setattr(prescaler_range.Probe, "run", run)
+    probe = prescaler_range.Probe({"folder": tmp_path, "vdd": 1.8}, 4, 27)
+    assert probe.free_running() == pytest.approx(0.6 * GHZ, rel=1e-3)
+    assert any(line.startswith("tran ") for line in issued)
+
+
+def test_free_running_read_fails_on_a_stalled_ring(tmp_path, monkeypatch):
+    monkeypatch.setattr(prescaler_range, "circuit", lambda ctx, temp: ["* deck"])
+
+    def run(probe, control):
+        probe.folder.mkdir(parents=True, exist_ok=True)
+        (probe.folder / "free.txt").write_text("time v(clk600)\n0 0\n1e-8 0\n2e-8 0\n")
+
+    monkeypatch.setattr(prescaler_range.Probe, "run", run)
+    with pytest.raises(prescaler_range.RangeError):
+        prescaler_range.Probe({"folder": tmp_path, "vdd": 1.8}, 4, 27).free_running()
 
 
 # ---------------------------------------------------------------- parameter lines
