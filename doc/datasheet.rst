@@ -403,6 +403,8 @@ The registers are listed below (8 bits, synchronous write).
      - icp[1:0], reset 2'b01
 
 The logic bench closes the sequencer around the real-number model in Icarus and runs fifteen
-cases. Fourteen pass. The stored-trim case (trim kept from 27 C, band searched again at 125 C)
-does not lock within 90 us, because the model's prescaler lock range is the row's minimum rather
-than the prescaler's measured range (failure note 8.2).
+cases, and every case passes (session run of ``make logic``, 108 s of one core). The model's
+prescaler takes the lock edges measured on the prescaler's transistor deck at each case's corner
+and temperature, so the stored-trim case (trim kept from 27 C, band searched again at 125 C) now
+locks after 44.6 us. The trim-exhausted cases end with trim_error set, and the Icarus reset test
+finds no unknown output after reset.

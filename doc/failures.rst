@@ -267,6 +267,27 @@ corner named.
    rst_n declared with an initial 0 has no falling edge, so the asynchronous resets never
    fired and TRIM timed out. The benches drive rst_n from unknown to 0.
 
+7.5 Start state of the agreement run
+   The first comparison of the model with the transistor run missed model_agreement by 22 % at
+   typical, because the transistor run was not in lock at the step. Its start charge was read
+   from one sample of vctrl, which carries 42 mV of ripple at 4.8 GHz, and came out at 0.272 pC
+   instead of 0.467 pC. vctrl is now averaged over five ripple periods, and the model starts
+   from the filter state that the transistor run itself holds half a period before its first
+   stepped edge.
+
+7.6 One pump current for both sides
+   The model took one secant current through the early and late pump runs, which mixed the up
+   and down currents and left out the charge that the pump gives at zero error (+0.71 uA as a
+   mean current at fast). A third pump run with the feedback edge level with the reference
+   edge gives that charge, and the up current, the down current and the level charge are
+   solved from the three runs.
+
+7.7 Lock range fixed at the row's minimum
+   The model's prescaler held lock over +-100 MHz at the tank at every corner, which is the
+   prescaler row's minimum and not the ring's range (8.2). The characterisation now finds the
+   edges by bisection at the trim code and temperature in use, with 10 MHz resolution, and the
+   model moves them to another code by the ratio of the codes' free-running rates.
+
 8 Logic
 =======
 
@@ -276,12 +297,29 @@ corner named.
    the reference edge and up and dn 1 ns after it, clean for two cycles), and the loop is held
    and closed again when no lock follows within 16 short windows.
 
-8.2 Stored trim at 125 C does not lock (open)
+8.2 Stored trim at 125 C did not lock
    With the trim stored at 27 C, the lock range's centre at 125 C sits at 2.318 GHz, and with
    the model's lock range of +-100 MHz at the tank (the prescaler row's minimum, not the
-   prescaler bench's measured range) the VCO overshoots past 2.418 GHz during acquisition. The
-   unlocked prescaler then counts slow and vctrl runs into the rail. The case stays in the
-   logic bench as a listed miss until the model takes the prescaler's measured lock range.
+   prescaler's measured range) the VCO overshot past 2.418 GHz during acquisition. The unlocked
+   prescaler then counted slow and vctrl ran into the rail. The model now takes the lock edges
+   that a bisection on the prescaler's transistor deck finds at the corner and temperature
+   (7.7), and the case locks after 44.6 us.
+
+8.3 Lock edges outside the first bracket
+   The bisection's first bracket of each edge was too narrow at some codes, so the outer end
+   still locked and no edge lay inside it. The bracket now starts at 25 % of the centre and is
+   extended outward, at most twice, past an outer end that locks.
+
+8.4 Bisection stopped at trim code 7
+   At code 7 the 25 % bracket needed nine bisection steps to reach the resolution, one more
+   than allowed, and the search stopped with an error. The bracket is capped at what eight steps
+   resolve.
+
+8.5 Short lock windows read slipping rings as locked
+   Near an edge the ring slips one injection cycle at Adler's beat and looks locked between
+   slips, so a short window put the edges outside the ring's own. Each probe's window is sized
+   to see one slip of a ring as far outside the edge as the probe lies from the bracket's ends,
+   capped at the prescaler bench's 40 ns.
 
 9 Noise budget
 ==============
@@ -298,3 +336,21 @@ corner named.
    The mean of the kick ISF under-read the slow sensitivity by 1.47 times, because vctrl and
    the tail bias recover more slowly than the fit window. A current step after the kicks in
    the same run gives it.
+
+10 Prescaler bench
+==================
+
+10.1 Trim check read feedback edges after the last ring edge
+   The trim check crashed when fb_clk had an edge after the last clk600 edge of the run. Those
+   edges are now left out of the count.
+
+10.2 A wrong short probe bounded the search
+   The edge search is guided by short probes and settled by full lock tests. A short probe that
+   read lock where the full tests found none still bounded the walk, so the search was trapped
+   on the wrong side of the edge. A short probe's bound is now dropped as soon as a full test
+   contradicts it.
+
+10.3 Edges read on a coarse grid
+   The edges were the last locked point of a 19.8 MHz grid, which cost about 25 minutes of one
+   core a point. The guided bisection reads them 16 MHz further out at most, in 5.9 to 7.8
+   minutes, and the grid's bracketing points give the same 24 verdicts as before.

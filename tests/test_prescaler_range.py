@@ -6,6 +6,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gomlock import prescaler_range, rnm
@@ -208,3 +209,25 @@ def test_prescaler_uses_edges_not_the_free_running_ring(tmp_path):
     out, locked = pull(tmp_path, data, [2.20e9, 2.40e9, 2.31e9])
     assert locked == [1, 0, 0]
     assert out[0] == pytest.approx(2.20e9 / 4, rel=1e-9)
+
+
+def test_probe_decks_build_from_the_prescaler_bench(tmp_path, monkeypatch):
+    # every run's deck and its reads, with ngspice replaced by a ring locked at 2.4 GHz
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return ""
+
+    def read_table(path):
+        time = np.linspace(0, 80e-9, 40001)
+        return {"time": time, "v(clk600)": 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 600e6 * time))}
+
+    monkeypatch.setattr(prescaler_range.ngspice, "run", run)
+    monkeypatch.setattr(prescaler_range.ngspice, "read_table", read_table)
+    ctx = {"folder": tmp_path, "vdd": 1.8, "corner": "typical", "header": tmp_path / "header.spice",
+           "netlist": tmp_path / "cells.spice"}
+    probe = prescaler_range.Probe(ctx, 4, 125)
+    assert probe.free_running() == pytest.approx(600e6, rel=1e-3)
+    assert probe.locked([2.4e9], [30e-9]) == [True]
+    assert len(decks) == 2 and all(".temp 125" in deck for deck in decks)

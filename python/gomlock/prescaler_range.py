@@ -16,6 +16,7 @@ STEPS_PER_CYCLE = 25        # of the injection
 # The free-running read only places the brackets, so it is short
 FREE_STOP  = 20e-9
 FREE_START = 8e-9
+FREE_TMAX  = 1 / (3e9 * 50)
 
 # Lock is judged after SETTLE over at least PERIODS output periods, and long enough to see one
 # slip of a ring that lies as far outside an edge as the probe lies from the bracket's ends.
@@ -81,7 +82,7 @@ class Probe:
 
     def free_running(self):
         """Ring frequency with the injection devices biased and no injection."""
-        control = self.settings(1, 0, 2.4e9) + [f"tran {bench.TMAX / 4:.4g} {FREE_STOP:.4g} 0 {bench.TMAX:.4g}",
+        control = self.settings(1, 0, 2.4e9) + [f"tran {FREE_TMAX / 4:.4g} {FREE_STOP:.4g} 0 {FREE_TMAX:.4g}",
                                                  "wrdata free.txt v(clk600)"]
         self.run(control)
         table = ngspice.read_table(self.folder / "free.txt")
