@@ -166,6 +166,36 @@ temperatures that each row names, on the schematic.
      - 2.555 GHz
      - typical, 125 C
 
+The prescaler bench has since been changed to find each lock edge by a guided bisection of full
+lock tests instead of the last locked point of a 19.8 MHz grid, which moves the edges outward by
+up to 16 MHz. The table below gives its edges at the tank, in GHz, from session runs of the
+prescaler bench at each corner on the schematic. The worst low edge is 2.266 GHz (fast, 125 C)
+and the worst high edge 2.568 GHz (typical, 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low, -40 C
+     - High, -40 C
+     - Low, 125 C
+     - High, 125 C
+   * - typical
+     - 1.877
+     - 2.902
+     - 2.143
+     - 2.568
+   * - slow
+     - 1.762
+     - 2.918
+     - 2.176
+     - 2.613
+   * - fast
+     - 1.923
+     - 2.811
+     - 2.266
+     - 2.616
+
 Corner crossings
 ----------------
 
@@ -279,13 +309,24 @@ loop bench).
      - 282 uA
      - 229 uA
      - 335 uA
+   * - pump's up and down currents
+     - 307 and 268 uA
+     - 
+     - 
+   * - prescaler lock range at the tank
+     - 1.991 to 2.719 GHz
+     - 
+     - 
    * - ref_in to ref_clk
      - 138 ps
      - 173 ps
      - 115 ps
 
-The loop figures are listed below. The model's slow and fast figures come from the clean-clone CI
-run of commit b6e5766, the rest from session runs of the loop and model benches.
+The loop figures are listed below. The model bench's slow and fast figures come from the
+clean-clone CI run of commit b6e5766, the rest from session runs of the loop and model benches.
+The model agreement at typical comes from a session run with the pump's two sides and the
+transistor run's own start state in the model (failure notes 7.5 and 7.6); at slow and fast it is
+the earlier model's.
 
 .. list-table::
    :header-rows: 1
@@ -328,9 +369,9 @@ run of commit b6e5766, the rest from session runs of the loop and model benches.
      - transistor
    * - model against transistor run
      - <= 20 %
-     - 22.19 %
-     - 18.84 %
-     - 20.80 %
+     - 4.48 %
+     - 18.84 % (earlier model)
+     - 20.80 % (earlier model)
      - model, transistor
    * - bandwidth, worst
      - 1.5 to 3 MHz

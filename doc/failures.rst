@@ -273,7 +273,8 @@ corner named.
    from one sample of vctrl, which carries 42 mV of ripple at 4.8 GHz, and came out at 0.272 pC
    instead of 0.467 pC. vctrl is now averaged over five ripple periods, and the model starts
    from the filter state that the transistor run itself holds half a period before its first
-   stepped edge.
+   stepped edge. With the pump's two sides (7.6) the loop bench's session run at typical gives
+   4.48 %.
 
 7.6 One pump current for both sides
    The model took one secant current through the early and late pump runs, which mixed the up

@@ -39,19 +39,19 @@ has the same circuits, benches and logic.
 | VCO covered range, worst high end | >= 2.46 GHz | 2.543 GHz over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
 | Adjacent band overlap, least | >= 20 % | 75.9 % over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
 | Tank swing per node, least | >= 0.8 Vpp | 0.901 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
-| Prescaler lock, low end, worst | <= 2.30 GHz | 2.273 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench, clean-clone CI run |
-| Prescaler lock, high end, worst | >= 2.50 GHz | 2.555 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench, clean-clone CI run |
+| Prescaler lock, low end, worst | <= 2.30 GHz | 2.266 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench, session runs at each corner |
+| Prescaler lock, high end, worst | >= 2.50 GHz | 2.568 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench, session runs at each corner |
 | Lock error, last 20 cycles | <= 50 ps | 17.05 ps | 11.17 ps | 26.39 ps | settling run, loop bench, session |
 | Settling time to 50 ps | | 360 ns | 410 ns | 390 ns | settling run, loop bench, session |
 | Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench, session |
 | Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench, session |
 | Power in lock | <= 36 mW | 17.64 mW | 15.02 mW | 21.74 mW | transistor run, loop bench, session |
-| Model against transistor run | <= 20 % | 22.19 % (not met) | 18.84 % | 20.80 % (not met) | model and transistor run, loop bench, session |
+| Model against transistor run | <= 20 % | 4.48 % | 18.84 % (earlier model) | 20.80 % (earlier model, not met) | model and transistor run, loop bench, session |
 | Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | 0.647 MHz (not met) | 1.291 MHz (not met) | model bench, typical session run; slow and fast clean-clone CI run |
 | Phase margin, worst | >= 50 deg | 47.7 deg (not met) | 53.0 deg | 52.1 deg | model bench, typical session run; slow and fast clean-clone CI run |
 | Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | 1.477 ps (estimate) | | | model bench and noise budget, session |
 | Lock losses over the temperature ramps | 0 | 0 | 0 | 0 | model with the logic, typical session run; slow and fast clean-clone CI run |
-| Logic bench failures | 0 | 1 (stored_trim, not met) | | | RTL and model, logic bench, session |
+| Logic bench failures | 0 | 0 of 15 cases | | | RTL and model, logic bench, session |
 | Trim exhausted ends with trim_error | 1 | 1 | | | RTL and model, logic bench, session |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus reset test, session |
 
@@ -60,8 +60,18 @@ noise from .noise at the cycle's bias points and the VCO's sensitivity from char
 transient, and shapes each source through the loop built from the characterisation. Its plot by
 source is below. The settling and transistor runs at typical are plotted below as well.
 
+The typical column of the loop rows comes from a session run of the loop bench on this code. The
+slow and fast columns come from session runs before the model took the pump's two sides and the
+transistor run's own start state (failure notes 7.5 and 7.6), so their model figures are those
+of the earlier model.
+
 The characterisation inside the loop bench picks trim 4, band 3 and a vctrl preset of
-0.837 V at typical, with 176 MHz/V at the preset and an effective pump current of 282 uA.
+0.837 V at typical, with 176 MHz/V at the preset and an effective pump current of 282 uA
+(307 uA up and 268 uA down, and -30 nA as a mean current at zero error). The prescaler's lock
+range there is 1.991 to 2.719 GHz at the tank. The model, started from the filter state that the
+transistor run holds half a period before its first stepped edge (12.6 mV above the lock point
+on vctrl and 2.9 mV on C1), follows the transistor run's response to the 0.5 ns step within
+4.48 %.
 In the loop's own conditions the pump gives about two thirds of its 440 uA at DC (failure note
 5.10), which together with the gain falling at the hot end of a frozen band leaves the bandwidth
 under 1.5 MHz. Rows not met stand in `signoff/pending` with their figures and reasons.
@@ -77,11 +87,13 @@ below with the model bench's.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (characterisation, settling run, transistor run, model) | 31.6 min | 30.0 min | 35.0 min |
+| loop (characterisation, settling run, transistor run, model) | 37.5 min | 30.0 min (earlier code) | 35.0 min (earlier code) |
 | model (characterisation, ramps, noise budget at typical) | 29.3 min (34.9 in the CI run) | 21.2 min | 15.8 min |
 
-The loop bench is over the 30 minutes a corner that the specification allows; its transistor run
-of 360 ns on the whole top cell is most of it, and the item stands in `signoff/pending`.
+At typical the loop bench's characterisation took 9.9 minutes, 2.8 of them for the prescaler's
+lock edges, the settling run 8.7 and the transistor run 18.8. The bench is over the 30 minutes a
+corner that the specification allows; the transistor run of the whole top cell is half of it, and
+the item stands in `signoff/pending`.
 
 ![Lock transient, settling run](doc/lock_settling_typical.png)
 
