@@ -127,6 +127,30 @@ corner named.
    The change was therefore not taken into the design. The 500 kohm gate bias settles in 0.1
    to 1 us, which fast tuning reads compress, and is the first suspect.
 
+4.9 Gain spread over corners, second attempt (not taken into the design)
+   The gates of 4.8 were biased through about 2 kohm from a level string driven at 1.2 mA, so
+   that they settle in about 10 ns, and R1 was cut to 8 kohm. At typical and 27 C the vco bench
+   kept every VCO row (2.259 to 2.706 GHz, 84.7 % overlap, 1.123 Vpp). The lock band's gain
+   across the window was 138.7 to 179 MHz/V (ratio 1.29, inside +-15 %), and at a fixed vctrl
+   it moved only -3.7 % at -40 C and +5.2 % at 125 C. With the band frozen, however, the lock
+   point drifted from 0.68 V at -40 C to 1.04 V at 125 C, and the gain there went from 124.9 to
+   167.7 MHz/V against 137.4 MHz/V at 27 C. The model bench at typical gave 1.61 MHz and
+   59.9 deg at the lock point, but 1.222 MHz at the cold end of the falling ramp (109.6 MHz/V at
+   0.46 V) and 1.483 MHz at the start of the rising ramp, under the 1.5 MHz row. Its worst phase
+   margin was 57.95 deg. Its characterisation read the pump's effective current as 224 uA,
+   where R1 was chosen for 282 uA, and the bench then ran past its 45 minute time-out in the
+   falling ramp, so the ramp row was not measured. The loop bench at typical settled to 37.4 ps
+   with no cycle counted in error, but the transistor run gave a correction sign of -1 and a
+   model error of 22.3 %. In that run vctrl was still settling from the tank's start, which
+   lifts it to 1.12 V at 10 ns, and sat 39 mV below its 0.964 V preset at the first reference
+   edge. Its cycle mean then rose from 0.911 to 0.925 V over the first ten cycles, back toward
+   C1, while C1 fell 6.6 mV and the phase error shrank from 457 to 128 ps with fb leading. The
+   change was therefore not taken into the design. The next suspect is the tuning curve of the
+   loop and model characterisation. Its first segment reads 106 MHz/V where the vco bench's
+   sweep gives about 142 MHz/V over the same vctrl, and its staircase (first point 11 to 16 ns
+   after the start, then 10 ns steps) was not lengthened when the vco bench's start and holds
+   went to 20 and 30 ns for these gates.
+
 5 Charge pump, bias and filter
 ==============================
 
