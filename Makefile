@@ -50,7 +50,7 @@ prescaler: netlists
 
 vco: netlists
 	signoff sim $(CONFIG) vco --corner $(CORNER) --at temp=27
-	$(PYTHON) -m gomlock.plots tuning $(call SIM,vco)/$(CORNER)_temp_27 doc/vco_tuning_$(CORNER).png --label "$(CORNER) corner, 27 C, schematic"
+	$(PYTHON) -m gomlock.plots tuning $(call SIM,vco)/$(CORNER)_temp_27.0 doc/vco_tuning_$(CORNER).png --label "$(CORNER) corner, 27 C, schematic"
 
 loop: netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -101,7 +101,7 @@ the item stands in `signoff/pending`.
 
 ![Phase noise by source](doc/phase_noise_typical.png)
 
-![VCO tuning](doc/vco_tuning.png)
+![VCO tuning](doc/vco_tuning_typical.png)
 
 ## 3 Running
 
