@@ -164,7 +164,8 @@ runs' waveforms.
      - rows bandwidth and phase_margin at every corner, worst of the lock point and both ramp
        ends; vco bench prints the gain across the window
      - partly: rows run at every corner and miss the bandwidth (README); a first VCO with
-       temperature-tracked varactor bias did not settle in the loop (failure note 4.8)
+       temperature-tracked varactor bias did not settle in the loop (failure note 4.8), and a
+       second with faster gate bias left 1.222 MHz at a ramp end at typical (failure note 4.9)
    * - R12
      - Most of the spread is temperature at a fixed band (207 MHz/V at -40 C and 85 MHz/V at
        125 C, slow corner, band 4), so no frozen icp code holds the ramp.
