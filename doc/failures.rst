@@ -313,6 +313,14 @@ corner named.
    edges by bisection at the trim code and temperature in use, with 10 MHz resolution, and the
    model moves them to another code by the ratio of the codes' free-running rates.
 
+7.8 Model bench past its time-out in CI
+   With the prescaler's lock edges measured at three temperatures, the model bench at typical
+   ran past its 45 minute time-out in the clean-clone CI run of commit 4309cae, in its falling
+   ramp, about 48 minutes after its start with seven other benches on the machine. The noise
+   budget and the lock edges at the ramps' ends now run side by side, and then the two ramps,
+   each simulator on one thread. The time-out is 60 minutes, as for the vco and prescaler
+   benches.
+
 8 Logic
 =======
 

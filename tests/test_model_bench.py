@@ -99,3 +99,53 @@ def test_curve_is_run_once_for_a_temperature_and_band(tmp_path, monkeypatch):
     # the corner's own curve is never run again, whatever the trim
     assert corner.curve(27.0, 3, 6) == (VOLTS, line(150e6, 0.9))
     assert len(runs) == 2
+
+
+# ---------------------------------------------------------------- budget, edges and ramps side by side
+
+def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
+    import threading
+    import time
+
+    from gomlock.benches import model
+    from gomlock.characterise import load
+
+    main_char = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
+    ctx = {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "temp": 27, "root": tmp_path}
+    curve = (main_char["tune_vctrl_v"], main_char["tune_freq_hz"])
+    running, most = set(), [0]
+    guard = threading.Lock()
+
+    def busy(name):
+        with guard:
+            running.add(name)
+            most[0] = max(most[0], len(running))
+        time.sleep(0.2)
+        with guard:
+            running.discard(name)
+
+    def lock_range(self, temp, trim):
+        if temp not in self.ranges:
+            busy(f"edges {temp}")
+            self.ranges[temp] = (2.0e9, 2.7e9, trim)
+        return self.ranges[temp]
+
+    def ramp(ctx, corner, name, start, end, trim, band):
+        assert start in corner.ranges and end in corner.ranges
+        busy(f"ramp {name}")
+        return {"locked": True, "losses": 0, "band_code": band, "trim_code": trim, "lock_time_s": 80e-6,
+                "vctrl_start_v": 0.8, "vctrl_end_v": 1.0, "vctrl_low_v": 0.8, "vctrl_high_v": 1.0, "peak_error_s": 3e-12}
+
+    monkeypatch.setattr(model.ngspice, "context", lambda: ctx)
+    monkeypatch.setattr(model.characterise, "characterise", lambda ctx: main_char)
+    monkeypatch.setattr(model.Corner, "codes", lambda self, temp: (None, None, 4, 3))
+    monkeypatch.setattr(model.Corner, "curve", lambda self, temp, band, trim: curve)
+    monkeypatch.setattr(model.Corner, "lock_range", lock_range)
+    monkeypatch.setattr(model, "noise_budget", lambda ctx, char: busy("budget") or [])
+    monkeypatch.setattr(model, "ramp", ramp)
+    model.main()
+
+    printed = capsys.readouterr().out
+    assert "ramp_lock_losses = 0" in printed
+    assert "ramp_rise_trim_code = 4" in printed and "ramp_fall_band_code = 3" in printed
+    assert most[0] >= 2

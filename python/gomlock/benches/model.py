@@ -2,6 +2,7 @@
 # model.py: loop figures and temperature ramp from the model
 # ------------------------------------------------------------------
 
+import concurrent.futures
 import importlib
 import importlib.util
 import json
@@ -153,6 +154,26 @@ def ramp(ctx, corner, name, start, end, trim, band):
     return rnm.temperature_ramp(params, folder, logic, start, end, RAMP_S, LOCK_LIMIT_S, RAMP_TIMEOUT)
 
 
+# ---------------------------------------------------------------- noise budget
+
+def noise_budget(ctx, main_char):
+    """jitter_ps at typical, where its rows are judged; the failures it met."""
+    budget = importlib.import_module("gomlock.budget") if importlib.util.find_spec("gomlock.budget") else None
+    if budget is None or not hasattr(budget, "jitter"):
+        print("model bench: no noise budget (gomlock.budget.jitter), jitter_ps not printed", file=sys.stderr)
+        return []
+    if ctx["corner"] != "typical":
+        # the jitter rows are judged at typical alone, and the budget costs about 5 minutes of one core
+        print(f"model bench: noise budget run at typical only, jitter_ps not printed at {ctx['corner']}", file=sys.stderr)
+        return []
+    try:
+        jitter, _ = budget.jitter(ctx, main_char, ctx["folder"] / "budget")
+    except (ngspice.SimulationError, ValueError, RuntimeError) as error:
+        return [f"noise budget: {error}"]
+    ngspice.report("jitter_ps", jitter * 1e12)
+    return []
+
+
 # ---------------------------------------------------------------- main
 
 def cpu_minutes():
@@ -202,26 +223,23 @@ def main():
     ngspice.report("phase_margin_deg", min(values["phase_margin_deg"] for values in figures.values()))
     (ctx["folder"] / "loop_points.json").write_text(json.dumps(figures, indent=2) + "\n")
 
-    # noise budget
-    budget = importlib.import_module("gomlock.budget") if importlib.util.find_spec("gomlock.budget") else None
-    if budget is None or not hasattr(budget, "jitter"):
-        print("model bench: no noise budget (gomlock.budget.jitter), jitter_ps not printed", file=sys.stderr)
-    elif ctx["corner"] != "typical":
-        # the jitter rows are judged at typical alone, and the budget costs about 5 minutes of one core
-        print(f"model bench: noise budget run at typical only, jitter_ps not printed at {ctx['corner']}", file=sys.stderr)
-    else:
-        try:
-            jitter, _ = budget.jitter(ctx, main_char, ctx["folder"] / "budget")
-            ngspice.report("jitter_ps", jitter * 1e12)
-        except (ngspice.SimulationError, ValueError, RuntimeError) as error:
-            failures.append(f"noise budget: {error}")
+    # The noise budget, the lock edges at the ramps' ends and then the two ramps are independent,
+    # so they run side by side, each simulator single-threaded
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(ramps)) as pool:
+        edges = [pool.submit(corner.lock_range, temp, ramps["rise"][2]) for temp in (COLD, HOT)]
+        failures += noise_budget(ctx, main_char)
+        for job in edges:
+            job.result()
+        spent["budget_and_edges"] = cpu_minutes() - sum(spent.values())
 
-    spent["budget"] = cpu_minutes() - sum(spent.values())
+        # temperature ramps with the logic
+        found_all = {name: pool.submit(ramp, ctx, corner, name, start, end, trim, band)
+                     for name, (start, end, trim, band) in ramps.items()}
+        found_all = {name: job.result() for name, job in found_all.items()}
 
-    # temperature ramps with the logic
     losses = 0
     for name, (start, end, trim, band) in ramps.items():
-        found = ramp(ctx, corner, name, start, end, trim, band)
+        found = found_all[name]
         if not found["locked"]:
             print(f"model bench: ramp {name} did not lock at {start:g} C within {LOCK_LIMIT_S * 1e6:g} us "
                   f"(trim_error {found.get('start_trim_error', float('nan')):g}); counted as a loss", file=sys.stderr)
