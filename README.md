@@ -30,8 +30,11 @@ netlists of the xschem cells), the settling run (pump path on transistors, VCO a
 behavioural and fitted at the corner), the transistor run (the whole top cell on transistors,
 started in lock) or the real-number model. Runs marked *session* were made with
 `signoff sim signoff/gomlock.toml BENCH --corner C` on the sources that this README describes,
-and the *clean-clone CI run* is `.ci/run` on a clean clone of commit b6e5766 (2026-12-21), which
-has the same circuits, benches and logic.
+and a *clean-clone CI run* is `.ci/run` on a clean clone of the commit named. The loop rows come
+from the run of commit 4309cae (2026-12-21), which has the same circuits, benches and logic as
+this README apart from the model bench's running of its stages side by side; that run was
+stopped after its loop and model benches, because the model bench at typical ran past its
+time-out (failure note 7.8). Rows marked without a commit come from the run of commit b6e5766.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -41,12 +44,12 @@ has the same circuits, benches and logic.
 | Tank swing per node, least | >= 0.8 Vpp | 0.901 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
 | Prescaler lock, low end, worst | <= 2.30 GHz | 2.266 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench, session runs at each corner |
 | Prescaler lock, high end, worst | >= 2.50 GHz | 2.568 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench, session runs at each corner |
-| Lock error, last 20 cycles | <= 50 ps | 17.05 ps | 11.17 ps | 26.39 ps | settling run, loop bench, session |
-| Settling time to 50 ps | | 360 ns | 410 ns | 390 ns | settling run, loop bench, session |
-| Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench, session |
-| Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench, session |
-| Power in lock | <= 36 mW | 17.64 mW | 15.02 mW | 21.74 mW | transistor run, loop bench, session |
-| Model against transistor run | <= 20 % | 4.48 % | 18.84 % (earlier model) | 20.80 % (earlier model, not met) | model and transistor run, loop bench, session |
+| Lock error, last 20 cycles | <= 50 ps | 17.05 ps | 11.17 ps | 26.39 ps | settling run, loop bench, clean-clone CI run |
+| Settling time to 50 ps | | 360 ns | 410 ns | 390 ns | settling run, loop bench, clean-clone CI run |
+| Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench, clean-clone CI run |
+| Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench, clean-clone CI run |
+| Power in lock | <= 36 mW | 17.64 mW | 15.02 mW | 21.74 mW | transistor run, loop bench, clean-clone CI run |
+| Model against transistor run | <= 20 % | 4.48 % | 8.00 % | 4.26 % | model and transistor run, loop bench, clean-clone CI run |
 | Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | 0.647 MHz (not met) | 1.291 MHz (not met) | model bench, typical session run; slow and fast clean-clone CI run |
 | Phase margin, worst | >= 50 deg | 47.7 deg (not met) | 53.0 deg | 52.1 deg | model bench, typical session run; slow and fast clean-clone CI run |
 | Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | 1.477 ps (estimate) | | | model bench and noise budget, session |
@@ -59,11 +62,6 @@ The jitter is an estimate: ngspice's devices are silent in transient, so the bud
 noise from .noise at the cycle's bias points and the VCO's sensitivity from charge kicks in one
 transient, and shapes each source through the loop built from the characterisation. Its plot by
 source is below. The settling and transistor runs at typical are plotted below as well.
-
-The typical column of the loop rows comes from a session run of the loop bench on this code. The
-slow and fast columns come from session runs before the model took the pump's two sides and the
-transistor run's own start state (failure notes 7.5 and 7.6), so their model figures are those
-of the earlier model.
 
 The characterisation inside the loop bench picks trim 4, band 3 and a vctrl preset of
 0.837 V at typical, with 176 MHz/V at the preset and an effective pump current of 282 uA
@@ -87,10 +85,10 @@ below with the model bench's.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (characterisation, settling run, transistor run, model) | 37.5 min | 30.0 min (earlier code) | 35.0 min (earlier code) |
-| model (characterisation, ramps, noise budget at typical) | 29.3 min (34.9 in the CI run) | 21.2 min | 15.8 min |
+| loop (characterisation, settling run, transistor run, model) | 37.5 min (40.0 in the CI run) | 38.5 min in the CI run | 44.6 min in the CI run |
+| model (characterisation, ramps, noise budget at typical) | past its 45-minute time-out in the CI run (failure note 7.8) | 31.0 min in the CI run | 33.1 min in the CI run |
 
-At typical the loop bench's characterisation took 9.9 minutes, 2.8 of them for the prescaler's
+In a session run at typical the loop bench's characterisation took 9.9 minutes, 2.8 of them for the prescaler's
 lock edges, the settling run 8.7 and the transistor run 18.8. The bench is over the 30 minutes a
 corner that the specification allows; the transistor run of the whole top cell is half of it, and
 the item stands in `signoff/pending`.
