@@ -9,7 +9,9 @@ import numpy as np
 import pytest
 
 from gomlock import ngspice
-from gomlock.characterise import fb_delay, fit_filter, load, preset, pump_sides, ripple
+from gomlock import characterise
+from gomlock.characterise import (TUNE_FIRST, TUNE_HOLD, TUNE_STEPS, TUNE_WINDOW, fb_delay, fit_filter, load, preset,
+                                  pump_sides, read_staircase, ripple, staircase, step_times)
 
 CASES = Path(__file__).parent / "cases"
 T_VCO = 1 / 2.4e9
@@ -70,6 +72,81 @@ def test_preset_falling_curve():
 def test_preset_out_of_reach():
     with pytest.raises(ngspice.SimulationError):
         preset(np.array([0.6, 0.9, 1.2]), np.array([2.41e9, 2.43e9, 2.45e9]))
+
+
+# ---------------------------------------------------------------- tuning staircase
+
+LOAD = 3.3e-12
+
+
+def static_curve(volts):
+    return 2.35e9 + 137e6 * (volts - 0.4) + 30e6 * (volts - 0.9) ** 2
+
+
+def slow_response(time, target, tau):
+    """target filtered by a first-order lag of time constant tau, by small steps."""
+    out = np.empty_like(target)
+    out[0] = target[0]
+    for index in range(1, time.size):
+        out[index] = out[index - 1] + (target[index] - out[index - 1]) * (1 - np.exp(-(time[index] - time[index - 1]) / tau))
+    return out
+
+
+def staircase_run(lag=3e-9, drift=8e6):
+    """vctrl through R3 with a slow tail, a tank that follows it with lag after a start drift, and the
+    current into a plain load on vctrl."""
+    levels = [0.9 + step for step in TUNE_STEPS]
+    end = step_times(len(levels))[-1]
+    time = np.arange(0, end, 1 / 2.4e9 / 40)
+    source = np.full_like(time, levels[0])
+    for index, stop in enumerate(step_times(len(levels))[:-1]):
+        source[time > stop] = levels[index + 1]
+    vctrl = 0.85 * slow_response(time, source, 3.3e-9) + 0.15 * slow_response(time, source, 10e-9)
+    freq = slow_response(time, static_curve(vctrl), lag) + drift * np.exp(-time / 12e-9)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))))
+    current = LOAD * np.gradient(vctrl, time)
+    return time, np.sin(phase), vctrl, current, levels
+
+
+def test_staircase_holds_each_level_to_its_window():
+    levels = [0.4, 0.65, 0.9, 1.15, 1.4]
+    points = [float(value) for value in staircase(levels)[4:-1].split()]
+    times, volts = points[0::2], points[1::2]
+    stops = step_times(len(levels))
+    for index, stop in enumerate(stops):
+        start = 0.0 if index == 0 else stops[index - 1]
+        assert stop - TUNE_WINDOW - start >= (40e-9 if index == 0 else 20e-9) - 1e-15
+        assert np.interp(stop - TUNE_WINDOW / 2, times, volts) == pytest.approx(levels[index])
+    assert stops[-1] == pytest.approx(TUNE_FIRST + 4 * TUNE_HOLD)
+
+
+def test_staircase_covers_the_ramps_reach():
+    assert min(TUNE_STEPS) <= -0.45 and max(TUNE_STEPS) >= 0.45
+
+
+def test_staircase_read_gives_the_settled_gain():
+    time, tank, vctrl, current, levels = staircase_run()
+    volts, rates, charges, _ = read_staircase(time, tank, vctrl, current, len(levels))
+    assert volts == pytest.approx(levels, abs=5e-3)
+    gains = np.diff(rates) / np.diff(volts)
+    settled = np.diff(static_curve(np.array(levels))) / np.diff(levels)
+    assert gains == pytest.approx(settled, rel=0.03)
+    assert np.median(np.diff(charges) / np.diff(volts)) == pytest.approx(LOAD, rel=0.02)
+
+
+def test_staircase_read_on_a_stalled_tank():
+    time, tank, vctrl, current, levels = staircase_run()
+    tank[time > step_times(5)[2] - TUNE_WINDOW] = 0.3
+    with pytest.raises(ngspice.SimulationError):
+        read_staircase(time, tank, vctrl, current, len(levels))
+
+
+def test_tuning_deck_starts_the_filter_at_its_first_level(tmp_path):
+    ctx = {"corner": "typical", "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "root": tmp_path}
+    deck = characterise.tuning_deck(ctx, 2, 4, "pwl(0 0.4 45n 0.4)", 0.4, 145e-9, "tune.txt v(vctrl)")
+    assert ".ic v(lf_in)=0.4 v(vctrl)=0.4 v(vctrl_vco)=0.4 v(xlf.z)=0.4" in deck
+    assert "vstair lf_in 0 pwl(0 0.4 45n 0.4)" in deck
+    assert "tran 8.33e-12 1.45e-07 0 8.33e-12" in deck
 
 
 # ---------------------------------------------------------------- ripple and delay

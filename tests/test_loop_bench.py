@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from gomlock import ngspice
-from gomlock.benches.loop import (PERIOD, START_CHECK, START_MIN, WIRE_VCTRL, closed_control, injected_charge,
-                                  pairing, placed, start_charge, start_check)
+from gomlock.benches.loop import (PERIOD, START_CHECK, START_MIN, WIRE_VCTRL, closed_control, filter_drift, pairing,
+                                  placed, start_charge, start_check)
 from gomlock.characterise import load
 
 CHAR = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
@@ -18,34 +18,67 @@ C1 = CHAR["filter"]["c1_f"]
 PRESET = CHAR["vctrl_preset_v"]
 
 
+R1 = CHAR["filter"]["r1_ohm"]
+
+
 def end_state(vctrl, z, ripple=0.0):
-    """The last 2 ns of a start run, with the tank's ripple at twice 2.4 GHz riding on vctrl."""
-    time = np.linspace(23e-9, 25e-9, 4001)
+    """The last 2 ns of a charge run, with the tank's ripple at twice 2.4 GHz riding on vctrl."""
+    time = np.linspace(48e-9, 50e-9, 4001)
     wave = ripple * np.sin(2 * np.pi * 4.8e9 * time + 0.7)
     return {"time": time, "v(vctrl)": vctrl + wave, "v(xtop.xlf.z)": np.full_like(time, z)}
 
 
 @pytest.mark.parametrize("vctrl, z", [(PRESET + 0.04, PRESET + 0.002), (PRESET - 0.01, PRESET + 0.003)])
 @pytest.mark.parametrize("ripple", [0.0, 0.042])
-def test_injected_charge(vctrl, z, ripple):
-    expected = NEAR * (vctrl - PRESET) + C1 * (z - PRESET)
-    assert injected_charge(CHAR, end_state(vctrl, z, ripple)) == pytest.approx(expected, rel=1e-3, abs=1e-17)
+def test_filter_drift(vctrl, z, ripple):
+    near, zero = filter_drift(CHAR, end_state(vctrl, z, ripple))
+    assert near == pytest.approx(vctrl - PRESET, abs=2e-5)
+    assert zero == pytest.approx(z - PRESET, abs=1e-9)
 
 
-def test_injected_charge_needs_samples():
+def test_filter_drift_needs_samples():
     state = end_state(PRESET, PRESET)
     short = {name: values[::2000] for name, values in state.items()}
     with pytest.raises(ngspice.SimulationError):
-        injected_charge(CHAR, short)
+        filter_drift(CHAR, short)
 
 
-def test_start_charge_lands_on_the_preset():
-    charge = 0.2e-12
-    start = start_charge(CHAR, charge)
-    assert start["xtop.xlf.z"] == pytest.approx(PRESET)
+def shared(start, at, steps=20000):
+    """vctrl and C1 after at seconds of charge sharing through R1, from start, by small steps."""
+    near, zero = start["vctrl"], start["xtop.xlf.z"]
+    step = at / steps
+    for _ in range(steps):
+        current = (near - zero) / R1
+        near, zero = near - current * step / NEAR, zero + current * step / C1
+    return near, zero
+
+
+@pytest.mark.parametrize("drift", [(-0.020, 0.002), (0.015, -0.004), (0.0, 0.006)])
+@pytest.mark.parametrize("at", [25e-9, 52e-9])
+def test_start_charge_lands_on_the_preset(drift, at):
+    start = start_charge(CHAR, drift, at)
     assert start["vctrl"] == start["xtop.cp_out"]
-    assert start["vctrl"] + charge / NEAR == pytest.approx(PRESET)
-    assert start_charge(CHAR)["vctrl"] == pytest.approx(PRESET)
+    near, zero = shared(start, at)
+    assert near + drift[0] == pytest.approx(PRESET, abs=2e-5)
+    assert zero + drift[1] == pytest.approx(PRESET, abs=2e-5)
+
+
+def test_start_charge_keeps_the_charge():
+    drift = (-0.020, 0.002)
+    start = start_charge(CHAR, drift, 52e-9)
+    moved = NEAR * (start["vctrl"] - PRESET) + C1 * (start["xtop.xlf.z"] - PRESET)
+    assert moved == pytest.approx(-(NEAR * drift[0] + C1 * drift[1]), rel=1e-6)
+    assert start["vctrl"] > PRESET > start["xtop.xlf.z"]
+
+
+def test_start_charge_without_drift():
+    assert list(start_charge(CHAR).values()) == pytest.approx([PRESET] * 3)
+
+
+@pytest.mark.parametrize("drift, at", [((float("nan"), 0.0), 50e-9), ((0.01, 0.0), -1e-9), (("garbled", 0.0), 50e-9)])
+def test_start_charge_bad_drift(drift, at):
+    with pytest.raises((ngspice.SimulationError, ValueError)):
+        start_charge(CHAR, drift, at)
 
 
 def test_pairing_after_a_slip():

@@ -101,6 +101,37 @@ def test_curve_is_run_once_for_a_temperature_and_band(tmp_path, monkeypatch):
     assert len(runs) == 2
 
 
+def test_codes_read_the_lock_band_at_half_alone(tmp_path, monkeypatch):
+    from gomlock.benches import model
+    reads, curves = [], []
+    monkeypatch.setattr(model.characterise, "trim_rates", lambda ctx: [90e6 + 3e6 * code for code in range(8)])
+    monkeypatch.setattr(model.characterise, "tuning", lambda ctx, band, trim: curves.append(band))
+
+    def frequency_at_half(ctx, band, trim):
+        reads.append((ctx["temp"], band, trim))
+        return 2.4e9 * 0.98
+    monkeypatch.setattr(model.characterise, "frequency_at_half", frequency_at_half)
+    corner = model.Corner(*fake_main(tmp_path))
+
+    # 2 % slower: band 3 of 2.41 GHz becomes 2.362, so band 4 (2.44 GHz, now 2.391) is nearest
+    trims, bands, trim, band = corner.codes(125.0)
+    assert reads == [(125.0, 3, 3)] and curves == []
+    assert trim == 3 and band == 4
+    assert bands[3] == pytest.approx(2.41e9 * 0.98, rel=1e-9)
+
+
+def test_codes_reuse_a_curve_in_the_lock_band(tmp_path, monkeypatch):
+    from gomlock.benches import model
+    monkeypatch.setattr(model.characterise, "trim_rates", lambda ctx: [90e6 + 3e6 * code for code in range(8)])
+    monkeypatch.setattr(model.characterise, "frequency_at_half", lambda ctx, band, trim: pytest.fail("read again"))
+    corner = model.Corner(*fake_main(tmp_path))
+    corner.curves[(-40.0, 3)] = (VOLTS, line(150e6, 0.8))
+    _, bands, _, band = corner.codes(-40.0)
+    # 15 MHz faster at VDD/2: band 2 of 2.38 GHz becomes 2.395, nearer than band 3 at 2.425
+    assert bands[0] == pytest.approx(2.32e9 * (2.4e9 + 15e6) / 2.4e9, rel=1e-9)
+    assert band == 2
+
+
 # ---------------------------------------------------------------- budget, edges and ramps side by side
 
 def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import json
+import resource
 from pathlib import Path
 
 import pytest
@@ -38,6 +39,8 @@ def test_small_drift_keeps_lock(tmp_path):
     assert found["losses"] == 0
     # 30 MHz lower at 140 MHz/V is about 0.21 V higher on vctrl
     assert found["vctrl_end_v"] - found["vctrl_start_v"] == pytest.approx(0.214, abs=0.02)
+    # a forked wait ended by disable leaked about 1.2 GB over this ramp
+    assert resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss < 300_000
 
 
 def test_drift_past_the_window_is_a_loss(tmp_path):

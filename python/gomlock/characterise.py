@@ -25,11 +25,14 @@ TRIM_START = 12e-9
 BAND_END   = 7e-9
 BAND_START = 3e-9
 
-TUNE_STEPS   = (-0.3, -0.15, 0.0, 0.15, 0.3)
-TUNE_START   = 6e-9
-TUNE_SEGMENT = 10e-9
+# The varactor gates sit on bias levels that the tank's start throws by tens of mV, and they return
+# over about 40 ns. After a step, vctrl and the gates settle to 1 % in about 20 ns through R3.
+TUNE_STEPS   = (-0.5, -0.25, 0.0, 0.25, 0.5)
+TUNE_FIRST   = 45e-9
+TUNE_HOLD    = 25e-9
 TUNE_WINDOW  = 5e-9
 TUNE_RAMP    = 0.2e-9
+TANK_STARTED = 6e-9
 
 PUMP_OFFSET = 0.5e-9
 PUMP_CYCLES = 7
@@ -194,11 +197,15 @@ def band_rates(ctx, trim):
 
 # ---------------------------------------------------------------- tuning curve
 
+def step_times(count):
+    """Times at which the staircase leaves each of its count levels, which end their windows."""
+    return [TUNE_FIRST + index * TUNE_HOLD for index in range(count)]
+
+
 def staircase(levels):
     points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        edge = TUNE_START + index * TUNE_SEGMENT
-        points += [(edge - TUNE_RAMP, levels[index - 1]), (edge, levels[index])]
+    for index, stop in enumerate(step_times(len(levels))[:-1]):
+        points += [(stop, levels[index]), (stop + TUNE_RAMP, levels[index + 1])]
     return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
 
 
@@ -245,34 +252,27 @@ def rise_time(time, value, vdd, start):
     return float(np.median(rises))
 
 
-def tuning(ctx, band, trim):
-    """Tank frequency along a staircase driven into the loop filter's input, so that vctrl reaches
-    the VCO through the filter's own impedance and carries the tank's ripple as it does in the loop."""
-    half = ctx["vdd"] / 2
-    levels = [half + step for step in TUNE_STEPS]
-    end = TUNE_START + len(levels) * TUNE_SEGMENT
+def tuning_deck(ctx, band, trim, source, level, end, vectors):
+    """The oscillator with vctrl fed from source through the loop filter, so that vctrl reaches the
+    VCO through the filter's own impedance and carries the tank's ripple as it does in the loop."""
     lines = (preamble(ctx, "tuning curve") + code_sources("band", band) + code_sources("trim", trim)
              + ["", "* filter between the bench's source and the VCO",
-                f"vstair lf_in 0 {staircase(levels)}",
+                f"vstair lf_in 0 {source}",
                 "xlf    lf_in vctrl 0 loop_filter",
                 "cw_vctrl vctrl 0 20f",
                 "vprobe vctrl vctrl_vco 0"]
              + oscillator("vctrl_vco"))
-    filter_ics = ".ic " + " ".join(f"v({node})={levels[0]:.6g}" for node in ("lf_in", "vctrl", "vctrl_vco", "xlf.z"))
-    control = [f"tran {TMAX_RF:.3g} {end:.6g} 0 {TMAX_RF:.3g}",
-               "wrdata tune.txt v(tank_p) v(tank_n) v(vctrl) i(vprobe) v(clk600) v(fb_clk)"]
-    ngspice.run(ngspice.deck(lines + [filter_ics], control), ctx["folder"], "char_tune")
+    filter_ics = ".ic " + " ".join(f"v({node})={level:.6g}" for node in ("lf_in", "vctrl", "vctrl_vco", "xlf.z"))
+    control = [f"tran {TMAX_RF:.3g} {end:.6g} 0 {TMAX_RF:.3g}", f"wrdata {vectors}"]
+    return ngspice.deck(lines + [filter_ics], control)
 
-    table = ngspice.read_table(ctx["folder"] / "tune.txt")
-    time, vctrl = table["time"], table["v(vctrl)"]
-    tank = table["v(tank_p)"] - table["v(tank_n)"]
-    check_swing(table["v(tank_p)"][time > TUNE_START], table["v(tank_n)"][time > TUNE_START], "tuning")
-    current = table["i(vprobe)"]
+
+def read_staircase(time, tank, vctrl, current, count):
+    """Frequency, mean vctrl, charge into the VCO and vctrl ripple over whole tank cycles in the
+    window that ends each level of the staircase."""
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
-
     volts, rates, charges, ripples = [], [], [], []
-    for index in range(len(levels)):
-        stop = TUNE_START + (index + 1) * TUNE_SEGMENT
+    for index, stop in enumerate(step_times(count)):
         inside = (time >= stop - TUNE_WINDOW) & (time <= stop)
         found = measure.edges(time[inside], tank[inside], 0.0)
         if found.size < 3:
@@ -282,14 +282,43 @@ def tuning(ctx, band, trim):
         volts.append(mean_over(time, vctrl, whole))
         charges.append(mean_over(time, charge, whole))
         ripples.append(ripple(time[whole], vctrl[whole], 1 / rates[-1]))
+    return np.array(volts), np.array(rates), np.array(charges), ripples
 
-    volts, rates = np.array(volts), np.array(rates)
+
+def tuning(ctx, band, trim):
+    """Tank frequency along a staircase of vctrl levels about VDD/2, each held until the varactor
+    gates have settled."""
+    half = ctx["vdd"] / 2
+    levels = [half + step for step in TUNE_STEPS]
+    end = step_times(len(levels))[-1]
+    vectors = "tune.txt v(tank_p) v(tank_n) v(vctrl) i(vprobe) v(clk600) v(fb_clk)"
+    ngspice.run(tuning_deck(ctx, band, trim, staircase(levels), levels[0], end, vectors), ctx["folder"], "char_tune")
+
+    table = ngspice.read_table(ctx["folder"] / "tune.txt")
+    time, vctrl = table["time"], table["v(vctrl)"]
+    tank = table["v(tank_p)"] - table["v(tank_n)"]
+    check_swing(table["v(tank_p)"][time > TANK_STARTED], table["v(tank_n)"][time > TANK_STARTED], "tuning")
+    volts, rates, charges, ripples = read_staircase(time, tank, vctrl, table["i(vprobe)"], len(levels))
+
     loads = np.diff(charges) / np.diff(volts)
     middle = len(levels) // 2
-    delay = fb_delay(time, tank, table["v(clk600)"], table["v(fb_clk)"], half, TUNE_START)
-    rise = rise_time(time, table["v(fb_clk)"], ctx["vdd"], TUNE_START)
+    delay = fb_delay(time, tank, table["v(clk600)"], table["v(fb_clk)"], half, TANK_STARTED)
+    rise = rise_time(time, table["v(fb_clk)"], ctx["vdd"], TANK_STARTED)
     return {"tune_vctrl_v": volts, "tune_freq_hz": rates, "vctrl_load_f": float(np.median(loads)),
             "vctrl_ripple_v": ripples[middle], "delay_fb_s": delay, "fb_rise_s": rise}
+
+
+def frequency_at_half(ctx, band, trim):
+    """Tank frequency with vctrl held at VDD/2 through the filter, read where the staircase reads
+    its first level."""
+    vectors = "half.txt v(tank_p) v(tank_n) v(vctrl) i(vprobe)"
+    half = ctx["vdd"] / 2
+    ngspice.run(tuning_deck(ctx, band, trim, f"dc {half:.6g}", half, TUNE_FIRST, vectors), ctx["folder"], "char_half")
+    table = ngspice.read_table(ctx["folder"] / "half.txt")
+    time = table["time"]
+    check_swing(table["v(tank_p)"][time > TANK_STARTED], table["v(tank_n)"][time > TANK_STARTED], "vctrl at VDD/2")
+    tank = table["v(tank_p)"] - table["v(tank_n)"]
+    return float(read_staircase(time, tank, table["v(vctrl)"], table["i(vprobe)"], 1)[1][0])
 
 
 def preset(volts, rates, target=F_VCO):

@@ -33,7 +33,6 @@ START_CHECK  = 42e-9
 PLACEHOLDER  = 0.1e-9
 ENABLE_AFTER = 3e-9
 AFTER_STEP   = 300e-9
-CHARGE_END   = 25e-9
 WIRE_VCTRL   = 40e-15
 RIPPLE_PERIODS = 5
 SWING_MIN    = 0.4
@@ -207,10 +206,6 @@ def top_deck(ctx, char, preset, control):
     return ngspice.deck(lines, control + ["wrdata top.txt " + " ".join(TOP_VECTORS)])
 
 
-def open_control(end, tmax):
-    return [f"tran {tmax:.3g} {end:.6g} 0 {tmax:.3g}"]
-
-
 def closed_control(ctx, char, span, tmax):
     """Run to START_CHECK, wait for the next rising fb_clk edge, place the reference STEP after it
     and the pump enable ENABLE_AFTER later, and stop span after that edge.
@@ -270,22 +265,33 @@ def placed(log):
     return found["run_first"], found["run_cp"], found["run_end"]
 
 
-def start_charge(char, injected=0.0):
-    """Filter node voltages at t = 0. The tank's start puts charge on vctrl through the varactor,
-    so C2 and C3 start low by that charge, and vctrl then reaches the preset with C1 already there."""
+def near_capacitance(char):
+    """C2, C3, the VCO's load and the wire on vctrl, which R3 joins into one node at the loop's rates."""
     values = char["filter"]
-    near = values["c2_f"] + values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL
-    preset = char["vctrl_preset_v"]
-    return {"xtop.cp_out": preset - injected / near, "vctrl": preset - injected / near, "xtop.xlf.z": preset}
+    return values["c2_f"] + values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL
 
 
-def injected_charge(char, table):
-    """Charge that the start put on the filter, from its node voltages at the end of a start run.
-    vctrl carries the tank's common mode at twice the VCO frequency, so each node is averaged over
-    the last RIPPLE_PERIODS periods of that ripple."""
-    values = char["filter"]
-    near = values["c2_f"] + values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL
+def start_charge(char, drift=(0.0, 0.0), at=0.0):
+    """Filter node voltages at t = 0. drift is how far vctrl and C1 stand above the preset at time at
+    in a run started with every node at the preset. Each node starts against it, so that both sit at
+    the preset at that time. Their common level moves by the charge alone. Their difference is shared
+    out through R1 meanwhile, so it starts larger by exp(at / tau)."""
+    near, c1 = near_capacitance(char), char["filter"]["c1_f"]
+    near_drift, zero_drift = (float(value) for value in drift)
+    if not (np.isfinite(near_drift) and np.isfinite(zero_drift) and np.isfinite(at) and at >= 0):
+        raise ngspice.SimulationError(f"start against drift {drift!r} at {at!r} s")
+    tau = char["filter"]["r1_ohm"] * near * c1 / (near + c1)
+    common = -(near * near_drift + c1 * zero_drift) / (near + c1)
+    spread = -(near_drift - zero_drift) * np.exp(at / tau)
     preset = char["vctrl_preset_v"]
+    near_v = preset + common + spread * c1 / (near + c1)
+    return {"xtop.cp_out": near_v, "vctrl": near_v, "xtop.xlf.z": preset + common - spread * near / (near + c1)}
+
+
+def filter_drift(char, table):
+    """Volts that vctrl and C1 stand above the preset at the end of a run. vctrl carries the tank's
+    common mode at twice the VCO frequency, so each node is averaged over the last RIPPLE_PERIODS
+    periods of that ripple."""
     time = table["time"]
     last = time >= time[-1] - RIPPLE_PERIODS / (2 * F_VCO)
     if np.count_nonzero(last) < 4:
@@ -294,7 +300,8 @@ def injected_charge(char, table):
     def mean(node):
         return float(np.trapezoid(table[node][last], time[last]) / (time[last][-1] - time[last][0]))
 
-    return float(near * (mean("v(vctrl)") - preset) + values["c1_f"] * (mean("v(xtop.xlf.z)") - preset))
+    preset = char["vctrl_preset_v"]
+    return mean("v(vctrl)") - preset, mean("v(xtop.xlf.z)") - preset
 
 
 def start_check(ctx, table, fb, first_ref):
@@ -326,16 +333,20 @@ def closed_run(ctx, char, preset, span, name):
 
 
 def transistor_run(ctx, char):
-    # charge that the tank's start puts on vctrl, with every filter node at the preset
-    ngspice.run(top_deck(ctx, char, start_charge(char), open_control(CHARGE_END, TMAX_RF)), ctx["folder"], "charge")
-    injected = injected_charge(char, ngspice.read_table(ctx["folder"] / "top.txt"))
+    # The tank's start moves charge through the varactors for longer than the run waits for its
+    # reference. A charge run with every filter node at the preset, stopped at its first reference
+    # edge, gives the state to start against.
+    table, _, _, _ = closed_run(ctx, char, start_charge(char), STEP, "charge")
+    drift, at = filter_drift(char, table), float(table["time"][-1])
 
-    # start with that charge taken off, then the step and AFTER_STEP of closed loop
-    table, enable, swing, start_vctrl = closed_run(ctx, char, start_charge(char, injected),
+    # start against that drift, then the step and AFTER_STEP of closed loop
+    table, enable, swing, start_vctrl = closed_run(ctx, char, start_charge(char, drift, at),
                                                    PERIOD + AFTER_STEP + 2e-9, "transistor")
     (ctx["folder"] / "top.txt").rename(ctx["folder"] / "transistor.txt")
     figures, ref, errors = judge_transistor(ctx, char, table, enable, swing, start_vctrl)
-    figures["start_charge_pc"] = injected * 1e12
+    near, c1 = near_capacitance(char), char["filter"]["c1_f"]
+    figures["start_charge_pc"] = (near * drift[0] + c1 * drift[1]) * 1e12
+    figures["start_spread_mv"] = (drift[0] - drift[1]) * 1e3
     return figures, ref, errors
 
 

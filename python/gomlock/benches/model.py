@@ -47,7 +47,8 @@ def at_temperature(ctx, temp):
 class Corner:
     """Trim rates and tuning curves at the corner's process and supply, each temperature and band
     simulated once. Away from the corner's own temperature every band is taken to move by the same
-    ratio as the corner's band at VDD/2, which saves a sweep of the eight bands.
+    ratio as the corner's band at VDD/2, read there alone, which saves a sweep of the eight bands and
+    a tuning curve in a band that the ramps may not use.
 
     A tuning curve is kept for its temperature and band whatever the trim code that the prescaler
     ran at. The trim moves the tank by under 10 ppm (7 ppm between codes 4 and 5 at typical and
@@ -77,8 +78,12 @@ class Corner:
             trims = list(map(float, characterise.trim_rates(self.context(temp))))
             trim = int(np.argmin(np.abs(np.array(trims) - F_REF)))
             half = self.main["vdd"] / 2
-            volts, freqs = self.curve(temp, self.main["band_code"], trim)
-            ratio = np.interp(half, volts, freqs) / np.interp(half, self.main["tune_vctrl_v"], self.main["tune_freq_hz"])
+            if (temp, self.main["band_code"]) in self.curves:
+                volts, freqs = self.curves[(temp, self.main["band_code"])]
+                moved = np.interp(half, volts, freqs)
+            else:
+                moved = characterise.frequency_at_half(self.context(temp), self.main["band_code"], trim)
+            ratio = moved / np.interp(half, self.main["tune_vctrl_v"], self.main["tune_freq_hz"])
             bands = [float(rate * ratio) for rate in self.main["band_rates_hz"]]
             band = int(np.argmin(np.abs(np.array(bands) - F_VCO)))
             self.rates[temp] = (trims, bands, trim, band)
@@ -176,6 +181,13 @@ def noise_budget(ctx, main_char):
 
 # ---------------------------------------------------------------- main
 
+def after(jobs, task, *args):
+    """task(*args) once every job has finished."""
+    for job in jobs:
+        job.result()
+    return task(*args)
+
+
 def cpu_minutes():
     """CPU time of this process and of every simulator run that it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -223,23 +235,26 @@ def main():
     ngspice.report("phase_margin_deg", min(values["phase_margin_deg"] for values in figures.values()))
     (ctx["folder"] / "loop_points.json").write_text(json.dumps(figures, indent=2) + "\n")
 
-    # The noise budget, the lock edges at the ramps' ends and then the two ramps are independent,
-    # so they run side by side, each simulator single-threaded
+    # The noise budget runs beside the lock edges at the ramps' ends, and each ramp starts as soon as
+    # both edges are in, so no more than three simulators run at once, each single-threaded
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(ramps)) as pool:
         edges = [pool.submit(corner.lock_range, temp, ramps["rise"][2]) for temp in (COLD, HOT)]
-        failures += noise_budget(ctx, main_char)
-        for job in edges:
-            job.result()
-        spent["budget_and_edges"] = cpu_minutes() - sum(spent.values())
-
-        # temperature ramps with the logic
-        found_all = {name: pool.submit(ramp, ctx, corner, name, start, end, trim, band)
+        found_all = {name: pool.submit(after, edges, ramp, ctx, corner, name, start, end, trim, band)
                      for name, (start, end, trim, band) in ramps.items()}
+        failures += noise_budget(ctx, main_char)
         found_all = {name: job.result() for name, job in found_all.items()}
+    spent["budget_edges_and_ramps"] = cpu_minutes() - sum(spent.values())
 
     losses = 0
     for name, (start, end, trim, band) in ramps.items():
         found = found_all[name]
+        if found["locked"]:
+            spans = [corner.curve(temp, band, trim)[0] for temp in (start, end)]
+            low, high = max(volts[0] for volts in spans), min(volts[-1] for volts in spans)
+            if found["vctrl_low_v"] < low or found["vctrl_high_v"] > high:
+                print(f"model bench: ramp {name} reaches vctrl {found['vctrl_low_v']:.3g} to {found['vctrl_high_v']:.3g} V "
+                      f"and its curves span {low:.3g} to {high:.3g} V, so the model extends an end segment there",
+                      file=sys.stderr)
         if not found["locked"]:
             print(f"model bench: ramp {name} did not lock at {start:g} C within {LOCK_LIMIT_S * 1e6:g} us "
                   f"(trim_error {found.get('start_trim_error', float('nan')):g}); counted as a loss", file=sys.stderr)
@@ -255,7 +270,6 @@ def main():
             print(f"ramp_{name}_{key} = {int(found[key])}")
     print(f"ramp_lock_losses = {losses}", flush=True)
 
-    spent["ramps"] = cpu_minutes() - sum(spent.values())
     for name, minutes in spent.items():
         ngspice.report(f"cpu_{name}_minutes", minutes)
     ngspice.report("cpu_minutes", cpu_minutes())
