@@ -321,6 +321,14 @@ corner named.
    each simulator on one thread. The time-out is 60 minutes, as for the vco and prescaler
    benches.
 
+7.9 Model runs grew to 10 GB
+   Icarus keeps about 3 kB of every fork that a disable ends, and the filter's stepping and the
+   divider's edge wait each forked a delay against an input change at every step. A 1 ms ramp
+   grew to about 10 GB, two ramps side by side ran the machine out of memory in the clean-clone
+   CI run of commit 613b1d3, and the fast corner's ramp ran past its 1200 s limit. Each wait now
+   ends on a delayed write of its own number, which holds a ramp at about 9 MB. The step response
+   and a 100 us ramp give the same figures as before.
+
 8 Logic
 =======
 

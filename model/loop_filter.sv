@@ -24,6 +24,11 @@ module loop_filter (
   real last, step;
   bit  changed;
 
+  // The step's end is a delayed write of its own number, not a forked delay: Icarus keeps about
+  // 3 kB of every fork that a disable ends, which grew a 1 ms ramp to 10 GB.
+  int  ticket = 0;
+  int  due    = 0;
+
   // The first step after an input change is backward Euler, so that the stiff R3 pole starts
   // settled; trapezoidal steps would carry its error on as a ringing of alternate sign.
   localparam real STEP_MIN  = 10e-12;
@@ -107,18 +112,22 @@ module loop_filter (
 
   // ---------------------------------------------------------------- stepping
   initial begin : stepping
-    real now, previous;
-    bit  euler;
+    real  now, previous, seen_a;
+    logic seen_hold;
+    bit   euler;
 
     euler = 1;
     #0;
     forever begin
-      changed = 0;
-      fork : waiting
-        #(step * 1e9);
-        @(current_a or hold) changed = 1;
-      join_any
-      disable waiting;
+      changed   = 0;
+      seen_a    = current_a;
+      seen_hold = hold;
+      ticket    = ticket + 1;
+      due      <= #(step * 1e9) ticket;
+      while (!changed && due != ticket) begin
+        @(current_a or hold or due);
+        changed = current_a != seen_a || hold !== seen_hold;
+      end
 
       now    = `NOW_S;
       previous = v3;

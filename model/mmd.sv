@@ -22,8 +22,13 @@ module mmd (
   real freq;
   real last;
 
+  // The wait for the next edge ends on a delayed write of its own number, as in loop_filter
+  int  ticket = 0;
+  int  due    = 0;
+
   initial begin : divide
-    real now, wait_ns;
+    real        now, wait_ns, seen_hz;
+    logic [1:0] seen_p;
 
     delay_ns = 1e9 * value_of("delay_fb_s");
     fb_clk   = 1'b0;
@@ -36,11 +41,13 @@ module mmd (
       if (freq > 0.0) begin
         wait_ns = 1e9 * (ratio - phase) / freq;
         if (wait_ns < 0.0) wait_ns = 0.0;
-        fork : waiting
-          #(wait_ns);
-          @(in_hz or p);
-        join_any
-        disable waiting;
+        seen_hz = in_hz;
+        seen_p  = p;
+        ticket  = ticket + 1;
+        due    <= #(wait_ns) ticket;
+        do
+          @(in_hz or p or due);
+        while (due != ticket && in_hz == seen_hz && p === seen_p);
       end else
         @(in_hz or p);
 
