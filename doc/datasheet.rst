@@ -322,11 +322,10 @@ loop bench).
      - 173 ps
      - 115 ps
 
-The loop figures are listed below. The model bench's slow and fast figures come from the
-clean-clone CI run of commit b6e5766, the rest from session runs of the loop and model benches.
-The model agreement at typical comes from a session run with the pump's two sides and the
-transistor run's own start state in the model (failure notes 7.5 and 7.6); at slow and fast it is
-the earlier model's.
+The loop figures are listed below. The loop bench's figures come from the clean-clone CI run
+of commit 4309cae and the model bench's from the clean-clone CI run of commit 2e10df2, both on
+the schematic. The model agreement is taken with the pump's two sides and the transistor run's
+own start state in the model (failure notes 7.5 and 7.6).
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +369,8 @@ the earlier model's.
    * - model against transistor run
      - <= 20 %
      - 4.48 %
-     - 18.84 % (earlier model)
-     - 20.80 % (earlier model)
+     - 8.00 %
+     - 4.26 %
      - model, transistor
    * - bandwidth, worst
      - 1.5 to 3 MHz

@@ -31,10 +31,11 @@ behavioural and fitted at the corner), the transistor run (the whole top cell on
 started in lock) or the real-number model. Runs marked *session* were made with
 `signoff sim signoff/gomlock.toml BENCH --corner C` on the sources that this README describes,
 and a *clean-clone CI run* is `.ci/run` on a clean clone of the commit named. The loop rows come
-from the run of commit 4309cae (2026-12-21), which has the same circuits, benches and logic as
-this README apart from the model bench's running of its stages side by side; that run was
-stopped after its loop and model benches, because the model bench at typical ran past its
-time-out (failure note 7.8). Rows marked without a commit come from the run of commit b6e5766.
+from the run of commit 4309cae (2026-12-21), which has the same circuits, loop bench and logic as
+this README; that run was stopped after its loop and model benches, because the model bench at
+typical ran past its time-out (failure note 7.8). The model rows come from the run of commit
+2e10df2 (2026-12-21), which is this README's model and model bench. Rows marked without a commit
+come from the run of commit b6e5766.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -50,10 +51,10 @@ time-out (failure note 7.8). Rows marked without a commit come from the run of c
 | Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench, clean-clone CI run |
 | Power in lock | <= 36 mW | 17.64 mW | 15.02 mW | 21.74 mW | transistor run, loop bench, clean-clone CI run |
 | Model against transistor run | <= 20 % | 4.48 % | 8.00 % | 4.26 % | model and transistor run, loop bench, clean-clone CI run |
-| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | 0.647 MHz (not met) | 1.291 MHz (not met) | model bench, typical session run; slow and fast clean-clone CI run |
-| Phase margin, worst | >= 50 deg | 47.7 deg (not met) | 53.0 deg | 52.1 deg | model bench, typical session run; slow and fast clean-clone CI run |
-| Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | 1.477 ps (estimate) | | | model bench and noise budget, session |
-| Lock losses over the temperature ramps | 0 | 0 | 0 | 0 | model with the logic, typical session run; slow and fast clean-clone CI run |
+| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | 0.647 MHz (not met) | 1.291 MHz (not met) | model bench, clean-clone CI run of 2e10df2 |
+| Phase margin, worst | >= 50 deg | 47.7 deg (not met) | 53.0 deg | 52.1 deg | model bench, clean-clone CI run of 2e10df2 |
+| Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | 1.478 ps (estimate) | | | model bench and noise budget, clean-clone CI run of 2e10df2 |
+| Lock losses over the temperature ramps | 0 | 0 | 0 | 0 | model with the logic, clean-clone CI run of 2e10df2 |
 | Logic bench failures | 0 | 0 of 15 cases | | | RTL and model, logic bench, session |
 | Trim exhausted ends with trim_error | 1 | 1 | | | RTL and model, logic bench, session |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus reset test, session |
@@ -86,7 +87,7 @@ below with the model bench's.
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
 | loop (characterisation, settling run, transistor run, model) | 37.5 min (40.0 in the CI run) | 38.5 min in the CI run | 44.6 min in the CI run |
-| model (characterisation, ramps, noise budget at typical) | past its 45-minute time-out in the CI run (failure note 7.8) | 31.0 min in the CI run | 33.1 min in the CI run |
+| model (characterisation, ramps, noise budget at typical) | 44.6 min in 39 min of wall time, CI run of 2e10df2 | 30.7 min, CI run of 2e10df2 | 29.7 min, CI run of 2e10df2 |
 
 In a session run at typical the loop bench's characterisation took 9.9 minutes, 2.8 of them for the prescaler's
 lock edges, the settling run 8.7 and the transistor run 18.8. The bench is over the 30 minutes a
