@@ -180,3 +180,50 @@ def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
     assert "ramp_lock_losses = 0" in printed
     assert "ramp_rise_trim_code = 4" in printed and "ramp_fall_band_code = 3" in printed
     assert most[0] >= 2
+
+
+def test_codes_and_curves_run_side_by_side(tmp_path, monkeypatch, capsys):
+    import threading
+    import time
+
+    from gomlock.benches import model
+    from gomlock.characterise import load
+
+    main_char = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
+    ctx = {"folder": tmp_path, "corner": "slow", "vdd": 1.71, "temp": 125.0, "root": tmp_path}
+    curve = (main_char["tune_vctrl_v"], main_char["tune_freq_hz"])
+    running, most, asked = set(), [0], []
+    guard = threading.Lock()
+
+    def busy(name):
+        with guard:
+            running.add(name)
+            most[0] = max(most[0], len(running))
+        time.sleep(0.2)
+        with guard:
+            running.discard(name)
+
+    def codes(self, temp):
+        if temp not in self.rates:
+            busy(f"codes {temp}")
+            self.rates[temp] = (None, None, 4, 1 if temp < 0 else 3)
+        return self.rates[temp]
+
+    def tuning(ctx, band, trim):
+        asked.append(ctx["folder"].name)
+        busy(f"curve {ctx['folder']}")
+        return {"tune_vctrl_v": curve[0], "tune_freq_hz": curve[1]}
+
+    monkeypatch.setattr(model.ngspice, "context", lambda: ctx)
+    monkeypatch.setattr(model.characterise, "characterise", lambda ctx: main_char)
+    monkeypatch.setattr(model.characterise, "tuning", tuning)
+    monkeypatch.setattr(model.Corner, "codes", codes)
+    monkeypatch.setattr(model.Corner, "context", lambda self, temp: dict(ctx, folder=tmp_path / f"t{temp:g}"))
+    monkeypatch.setattr(model.Corner, "lock_range", lambda self, temp, trim: (2.0e9, 2.7e9, trim))
+    monkeypatch.setattr(model, "noise_budget", lambda ctx, char: [])
+    monkeypatch.setattr(model, "ramp", lambda *args: {"locked": False})
+    model.main()
+
+    # two bands at each end of the ramps: four curves, each in its own folder
+    assert sorted(asked) == ["band_1", "band_1", "band_3", "band_3"]
+    assert most[0] >= 2

@@ -9,6 +9,7 @@ import json
 import re
 import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -58,6 +59,7 @@ class Corner:
         self.ctx = ctx
         self.main = main
         self.contexts = {}
+        self.guard = threading.Lock()
         self.rates = {main["temp"]: (main["trim_rates_hz"], main["band_rates_hz"], main["trim_code"], main["band_code"])}
         self.curves = {(main["temp"], main["band_code"]): (main["tune_vctrl_v"], main["tune_freq_hz"])}
         self.ranges = {}
@@ -67,8 +69,9 @@ class Corner:
     def context(self, temp):
         if temp == self.main["temp"]:
             return self.ctx
-        if temp not in self.contexts:
-            self.contexts[temp] = at_temperature(self.ctx, temp)
+        with self.guard:
+            if temp not in self.contexts:
+                self.contexts[temp] = at_temperature(self.ctx, temp)
         return self.contexts[temp]
 
     def codes(self, temp):
@@ -92,7 +95,9 @@ class Corner:
     def curve(self, temp, band, trim):
         key = (temp, band)
         if key not in self.curves:
-            found = characterise.tuning(self.context(temp), band, trim)
+            # each band in its own folder, so that curves at one temperature can run side by side
+            ctx = self.context(temp)
+            found = characterise.tuning(dict(ctx, folder=ctx["folder"] / f"band_{band}"), band, trim)
             self.curves[key] = (list(map(float, found["tune_vctrl_v"])), list(map(float, found["tune_freq_hz"])))
         return self.curves[key]
 
@@ -208,13 +213,22 @@ def main():
     ngspice.report("icp_ua", main_char["icp_a"] * 1e6)
     ngspice.report("c1_pf", main_char["filter"]["c1_f"] * 1e12)
 
-    # codes that each ramp's start-up chooses, held to its far end
-    ramps = {}
-    for name, start, end in (("rise", COLD, HOT), ("fall", HOT, COLD)):
-        _, _, trim, band = corner.codes(start)
-        ramps[name] = (start, end, trim, band)
-        print(f"{name}_trim_code = {trim}")
-        print(f"{name}_band_code = {band}")
+    # The codes at each end of the ramps, and then the tuning curves in the bands that the ramps
+    # hold, run side by side (each simulator single-threaded, at most four at once)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        starts = {temp: pool.submit(corner.codes, temp) for temp in (COLD, HOT)}
+
+        # codes that each ramp's start-up chooses, held to its far end
+        ramps = {}
+        for name, start, end in (("rise", COLD, HOT), ("fall", HOT, COLD)):
+            _, _, trim, band = starts[start].result()
+            ramps[name] = (start, end, trim, band)
+            print(f"{name}_trim_code = {trim}")
+            print(f"{name}_band_code = {band}")
+        wanted = {(temp, band): trim for start, end, trim, band in ramps.values() for temp in (start, end)}
+        curves = [pool.submit(corner.curve, temp, band, trim) for (temp, band), trim in wanted.items()]
+        for job in curves:
+            job.result()
 
     figures = loop_points(corner, ramps)
     spent["temperatures"] = cpu_minutes() - sum(spent.values())
