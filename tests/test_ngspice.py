@@ -95,3 +95,18 @@ def test_run_failure_still_timed(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         ngspice.run(deck, tmp_path, "broken")
     assert "broken" in ngspice.CPU_SECONDS
+
+
+def test_runs_side_by_side_keep_their_own_cpu(tmp_path, monkeypatch):
+    import threading
+
+    monkeypatch.setattr(ngspice, "CPU_SECONDS", {})
+    deck = ngspice.deck(["* ladder", "v1 a 0 sin(0 1 1meg)", "r1 a b 1k", "c1 b 0 1n"], ["tran 1n 200u", "print v(b)[10]"])
+    before = ngspice.child_cpu()
+    runs = [threading.Thread(target=ngspice.run, args=(deck, tmp_path / name, name)) for name in ("left", "right")]
+    for run in runs:
+        run.start()
+    for run in runs:
+        run.join()
+    assert sorted(ngspice.CPU_SECONDS) == ["left", "right"]
+    assert sum(ngspice.CPU_SECONDS.values()) == pytest.approx(ngspice.child_cpu() - before, abs=0.02)

@@ -2,6 +2,7 @@
 # characterise.py: block figures of the loop at one corner
 # ------------------------------------------------------------------
 
+import concurrent.futures
 import json
 import sys
 
@@ -489,15 +490,19 @@ def characterise(ctx):
     trim_hz = trim_rates(ctx)
     trim = int(np.argmin(np.abs(np.array(trim_hz) - F_REF)))
 
-    band_hz = band_rates(ctx, trim)
-    band = int(np.argmin(np.abs(np.array(band_hz) - F_VCO)))
+    # The filter's fit and the prescaler's lock range (for the model) need only the trim, so they run
+    # beside the band, the tuning curve and the pump, each simulator single-threaded
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        fitted = pool.submit(filter_values, ctx)
+        edges = pool.submit(prescaler_range.lock_range, ctx, trim, ctx["temp"], resolution=LOCK_RESOLUTION)
 
-    curve = tuning(ctx, band, trim)
-    vctrl, kvco = preset(curve["tune_vctrl_v"], curve["tune_freq_hz"])
-    pumped = pump(ctx, vctrl, curve["vctrl_load_f"])
-    values = filter_values(ctx)
-    # the prescaler's injected lock range at this trim code and temperature, for the model
-    low, high = prescaler_range.lock_range(ctx, trim, ctx["temp"], resolution=LOCK_RESOLUTION)
+        band_hz = band_rates(ctx, trim)
+        band = int(np.argmin(np.abs(np.array(band_hz) - F_VCO)))
+        curve = tuning(ctx, band, trim)
+        vctrl, kvco = preset(curve["tune_vctrl_v"], curve["tune_freq_hz"])
+        pumped = pump(ctx, vctrl, curve["vctrl_load_f"])
+        values = fitted.result()
+        low, high = edges.result()
 
     result = {"corner": ctx["corner"], "process": ctx["process"], "vdd": ctx["vdd"], "temp": ctx["temp"],
               "n_div": N_DIV, "trim_code": trim, "trim_rates_hz": list(map(float, trim_hz)),

@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,7 @@ class SimulationError(RuntimeError):
 
 # CPU seconds of one core of the ngspice runs, summed by run name
 CPU_SECONDS = {}
+GUARD = threading.Lock()
 
 
 # ---------------------------------------------------------------- context
@@ -50,14 +52,18 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = child_cpu()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + child_cpu() - before
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    # Runs may go side by side in threads, so each one's CPU is read from its own wait
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with GUARD:
+        CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
     bad = ERRORS.search(log)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
+    if process.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit {process.returncode}"
         raise SimulationError(f"ngspice run {name} failed ({reason}); see {folder / (name + '.log')}")
     return log
 

@@ -2,6 +2,7 @@
 # loop.py: settling run and transistor run of the loop
 # ------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import re
 import resource
@@ -422,9 +423,13 @@ def main():
         ngspice.report("cpu_full_min", ngspice.cpu_minutes("full"))
         return 0
 
-    for name, value in settling_run(ctx, char).items():
+    # the settling and transistor runs share only the characterisation, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        settled = pool.submit(settling_run, ctx, char)
+        figures, ref, errors = transistor_run(ctx, char)
+        settled = settled.result()
+    for name, value in settled.items():
         ngspice.report(name, value)
-    figures, ref, errors = transistor_run(ctx, char)
     for name, value in figures.items():
         ngspice.report(name, value)
 
