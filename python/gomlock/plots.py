@@ -20,7 +20,9 @@ def tuning(folder, out, label):
     data = np.loadtxt(Path(folder) / "curves.txt", ndmin=2)
     figure, axis = plt.subplots(figsize=(6, 4))
     for code in range(1, data.shape[1]):
-        axis.plot(data[:, 0], data[:, code] / 1e9, marker="o", markersize=3, label=f"band {code - 1}")
+        # bands other than the lock band are measured at the window's ends and mid-rail only
+        read = np.isfinite(data[:, code])
+        axis.plot(data[read, 0], data[read, code] / 1e9, marker="o", markersize=3, label=f"band {code - 1}")
     axis.axhspan(2.34, 2.46, color="0.9", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")

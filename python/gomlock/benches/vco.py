@@ -98,31 +98,33 @@ def pwl(levels, hold, start):
 
 # ---------------------------------------------------------------- sweep of every band
 
-def sweep(ctx, tuning, codes=range(BANDS), header=None, tag=""):
+def sweep(ctx, tuning, codes=range(BANDS), header=None, tag="", points=None):
+    """Tank frequency of each band at the given points of tuning (every point by default; the
+    others are NaN), and the smallest swing met."""
     # Every point starts from its own operating point. The tank's start pulls the varactor gates
-    # through their coupling capacitors, and they take about 15 ns to return to their levels.
+    # through their coupling capacitors, and they take about 15 ns to return to their levels; a
+    # staircase with 8 ns holds read up to 0.4 % low.
+    points = range(len(tuning)) if points is None else points
     end = START + SEGMENT
     control = []
     for code in codes:
         for index, level in enumerate(bits(code)):
             control.append(f"alter vband{2 - index} dc = {level * ctx['vdd']:.6g}")
-        for point, level in enumerate(tuning):
-            control += [f"alter vvctrl dc = {level:.6g}",
+        for point in points:
+            control += [f"alter vvctrl dc = {tuning[point]:.6g}",
                         f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
                         f"wrdata band{code}_{point}{tag}.txt v(tank_p) v(tank_n)"]
-    ngspice.run(ngspice.deck(circuit(ctx, 0, tuning[0], header), control), ctx["folder"], f"vco_sweep{tag}")
+    ngspice.run(ngspice.deck(circuit(ctx, 0, tuning[points[0]], header), control), ctx["folder"], f"vco_sweep{tag}")
 
-    curves, swings = [], []
-    for code in codes:
-        curve = []
-        for point in range(len(tuning)):
+    curves, swings = np.full((len(codes), len(tuning)), np.nan), []
+    for row, code in enumerate(codes):
+        for point in points:
             table = ngspice.read_table(ctx["folder"] / f"band{code}_{point}{tag}.txt")
             time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
             inside = time >= START + SETTLE
-            curve.append(measure.frequency(time[inside], tank_p[inside] - tank_n[inside], 0.0))
+            curves[row, point] = measure.frequency(time[inside], tank_p[inside] - tank_n[inside], 0.0)
             swings.append(min(np.ptp(tank_p[inside]), np.ptp(tank_n[inside])))
-        curves.append(curve)
-    return np.array(curves), min(swings)
+    return curves, min(swings)
 
 
 def header_at(ctx, temp):
@@ -234,16 +236,21 @@ def main():
     ctx = ngspice.context()
     vdd = ctx["vdd"]
     tuning = np.linspace(MARGIN, vdd - MARGIN, POINTS)
+    middle = POINTS // 2
     try:
-        curves, swing = sweep(ctx, tuning)
+        # Every band at the window's ends and at mid-rail, which give the coverage, the overlap and
+        # the band search, and then the rest of the lock band's curve for its gain
+        reach = [0, middle, POINTS - 1]
+        curves, swing = sweep(ctx, tuning, points=reach)
+        band = int(np.argmin(np.abs(curves[:, middle] - F_TARGET)))
+        rest = [point for point in range(POINTS) if point not in reach]
+        filled, filled_swing = sweep(ctx, tuning, [band], tag="_lock", points=rest)
+        curves[band, rest] = filled[0, rest]
+        swing = min(swing, filled_swing)
         np.savetxt(ctx["folder"] / "curves.txt", np.column_stack([tuning, curves.T]),
                    header="vctrl_v " + " ".join(f"band{code}_hz" for code in range(BANDS)))
-        bands = [(curve.min(), curve.max()) for curve in curves]
+        bands = [(np.nanmin(curve), np.nanmax(curve)) for curve in curves]
         cover_low, cover_high, overlap = measure.band_overlap(bands, F_TARGET)
-
-        # band search: vctrl held at mid-rail, nearest band kept
-        middle = POINTS // 2
-        band = int(np.argmin(np.abs(curves[:, middle] - F_TARGET)))
         centre = lock_point(curves[band], tuning)
         if centre is None:
             raise ngspice.SimulationError(f"band {band} does not reach {F_TARGET:g} Hz in the tuning window")
