@@ -151,6 +151,22 @@ corner named.
    after the start, then 10 ns steps) was not lengthened when the vco bench's start and holds
    went to 20 and 30 ns for these gates.
 
+4.10 Gain spread over corners, third attempt (taken into the design, bandwidth short at fast)
+   Attempt 2's VCO was kept. The characterisation's tuning staircase now holds each level until
+   the varactor gates settle and spans 0.4 to 1.4 V, so the curve covers the vctrl that the ramps
+   reach (its first segment read 106 MHz/V against 142 MHz/V in the vco bench before). R1 went to
+   8.3 kohm for the pump's measured effective current of 222 uA at typical, with C1 100 pF, C2
+   1 pF and R3 1 kohm. Icp times R1 tracks over the resistor corners (1.84, 1.81 and 1.87 V at
+   typical, slow and fast), so the spread left is the VCO's gain with the codes frozen: 125.5 to
+   194 MHz/V over the three corners, the lock points and the ramp ends. The model bench gives a
+   bandwidth of 1.695 to 1.933 MHz at typical, 1.676 to 1.944 MHz at slow and 1.453 to 1.881 MHz
+   at fast (the cold end of the falling ramp, 125.5 MHz/V at 0.80 V), with phase margins of at
+   least 55.4, 51.38 and 58.3 deg (session runs of signoff sim, schematic). Raising R1 lifts the
+   fast corner's low end but lowers the slow corner's margin, because the crossing then nears the
+   pole of R1 with C2 and the VCO's 3.5 pF on vctrl: 4 % more R1 gives exactly 1.50 MHz at fast
+   and 50.03 deg at slow, so no resistor holds both with margin. The bandwidth row therefore still
+   misses at fast, by 3 %. The icp calibration in BAND (architecture 4.5) is the remedy left.
+
 5 Charge pump, bias and filter
 ==============================
 
@@ -328,6 +344,21 @@ corner named.
    CI run of commit 613b1d3, and the fast corner's ramp ran past its 1200 s limit. Each wait now
    ends on a delayed write of its own number, which holds a ramp at about 9 MB. The step response
    and a 100 us ramp give the same figures as before.
+
+7.10 VCO still settling at the step at slow
+   With attempt 3's VCO (4.10) the loop bench at slow missed model_agreement at 58 %. Its tank
+   ran 15 MHz below its tuning curve when the reference was placed at 42 ns, and climbed to the
+   curve by about 90 ns while vctrl fell, because the varactor gates' bias was still returning
+   from the tank's start. The model, started from vctrl, saw a VCO at its curve. The reference
+   now follows the first fb_clk edge after 100 ns, and the same bench gives 5.32 % at slow
+   (session run). The two closed runs cost about 6 minutes of one core more.
+
+7.11 VCO bench five times longer with the gate network
+   Each tuning point of attempt 2's VCO starts from its own operating point, because the gates
+   take about 15 ns to return after the tank's start, so the sweep of eight bands at seven
+   points took 23 minutes of one core a temperature at slow. A staircase with 8 ns holds read up
+   to 0.4 % low. Every band is now read at the window's ends and at mid-rail, which is all that
+   the coverage, the overlap and the band search use, and only the lock band at every point.
 
 8 Logic
 =======
