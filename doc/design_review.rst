@@ -163,9 +163,11 @@ runs' waveforms.
        +-8 %), a varactor centred on the window, a filter with margin at the top.
      - rows bandwidth and phase_margin at every corner, worst of the lock point and both ramp
        ends; vco bench prints the gain across the window
-     - partly: rows run at every corner and miss the bandwidth (README); a first VCO with
-       temperature-tracked varactor bias did not settle in the loop (failure note 4.8), and a
-       second with faster gate bias left 1.222 MHz at a ramp end at typical (failure note 4.9)
+     - partly: a VCO whose varactor gates are biased from a level string that tracks
+       temperature, with the filter sized for the pump's measured current (failure note 4.10),
+       meets phase_margin at every corner and the bandwidth at typical and slow, but leaves
+       1.453 MHz at the cold end of the falling ramp at fast (README); two earlier attempts
+       were not taken (failure notes 4.8, 4.9)
    * - R12
      - Most of the spread is temperature at a fixed band (207 MHz/V at -40 C and 85 MHz/V at
        125 C, slow corner, band 4), so no frozen icp code holds the ramp.
@@ -174,7 +176,8 @@ runs' waveforms.
        band.
      - rows bandwidth and phase_margin at both ramp ends; vco bench prints the gain at a fixed
        band at -40 and 125 C
-     - partly: as R11; icp calibration in BAND not built
+     - partly: with the band frozen from 27 C the gain at the lock point moves from 124.9 to
+       173 MHz/V between -40 and 125 C at slow (vco bench); icp calibration in BAND not built
    * - R13
      - The 1.5 us whole-transistor loop run costs 54 minutes of one core at typical, 74 with its
        characterisation, over the 30 minutes a corner allowed.
