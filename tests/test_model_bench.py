@@ -101,6 +101,37 @@ def test_curve_is_run_once_for_a_temperature_and_band(tmp_path, monkeypatch):
     assert len(runs) == 2
 
 
+def test_codes_read_the_lock_band_at_half_alone(tmp_path, monkeypatch):
+    from gomlock.benches import model
+    reads, curves = [], []
+    monkeypatch.setattr(model.characterise, "trim_rates", lambda ctx: [90e6 + 3e6 * code for code in range(8)])
+    monkeypatch.setattr(model.characterise, "tuning", lambda ctx, band, trim: curves.append(band))
+
+    def frequency_at_half(ctx, band, trim):
+        reads.append((ctx["temp"], band, trim))
+        return 2.4e9 * 0.98
+    monkeypatch.setattr(model.characterise, "frequency_at_half", frequency_at_half)
+    corner = model.Corner(*fake_main(tmp_path))
+
+    # 2 % slower: band 3 of 2.41 GHz becomes 2.362, so band 4 (2.44 GHz, now 2.391) is nearest
+    trims, bands, trim, band = corner.codes(125.0)
+    assert reads == [(125.0, 3, 3)] and curves == []
+    assert trim == 3 and band == 4
+    assert bands[3] == pytest.approx(2.41e9 * 0.98, rel=1e-9)
+
+
+def test_codes_reuse_a_curve_in_the_lock_band(tmp_path, monkeypatch):
+    from gomlock.benches import model
+    monkeypatch.setattr(model.characterise, "trim_rates", lambda ctx: [90e6 + 3e6 * code for code in range(8)])
+    monkeypatch.setattr(model.characterise, "frequency_at_half", lambda ctx, band, trim: pytest.fail("read again"))
+    corner = model.Corner(*fake_main(tmp_path))
+    corner.curves[(-40.0, 3)] = (VOLTS, line(150e6, 0.8))
+    _, bands, _, band = corner.codes(-40.0)
+    # 15 MHz faster at VDD/2: band 2 of 2.38 GHz becomes 2.395, nearer than band 3 at 2.425
+    assert bands[0] == pytest.approx(2.32e9 * (2.4e9 + 15e6) / 2.4e9, rel=1e-9)
+    assert band == 2
+
+
 # ---------------------------------------------------------------- budget, edges and ramps side by side
 
 def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
@@ -148,4 +179,51 @@ def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "ramp_lock_losses = 0" in printed
     assert "ramp_rise_trim_code = 4" in printed and "ramp_fall_band_code = 3" in printed
+    assert most[0] >= 2
+
+
+def test_codes_and_curves_run_side_by_side(tmp_path, monkeypatch, capsys):
+    import threading
+    import time
+
+    from gomlock.benches import model
+    from gomlock.characterise import load
+
+    main_char = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
+    ctx = {"folder": tmp_path, "corner": "slow", "vdd": 1.71, "temp": 125.0, "root": tmp_path}
+    curve = (main_char["tune_vctrl_v"], main_char["tune_freq_hz"])
+    running, most, asked = set(), [0], []
+    guard = threading.Lock()
+
+    def busy(name):
+        with guard:
+            running.add(name)
+            most[0] = max(most[0], len(running))
+        time.sleep(0.2)
+        with guard:
+            running.discard(name)
+
+    def codes(self, temp):
+        if temp not in self.rates:
+            busy(f"codes {temp}")
+            self.rates[temp] = (None, None, 4, 1 if temp < 0 else 3)
+        return self.rates[temp]
+
+    def tuning(ctx, band, trim):
+        asked.append(ctx["folder"].name)
+        busy(f"curve {ctx['folder']}")
+        return {"tune_vctrl_v": curve[0], "tune_freq_hz": curve[1]}
+
+    monkeypatch.setattr(model.ngspice, "context", lambda: ctx)
+    monkeypatch.setattr(model.characterise, "characterise", lambda ctx: main_char)
+    monkeypatch.setattr(model.characterise, "tuning", tuning)
+    monkeypatch.setattr(model.Corner, "codes", codes)
+    monkeypatch.setattr(model.Corner, "context", lambda self, temp: dict(ctx, folder=tmp_path / f"t{temp:g}"))
+    monkeypatch.setattr(model.Corner, "lock_range", lambda self, temp, trim: (2.0e9, 2.7e9, trim))
+    monkeypatch.setattr(model, "noise_budget", lambda ctx, char: [])
+    monkeypatch.setattr(model, "ramp", lambda *args: {"locked": False})
+    model.main()
+
+    # two bands at each end of the ramps: four curves, each in its own folder
+    assert sorted(asked) == ["band_1", "band_1", "band_3", "band_3"]
     assert most[0] >= 2
