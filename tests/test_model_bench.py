@@ -134,26 +134,32 @@ def test_codes_reuse_a_curve_in_the_lock_band(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- budget, edges and ramps side by side
 
-def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
-    import threading
-    import time
+class Overlap:
+    """Counts how many stand-in runs are inside busy() at once."""
 
+    def __init__(self):
+        import threading
+        self.running, self.most, self.guard = set(), 0, threading.Lock()
+
+    def busy(self, name):
+        import time
+        with self.guard:
+            self.running.add(name)
+            self.most = max(self.most, len(self.running))
+        time.sleep(0.2)
+        with self.guard:
+            self.running.discard(name)
+
+
+def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
     from gomlock.benches import model
     from gomlock.characterise import load
 
     main_char = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
     ctx = {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "temp": 27, "root": tmp_path}
     curve = (main_char["tune_vctrl_v"], main_char["tune_freq_hz"])
-    running, most = set(), [0]
-    guard = threading.Lock()
-
-    def busy(name):
-        with guard:
-            running.add(name)
-            most[0] = max(most[0], len(running))
-        time.sleep(0.2)
-        with guard:
-            running.discard(name)
+    overlap = Overlap()
+    busy = overlap.busy
 
     def lock_range(self, temp, trim):
         if temp not in self.ranges:
@@ -179,29 +185,18 @@ def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "ramp_lock_losses = 0" in printed
     assert "ramp_rise_trim_code = 4" in printed and "ramp_fall_band_code = 3" in printed
-    assert most[0] >= 2
+    assert overlap.most >= 2
 
 
 def test_codes_and_curves_run_side_by_side(tmp_path, monkeypatch, capsys):
-    import threading
-    import time
-
     from gomlock.benches import model
     from gomlock.characterise import load
 
     main_char = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
     ctx = {"folder": tmp_path, "corner": "slow", "vdd": 1.71, "temp": 125.0, "root": tmp_path}
     curve = (main_char["tune_vctrl_v"], main_char["tune_freq_hz"])
-    running, most, asked = set(), [0], []
-    guard = threading.Lock()
-
-    def busy(name):
-        with guard:
-            running.add(name)
-            most[0] = max(most[0], len(running))
-        time.sleep(0.2)
-        with guard:
-            running.discard(name)
+    overlap, asked = Overlap(), []
+    busy = overlap.busy
 
     def codes(self, temp):
         if temp not in self.rates:
@@ -226,4 +221,4 @@ def test_codes_and_curves_run_side_by_side(tmp_path, monkeypatch, capsys):
 
     # two bands at each end of the ramps: four curves, each in its own folder
     assert sorted(asked) == ["band_1", "band_1", "band_3", "band_3"]
-    assert most[0] >= 2
+    assert overlap.most >= 2
