@@ -100,12 +100,14 @@ own plain-deck testbench on the schematic at the typical corner (tt, 1.8 V, 27 C
        supply ramp
      - benches/bias.sp, benches/startup.sp
    * - loop_filter
-     - R1 5 kohm, C1 70 pF, C2 3.5 pF, R3 2 kohm, C3 0.5 pF
-     - 2.0 MHz, 58.8 degrees at 150 MHz/V (behavioural loop)
-     - benches/loop_behavioural.sp
+     - R1 8.3 kohm, C1 100 pF, C2 1 pF, R3 1 kohm; C3 is the VCO's 1 pF RF ground of the
+       varactor wells
+     - 1.70 to 1.93 MHz, at least 55.4 degrees at typical over the lock point and the ramp ends
+     - model bench
    * - vco
-     - lvt PMOS and NMOS cross-coupled pairs, PMOS tail, accumulation-mode pfet_01v8 varactors,
-       3-bit MIM bank
+     - lvt PMOS and NMOS cross-coupled pairs, PMOS tail, accumulation-mode pfet_01v8 varactors
+       in three groups whose gates are AC-coupled from the tank and biased from levels that
+       track temperature, 3-bit MIM bank
      - see section 4
      - vco bench
    * - prescaler
@@ -130,9 +132,8 @@ own plain-deck testbench on the schematic at the typical corner (tt, 1.8 V, 27 C
 =============
 
 The figures that the specification's rows judge are listed in the README's results table, each
-with the run that made it. The VCO and prescaler figures below come from one signoff run of the
-vco and prescaler benches on a clean clone (commit b6e5766), worst over the corners and
-temperatures that each row names, on the schematic.
+with the run that made it. The VCO and prescaler figures below come from the clean-clone CI run
+of commit 8dd6d46, worst over the corners and temperatures that each row names, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -143,34 +144,31 @@ temperatures that each row names, on the schematic.
      - Point
    * - VCO covered range, low end
      - <= 2.34 GHz
-     - 2.285 GHz
+     - 2.314 GHz
      - fast, -40 C
    * - VCO covered range, high end
      - >= 2.46 GHz
-     - 2.543 GHz
+     - 2.644 GHz
      - slow, 125 C
    * - least adjacent band overlap
      - >= 20 %
-     - 75.9 %
-     - slow, 125 C
+     - 81.52 %
+     - slow, -40 C
    * - least tank swing per node
      - >= 0.8 Vpp
-     - 0.901 Vpp
+     - 0.844 Vpp
      - slow, 125 C
    * - prescaler lock, low end
      - <= 2.30 GHz
-     - 2.273 GHz
+     - 2.266 GHz
      - fast, 125 C
    * - prescaler lock, high end
      - >= 2.50 GHz
-     - 2.555 GHz
+     - 2.568 GHz
      - typical, 125 C
 
-The prescaler bench has since been changed to find each lock edge by a guided bisection of full
-lock tests instead of the last locked point of a 19.8 MHz grid, which moves the edges outward by
-up to 16 MHz. The table below gives its edges at the tank, in GHz, from session runs of the
-prescaler bench at each corner on the schematic. The worst low edge is 2.266 GHz (fast, 125 C)
-and the worst high edge 2.568 GHz (typical, 125 C).
+The prescaler bench finds each lock edge by a guided bisection of full lock tests. The table
+below gives its edges at the tank, in GHz, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +269,8 @@ The transistor run puts the whole top cell on transistors, starts in lock from a
 point with vco_en low (vco_en rises at 0.2 ns), and runs 300 ns past the first comparison. The
 reference is fed through 50 ohm with 100 ps edges in both runs.
 
-The characterisation inside the loop bench gave the values below (schematic, session runs of the
-loop bench).
+The characterisation inside the loop bench gave the values below (schematic, clean-clone CI
+run of commit 8dd6d46).
 
 .. list-table::
    :header-rows: 1
@@ -286,46 +284,46 @@ loop bench).
      - 6
      - 3
    * - band code
-     - 3
-     - 5
-     - 1
+     - 2
+     - 4
+     - 0
    * - vctrl preset
-     - 0.837 V
-     - 0.759 V
-     - 0.903 V
+     - 0.954 V
+     - 0.888 V
+     - 1.013 V
    * - VCO gain at the preset
-     - 176 MHz/V
-     - 161 MHz/V
-     - 164 MHz/V
+     - 167 MHz/V
+     - 194 MHz/V
+     - 141 MHz/V
    * - VCO load on vctrl
-     - 1.20 pF
-     - 1.09 pF
-     - 1.23 pF
-   * - 4.8 GHz ripple on vctrl (half peak to peak)
-     - 42 mV
-     - 22 mV
-     - 74 mV
+     - 3.46 pF
+     - 3.52 pF
+     - 3.37 pF
+   * - 4.8 GHz ripple on vctrl (amplitude)
+     - 11.8 mV
+     - 9.7 mV
+     - 16.0 mV
    * - pump's effective current
-     - 282 uA
-     - 229 uA
-     - 335 uA
+     - 222 uA
+     - 182 uA
+     - 269 uA
    * - pump's up and down currents
-     - 307 and 268 uA
-     - 
-     - 
+     - 231 and 217 uA
+     - 197 and 175 uA
+     - 268 and 270 uA
    * - prescaler lock range at the tank
      - 1.991 to 2.719 GHz
-     - 
-     - 
+     - 2.169 to 2.611 GHz
+     - 1.918 to 2.803 GHz
    * - ref_in to ref_clk
      - 138 ps
      - 173 ps
-     - 115 ps
+     - 116 ps
 
-The loop figures are listed below. The loop bench's figures come from the clean-clone CI run
-of commit 4309cae and the model bench's from the clean-clone CI run of commit 2e10df2, both on
-the schematic. The model agreement is taken with the pump's two sides and the transistor run's
-own start state in the model (failure notes 7.5 and 7.6).
+The loop figures are listed below, from the clean-clone CI run of commit 8dd6d46 on the
+schematic. The model agreement is taken with the pump's two sides and the transistor run's own
+start state in the model (failure notes 7.5, 7.6 and 7.10). The bandwidth is given as the
+narrowest and widest of the lock point and both ends of both temperature ramps.
 
 .. list-table::
    :header-rows: 1
@@ -338,15 +336,15 @@ own start state in the model (failure notes 7.5 and 7.6).
      - Run
    * - lock error, last 20 cycles
      - <= 50 ps
-     - 17.05 ps
-     - 11.17 ps
-     - 26.39 ps
+     - 36.04 ps
+     - 40.78 ps
+     - 43.42 ps
      - settling
    * - settling time to 50 ps
      - 
-     - 360 ns
-     - 410 ns
-     - 390 ns
+     - 140 ns
+     - 260 ns
+     - 170 ns
      - settling
    * - tank cycles per fb_clk period, error
      - 0
@@ -362,37 +360,37 @@ own start state in the model (failure notes 7.5 and 7.6).
      - transistor
    * - power in lock
      - <= 36 mW
-     - 17.64 mW
-     - 15.02 mW
-     - 21.74 mW
+     - 19.96 mW
+     - 16.70 mW
+     - 24.95 mW
      - transistor
    * - model against transistor run
      - <= 20 %
-     - 4.48 %
-     - 8.00 %
-     - 4.26 %
+     - 9.22 %
+     - 5.32 %
+     - 10.47 %
      - model, transistor
-   * - bandwidth, worst
+   * - bandwidth
      - 1.5 to 3 MHz
-     - 0.661 MHz
-     - 0.647 MHz
-     - 1.291 MHz
+     - 1.695 to 1.933 MHz
+     - 1.676 to 1.944 MHz
+     - 1.453 to 1.881 MHz (not met)
      - model
    * - phase margin, worst
      - >= 50 deg
-     - 47.7 deg
-     - 53.0 deg
-     - 52.1 deg
+     - 55.4 deg
+     - 51.4 deg
+     - 58.3 deg
      - model
    * - closed-loop -3 dB at the lock point
      - 
-     - 2.61 MHz
+     - 3.10 MHz
      - 
      - 
      - model
    * - integrated jitter, estimate
      - <= 1.5 ps
-     - 1.477 ps
+     - 0.959 ps
      - 
      - 
      - model, noise budget

@@ -360,6 +360,14 @@ corner named.
    to 0.4 % low. Every band is now read at the window's ends and at mid-rail, which is all that
    the coverage, the overlap and the band search use, and only the lock band at every point.
 
+7.12 Model bench within minutes of its time-out in CI
+   In the clean-clone CI run of commit 8dd6d46 the three model benches ran beside the three loop
+   benches, each now running several simulators at once, and the machine held 12 to 15 runnable
+   simulators on eight cores. The model bench at typical was still in its temperature points
+   after 27 of its 60 minutes. The loop benches' simulators were then reniced to the lowest
+   priority outside signoff so that it could finish (36 minutes in all, 37 at fast). The model
+   bench's time-out is now 100 minutes, as for the loop bench.
+
 8 Logic
 =======
 

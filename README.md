@@ -28,33 +28,29 @@ wires every block and the estimated wire loads. The start-up logic is `rtl/gomlo
 Every figure below names the run that made it and whether it comes from the schematic (transistor
 netlists of the xschem cells), the settling run (pump path on transistors, VCO and dividers
 behavioural and fitted at the corner), the transistor run (the whole top cell on transistors,
-started in lock) or the real-number model. Runs marked *session* were made with
-`signoff sim signoff/gomlock.toml BENCH --corner C` on the sources that this README describes,
-and a *clean-clone CI run* is `.ci/run` on a clean clone of the commit named. The loop rows come
-from the run of commit 4309cae (2026-12-21), which has the same circuits, loop bench and logic as
-this README; that run was stopped after its loop and model benches, because the model bench at
-typical ran past its time-out (failure note 7.8). The model rows come from the run of commit
-2e10df2 (2026-12-21), which is this README's model and model bench. Rows marked without a commit
-come from the run of commit b6e5766.
+started in lock) or the real-number model. Every row comes from the clean-clone CI run of commit
+8dd6d46 (2026-12-21), which is `.ci/run` on a clean clone of that commit and holds the circuits,
+benches, model and logic that this README describes, except the logic rows, which come from the
+session run of `make logic`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| VCO covered range, worst low end | <= 2.34 GHz | 2.285 GHz over all nine points (fast, -40 C) | | | schematic, vco bench, clean-clone CI run |
-| VCO covered range, worst high end | >= 2.46 GHz | 2.543 GHz over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
-| Adjacent band overlap, least | >= 20 % | 75.9 % over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
-| Tank swing per node, least | >= 0.8 Vpp | 0.901 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench, clean-clone CI run |
-| Prescaler lock, low end, worst | <= 2.30 GHz | 2.266 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench, session runs at each corner |
-| Prescaler lock, high end, worst | >= 2.50 GHz | 2.568 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench, session runs at each corner |
-| Lock error, last 20 cycles | <= 50 ps | 17.05 ps | 11.17 ps | 26.39 ps | settling run, loop bench, clean-clone CI run |
-| Settling time to 50 ps | | 360 ns | 410 ns | 390 ns | settling run, loop bench, clean-clone CI run |
-| Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench, clean-clone CI run |
-| Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench, clean-clone CI run |
-| Power in lock | <= 36 mW | 17.64 mW | 15.02 mW | 21.74 mW | transistor run, loop bench, clean-clone CI run |
-| Model against transistor run | <= 20 % | 4.48 % | 8.00 % | 4.26 % | model and transistor run, loop bench, clean-clone CI run |
-| Bandwidth, worst of lock point and ramp ends | 1.5 to 3 MHz | 0.661 MHz (not met) | 0.647 MHz (not met) | 1.291 MHz (not met) | model bench, clean-clone CI run of 2e10df2 |
-| Phase margin, worst | >= 50 deg | 47.7 deg (not met) | 53.0 deg | 52.1 deg | model bench, clean-clone CI run of 2e10df2 |
-| Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps | 1.478 ps (estimate) | | | model bench and noise budget, clean-clone CI run of 2e10df2 |
-| Lock losses over the temperature ramps | 0 | 0 | 0 | 0 | model with the logic, clean-clone CI run of 2e10df2 |
+| VCO covered range, worst low end | <= 2.34 GHz | 2.314 GHz over all nine points (fast, -40 C) | | | schematic, vco bench |
+| VCO covered range, worst high end | >= 2.46 GHz | 2.644 GHz over all nine points (slow, 125 C) | | | schematic, vco bench |
+| Adjacent band overlap, least | >= 20 % | 81.52 % over all nine points (slow, -40 C) | | | schematic, vco bench |
+| Tank swing per node, least | >= 0.8 Vpp | 0.844 Vpp over all nine points (slow, 125 C) | | | schematic, vco bench |
+| Prescaler lock, low end, worst | <= 2.30 GHz | 2.266 GHz over all six points (fast, 125 C) | | | schematic, prescaler bench |
+| Prescaler lock, high end, worst | >= 2.50 GHz | 2.568 GHz over all six points (typical, 125 C) | | | schematic, prescaler bench |
+| Lock error, last 20 cycles | <= 50 ps | 36.04 ps | 40.78 ps | 43.42 ps | settling run, loop bench |
+| Settling time to 50 ps | | 140 ns | 260 ns | 170 ns | settling run, loop bench |
+| Tank cycles per fb_clk period, error | 0 | 0 | 0 | 0 | transistor run, loop bench |
+| Correction sign | +1 | +1 | +1 | +1 | transistor run, loop bench |
+| Power in lock | <= 36 mW | 19.96 mW | 16.70 mW | 24.95 mW | transistor run, loop bench |
+| Model against transistor run | <= 20 % | 9.22 % | 5.32 % | 10.47 % | model and transistor run, loop bench |
+| Bandwidth, lock point and ramp ends | 1.5 to 3 MHz | 1.695 to 1.933 MHz | 1.676 to 1.944 MHz | 1.453 (not met) to 1.881 MHz | model bench |
+| Phase margin, worst | >= 50 deg | 55.4 deg | 51.4 deg | 58.3 deg | model bench |
+| Integrated jitter, 10 kHz to 50 MHz | <= 1.5 ps (1.2 stretch) | 0.959 ps (estimate) | | | model bench and noise budget |
+| Lock losses over the temperature ramps | 0 | 0 | 0 | 0 | model with the logic |
 | Logic bench failures | 0 | 0 of 15 cases | | | RTL and model, logic bench, session |
 | Trim exhausted ends with trim_error | 1 | 1 | | | RTL and model, logic bench, session |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus reset test, session |
@@ -64,35 +60,41 @@ noise from .noise at the cycle's bias points and the VCO's sensitivity from char
 transient, and shapes each source through the loop built from the characterisation. Its plot by
 source is below. The settling and transistor runs at typical are plotted below as well.
 
-The characterisation inside the loop bench picks trim 4, band 3 and a vctrl preset of
-0.837 V at typical, with 176 MHz/V at the preset and an effective pump current of 282 uA
-(307 uA up and 268 uA down, and -30 nA as a mean current at zero error). The prescaler's lock
-range there is 1.991 to 2.719 GHz at the tank. The model, started from the filter state that the
-transistor run holds half a period before its first stepped edge (12.6 mV above the lock point
-on vctrl and 2.9 mV on C1), follows the transistor run's response to the 0.5 ns step within
-4.48 %.
-In the loop's own conditions the pump gives about two thirds of its 440 uA at DC (failure note
-5.10), which together with the gain falling at the hot end of a frozen band leaves the bandwidth
-under 1.5 MHz. Rows not met stand in `signoff/pending` with their figures and reasons.
+The characterisation inside the loop bench picks trim 4, band 2 and a vctrl preset of 0.954 V
+at typical, with 167 MHz/V at the preset and an effective pump current of 222 uA (231 uA up and
+217 uA down). The prescaler's lock range there is 1.991 to 2.719 GHz at the tank. The model,
+started from the filter state that the transistor run holds half a period before its first
+stepped edge, follows the transistor run's response to the 0.5 ns step within 9.22 %.
+
+The VCO's varactor gates are AC-coupled from the tank and biased from three levels that hang
+below a weak-inversion diode, so the gain across the tuning window holds a ratio of 1.27 to 1.36
+over the nine points, and the filter (R1 8.3 kohm, C1 100 pF, C2 1 pF, R3 1 kohm) is sized for
+the pump's effective current in the loop. With the codes frozen over the temperature ramps the
+gain still spans 125.5 to 194 MHz/V over the corners, so the bandwidth at the cold end of the
+falling ramp at fast is 1.453 MHz, 3 % under the row. Raising R1 would cost the slow corner's
+margin (failure note 4.10). That row stands in `signoff/pending` with its figure, as does every
+other item not met.
 
 The whole-transistor settling run of 1.5 us at typical (`make loop-full`, outside CI) gave a lock
-error of 17.7 ps and a settling time of 360 ns in 50.9 minutes of one core. It was run from the
-loop bench's full mode before the last change to the transistor run's start.
+error of 17.7 ps and a settling time of 360 ns in 50.9 minutes of one core. It was run before the
+third gain attempt and has not been repeated on this VCO and filter.
 
 ### 2.1 CPU time
 
-The loop bench's CPU time a corner, of one core on a machine loaded with other runs, is given
-below with the model bench's.
+The loop and model benches' CPU time a corner, of one core, is given below from the clean-clone
+CI run of commit 8dd6d46, with eight benches on the machine at once. The settling and transistor
+runs go side by side, as do the model bench's temperature points and ramps, so their wall time is
+shorter.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (characterisation, settling run, transistor run, model) | 37.5 min (40.0 in the CI run) | 38.5 min in the CI run | 44.6 min in the CI run |
-| model (characterisation, ramps, noise budget at typical) | 44.6 min in 39 min of wall time, CI run of 2e10df2 | 30.7 min, CI run of 2e10df2 | 29.7 min, CI run of 2e10df2 |
+| loop (characterisation, settling run, transistor run, model) | 48.7 min | 44.9 min | 52.1 min |
+| model (characterisation, temperature points, ramps, noise budget at typical) | 60.6 min in 36 min of wall time | 42.3 min in 35 | 45.7 min in 37 |
 
-In a session run at typical the loop bench's characterisation took 9.9 minutes, 2.8 of them for the prescaler's
-lock edges, the settling run 8.7 and the transistor run 18.8. The bench is over the 30 minutes a
-corner that the specification allows; the transistor run of the whole top cell is half of it, and
-the item stands in `signoff/pending`.
+At typical the loop bench's characterisation took 15.0 minutes with the prescaler's lock edges,
+the settling run 8.6 and the transistor run 25.0 with its charge run. The bench is over the 30
+minutes a corner that the specification allows. The two closed runs of the whole top cell are
+half of it, and the item stands in `signoff/pending`.
 
 ![Lock transient, settling run](doc/lock_settling_typical.png)
 
@@ -120,7 +122,11 @@ runs each block's shortest bench at the corner crossings; both stay outside CI.
 ## 4 Sign-off
 
 The project requires the `signoff` tool, which is installed on the build machine. `make check`
-runs the measurement code's tests and then `signoff run signoff/gomlock.toml`. Only a last line
+runs the measurement code's tests and then `signoff run signoff/gomlock.toml`. The clean-clone CI
+run of commit 8dd6d46 took 118 minutes of wall time on eight cores (86 for the rows, 30 for the
+two faults), with 625 minutes of CPU. That is far over the 30 minutes aimed at and close to the
+120-minute limit; the loop and model benches' whole-top and tuning runs and the C1 fault's three
+model benches are most of it. Only a last line
 of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which CI prints, with its reason.
 
