@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists loop loop-full model logic vco prescaler crossings test check clean
+.PHONY: all netlists layout loop loop-full model logic vco prescaler crossings test check clean
 
 all: netlists
 
@@ -40,6 +40,17 @@ build/netlist/%.spice: $$(wildcard cells/$$*/*.sch)
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout
+
+# the prescaler drawn by its Magic script, and a picture of it for the datasheet
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prescaler.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/prescaler.gds
 
 # ---------------------------------------------------------------- benches
 

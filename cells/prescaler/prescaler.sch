@@ -26,10 +26,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C1 model=cap_mim_m3_1 W=15.7
 C {lab_pin.sym} 600 170 0 1 {name=l8 lab=vctrl}
 C {lab_pin.sym} 600 230 0 1 {name=l9 lab=vss}
 T {0.5 pF: holds vctrl against ring kickback} 580 245 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 170 0 1 {name=l10 lab=vctrl}
-C {lab_pin.sym} 1000 230 0 1 {name=l11 lab=vss}
-T {wire load estimate} 980 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l12 lab=iref}
 C {lab_pin.sym} 1380 200 0 0 {name=l13 lab=iref}
@@ -149,10 +145,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=C6 model=cap_mim_m3_1 W=9.8
 C {lab_pin.sym} 200 1210 0 1 {name=l87 lab=vbn}
 C {lab_pin.sym} 200 1270 0 1 {name=l88 lab=vss}
 T {0.2 pF: dominant pole of the replica loop} 180 1285 0 0 0.2 0.2 {}
-C {capa.sym} 600 1240 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1210 0 1 {name=l89 lab=vbn}
-C {lab_pin.sym} 600 1270 0 1 {name=l90 lab=vss}
-T {wire load estimate} 580 1285 0 0 0.2 0.2 {}
 C {cells/prescaler/psc_cell.sym} 1000 1240 0 0 {name=x4}
 C {lab_pin.sym} 910 1160 0 0 {name=l91 lab=o4n}
 C {lab_pin.sym} 910 1180 0 0 {name=l92 lab=o4p}
@@ -245,8 +237,4 @@ C {lab_pin.sym} 580 1760 0 0 {name=l164 lab=c2}
 C {lab_pin.sym} 620 1790 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 620 1760 0 1 {name=l166 lab=vss}
 T {W 2: as M10} 580 1805 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1760 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1730 0 1 {name=l167 lab=clk600}
-C {lab_pin.sym} 1000 1790 0 1 {name=l168 lab=vss}
-T {wire load estimate} 980 1805 0 0 0.2 0.2 {}
 T {injection-locked divide-by-4 prescaler} 0 -520 0 0 0.3 0.3 {}

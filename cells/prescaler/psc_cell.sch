@@ -79,12 +79,4 @@ C {lab_pin.sym} 1780 460 0 0 {name=l42 lab=inj}
 C {lab_pin.sym} 1820 490 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 1820 460 0 1 {name=l44 lab=vdd}
 T {W 2.5 lvt: injection switch, 16 % lock range, centre within 1 %} 1780 505 0 0 0.2 0.2 {}
-C {capa.sym} 2200 460 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 430 0 1 {name=l45 lab=outp}
-C {lab_pin.sym} 2200 490 0 1 {name=l46 lab=vss}
-T {wire load estimate} 2180 505 0 0 0.2 0.2 {}
-C {capa.sym} 200 720 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 690 0 1 {name=l47 lab=outn}
-C {lab_pin.sym} 200 750 0 1 {name=l48 lab=vss}
-T {wire load estimate} 180 765 0 0 0.2 0.2 {}
 T {symmetric-load delay cell with latch and injection switch} 0 -520 0 0 0.3 0.3 {}
