@@ -158,7 +158,8 @@ proc place {cell x y {name ""}} {
 
 # ---------------------------------------------------------------- blocks
 
-# A block is a stack of guard-ringed regions filling its width.  Each row
+# A block is a stack of guard-ringed regions, each filling the width less
+# an optional margin.  Each row
 # of devices has its gate pads on top, a channel of m2 tracks below for
 # sources and drains and one above for gates, and m1 stubs that reach the
 # tracks.  Channels are named by region, row and side (0.0s, 0.0g).  An m3
@@ -192,11 +193,12 @@ proc build_block {name width regions lines buses} {
     set y 0.0
     set region_index 0
     foreach region $regions {
-        lassign $region kind ring_net rows gap
+        lassign $region kind ring_net rows gap margin
         if {$gap eq ""} {set gap 0.6}
-        set inset [expr {$kind eq "n" ? 0.18 : 0.0}]
+        if {$margin eq ""} {set margin 0.0}
+        set inset [expr {$margin + ($kind eq "n" ? 0.18 : 0.0)}]
         set bottom $y
-        set next [expr {$bottom + $inset + 0.69}]
+        set next [expr {$bottom + $inset - $margin + 0.69}]
         set row_index 0
         foreach row $rows {
             if {$row eq "tap"} {
@@ -253,8 +255,8 @@ proc build_block {name width regions lines buses} {
             }
             incr row_index
         }
-        set top_edge [expr {$next - $pitch + 0.30 + 0.37 + $inset}]
-        lappend rings [list $kind $ring_net $bottom $top_edge $inset]
+        set top_edge [expr {$next - $pitch + 0.30 + 0.37 + $inset - $margin}]
+        lappend rings [list $kind $ring_net $bottom $top_edge $inset $margin]
         set y [expr {$top_edge + $gap}]
         incr region_index
     }
@@ -262,7 +264,7 @@ proc build_block {name width regions lines buses} {
 
     # supply tracks reach the ring of their region
     foreach ring $rings {
-        lassign $ring kind ring_net bottom top_edge inset
+        lassign $ring kind ring_net bottom top_edge inset margin
         dict for {key xs} $segments {
             lassign $key ty net
             if {$net ne $ring_net || $ty < $bottom || $ty > $top_edge} continue
@@ -341,11 +343,12 @@ proc build_block {name width regions lines buses} {
     }
 
     foreach ring $rings {
-        lassign $ring kind ring_net bottom top_edge inset
+        lassign $ring kind ring_net bottom top_edge inset margin
         if {$kind eq "n"} {
-            rect nwell 0 $bottom $width $top_edge $ring_net
+            rect nwell $margin $bottom [expr {$width - $margin}] $top_edge $ring_net
         }
-        tapring $kind $inset [expr {$bottom + $inset}] [expr {$width - $inset}] [expr {$top_edge - $inset}] $ring_net
+        set ring_inset [expr {$inset - $margin}]
+        tapring $kind $inset [expr {$bottom + $ring_inset}] [expr {$width - $inset}] [expr {$top_edge - $ring_inset}] $ring_net
     }
     foreach via $vias {
         lassign $via level x y net
@@ -455,7 +458,8 @@ proc output_stage {} {
 
 # ---------------------------------------------------------------- replica amplifier
 
-# The input pair sits in a well of its own, tied to the tail.
+# The input pair sits in a well of its own, tied to the tail.  Both wells
+# are held 1.4 inside the block edge, clear of the converter's well.
 proc amplifier {} {
     build_block psc_amp 11.5 {
         {n vdd {{
@@ -464,14 +468,14 @@ proc amplifier {} {
             {
                 {p  4    1    4 3.0   {vdd source vdd source vdd}  {bias bias bias bias}}
             }
-        }} 1.4}
+        }} 1.4 1.4}
         {n source {{
             {{source} {left} {out}}
             {{inp} {inn}}
             {
                 {pl 2    0.5  4 4.0   {left source out source left}  {inp inn inn inp}}
             }
-        }}}
+        }} 0.6 1.4}
         {p vss {{
             {{vss} {left} {out}}
             {{left}}
@@ -576,8 +580,8 @@ proc reference {} {
         }}}
     } {
         {iref  0.7  top}
-        {vbs   6.7  top}
-        {vctrl 8.0  top}
+        {vbs   6.4  {top bottom}}
+        {vctrl 10.4 bottom}
         {vdd   9.36 top}
     } {vss}
 }
@@ -621,7 +625,7 @@ proc switches {} {
 # vss and the dummies tie into the ring; other ends leave as m3 pins at
 # the bottom edge, those of top heads crossing over the array.
 proc build_resistors {name order lengths ends} {
-    global height pin
+    global height pin extent
     foreach id [dict keys $lengths] {
         device r [list w 0.35 l [dict get $lengths $id] nx 1 guard 0]
     }
@@ -645,6 +649,7 @@ proc build_resistors {name order lengths ends} {
         if {$id ne "d" && [llength $strips] > 1} {lappend linked $id}
     }
     set height($name) [expr {$top_max + 2.16 + 1.2 + 0.37}]
+    set extent($name) $width
     set vias {}
 
     dict for {id strips} $segments {
@@ -698,7 +703,6 @@ proc build_resistors {name order lengths ends} {
         via$level $x $y $net
     }
     save $name
-    return $width
 }
 
 # The generator's resistors.  R5 to R7 take the even places and R2/R3 and
@@ -709,7 +713,6 @@ proc generator_resistors {} {
     foreach odd {a b a a b a b a a b a b a} {
         lappend core R567 [dict get {a R23 b R4} $odd]
     }
-    lappend core R567
     build_resistors psc_gen_res [list d R1 {*}$core R8 R8 R8 d] {
         d    24.8325
         R1   24.11
@@ -766,7 +769,7 @@ proc capacitor {side x y} {
 }
 
 proc prescaler_layout {} {
-    global height track pin
+    global height track pin extent
     ring_cell
     converter
     output_stage
@@ -862,12 +865,12 @@ proc prescaler_layout {} {
         riser $net $xp $bias_y $ty
         hwire m2 [expr {min($xc, $xp) - 0.2}] [expr {max($xc, $xp) + 0.2}] $ty 0.28 $net
     }
-    set vbs_xs [list [expr {$ref_x + 6.7}]]
+    set vbs_xs [list [expr {$ref_x + 6.4}]]
     foreach x $pin(psc_bias_res,vbs) {
         riser vbs [expr {$bias_x + $x}] $bias_y $vbs_y
         lappend vbs_xs [expr {$bias_x + $x}]
     }
-    riser vbs [expr {$ref_x + 6.7}] [expr {$ref_y + $height(psc_ref)}] $vbs_y
+    riser vbs [expr {$ref_x + 6.4}] [expr {$ref_y + $height(psc_ref)}] $vbs_y
     hwire m2 [expr {[tcl::mathfunc::min {*}$vbs_xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$vbs_xs] + 0.2}] $vbs_y 0.28 vbs
 
     # ---------------------------------------------------- generator channel
@@ -908,10 +911,12 @@ proc prescaler_layout {} {
     vwire m3 [expr {$x0 + 9.3}] [expr {$channel_y + 0.46 * 5 - 0.2}] $ref_y 0.34 vctrl
 
     # ---------------------------------------------------- replica inputs
+    # The replica's injection switch takes vbs, as the ring cells' do
+    # through their bias chains; its inputs are tied high and low.
+    vwire m3 [expr {$x0 + 5.3}] $ring_top $ref_y 0.34 vbs
     set strap_y [expr {$ring_top + 0.6}]
     hwire m2 [expr {$vdd_x - 0.2}] [expr {$x0 + 6.3}] $strap_y 0.28 vdd
     hwire m2 [expr {$vss_x - 0.2}] [expr {$x0 + 7.18}] [expr {$strap_y + 0.46}] 0.28 vss
-    riser vdd [expr {$x0 + 5.3}] $ring_top $strap_y
     riser vdd [expr {$x0 + 6.1}] $ring_top $strap_y
     riser vss [expr {$x0 + 6.98}] $ring_top [expr {$strap_y + 0.46}]
     via2 $vdd_x $strap_y vdd
@@ -935,10 +940,9 @@ proc prescaler_layout {} {
         via2 $x $y $net
     }
     # ring sides of the resistor arrays
-    set gen_res_width [expr {1.8 + 0.83 * 31 + 1.775}]
     set y [expr {$res_y + 4.5}]
-    via1 [expr {$gen_res_width - 0.185}] $y vss
-    hwire m2 [expr {$gen_res_width - 0.4}] [expr {$vss_x + 0.2}] $y 0.28 vss
+    via1 [expr {$extent(psc_gen_res) - 0.185}] $y vss
+    hwire m2 [expr {$extent(psc_gen_res) - 0.4}] [expr {$vss_x + 0.2}] $y 0.28 vss
     via2 $vss_x $y vss
     set y [expr {$bias_y + 7.2}]
     via1 [expr {$bias_x + 0.185}] $y vss
@@ -956,10 +960,11 @@ proc prescaler_layout {} {
     set right [expr {$column(4) + $cell}]
     # C1 on vctrl
     set vctrl_y [expr {$ring_y + [lindex $track(psc_cell,vctrl) 0]}]
-    hwire m2 [expr {$right - 0.2}] [expr {$x0 + 58.4}] $vctrl_y 0.28 vctrl
-    via2 [expr {$x0 + 58.2}] $vctrl_y vctrl
-    via3 [expr {$x0 + 58.2}] $vctrl_y vctrl
-    hwire m4 [expr {$x0 + 58.0}] [expr {$x0 + 60.5}] $vctrl_y 0.5 vctrl
+    # The via stack stays 1.2 from the bottom plate (capm.2b) and so lands
+    # on the bus inside x7.
+    via2 [expr {$right - 0.5}] $vctrl_y vctrl
+    via3 [expr {$right - 0.5}] $vctrl_y vctrl
+    hwire m4 [expr {$right - 0.75}] [expr {$x0 + 60.5}] $vctrl_y 0.5 vctrl
     set vss_ring_y [expr {$ring_y + [lindex $track(psc_cell,vss) 0]}]
     hwire m2 [expr {$right - 0.2}] [expr {$x0 + 60.2}] $vss_ring_y 0.28 vss
     riser vss [expr {$x0 + 60.0}] [expr {$c1_y - 0.1}] $vss_ring_y
