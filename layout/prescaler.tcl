@@ -21,7 +21,8 @@ proc rect {layer x1 y1 x2 y2 {net ""}} {
 
 # Centres are snapped first so that both edges round alike.  Cut sizes
 # are Magic's, which include the 0.055 (via1), 0.04 (via2) and
-# 0.06 (via3) enclosure; the metals add the directional overlap.
+# 0.06 (via3) enclosure; the metals add the directional overlap.  The
+# via3 pads meet the 0.24 um2 area of m3 and m4 on their own.
 proc via1 {x y net} {
     set x [um $x]
     set y [um $y]
@@ -41,7 +42,7 @@ proc via2 {x y net} {
 proc via3 {x y net} {
     set x [um $x]
     set y [um $y]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}] $net
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $net
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $net
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] $net
 }
@@ -589,13 +590,15 @@ proc reference {} {
 # ---------------------------------------------------------------- injection switches
 
 # Spans the four ring columns; the g lines run through at the inj pins.
+# The well stops 1.0 short of the left edge, where the reference's p ring
+# abuts.
 proc switches {} {
     build_block psc_sw 46 {
         {p vss {{
             {{vss} {g1 g3} {g2 g4} {en_b}}
             {{inj_en} {en_b}}
             {
-                {n  0.5  0.15 1 1.0   {en_b vss}  {inj_en}}
+                {n  0.5  0.15 1 2.2   {en_b vss}  {inj_en}}
                 {n  1    0.15 1 10.5  {g1 g2}     {en_b}}
                 {n  1    0.15 1 33.5  {g3 g4}     {en_b}}
             }
@@ -604,12 +607,12 @@ proc switches {} {
             {{vdd} {en_b}}
             {{inj_en}}
             {
-                {p  1    0.15 1 1.0   {en_b vdd}  {inj_en}}
+                {p  1    0.15 1 2.2   {en_b vdd}  {inj_en}}
             }
-        }}}
+        }} 0.6 1.0}
     } {
-        {inj_en 2.1  top}
-        {en_b   3.0}
+        {inj_en 1.6  top}
+        {en_b   3.3}
         {g1     5.3  {top bottom}}
         {g2     16.8 {top bottom}}
         {g3     28.3 {top bottom}}
@@ -950,11 +953,11 @@ proc prescaler_layout {} {
     via2 $vss_x $y vss
     # follower drain and switch wells
     set top_strap [expr {$switch_y + $height(psc_sw) - 0.2}]
-    hwire m2 [expr {$vdd_x - 0.2}] [expr {$column(1) + 1.4}] $top_strap 0.28 vdd
+    hwire m2 [expr {$vdd_x - 0.2}] [expr {$column(1) + 0.7}] $top_strap 0.28 vdd
     via2 $vdd_x $top_strap vdd
     riser vdd [expr {$ref_x + 9.36}] [expr {$ref_y + $height(psc_ref)}] $top_strap
-    riser vdd [expr {$column(1) + 1.2}] [expr {$switch_y + [lindex $track(psc_sw,vdd) 0]}] $top_strap
-    via2 [expr {$column(1) + 1.2}] [expr {$switch_y + [lindex $track(psc_sw,vdd) 0]}] vdd
+    riser vdd [expr {$column(1) + 0.5}] [expr {$switch_y + [lindex $track(psc_sw,vdd) 0]}] $top_strap
+    via2 [expr {$column(1) + 0.5}] [expr {$switch_y + [lindex $track(psc_sw,vdd) 0]}] vdd
 
     # ---------------------------------------------------- decoupling capacitors
     set right [expr {$column(4) + $cell}]
@@ -985,7 +988,7 @@ proc prescaler_layout {} {
     foreach {name layer x y} [list \
             inj_p m4 [expr {$column(2) + 5.3}] $inj_p_y \
             inj_n m4 [expr {$column(3) + 5.3}] $inj_n_y \
-            inj_en m3 [expr {$column(1) + 2.1}] [expr {$switch_y + $height(psc_sw) - 0.25}] \
+            inj_en m3 [expr {$column(1) + 1.6}] [expr {$switch_y + $height(psc_sw) - 0.25}] \
             trim\[2\] m3 20.86 0.25 \
             trim\[1\] m3 19.53 0.25 \
             trim\[0\] m3 18.3 0.25 \
