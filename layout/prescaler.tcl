@@ -361,10 +361,11 @@ proc build_block {name width regions lines buses} {
 # ---------------------------------------------------------------- ring cell
 
 # The four ring cells and the replica are this one cell, placed alike.
+# The tail track runs between the two output tracks to part them.
 proc ring_cell {} {
     build_block psc_cell 11.5 {
         {p vss {{
-            {{vss} {outn} {outp} {ltail tail}}
+            {{vss} {outn} {ltail tail} {outp}}
             {{outn inp} {outp inn} {vbn}}
             {
                 {n  2.25 0.5  1 0.9   {vss ltail}                 {vbn}}
@@ -796,14 +797,14 @@ proc prescaler_layout {} {
     set ring_top [expr {$ring_y + $height(psc_cell)}]
     set conv_y [expr {$ring_y - $height(psc_conv)}]
     set amp_y [expr {$ring_y - $height(psc_amp)}]
-    set switch_y [expr {$ring_top + 3.1}]
+    set switch_y [expr {$ring_top + 5.0}]
     set cap_y [expr {$switch_y + $height(psc_sw) + 1.2}]
     set route_y [expr {$cap_y + 3.7 + 1.5}]
     set vbs_y [expr {$route_y + 0.46 * 4}]
     set bias_x [expr {$x0 + $cell + 8.0}]
     set bias_y [expr {$vbs_y + 0.76}]
     set ref_x [expr {$x0 - 1.1}]
-    set ref_y [expr {$ring_top + 4.35}]
+    set ref_y [expr {$switch_y + 1.25}]
     set vss_x 33.5
     set vdd_x 34.5
     set pb_x 36.5
@@ -829,14 +830,15 @@ proc prescaler_layout {} {
 
     # ---------------------------------------------------- ring links
     # Straight links share three tracks; o4 closes the ring from x7 back
-    # to x4 with its polarity crossed.
+    # to x4 with its polarity crossed.  The tracks keep a free pitch
+    # between them to halve the coupling of a stage's two outputs.
     set link_y [expr {$ring_top + 0.6}]
     foreach {net tr from_k from_x to_k to_x} {
         o1p 0 1 8.55 2 6.1    o2p 0 2 8.55 3 6.1    o3p 0 3 8.55 4 6.1
         o1n 1 1 2.75 2 6.98   o3n 1 3 2.75 4 6.98   o2n 2 2 2.75 3 6.98
         o4p 3 4 8.55 1 6.98   o4n 4 4 2.75 1 6.1
     } {
-        set ty [expr {$link_y + 0.46 * $tr}]
+        set ty [expr {$link_y + 0.92 * $tr}]
         set xa [expr {$column($from_k) + $from_x}]
         set xb [expr {$column($to_k) + $to_x}]
         hwire m2 [expr {min($xa, $xb) - 0.2}] [expr {max($xa, $xb) + 0.2}] $ty 0.28 $net
