@@ -43,14 +43,16 @@ clean:
 
 # ---------------------------------------------------------------- layout
 
-# the prescaler drawn by its Magic script, and a picture of it for the datasheet
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the prescaler drawn by its Magic script, and a picture of it; the picture needs KLayout's Python module
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prescaler.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/prescaler.gds
+	$(KLAYOUT_PYTHON) doc/prescaler_layout.py build/layout/prescaler.gds doc/prescaler_layout.png
 
 # ---------------------------------------------------------------- benches
 
