@@ -395,3 +395,56 @@ corner named.
    The edges were the last locked point of a 19.8 MHz grid, which cost about 25 minutes of one
    core a point. The guided bisection reads them 16 MHz further out at most, in 5.9 to 7.8
    minutes, and the grid's bracketing points give the same 24 verdicts as before.
+
+11 Prescaler layout
+===================
+
+11.1 Device cells placed at half their offset
+   Magic writes a cell whose coordinates all lie on the 0.01 um grid without a magscale line,
+   in units of 0.01 um, and the script read every cell in units of 0.005 um. Devices landed up
+   to 0.6 um from their stubs and the ring cell failed Magic's m1 and diffusion spacing. The
+   scale is now read from each file.
+
+11.2 The capacitor cells took over the edit cell
+   A kit device procedure draws into a cell of its own. The capacitors were generated after
+   the top cell was loaded, so the top wiring went into the last capacitor cell and the top
+   cell was never saved. Every device is now generated before its parent cell is loaded.
+
+11.3 Via1 0.255 um tall
+   Both edges of a via were rounded to the 5 nm grid from an off-grid centre. Where the centre
+   fell on a half step the via lost 5 nm (24 in the bias resistors, via.1a). Centres are now
+   snapped before the edges are taken.
+
+11.4 N diffusion more than 15 um from a tap
+   The middle unit of the generator's 1:8 mirror lay 15.4 um from the block's ring (LU.2). A
+   tap bar now runs across the block under the mirror array.
+
+11.5 Tail well merged with the supply well
+   The amplifier's input-pair well, tied to the tail, reached the block edge and abutted the
+   converter's vdd well beside it, so LVS found the tail on vdd. Both amplifier wells now stop
+   1.4 um inside the block edge, beyond the 1.27 um well spacing.
+
+11.6 Replica injection gate on vdd, follower gates open
+   The same LVS run found the replica's injection switch on vdd, where the schematic gives it
+   vbs, and the follower's vctrl line drawn at its old place, so its gates were open. The
+   replica's inj pin now runs up into the follower block's vbs line, and the follower's vctrl
+   line lies over the replica's.
+
+11.7 R5 to R7 one segment long
+   The interleaved generator array held 14 segments of R5 to R7 (347.9 um against 323.07 um).
+   The trailing segment was dropped, which leaves 13 of 24.85 um.
+
+11.8 Tap ring against a well, small m3 pads
+   The first sign-off run failed DRC twice. The reference block's p ring abutted the switch
+   block's n well (Magic diff/tap.3 and diff/tap.10, KLayout difftap.3), so that well now stops
+   1.0 um short of the block edge. The via stacks to the decoupling capacitors had m3 pads of
+   0.14 um2 (met3.6), so the via3 pads are now 0.5 um square.
+
+11.9 Extracted ring 25 % slower
+   With injection off (typical, 27 C) the extracted prescaler's ring runs at 447 and 510 MHz at
+   trim codes 3 and 4, against 598 and 674 MHz on the schematic, which no longer carries wire
+   loads. Each ring node carries 16 to 19 fF of wiring, against the 2 fF estimated, and a
+   fifth of it is coupling between a stage's two outputs. Spacing the link tracks a free pitch
+   apart and running the tail track between the output tracks cut that coupling from 4.3 to
+   3.2 fF and sped the ring by 3 %. Whether the trim still centres the ring is for the bench of
+   the extracted prescaler alone to show.
