@@ -14,6 +14,7 @@ proc um {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
 
+# Every shape carries its net for the reader; Magic finds the nets itself.
 proc rect {layer x1 y1 x2 y2 {net ""}} {
     box [um $x1]um [um $y1]um [um $x2]um [um $y2]um
     paint $layer
@@ -160,12 +161,14 @@ proc place {cell x y {name ""}} {
 # ---------------------------------------------------------------- blocks
 
 # A block is a stack of guard-ringed regions, each filling the width less
-# an optional margin.  Each row
-# of devices has its gate pads on top, a channel of m2 tracks below for
-# sources and drains and one above for gates, and m1 stubs that reach the
-# tracks.  Channels are named by region, row and side (0.0s, 0.0g).  An m3
-# line joins the tracks of its net in the channels it lists, or in all.  A
-# bus net runs the full width wherever it has a track of its own.
+# an optional margin.  Each row of devices has its gate pads on top, a
+# channel of m2 tracks below for sources and drains and one above for
+# gates, and m1 stubs that reach the tracks.  Channels are named by region,
+# row and side (0.0s, 0.0g).  An m3 line joins the tracks of its net in the
+# channels it lists, or in all.  A bus net runs the full width wherever it
+# has a track of its own.  A device is given as type, W and L of a finger,
+# fingers, left edge of its diffusion, then the nets of its source and
+# drain strips and of its gates from the left.
 set pitch 0.46
 
 proc track_add {net y x channel} {
@@ -238,7 +241,6 @@ proc build_block {name width regions lines buses} {
                 foreach net $strips {
                     set sx [expr {$x + 0.145 + $k * $finger}]
                     incr k
-                    if {$net eq "-"} continue
                     set ty [dict get $sd_y $net]
                     lappend stubs [list ${channel}s $sx [expr {$ty - 0.16}] [expr {$top - $w + 0.03}] $net]
                     lappend vias [list 1 $sx $ty $net]
@@ -710,8 +712,8 @@ proc build_resistors {name order lengths ends} {
 }
 
 # The generator's resistors.  R5 to R7 take the even places and R2/R3 and
-# R4 the odd ones between them, so the three that set the gate voltage
-# share one centre line.
+# R4 share the odd ones, so the three that set the gate voltage are
+# interleaved over the same 26 strips.
 proc generator_resistors {} {
     set core {}
     foreach odd {a b a a b a b a a b a b a} {
@@ -936,12 +938,12 @@ proc prescaler_layout {} {
     }
     hwire m2 31.8 [expr {$vdd_x + 0.2}] [lindex $track(psc_gen,vdd) 0] 0.28 vdd
     via2 $vdd_x [lindex $track(psc_gen,vdd) 0] vdd
-    foreach {net x y} [list \
-            vss $vss_x [expr {$ring_y + [lindex $track(psc_cell,vss) 0]}] \
-            vdd $vdd_x [expr {$ring_y + [lindex $track(psc_cell,vdd) 0]}] \
-            vss $vss_x [expr {$switch_y + [lindex $track(psc_sw,vss) 0]}] \
-            vss $vss_x [expr {$ref_y + [lindex $track(psc_ref,vss) 0]}]] {
-        hwire m2 [expr {$x - 0.2}] [expr {$net eq "vss" && $y > 44 ? $column(1) + 0.2 : $x0 + 0.2}] $y 0.28 $net
+    foreach {net x y end} [list \
+            vss $vss_x [expr {$ring_y + [lindex $track(psc_cell,vss) 0]}] $x0 \
+            vdd $vdd_x [expr {$ring_y + [lindex $track(psc_cell,vdd) 0]}] $x0 \
+            vss $vss_x [expr {$switch_y + [lindex $track(psc_sw,vss) 0]}] $column(1) \
+            vss $vss_x [expr {$ref_y + [lindex $track(psc_ref,vss) 0]}] $ref_x] {
+        hwire m2 [expr {$x - 0.2}] [expr {$end + 0.2}] $y 0.28 $net
         via2 $x $y $net
     }
     # ring sides of the resistor arrays
