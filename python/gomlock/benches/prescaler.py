@@ -48,13 +48,15 @@ def bits(code):
     return [(code >> index) & 1 for index in (2, 1, 0)]
 
 
-def circuit(ctx, trim_temp):
-    """Bias cell, prescaler and mmd, with the injection from a 200 ohm source per side."""
+def circuit(ctx, trim_temp, cells=()):
+    """Bias cell, prescaler and mmd, with the injection from a 200 ohm source per side. cells are
+    netlists to include beside the bench's own, for the blocks that it does not hand over."""
     lines = [f"* prescaler bench, corner {ctx['corner']}",
              f".include {ctx['header']}"]
     if trim_temp:
         lines.append(f".temp {TRIM_TEMP}")
-    lines += [f".include {ctx['netlist']}",
+    lines += [f".include {ctx['netlist']}"] + [f".include {path}" for path in cells]
+    lines += [
               ".option method=trap",
               ".param b2=0 b1=0 b0=0 en=0 amp=0 finj=2.4g",
               "",
@@ -141,11 +143,11 @@ def free_figures(ctx, name):
 
 # ---------------------------------------------------------------- trim at 27 C
 
-def trim(ctx):
+def trim(ctx, cells=()):
     control = []
     for code in range(CODES):
         control += free_point(code, f"trim{code}")
-    ngspice.run(ngspice.deck(circuit(ctx, True), control), ctx["folder"], "prescaler_trim")
+    ngspice.run(ngspice.deck(circuit(ctx, True, cells), control), ctx["folder"], "prescaler_trim")
 
     frequencies, powers = [], []
     for code in range(CODES):
