@@ -372,7 +372,7 @@ proc ring_cell {} {
             {
                 {n  2.25 0.5  1 0.9   {vss ltail}                 {vbn}}
                 {n  2    0.5  2 2.58  {outp ltail outn}           {outn outp}}
-                {n  4    0.6  4 5.05  {outn tail outp tail outn}  {inp inn inn inp}}
+                {n  2.5  0.4  4 5.3   {outp tail outn tail outp}  {inn inp inp inn}}
                 {n  4    0.5  1 9.5   {tail vss}                  {vbn}}
             }
         }}}

@@ -13,13 +13,13 @@ C {ipin.sym} -300 -200 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -300 -160 0 0 {name=p7 lab=inj}
 C {iopin.sym} -300 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 -80 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 L=0.6 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 L=0.4 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l1 lab=outn}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 220 230 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=vss}
-T {W 8 L 0.6: its gate load sets 600 MHz with the loads} 180 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2 L=0.6 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 5 L 0.4: 2 um2 of gate, so that 600 MHz holds under the 15 to 19 fF of wiring on a ring node} 180 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2 L=0.4 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} 580 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 620 230 0 1 {name=l7 lab=tail}
