@@ -442,9 +442,44 @@ corner named.
 
 11.9 Extracted ring 25 % slower
    With injection off (typical, 27 C) the extracted prescaler's ring runs at 447 and 510 MHz at
-   trim codes 3 and 4, against 598 and 674 MHz on the schematic, which no longer carries wire
-   loads. Each ring node carries 16 to 19 fF of wiring, against the 2 fF estimated, and a
+   trim codes 3 and 7, against 598 and 674 MHz on the schematic, which no longer carries wire
+   loads (note 11.10 gives code 4). Each ring node carries 16 to 19 fF of wiring, against the 2 fF estimated, and a
    fifth of it is coupling between a stage's two outputs. Spacing the link tracks a free pitch
    apart and running the tail track between the output tracks cut that coupling from 4.3 to
    3.2 fF and sped the ring by 3 %. Whether the trim still centres the ring is for the bench of
    the extracted prescaler alone to show.
+
+11.10 Second trim setting read as code 4
+   The deck behind note 11.9 set the trim bits with one alterparam line of three parameters.
+   ngspice takes only the first, so its second run was code 7 and not code 4. The bench, and the
+   decks behind note 11.11, set each bit on a line of its own. At code 4 the extracted ring ran at 463 MHz (typical, 27 C), so no
+   code could bring it to 600 MHz and the gap was 34 %, not the 18 % that 11.9 suggested.
+
+11.11 Ring re-centred with a lighter input pair
+   The ring's frequency is the load conductance over the node capacitance. The generator and
+   trim set the conductance, so the cure was taken from the capacitance. The schematic to
+   extracted ratio at code 3 (598 against 447 MHz) puts about 50 fF of device capacitance on a
+   ring node beside 17 fF of wiring, and the input pair's gate (W 8 L 0.6, 4.8 um2 a side) was
+   its largest part. The pair was swept in the extracted netlist of that drawing at code 3 (typical, 27 C).
+
+   ============  =========  ===========
+   Input pair    Gate um2   Ring (MHz)
+   ============  =========  ===========
+   W 8 L 0.6     4.8        447
+   W 6 L 0.45    2.7        547
+   W 5 L 0.4     2.0        591
+   W 4 L 0.4     1.6        604
+   W 4 L 0.3     1.2        665
+   ============  =========  ===========
+
+   W 5 L 0.4 was taken because it keeps W/L near 13, so the pair's gain and the replica loop
+   are as before. The loads and the injection switch are unchanged, which keeps the lock range
+   in proportion to the centre. The fingers are now ordered inn inp inp inn to keep every via2
+   of the inp and inn lines 0.3 um from the gate via1 of its own net. Drawn and extracted, the
+   ring runs at 602 and 622 MHz at codes 3 and 4 (typical, 27 C), and the schematic at 879 and
+   907 MHz. That ratio puts 34 fF of device capacitance on a node, 15 fF less than before,
+   which is the saturated gate capacitance of the 2.8 um2 taken off. Note that the wiring is now
+   a third of a ring node's capacitance, so the schematic alone runs 46 % fast and cannot be
+   trimmed to 600 MHz. Benches that simulate the prescaler from its schematic must take the
+   extracted netlist instead.
+
