@@ -417,7 +417,7 @@ proc converter {} {
             {
                 {n  2    0.15 1 4.0   {out tail}    {inn}}
                 {n  2    0.15 1 5.6   {tail mirror} {inp}}
-                {n  1    0.5  1 7.0   {tail vss}    {vbn}}
+                {n  2    0.5  1 7.0   {tail vss}    {vbn}}
             }
         }}}
     } {

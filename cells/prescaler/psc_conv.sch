@@ -22,12 +22,12 @@ C {lab_pin.sym} 580 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 620 230 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 620 200 0 1 {name=l8 lab=vss}
 T {as M1} 580 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 980 200 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 1020 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l12 lab=vss}
-T {W 1: a quarter of a ring tail} 980 245 0 0 0.2 0.2 {}
+T {W 2: half a ring tail, so that c1 still crosses the inverter threshold with its wiring at ff 125 C} 980 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1380 200 0 0 {name=l14 lab=mirror}
