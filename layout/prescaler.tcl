@@ -802,7 +802,7 @@ proc prescaler_layout {} {
     set switch_y [expr {$ring_top + 5.0}]
     set cap_y [expr {$switch_y + $height(psc_sw) + 1.2}]
     set route_y [expr {$cap_y + 3.7 + 1.5}]
-    set vbs_y [expr {$route_y + 0.46 * 4}]
+    set vbs_y [expr {$route_y + 0.46 * 5}]
     set bias_x [expr {$x0 + $cell + 8.0}]
     set bias_y [expr {$vbs_y + 0.76}]
     set ref_x [expr {$x0 - 1.1}]
@@ -864,8 +864,11 @@ proc prescaler_layout {} {
     hwire m4 [expr {$column(2) + 5.05}] [expr {$column(4) + 5.55}] $inj_n_y 0.5 inj_n
 
     # bias chains: g ends to the capacitor plates, vbs ends to the follower
-    foreach k {1 2 3 4} net {g1 g2 g3 g4} {
-        set ty [expr {$route_y + 0.46 * ($k - 1)}]
+    # g1 and g3 swing in phase, as do g2 and g4, so each pair shares
+    # neighbouring tracks and a free track parts the two phases.  Side by
+    # side, antiphase lines doubled their coupling and cut the gate swing.
+    foreach k {1 2 3 4} net {g1 g2 g3 g4} row {0 3 1 4} {
+        set ty [expr {$route_y + 0.46 * $row}]
         set xc [expr {$column($k) + 3.8}]
         set xp [expr {$bias_x + $pin(psc_bias_res,$net)}]
         riser $net $xc [expr {$cap_y + 3.6}] $ty
