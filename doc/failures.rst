@@ -483,3 +483,15 @@ corner named.
    trimmed to 600 MHz. Benches that simulate the prescaler from its schematic must take the
    extracted netlist instead.
 
+
+11.12 Converter output short of the inverter threshold at ff 125 C
+   The bench of the extracted prescaler alone missed all nine injections at fast, 125 C, with
+   trim code 2, and none at the other corners and temperature ends. The ring did lock (it ran
+   at exactly a quarter of a 2.45 GHz injection), but clk600 never fell below 0.61 V. At that
+   corner the ring swings only 0.27 V a side, and the converter's output c1, which sits near
+   1.3 V, swung from 0.90 to 1.70 V under its 4.5 fF of wiring and only just reached the first
+   inverter's threshold. The converter's tail was widened from W 1 to W 2, half a ring tail.
+   c1 then swings from 0.60 to 1.82 V and clk600 from rail to rail (extracted, fast, 125 C,
+   code 2, 2.45 GHz). A mirror of W 1 alone gave 0.83 to 1.64 V. The converter's inputs now
+   carry more Miller load, so the ring is 1.4 % slower (593 and 614 MHz at codes 3 and 4,
+   typical, 27 C, extracted, and 863 and 891 MHz on the schematic).
