@@ -495,3 +495,33 @@ corner named.
    code 2, 2.45 GHz). A mirror of W 1 alone gave 0.83 to 1.64 V. The converter's inputs now
    carry more Miller load, so the ring is 1.4 % slower (593 and 614 MHz at codes 3 and 4,
    typical, 27 C, extracted, and 863 and 891 MHz on the schematic).
+
+11.13 Lock range off centre at ff 125 C (open)
+   With 11.12 in, the bench of the prescaler alone still misses 2.300 to 2.375 GHz at fast,
+   125 C (trim code 2) and locks at every other point and corner. The prescaler bench on the
+   extracted netlist finds the cause. At that corner the range is 229 MHz wide, enough for the
+   row, but its centre sits 3.9 % above four times the 27 C rate, because the free-running
+   ring drifts 3.4 % by 125 C.
+
+   ========  ======  ==========  ==========  ===========  ==========
+   Corner    Temp    Low (GHz)   High (GHz)  Drift (%)    Centre (%)
+   ========  ======  ==========  ==========  ===========  ==========
+   typical   -40 C   2.003       2.848       1.39         2.23
+   typical   125 C   2.245       2.550       0.83         1.05
+   slow      -40 C   1.883       2.848       -0.25        0.09
+   slow      125 C   2.244       2.554       (see below)
+   fast      -40 C   2.069       2.761       -0.19        0.66
+   fast      125 C   2.378       2.607       3.45         3.87
+   ========  ======  ==========  ==========  ===========  ==========
+
+   At slow, 125 C the low-edge search used its ten full tests and stopped with lock at 2.244
+   and none at 2.234 GHz, so that run reported no figures. Its edges are read from its full
+   tests. Three changes were simulated at fast, 125 C, code 2, before the centre was known to
+   be the cause, and none was taken. A W 4 injection switch nearly stopped the ring (0.06 V
+   across a stage), because the switch is on at dc there and takes the stage's gain. A W 3
+   latch on a W 3.5 tail slowed the ring to 474 MHz. A W 6.5 L 0.3 input pair, with 30 % more
+   gain, left the swing as it was. The bias chains' g lines ran side by side in antiphase
+   (3.1 fF from g1 to g2), which reduced the swing on the switch gates. The in-phase lines now
+   share neighbouring tracks with a free track between the phases, which leaves 1.5 fF. The
+   generator's temperature slope at the fast corner is what remains to be re-centred, by
+   about 2.5 % at 125 C, without moving typical and slow.
