@@ -509,7 +509,7 @@ corner named.
    typical   -40 C   2.003       2.848       1.39         2.23
    typical   125 C   2.245       2.550       0.83         1.05
    slow      -40 C   1.883       2.848       -0.25        0.09
-   slow      125 C   2.244       2.554       (see below)
+   slow      125 C   2.244       2.553       (see below)
    fast      -40 C   2.069       2.761       -0.19        0.66
    fast      125 C   2.378       2.607       3.45         3.87
    ========  ======  ==========  ==========  ===========  ==========
