@@ -434,3 +434,133 @@ corner named.
    The edges were the last locked point of a 19.8 MHz grid, which cost about 25 minutes of one
    core a point. The guided bisection reads them 16 MHz further out at most, in 5.9 to 7.8
    minutes, and the grid's bracketing points give the same 24 verdicts as before.
+
+11 Prescaler layout
+===================
+
+11.1 Device cells placed at half their offset
+   Magic writes a cell whose coordinates all lie on the 0.01 um grid without a magscale line,
+   in units of 0.01 um, and the script read every cell in units of 0.005 um. Devices landed up
+   to 0.6 um from their stubs and the ring cell failed Magic's m1 and diffusion spacing. The
+   scale is now read from each file.
+
+11.2 The capacitor cells took over the edit cell
+   A kit device procedure draws into a cell of its own. The capacitors were generated after
+   the top cell was loaded, so the top wiring went into the last capacitor cell and the top
+   cell was never saved. Every device is now generated before its parent cell is loaded.
+
+11.3 Via1 0.255 um tall
+   Both edges of a via were rounded to the 5 nm grid from an off-grid centre. Where the centre
+   fell on a half step the via lost 5 nm (24 in the bias resistors, via.1a). Centres are now
+   snapped before the edges are taken.
+
+11.4 N diffusion more than 15 um from a tap
+   The middle unit of the generator's 1:8 mirror lay 15.4 um from the block's ring (LU.2). A
+   tap bar now runs across the block under the mirror array.
+
+11.5 Tail well merged with the supply well
+   The amplifier's input-pair well, tied to the tail, reached the block edge and abutted the
+   converter's vdd well beside it, so LVS found the tail on vdd. Both amplifier wells now stop
+   1.4 um inside the block edge, beyond the 1.27 um well spacing.
+
+11.6 Replica injection gate on vdd, follower gates open
+   The same LVS run found the replica's injection switch on vdd, where the schematic gives it
+   vbs, and the follower's vctrl line drawn at its old place, so its gates were open. The
+   replica's inj pin now runs up into the follower block's vbs line, and the follower's vctrl
+   line lies over the replica's.
+
+11.7 R5 to R7 one segment long
+   The interleaved generator array held 14 segments of R5 to R7 (347.9 um against 323.07 um).
+   The trailing segment was dropped, which leaves 13 of 24.85 um.
+
+11.8 Tap ring against a well, small m3 pads
+   The first sign-off run failed DRC twice. The reference block's p ring abutted the switch
+   block's n well (Magic diff/tap.3 and diff/tap.10, KLayout difftap.3), so that well now stops
+   1.0 um short of the block edge. The via stacks to the decoupling capacitors had m3 pads of
+   0.14 um2 (met3.6), so the via3 pads are now 0.5 um square.
+
+11.9 Extracted ring 25 % slower
+   With injection off (typical, 27 C) the extracted prescaler's ring runs at 447 and 510 MHz at
+   trim codes 3 and 7, against 598 and 674 MHz on the schematic, which no longer carries wire
+   loads (note 11.10 gives code 4). Each ring node carries 16 to 19 fF of wiring, against the 2 fF estimated, and a
+   fifth of it is coupling between a stage's two outputs. Spacing the link tracks a free pitch
+   apart and running the tail track between the output tracks cut that coupling from 4.3 to
+   3.2 fF and sped the ring by 3 %. Whether the trim still centres the ring is for the bench of
+   the extracted prescaler alone to show.
+
+11.10 Second trim setting read as code 4
+   The deck behind note 11.9 set the trim bits with one alterparam line of three parameters.
+   ngspice takes only the first, so its second run was code 7 and not code 4. The bench, and the
+   decks behind note 11.11, set each bit on a line of its own. At code 4 the extracted ring ran at 463 MHz (typical, 27 C), so no
+   code could bring it to 600 MHz and the gap was 34 %, not the 18 % that 11.9 suggested.
+
+11.11 Ring re-centred with a lighter input pair
+   The ring's frequency is the load conductance over the node capacitance. The generator and
+   trim set the conductance, so the cure was taken from the capacitance. The schematic to
+   extracted ratio at code 3 (598 against 447 MHz) puts about 50 fF of device capacitance on a
+   ring node beside 17 fF of wiring, and the input pair's gate (W 8 L 0.6, 4.8 um2 a side) was
+   its largest part. The pair was swept in the extracted netlist of that drawing at code 3 (typical, 27 C).
+
+   ============  =========  ===========
+   Input pair    Gate um2   Ring (MHz)
+   ============  =========  ===========
+   W 8 L 0.6     4.8        447
+   W 6 L 0.45    2.7        547
+   W 5 L 0.4     2.0        591
+   W 4 L 0.4     1.6        604
+   W 4 L 0.3     1.2        665
+   ============  =========  ===========
+
+   W 5 L 0.4 was taken because it keeps W/L near 13, so the pair's gain and the replica loop
+   are as before. The loads and the injection switch are unchanged, which keeps the lock range
+   in proportion to the centre. The fingers are now ordered inn inp inp inn to keep every via2
+   of the inp and inn lines 0.3 um from the gate via1 of its own net. Drawn and extracted, the
+   ring runs at 602 and 622 MHz at codes 3 and 4 (typical, 27 C), and the schematic at 879 and
+   907 MHz. That ratio puts 34 fF of device capacitance on a node, 15 fF less than before,
+   which is the saturated gate capacitance of the 2.8 um2 taken off. Note that the wiring is now
+   a third of a ring node's capacitance, so the schematic alone runs 46 % fast and cannot be
+   trimmed to 600 MHz. Benches that simulate the prescaler from its schematic must take the
+   extracted netlist instead.
+
+
+11.12 Converter output short of the inverter threshold at ff 125 C
+   The bench of the extracted prescaler alone missed all nine injections at fast, 125 C, with
+   trim code 2, and none at the other corners and temperature ends. The ring did lock (it ran
+   at exactly a quarter of a 2.45 GHz injection), but clk600 never fell below 0.61 V. At that
+   corner the ring swings only 0.27 V a side, and the converter's output c1, which sits near
+   1.3 V, swung from 0.90 to 1.70 V under its 4.5 fF of wiring and only just reached the first
+   inverter's threshold. The converter's tail was widened from W 1 to W 2, half a ring tail.
+   c1 then swings from 0.60 to 1.82 V and clk600 from rail to rail (extracted, fast, 125 C,
+   code 2, 2.45 GHz). A mirror of W 1 alone gave 0.83 to 1.64 V. The converter's inputs now
+   carry more Miller load, so the ring is 1.4 % slower (593 and 614 MHz at codes 3 and 4,
+   typical, 27 C, extracted, and 863 and 891 MHz on the schematic).
+
+11.13 Lock range off centre at ff 125 C (open)
+   With 11.12 in, the bench of the prescaler alone still misses 2.300 to 2.375 GHz at fast,
+   125 C (trim code 2) and locks at every other point and corner. The prescaler bench on the
+   extracted netlist finds the cause. At that corner the range is 229 MHz wide, enough for the
+   row, but its centre sits 3.9 % above four times the 27 C rate, because the free-running
+   ring drifts 3.4 % by 125 C.
+
+   ========  ======  ==========  ==========  ===========  ==========
+   Corner    Temp    Low (GHz)   High (GHz)  Drift (%)    Centre (%)
+   ========  ======  ==========  ==========  ===========  ==========
+   typical   -40 C   2.003       2.848       1.39         2.23
+   typical   125 C   2.245       2.550       0.83         1.05
+   slow      -40 C   1.883       2.848       -0.25        0.09
+   slow      125 C   2.244       2.553       (see below)
+   fast      -40 C   2.069       2.761       -0.19        0.66
+   fast      125 C   2.378       2.607       3.45         3.87
+   ========  ======  ==========  ==========  ===========  ==========
+
+   At slow, 125 C the low-edge search used its ten full tests and stopped with lock at 2.244
+   and none at 2.234 GHz, so that run reported no figures. Its edges are read from its full
+   tests. Three changes were simulated at fast, 125 C, code 2, before the centre was known to
+   be the cause, and none was taken. A W 4 injection switch nearly stopped the ring (0.06 V
+   across a stage), because the switch is on at dc there and takes the stage's gain. A W 3
+   latch on a W 3.5 tail slowed the ring to 474 MHz. A W 6.5 L 0.3 input pair, with 30 % more
+   gain, left the swing as it was. The bias chains' g lines ran side by side in antiphase
+   (3.1 fF from g1 to g2), which reduced the swing on the switch gates. The in-phase lines now
+   share neighbouring tracks with a free track between the phases, which leaves 1.5 fF. The
+   generator's temperature slope at the fast corner is what remains to be re-centred, by
+   about 2.5 % at 125 C, without moving typical and slow.
