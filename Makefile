@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists layout loop loop-full model logic vco prescaler crossings test check clean
+.PHONY: all netlists layout layout-png loop loop-full model logic vco prescaler prescaler-alone crossings test check clean
 
 all: netlists
 
@@ -43,7 +43,7 @@ clean:
 
 # ---------------------------------------------------------------- layout
 
-# the prescaler drawn by its Magic script, and a picture of it; the picture needs KLayout's Python module
+# the prescaler drawn by its Magic script; the benches of both configurations simulate its extraction
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
@@ -52,20 +52,27 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prescaler.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/prescaler.gds
+
+# its picture for the datasheet, which needs KLayout's Python module
+layout-png: layout
 	$(KLAYOUT_PYTHON) doc/prescaler_layout.py build/layout/prescaler.gds doc/prescaler_layout.png
 
 # ---------------------------------------------------------------- benches
 
 SIM = build/signoff/gomlock.sim.$(1)/spec/$(1)
 
-prescaler: netlists
+prescaler: netlists layout
 	signoff sim $(CONFIG) prescaler --corner $(CORNER)
 
-vco: netlists
+# the extracted prescaler alone, trimmed at 27 C and held at both temperature ends
+prescaler-alone: netlists layout
+	signoff sim signoff/prescaler.toml prescaler --corner $(CORNER)
+
+vco: netlists layout
 	signoff sim $(CONFIG) vco --corner $(CORNER) --at temp=27
 	$(PYTHON) -m gomlock.plots tuning $(call SIM,vco)/$(CORNER)_temp_27.0 doc/vco_tuning_$(CORNER).png --label "$(CORNER) corner, 27 C, schematic"
 
-loop: netlists
+loop: netlists layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m gomlock.plots lock $(call SIM,loop)/$(CORNER) doc/lock_settling_$(CORNER).png --run settling \
 	  --label "$(CORNER) corner, behavioural VCO and dividers"
@@ -73,7 +80,7 @@ loop: netlists
 	  --label "$(CORNER) corner, schematic"
 
 # the noise budget writes its plot of phase noise by source at typical, where the jitter rows are judged
-model: netlists
+model: netlists layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	if [ "$(CORNER)" = typical ]; then cp $(call SIM,model)/$(CORNER)/budget/phase_noise.png doc/phase_noise_typical.png; fi
 
@@ -81,13 +88,13 @@ logic:
 	signoff sim $(CONFIG) logic --corner typical
 
 # whole-transistor closed run of 1.5 us at typical, about an hour of one core, kept out of CI
-loop-full: netlists
+loop-full: netlists layout
 	GOMLOCK_LOOP=full signoff sim $(CONFIG) loop --corner typical
 
 # shortest bench of each block at the corner crossings, outside CI; logs in build/crossings
 CROSSINGS := slow_cold fast_hot_low slow_fets_low_rc fast_fets_high_rc
 
-crossings: netlists
+crossings: netlists layout
 	for crossing in $(CROSSINGS); do $(PYTHON) -m gomlock.crossings $$crossing || status=1; done; exit $${status:-0}
 
 # ---------------------------------------------------------------- checks
@@ -95,7 +102,9 @@ crossings: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+# the drawn prescaler alone first (its layout checks and its own bench), then the whole PLL on its
+# extraction; both run whole, and either failing fails the check
+check: netlists layout test
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run signoff/prescaler.toml; first=$$?; signoff run $(CONFIG) && exit $$first

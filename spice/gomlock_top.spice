@@ -31,9 +31,9 @@ xobib   i_n i_p ck_ib vdd vss out_buf
 xobqb   q_n q_p ck_qb vdd vss out_buf
 
 * ---------------------------------------------------------------- wire load estimates
+* clk600 has none: the drawn prescaler's extraction holds its output wiring
 cw_tank_p   tank_p   vss  30f
 cw_tank_n   tank_n   vss  30f
-cw_clk600   clk600   vss  10f
 cw_fb_clk   fb_clk   vss  20f
 cw_up       up       vss   5f
 cw_dn       dn       vss   5f
