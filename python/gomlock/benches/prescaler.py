@@ -40,6 +40,7 @@ EXTENSIONS = 2
 FULL_RUNS  = 10             # full lock tests on each edge before the search gives up
 SHORT_RUNS = 4
 SOFT_WIDTH = 30e6           # short probes stop once their bracket is this narrow
+SECANT_CAP = 2              # a secant jumps at most this many times as far as Adler's relation
 
 
 # ---------------------------------------------------------------- decks
@@ -182,8 +183,11 @@ def edge_estimate(f_inj, f_out, centre):
     values = np.array([f_inj, f_out, centre], dtype=float)
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError(f"edge estimate needs positive frequencies, got {values}")
+    return adler_edge(f_inj, abs(f_inj - RATIO * f_out), centre)
+
+
+def adler_edge(f_inj, beat, centre):
     offset = f_inj - centre
-    beat = abs(f_inj - RATIO * f_out)
     if beat >= abs(offset):
         return None
     return centre + math.copysign(math.sqrt(offset ** 2 - beat ** 2), offset)
@@ -242,9 +246,11 @@ class EdgeSearch:
                 and abs(self.outside - self.inside) <= self.resolution * (1 + 1e-9))
 
     def short_stage(self):
-        shorts = len([test for test in self.tests if not test[2]])
+        if any(test[2] for test in self.tests):
+            return False
         if self.soft_out is None:
             return True
+        shorts = len(self.tests)
         return shorts < SHORT_RUNS and abs(self.soft_out - self.soft_in) > SOFT_WIDTH
 
     def inside_soft(self, frequency):
@@ -272,28 +278,47 @@ class EdgeSearch:
         if self.inside is None and self.outside is None:
             frequency = self.inside_soft(guess)
         elif self.inside is None:
-            # a short probe that called lock where full tests find none no longer bounds the walk
-            if not self.outward(self.outside, self.soft_in + self.side * step):
+            # A short probe's lock that the full tests have reached no longer bounds the walk. It
+            # was wrong near the edge, so the doubling step starts again from its first length.
+            if self.soft_in != self.centre and not self.outward(self.outside, self.soft_in + self.side * step):
                 self.soft_in = self.centre
+                self.misses = 1
             # the nearer of the beat's guess and a doubling step, so that a guess stuck near the
-            # unlocked side still makes progress, but never past the soft bracket's locked end
+            # unlocked side still makes progress
             frequency = self.outside - self.side * step * 2 ** self.misses
             if guess is not None and self.outward(self.outside, guess):
                 frequency = self.nearer(frequency, guess)
+            # A short probe's lock in the way gets a full test of its own. Halving the distance to
+            # it costs a full test each time and never reaches it.
             if not self.outward(frequency, self.soft_in):
-                frequency = (self.soft_in + self.outside) / 2
+                frequency = (self.centre + self.outside) / 2 if self.soft_in == self.centre else self.soft_in
         elif self.outside is None:
-            frequency = self.inside + self.side * self.resolution * 2 ** (self.locks - 1)
             if self.soft_out is not None and not self.outward(self.soft_out, self.inside + self.side * step):
                 self.soft_out = None
-            if self.soft_out is not None and not self.outward(self.soft_out, frequency):
-                frequency = (self.inside + self.soft_out) / 2
+                self.locks = 1
+            # A doubling step, and once two steps have still locked, at least halfway to a short
+            # probe's unlock. That unlock gets a full test of its own once the walk comes within a
+            # resolution of it.
+            frequency = self.inside + self.side * self.resolution * 2 ** (self.locks - 1)
+            if self.soft_out is not None:
+                if self.locks >= 3:
+                    frequency = self.farther(frequency, (self.inside + self.soft_out) / 2)
+                if not self.outward(self.soft_out, frequency + self.side * self.resolution):
+                    frequency = self.soft_out
         else:
             frequency = (self.inside + self.outside) / 2
         if not self.outward(frequency, self.centre):
             raise ngspice.SimulationError(f"the search for the {'high' if self.side > 0 else 'low'} edge "
                                           f"reached the centre {self.centre:g} Hz with no lock")
         return frequency, True
+
+    def plausible(self, line, near):
+        """True when a secant's zero lies between the nearest unlocked point and the centre, and
+        no more than SECANT_CAP times as far from that point as Adler's relation puts the edge."""
+        if not (self.outward(near[0], line) and self.outward(line, self.centre)):
+            return False
+        single = adler_edge(near[0], near[1], self.centre)
+        return single is None or abs(line - near[0]) <= SECANT_CAP * abs(single - near[0])
 
     def record(self, frequency, full, flag, f_out):
         """Take the verdict of one run; f_out is the mean output frequency (NaN if unknown)."""
@@ -305,7 +330,7 @@ class EdgeSearch:
             if len(self.beats) >= 2:
                 near, far = sorted(self.beats, key=lambda pair: self.side * pair[0])[:2]
                 line = secant_estimate(near, far)
-                if line is not None and self.outward(near[0], line):
+                if line is not None and self.plausible(line, near):
                     estimate = line
             if estimate is not None:
                 self.estimate = estimate
