@@ -10,7 +10,8 @@ import pytest
 from gomlock import measure, ngspice
 from gomlock.benches import prescaler
 
-CENTRE = 2.38e9
+CENTRE   = 2.38e9
+SLOW_HOT = 2.3634e9         # four times the slow ring at 27 C, the centre of the slow 125 C run
 
 
 def adler(low, high, skew=1.0):
@@ -25,6 +26,31 @@ def adler(low, high, skew=1.0):
         beat = skew * math.sqrt(offset ** 2 - half ** 2)
         return False, (frequency - math.copysign(beat, offset)) / prescaler.RATIO
     return run
+
+
+def slipping(low, high, skew=1.0, shrink=0.0):
+    """Adler's beat as a lock window reads it near an edge: a window that holds fewer than two
+    slips reads one slip a window, and a short probe that sees no slip reads lock. Short probes
+    see the range shrink narrower on each side (a negative shrink widens it)."""
+
+    def run(frequency, full):
+        window = prescaler.LOCK_WINDOW if full else prescaler.PROBE_WINDOW
+        low_seen, high_seen = (low, high) if full else (low + shrink, high - shrink)
+        middle, half = (low_seen + high_seen) / 2, (high_seen - low_seen) / 2
+        offset = frequency - middle
+        if abs(offset) <= half:
+            return True, frequency / prescaler.RATIO
+        beat = skew * math.sqrt(offset ** 2 - half ** 2)
+        if beat * window < 1 and not full:
+            return True, frequency / prescaler.RATIO
+        if beat * window < 2:
+            beat = 1 / window
+        return False, (frequency - math.copysign(beat, offset)) / prescaler.RATIO
+    return run
+
+
+def full_tests(edge):
+    return [(frequency, flag) for frequency, flag, full in edge.tests if full]
 
 
 def search(side, run, centre=CENTRE, **options):
@@ -167,3 +193,79 @@ def test_short_probes_wrong_near_the_edge_do_not_trap_the_search(lie):
         return truth(frequency, True) if full else shifted(frequency, False)
     edge = search(1, run)
     assert 2.6e9 - prescaler.RESOLUTION < edge.inside <= 2.6e9
+
+
+# ---------------------------------------------------------------- short probes in the way
+
+def test_false_short_lock_at_slow_125c_costs_one_full_test():
+    # Close to the slow 125 C run. A short probe reads lock 0.4 MHz below the low edge, and the
+    # full tests near it see one slip a window. Halving toward that probe used up the ten full tests of that run.
+    low, high = 2.2362e9, 2.554e9
+    edge = search(-1, slipping(low, high, 0.96), centre=SLOW_HOT)
+    traps = [frequency for frequency, flag, full in edge.tests if not full and flag and frequency < low]
+    assert len(traps) == 1
+    assert full_tests(edge).count((traps[0], False)) == 1
+    assert low <= edge.inside < low + prescaler.RESOLUTION
+    assert edge.outside < low
+    assert len(full_tests(edge)) <= 5
+
+    high_edge = search(1, slipping(low, high, 0.96), centre=SLOW_HOT)
+    assert high - prescaler.RESOLUTION < high_edge.inside <= high
+    assert len(full_tests(high_edge)) <= 5
+
+
+def test_false_short_unlock_inside_the_edge_costs_one_full_test():
+    # Short probes read a settling ring up to 8 MHz inside the low edge as unlocked. The walk out
+    # from the first lock must not halve its way toward such a probe.
+    low = 2.2975e9
+    edge = search(-1, slipping(low, 2.5975e9, 0.9, shrink=8e6), centre=SLOW_HOT)
+    assert low <= edge.inside < low + prescaler.RESOLUTION
+    assert len(full_tests(edge)) <= 5
+
+
+@pytest.mark.parametrize("shrink", [-12e6, -8e6, 0.0, 8e6, 12e6])
+@pytest.mark.parametrize("skew", [0.8, 0.95, 1.1])
+@pytest.mark.parametrize("low, high", [(2.2362e9, 2.554e9), (2.15e9, 2.45e9), (2.28e9, 2.60e9)])
+def test_search_closes_well_within_its_budget(low, high, skew, shrink):
+    run = slipping(low, high, skew, shrink)
+    for side, truth in ((-1, low), (1, high)):
+        edge = search(side, run, centre=SLOW_HOT)
+        assert min(edge.inside, edge.outside) <= truth <= max(edge.inside, edge.outside)
+        assert abs(edge.outside - edge.inside) <= prescaler.RESOLUTION
+        assert len(full_tests(edge)) <= 8
+
+
+def test_no_short_probe_after_the_first_full_test():
+    edge = search(-1, slipping(2.2362e9, 2.554e9, 0.96), centre=SLOW_HOT)
+    first = [index for index, test in enumerate(edge.tests) if test[2]][0]
+    assert all(full for _, _, full in edge.tests[first:])
+
+
+# ---------------------------------------------------------------- estimates from few slips
+
+def test_flat_beats_near_the_edge_keep_the_estimate_near():
+    # The last two full misses of the slow 125 C run each held one slip, so their beats are flat
+    # and the secant through them lands 36 MHz inside the edge. Adler's relation is kept instead.
+    edge = prescaler.EdgeSearch(-1, 2.3634014e9)
+    for frequency, beat in ((2.23312e9, 26.35e6), (2.23410e9, 26.00e6)):
+        edge.record(frequency, True, False, (frequency + beat) / prescaler.RATIO)
+    assert prescaler.secant_estimate((2.23410e9, 26.00e6), (2.23312e9, 26.35e6)) > 2.265e9
+    assert edge.estimate == pytest.approx(prescaler.adler_edge(2.23410e9, 26.00e6, 2.3634014e9), rel=1e-12)
+    assert edge.estimate == pytest.approx(2.23674e9, abs=10e3)
+
+
+def test_secant_past_the_centre_is_not_taken():
+    # two short probes of three slips each, whose secant meets zero beyond the centre
+    edge = prescaler.EdgeSearch(-1, 2.38e9)
+    for frequency, beat in ((2.06076e9, 120.0e6), (2.10069e9, 119.9999e6)):
+        edge.record(frequency, False, False, (frequency + beat) / prescaler.RATIO)
+    assert prescaler.secant_estimate((2.10069e9, 119.9999e6), (2.06076e9, 120.0e6)) > 2.38e9
+    assert 2.10069e9 < edge.estimate < 2.38e9
+    assert edge.estimate == pytest.approx(prescaler.adler_edge(2.10069e9, 119.9999e6, 2.38e9), rel=1e-12)
+
+
+def test_adler_edge_matches_the_estimate_from_an_output():
+    f_inj, f_out = CENTRE - 300e6, (CENTRE - 300e6 + 223.6e6) / prescaler.RATIO
+    assert prescaler.adler_edge(f_inj, 223.6e6, CENTRE) == pytest.approx(
+        prescaler.edge_estimate(f_inj, f_out, CENTRE), rel=1e-12)
+    assert prescaler.adler_edge(f_inj, 300e6, CENTRE) is None
