@@ -435,6 +435,23 @@ corner named.
    core a point. The guided bisection reads them 16 MHz further out at most, in 5.9 to 7.8
    minutes, and the grid's bracketing points give the same 24 verdicts as before.
 
+10.4 Full tests spent walking toward a wrong short probe
+   On the extracted prescaler at slow, 125 C, a short probe read lock at 2.235 GHz, below the
+   low edge, because the ring slipped less than once in the probe's window. The full tests then
+   halved the distance to that probe (2.227, 2.231, 2.233 and 2.234 GHz) without testing it,
+   and every one was unlocked. The walk dropped the probe only within 1.25 MHz of it, and by
+   then the doubling step had grown with each miss and jumped 80 MHz inward to 2.314 GHz. The
+   three bisections left in the budget ended with a 10 MHz bracket (build/signoff/search_1). A
+   short probe's lock or unlock in the way of the walk is now tested once in full, and the
+   doubling step starts again from its first length when such a bound is dropped. Short probes
+   stop at the first full test. Near an edge the full tests see one slip a window, so their
+   beats read about 25 MHz whatever the distance, and a secant through two such points is
+   taken only when it moves the estimate no more than twice as far as Adler's relation. The low
+   edge now closes in five full tests, the false probe's frequency among them, and the high edge
+   in four. The edges are 2.237 and 2.554 GHz (build/signoff/search_2). At slow, -40 C and at
+   fast, 125 C the edges of 11.13 are found again within 1 MHz, with at most four full tests an
+   edge (build/signoff/search_3 and search_4).
+
 11 Prescaler layout
 ===================
 

@@ -199,7 +199,8 @@ def test_short_probes_wrong_near_the_edge_do_not_trap_the_search(lie):
 
 def test_false_short_lock_at_slow_125c_costs_one_full_test():
     # Close to the slow 125 C run. A short probe reads lock 0.4 MHz below the low edge, and the
-    # full tests near it see one slip a window. Halving toward that probe used up the ten full tests of that run.
+    # full tests near it see one slip a window. Halving toward that probe used up the run's ten
+    # full tests.
     low, high = 2.2362e9, 2.554e9
     edge = search(-1, slipping(low, high, 0.96), centre=SLOW_HOT)
     traps = [frequency for frequency, flag, full in edge.tests if not full and flag and frequency < low]

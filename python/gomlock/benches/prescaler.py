@@ -278,8 +278,8 @@ class EdgeSearch:
         if self.inside is None and self.outside is None:
             frequency = self.inside_soft(guess)
         elif self.inside is None:
-            # A short probe's lock that the full tests have reached no longer bounds the walk. It
-            # was wrong near the edge, so the doubling step starts again from its first length.
+            # A short probe's lock that the full tests have reached no longer bounds the walk. Such
+            # a probe errs only near the edge, so the doubling step starts again from its first length.
             if self.soft_in != self.centre and not self.outward(self.outside, self.soft_in + self.side * step):
                 self.soft_in = self.centre
                 self.misses = 1
