@@ -144,7 +144,6 @@ def test_search_fails_when_nothing_locks():
 
 def test_search_fails_on_a_verdict_against_the_bracket():
     edge = prescaler.EdgeSearch(1, CENTRE)
-    edge.stage = "full"
     edge.record(2.60e9, True, False, float("nan"))
     with pytest.raises(ngspice.SimulationError):
         edge.record(2.65e9, True, True, 2.65e9 / 4)
