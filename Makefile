@@ -95,6 +95,7 @@ loop-full: netlists layout
 CROSSINGS := slow_cold fast_hot_low slow_fets_low_rc fast_fets_high_rc
 
 crossings: netlists layout
+	signoff extract signoff/prescaler.toml prescaler
 	for crossing in $(CROSSINGS); do $(PYTHON) -m gomlock.crossings $$crossing || status=1; done; exit $${status:-0}
 
 # ---------------------------------------------------------------- checks

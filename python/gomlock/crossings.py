@@ -19,6 +19,9 @@ CROSSINGS = {
 
 DECKS = ["bias", "pfd", "cp", "mmd", "div2"]
 COMMANDS = {"vco": "gomlock.benches.vco", "prescaler": "gomlock.benches.prescaler"}
+
+# drawn blocks run from their extraction (signoff extract signoff/prescaler.toml prescaler)
+EXTRACTED = {"prescaler": "build/extracted/prescaler.spice"}
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -56,10 +59,17 @@ def plain_deck(root, folder, name):
     return done.returncode, done.stdout + done.stderr
 
 
+def cell_netlist(root, cell):
+    path = root / EXTRACTED.get(cell, f"build/netlist/{cell}.spice")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; make crossings writes it")
+    return path
+
+
 def command_bench(root, folder, name, crossing):
     fets, _, vdd, temp = CROSSINGS[crossing]
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((root / "build/netlist" / f"{cell}.spice").read_text()
+    netlist.write_text("".join(cell_netlist(root, cell).read_text()
                                for cell in sorted(p.stem for p in (root / "build/netlist").glob("*.spice"))))
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
