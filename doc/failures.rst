@@ -287,6 +287,17 @@ corner named.
    The tank starts about 20 ns after vco_en at slow, and the start check read 26 tank cycles
    per fb_clk period. The reference now waits until 52 ns.
 
+6.12 No operating point at fast with the drawn prescaler
+   With the extracted prescaler in the top cell, the loop bench's charge run at fast found no
+   operating point (dynamic and true gmin stepping and source stepping all failed) and then sat
+   in ngspice's transient operating point for 26 minutes, because the ring oscillates there. The
+   schematic had only just converged, by true gmin stepping. With the injection off the same
+   deck converges, and so does trim code 0 in place of 2, so the injection pairs, whose gates sit
+   on the idle tank, made the solution marginal. The transistor runs now hold inj_en low through
+   the operating point and raise it with vco_en at 0.2 ns, as the sequencer enables both in BAND.
+   The charge run at fast then converged by source stepping (session run, loop bench at fast on
+   the extracted prescaler).
+
 7 Real-number model
 ===================
 
