@@ -295,8 +295,11 @@ corner named.
    deck converges, and so does trim code 0 in place of 2, so the injection pairs, whose gates sit
    on the idle tank, made the solution marginal. The transistor runs now hold inj_en low through
    the operating point and raise it with vco_en at 0.2 ns, as the sequencer enables both in BAND.
-   The charge run at fast then converged by source stepping (session run, loop bench at fast on
-   the extracted prescaler).
+   The charge run at fast then converged by source stepping, but the transistor run, whose filter
+   presets differ by tens of mV, still did not. A 1e15 ohm shunt from every node to ground
+   (ngspice's rshunt, at most 2 fA a node) now lets source stepping finish in both runs at fast,
+   and slow and typical converge by gmin stepping as before (session runs of the loop bench on
+   the extracted prescaler: 49.6 ps at fast and 47.5 ps at slow, all loop rows met).
 
 7 Real-number model
 ===================
