@@ -156,7 +156,8 @@ def test_edges_and_ramps_run_side_by_side(tmp_path, monkeypatch, capsys):
     from gomlock.characterise import load
 
     main_char = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
-    ctx = {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "temp": 27, "root": tmp_path}
+    ctx = {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "temp": 27, "root": tmp_path, "netlist": tmp_path / "cells.spice"}
+    monkeypatch.setattr(model.ngspice, "extracted", lambda netlist, cell: 1)
     curve = (main_char["tune_vctrl_v"], main_char["tune_freq_hz"])
     overlap = Overlap()
     busy = overlap.busy
@@ -193,7 +194,8 @@ def test_codes_and_curves_run_side_by_side(tmp_path, monkeypatch, capsys):
     from gomlock.characterise import load
 
     main_char = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
-    ctx = {"folder": tmp_path, "corner": "slow", "vdd": 1.71, "temp": 125.0, "root": tmp_path}
+    ctx = {"folder": tmp_path, "corner": "slow", "vdd": 1.71, "temp": 125.0, "root": tmp_path, "netlist": tmp_path / "cells.spice"}
+    monkeypatch.setattr(model.ngspice, "extracted", lambda netlist, cell: 1)
     curve = (main_char["tune_vctrl_v"], main_char["tune_freq_hz"])
     overlap, asked = Overlap(), []
     busy = overlap.busy

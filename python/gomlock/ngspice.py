@@ -44,6 +44,16 @@ def context():
     }
 
 
+def extracted(netlist, cell):
+    """1 when the netlist gives cell as signoff's Magic extraction, 0 when as a schematic."""
+    text = Path(netlist).read_text()
+    found = re.search(rf"(?m)^\.subckt\s+{re.escape(cell)}\s", text)
+    if not found:
+        raise SimulationError(f"{netlist} holds no subcircuit {cell}")
+    before = text[:found.start()].rstrip().rsplit("\n", 1)[-1]
+    return int(bool(re.match(rf"\*\s*{re.escape(cell)}, extracted by Magic", before)))
+
+
 # ---------------------------------------------------------------- runs
 
 def run(deck, folder, name):

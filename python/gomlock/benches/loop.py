@@ -416,6 +416,7 @@ def report_cpu():
 
 def main():
     ctx = ngspice.context()
+    print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
     char = characterise.characterise(ctx)
     print(f"trim_code = {char['trim_code']}")
     print(f"band_code = {char['band_code']}")

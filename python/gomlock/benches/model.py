@@ -202,6 +202,7 @@ def cpu_minutes():
 
 def main():
     ctx = ngspice.context()
+    print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
     failures = []
 
     main_char = characterise.characterise(ctx)

@@ -405,6 +405,7 @@ def cpu_minutes():
 
 def main():
     ctx = ngspice.context()
+    print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
     code, frequencies, power = trim(ctx)
     f_free = frequencies[code]
     centre = RATIO * f_free

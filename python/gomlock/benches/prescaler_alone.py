@@ -57,6 +57,7 @@ def misses(ctx, code, cells):
 
 def main():
     ctx = ngspice.context()
+    print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
     cells = loads(ctx)
     code, frequencies, _ = bench.trim(ctx, cells)
     missed = misses(ctx, code, cells)

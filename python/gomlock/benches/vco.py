@@ -234,6 +234,7 @@ def frozen_band(ctx, band, tuning, temp, centre):
 
 def main():
     ctx = ngspice.context()
+    print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
     vdd = ctx["vdd"]
     tuning = np.linspace(MARGIN, vdd - MARGIN, POINTS)
     middle = POINTS // 2
