@@ -575,7 +575,7 @@ proc reference {} {
             {{vss} {iref vdd} {vbs}}
             {{iref vctrl}}
             {
-                {n  1    1    4 1.0   {iref vss vbs vss iref}  {iref iref iref iref}}
+                {n  1    1    4 1.0   {vbs vss iref vss iref}  {iref iref iref iref}}
                 {nl 4    0.15 1 7.0   {vdd vbs}  {vctrl}}
                 {nl 4    0.15 1 8.33  {vbs vdd}  {vctrl}}
                 {nl 4    0.15 1 9.66  {vdd vbs}  {vctrl}}
@@ -723,8 +723,8 @@ proc generator_resistors {} {
         d    24.8325
         R1   24.11
         R23  24.8325
-        R4   25.886
-        R567 24.8515
+        R4   29.769
+        R567 28.082
         R8   22.7467
     } {
         R1   {source vss}

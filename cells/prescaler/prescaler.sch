@@ -26,18 +26,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C1 model=cap_mim_m3_1 W=15.7
 C {lab_pin.sym} 600 170 0 1 {name=l8 lab=vctrl}
 C {lab_pin.sym} 600 230 0 1 {name=l9 lab=vss}
 T {0.5 pF: holds vctrl against ring kickback} 580 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M1 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l12 lab=iref}
 C {lab_pin.sym} 1380 200 0 0 {name=l13 lab=iref}
 C {lab_pin.sym} 1420 230 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1420 200 0 1 {name=l15 lab=vss}
-T {W 2 L 1: takes iref 10 uA} 1380 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 3 L 1: takes iref 10 uA, three units to M2's one} 1380 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l16 lab=vbs}
 C {lab_pin.sym} 1780 200 0 0 {name=l17 lab=iref}
 C {lab_pin.sym} 1820 230 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1820 200 0 1 {name=l19 lab=vss}
-T {as M1: 10 uA into the follower} 1780 245 0 0 0.2 0.2 {}
+T {W 1: 3.3 uA into the follower lifts vbs 40 mV toward vctrl, so the injection switches conduct less at dc and lock wider when hot} 1780 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=M3 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 2180 200 0 0 {name=l21 lab=vctrl}

@@ -68,22 +68,22 @@ C {lab_pin.sym} 1400 430 0 1 {name=l35 lab=r2mid}
 C {lab_pin.sym} 1400 490 0 1 {name=l36 lab=gate}
 C {lab_pin.sym} 1380 460 0 0 {name=l37 lab=vss}
 T {second half of R2 200 k} 1380 505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 460 0 0 {name=R4 W=0.35 L=129.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 460 0 0 {name=R4 W=0.35 L=148.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 430 0 1 {name=l38 lab=gate}
 C {lab_pin.sym} 1800 490 0 1 {name=l39 lab=stage}
 C {lab_pin.sym} 1780 460 0 0 {name=l40 lab=vss}
-T {130 k: 0.65 of R2} 1780 505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 460 0 0 {name=R5 W=0.35 L=107.69 model=res_high_po spiceprefix=X mult=1}
+T {150 k: 0.75 of R2, the higher stage gain trims ff 0.6 % lower and ss higher, which centres both lock ranges at 125 C} 1780 505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 460 0 0 {name=R5 W=0.35 L=121.69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 430 0 1 {name=l41 lab=gate}
 C {lab_pin.sym} 2200 490 0 1 {name=l42 lab=r5a}
 C {lab_pin.sym} 2180 460 0 0 {name=l43 lab=vss}
-T {R5 325 k in three: supply slope -0.14 V/V} 2180 505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 720 0 0 {name=R6 W=0.35 L=107.69 model=res_high_po spiceprefix=X mult=1}
+T {R5 367 k in three: vctrl 30 mV lower re-centres the ring that the 3.3 uA follower slows, supply slope -0.14 V/V} 2180 505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 720 0 0 {name=R6 W=0.35 L=121.69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 690 0 1 {name=l44 lab=r5a}
 C {lab_pin.sym} 200 750 0 1 {name=l45 lab=r5b}
 C {lab_pin.sym} 180 720 0 0 {name=l46 lab=vss}
 T {second third of R5} 180 765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 720 0 0 {name=R7 W=0.35 L=107.69 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 720 0 0 {name=R7 W=0.35 L=121.69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 690 0 1 {name=l47 lab=r5b}
 C {lab_pin.sym} 600 750 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 580 720 0 0 {name=l49 lab=vss}
