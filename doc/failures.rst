@@ -535,7 +535,7 @@ corner named.
    carry more Miller load, so the ring is 1.4 % slower (593 and 614 MHz at codes 3 and 4,
    typical, 27 C, extracted, and 863 and 891 MHz on the schematic).
 
-11.13 Lock range off centre at ff 125 C (open)
+11.13 Lock range off centre at ff 125 C
    With 11.12 in, the bench of the prescaler alone still misses 2.300 to 2.375 GHz at fast,
    125 C (trim code 2) and locks at every other point and corner. The prescaler bench on the
    extracted netlist finds the cause. At that corner the range is 229 MHz wide, enough for the
@@ -564,3 +564,108 @@ corner named.
    share neighbouring tracks with a free track between the phases, which leaves 1.5 fF. The
    generator's temperature slope at the fast corner is what remains to be re-centred, by
    about 2.5 % at 125 C, without moving typical and slow.
+   Notes 11.14 to 11.17 close it.
+
+11.14 Generator stage out of headroom at ff 125 C
+   The drift was traced on the extraction of build/signoff/edges_1, which repeats 11.13 at fast,
+   125 C (2.378 to 2.607 GHz, drift 3.45 %), with decks under build/explore. Holding vctrl from a
+   source gives the rise of vctrl from 27 C that keeps the trimmed ring at its 27 C rate, and the
+   operating point at the trimmed code gives the rise that the generator delivers.
+
+   ========  ======  ===========  ==========
+   Corner    Temp    Needed (mV)  Given (mV)
+   ========  ======  ===========  ==========
+   typical   -40 C   -34          -41
+   typical   125 C   +48          +41
+   slow      -40 C   -48          -47
+   slow      125 C   +63          +53
+   fast      -40 C   -32          -31
+   fast      125 C   +46          +18
+   ========  ======  ===========  ==========
+
+   The ring needs much the same rise at every corner, and the generator falls short by 28 mV
+   only at fast, 125 C. There the stage node rises 61 mV from 27 C, against 91 mV at typical.
+   M8 carries 19.7 uA (16.6 uA at typical, because low R raises the PTAT currents) with 0.50 V
+   across it, below its 0.55 V saturation voltage, so its gate voltage stops falling with
+   temperature. An ideal 0.2 V source in series with M8's drain cuts the shortfall to 9 mV.
+   Held at 1.80 V the fast corner is still 25 mV short, while typical with low R is 18 mV short,
+   so most of the difference comes from low R.
+
+11.15 Generator changes alone (not taken)
+   After a 27 C trim, vctrl returns to where the ring needs it, so M8's headroom is set by vctrl
+   and the drop across R8. The table gives, for single changes, the shift of vctrl at 27 C and the
+   shortfall at 125 C in mV at each corner's trimmed code (extracted, edits of the edges_1
+   netlist, build/explore/runs/k_*).
+
+   ======================  ===========  =======  =====  =====
+   Change                  27 C shift   typical  slow   fast
+   ======================  ===========  =======  =====  =====
+   none                    0            -6       -10    -28
+   M8 W 1.0                -72          -18      -26    -35
+   M8 L 0.385              -63          -9       -15    -27
+   R2 and R3 x 0.9         -30          -2       -7     -23
+   R4 x 1.2                0            0        -1     -27
+   R5 to R7 x 1.2          -46          -5       -11    -21
+   M9 x 0.8                +57          +13      +13    -14
+   R8 x 0.8, trim x 1.25   +15          +1       -2     -21
+   ======================  ===========  =======  =====  =====
+
+   Fast stays 16 to 28 mV behind typical in every case. The 27 C shift of each change has to be
+   taken back with M10 or R8, which adds about a third of it at 125 C to every corner alike.
+   Centring fast this way leaves typical 125 C about 20 mV slow, which takes its high edge below
+   2.50 GHz.
+
+11.16 Lock range set by the injection switches' dc conduction
+   The lock range was widened instead. The injection switches are on at dc, and their conductance
+   across each stage lowers the stage's gain, speeds the ring and narrows the range. The changes
+   below were simulated at fast, 125 C, code 2 unless noted, on the edges_1 extraction
+   (build/explore/runs, folders edge_* and e2_*). The vbs offsets come from an ideal source.
+
+   ===========================  ================  ============  =============
+   Change                       Lock (GHz)        Width (MHz)   Of centre (%)
+   ===========================  ================  ============  =============
+   none                         2.380 to 2.606    227           9.1
+   coupling capacitors 45 fF    2.366 to 2.627    261           10.5
+   switches W 3                 2.591 to 2.753    162           6.1
+   switches L 0.5               1.904 to 2.155    252           12.4
+   follower W 24                2.317 to 2.566    248           10.2
+   vbs 0.05 V lower             2.540 to 2.712    172           6.5
+   vbs 0.1 V higher, code 5     2.360 to 2.706    346           13.7
+   ===========================  ================  ============  =============
+
+   Larger coupling capacitors load the tank, and longer switches slow the ring by 18 %, beyond
+   the trim's range, so neither was taken. Raising vbs toward vctrl widens the range most for the
+   least change. Taking the follower's gate from the stage node raises vbs by the R8 drop, but
+   the trim then moves vbs too and its step falls from 3.5 to 2.2 % at typical, so that was not
+   taken either.
+
+11.17 Follower on a third of iref, generator re-centred
+   M1 and M2 are now W 3 and W 1, so the follower runs on 3.3 uA and vbs sits 41 mV closer to
+   vctrl at 27 C (54 mV at fast, 125 C). R5 to R7 are 13 % longer (367 k), which lowers vctrl by
+   about 30 mV and re-centres the slower ring. R4 is 15 % longer (150 k), and its higher stage
+   gain trims the fast corner 0.6 % lower and the slow corner 2.8 % higher. In the layout the
+   mirror row's strips are vbs vss iref vss iref, and the R4 and R5 to R7 segments are 29.769 and
+   28.082 um. DRC in Magic and KLayout and LVS pass, and tests/faults/prescaler_contact.patch
+   still applies and fails LVS. Without the R4 change the low edges at 125 C were 2.295 GHz at
+   fast and 2.286 GHz at slow, which trimmed to code 5 (extracted, build/explore), too close to
+   the row.
+
+   The drawn prescaler gives these figures on its extraction (prescaler bench in
+   build/signoff/edges_2 to edges_4, bench of the prescaler alone in build/signoff/alone_2 to
+   alone_4, fast, typical and slow in that order).
+
+   ========  ======  ====  ==========  =========  ==========  ==========  ======
+   Corner    Temp    Code  Trim (MHz)  Drift (%)  Low (GHz)   High (GHz)  Misses
+   ========  ======  ====  ==========  =========  ==========  ==========  ======
+   typical   -40 C   3     598.0       +3.96      2.065       2.950       0
+   typical   125 C   3     598.0       -1.61      2.177       2.539       0
+   slow      -40 C   4     605.5       +2.86      1.993       2.992       0
+   slow      125 C   4     605.5       -1.23      2.211       2.571       0
+   fast      -40 C   2     597.2       +2.16      2.086       2.839       0
+   fast      125 C   2     597.2       +1.01      2.277       2.567       0
+   ========  ======  ====  ==========  =========  ==========  ==========  ======
+
+   The least margins are 23 MHz at the fast 125 C low edge and 39 MHz at the typical 125 C high
+   edge. Note that typical now drifts +3.96 % at -40 C, inside the drift budget of 4 % but close
+   to it. The difference of 2.6 % between the fast and typical drifts at 125 C is unchanged,
+   so the generator's headroom at fast (11.14) remains the limit on a narrower lock range.
