@@ -354,3 +354,31 @@ def test_plot_writes_a_small_png(tmp_path):
     budget.plot(table, tmp_path / "pn.png", "typical")
     data = (tmp_path / "pn.png").read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) < 200_000
+
+
+# ---------------------------------------------------------------- converter of a drawn prescaler
+
+CONVERTER = ".subckt psc_conv inp inn out vbn vdd vss\nx1 out inp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\n"
+
+
+def test_converter_taken_from_the_netlist_when_there(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CONVERTER)
+    assert budget.converter_cell({"netlist": netlist, "root": tmp_path}) == []
+
+
+def test_converter_of_a_flat_extraction_from_the_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* prescaler, extracted by Magic\n.subckt prescaler inj_p inj_n\n.ends\n")
+    (tmp_path / "build/netlist").mkdir(parents=True)
+    (tmp_path / "build/netlist/prescaler.spice").write_text(".subckt psc_amp a b\n.ends\n" + CONVERTER)
+    lines = budget.converter_cell({"netlist": netlist, "root": tmp_path})
+    assert lines[1].startswith(".subckt psc_conv") and lines[-1] == ".ends"
+    assert not any("psc_amp" in line for line in lines)
+
+
+def test_converter_missing_everywhere_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt prescaler inj_p inj_n\n.ends\n")
+    with pytest.raises(budget.BudgetError):
+        budget.converter_cell({"netlist": netlist, "root": tmp_path})

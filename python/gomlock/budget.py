@@ -6,6 +6,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -440,12 +441,26 @@ def kick_deck(ctx, params):
     return ngspice.deck(lines, control), kicks
 
 
+def converter_cell(ctx):
+    """psc_conv as a subcircuit of its own. The drawn prescaler's extraction is flat, so its
+    converter then comes from the schematic netlist that make writes."""
+    if re.search(r"(?m)^\.subckt\s+psc_conv\s", Path(ctx["netlist"]).read_text()):
+        return []
+    schematic = Path(ctx["root"]) / "build/netlist/prescaler.spice"
+    if not schematic.is_file():
+        raise BudgetError(f"{schematic} is missing: run 'make netlists'")
+    found = re.search(r"(?ms)^\.subckt\s+psc_conv\s.*?^\.ends\b[^\n]*", schematic.read_text())
+    if not found:
+        raise BudgetError(f"{schematic} holds no psc_conv")
+    return ["* the converter from the schematic, for its own noise run", *found.group(0).splitlines()]
+
+
 def tank_deck(ctx, params, common, converter_common, converter_bias):
     """Both tank nodes are held at the running common mode, so the currents into the holding sources
     are the noise of the devices, coil and loads. A second prescaler converter stands beside it at
     its switching point (inputs equal), with its next stage as load."""
     lines = kit_lines(ctx, "VCO tank and prescaler converter noise", coil=True)
-    lines += vco_lines(params)
+    lines += vco_lines(params) + converter_cell(ctx)
     lines += [f"vtp tank_p 0 {common:.6g} ac 1",
               f"vtn tank_n 0 {common:.6g}",
               "hcommon tank_common 0 poly(2) vtp vtn 0 0.5 0.5",
