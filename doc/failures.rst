@@ -297,9 +297,12 @@ corner named.
    the operating point and raise it with vco_en at 0.2 ns, as the sequencer enables both in BAND.
    The charge run at fast then converged by source stepping, but the transistor run, whose filter
    presets differ by tens of mV, still did not. A 1e15 ohm shunt from every node to ground
-   (ngspice's rshunt, at most 2 fA a node) now lets source stepping finish in both runs at fast,
-   and slow and typical converge by gmin stepping as before (session runs of the loop bench on
-   the extracted prescaler: 49.6 ps at fast and 47.5 ps at slow, all loop rows met).
+   (ngspice's rshunt, at most 2 fA a node) let source stepping finish in both runs at fast,
+   and slow and typical converged by gmin stepping as before (session runs of the loop bench on
+   the extracted prescaler: 49.6 ps at fast and 47.5 ps at slow, all loop rows met). With the
+   re-centred prescaler of note 11.17 the trim deck at fast then failed the same way at trim
+   code 1 and sat in the transient operating point, so every deck that the command benches
+   write now carries the shunt. The trim deck at fast then converged at all eight codes.
 
 7 Real-number model
 ===================

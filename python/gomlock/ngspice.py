@@ -90,7 +90,10 @@ def cpu_minutes(prefix=""):
 
 def deck(lines, control):
     """A deck from its circuit lines and the lines of its .control block."""
-    body = list(lines) + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # 1e15 ohm from every node to ground draws 2 fA at most, and lets the operating point converge
+    # with the drawn prescaler at fast, where gmin and source stepping otherwise failed
+    body = list(lines) + [".option rshunt=1e15",
+                          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                           *control, "quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
