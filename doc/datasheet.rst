@@ -128,6 +128,42 @@ own plain-deck testbench on the schematic at the typical corner (tt, 1.8 V, 27 C
      - duty error 0.12 %, 1.38 mW
      - benches/div2.sp
 
+Prescaler layout
+----------------
+
+The prescaler is the one drawn block. layout/prescaler.tcl places the kit's devices with the
+PDK's Magic device procedures and draws every wire, contact and via itself. The four ring cells
+and the replica are one drawn cell, placed alike in a row. In the generator the 1:8 mirror is a
+3 x 3 array with M1 in the middle, the p-channel mirror is interdigitated ABBA, the trim units
+share a centre, and the resistors are interleaved segments of one array. Every block is a stack
+of guard-ringed regions with substrate and well taps, and the ports are labelled on metal in the
+top cell. ``make layout`` writes build/layout/prescaler.gds, and
+``make layout-png`` draws the picture below with doc/prescaler_layout.py.
+
+.. image:: prescaler_layout.png
+   :width: 100%
+
+The drawn block has these figures, from ``signoff run signoff/prescaler.toml`` (DRC, LVS and
+extraction of capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 116.5 x 97.8 um (11,389 um2)
+   * - devices matched by LVS
+     - 129, and 10 ports
+   * - DRC violations, Magic and the kit's KLayout deck
+     - 0
+   * - wiring capacitance in the extraction
+     - 768 fF
+
+About a third of a ring node's capacitance is wiring (16 to 19 fF a node), so the schematic alone
+runs 46 % fast and every bench simulates the extraction (failure notes 11.9 to 11.11). A planted
+missing via on a signal path (tests/faults/prescaler_contact.patch) makes LVS fail.
+
 4 Performance
 =============
 

@@ -292,17 +292,15 @@ corner named.
    operating point (dynamic and true gmin stepping and source stepping all failed) and then sat
    in ngspice's transient operating point for 26 minutes, because the ring oscillates there. The
    schematic had only just converged, by true gmin stepping. With the injection off the same
-   deck converges, and so does trim code 0 in place of 2, so the injection pairs, whose gates sit
-   on the idle tank, made the solution marginal. The transistor runs now hold inj_en low through
-   the operating point and raise it with vco_en at 0.2 ns, as the sequencer enables both in BAND.
-   The charge run at fast then converged by source stepping, but the transistor run, whose filter
-   presets differ by tens of mV, still did not. A 1e15 ohm shunt from every node to ground
-   (ngspice's rshunt, at most 2 fA a node) let source stepping finish in both runs at fast,
-   and slow and typical converged by gmin stepping as before (session runs of the loop bench on
-   the extracted prescaler: 49.6 ps at fast and 47.5 ps at slow, all loop rows met). With the
-   re-centred prescaler of note 11.17 the trim deck at fast then failed the same way at trim
-   code 1 and sat in the transient operating point, so every deck that the command benches
-   write now carries the shunt. The trim deck at fast then converged at all eight codes.
+   deck converged, and so did trim code 0 in place of 2. Holding inj_en low through the operating
+   point let the charge run converge but not the transistor run, whose filter presets differ by
+   tens of mV, and with the re-centred prescaler of note 11.17 the injection's bias then settled
+   so slowly that the ring slipped a cycle at 80 ns at slow, so that change was dropped. A 1e15
+   ohm shunt from every node to ground (ngspice's rshunt, at most 2 fA a node) lets source
+   stepping finish at fast with the injection on. With note 11.17's prescaler the trim deck at
+   fast also failed at trim code 1 and sat in the transient operating point, so every deck that
+   the command benches write now carries the shunt, and the trim deck converges at all eight
+   codes (session runs of the loop bench on the extracted prescaler).
 
 7 Real-number model
 ===================

@@ -168,11 +168,9 @@ def held_enable(node, at):
 
 
 def top_deck(ctx, char, preset, control):
-    """The top cell started from its operating point with the VCO and the injection disabled, then
-    both enabled at once, as the sequencer enables them in BAND. With vco_en low the operating point
-    is unique; with it high gmin stepping has landed in a state with the VCO's enable inverter half
-    on. With inj_en high at the fast corner the drawn prescaler's injection pairs, their gates on the
-    idle tank, left gmin and source stepping without a solution."""
+    """The top cell started from its operating point with the VCO disabled, then enabled at once,
+    as the sequencer enables it in BAND. With vco_en low the operating point is unique; with it high
+    gmin stepping has landed in a state with the VCO's enable inverter half on."""
     levels = levels_for(char)
     placeholder = START_CHECK + PLACEHOLDER
     lines = [f"* gomlock transistor run, corner {ctx['corner']}",
@@ -189,8 +187,8 @@ def top_deck(ctx, char, preset, control):
     for port in CONTROLS:
         if port == "cp_en":
             lines.append(held_enable("cp_en", placeholder))
-        elif port in ("vco_en", "inj_en"):
-            lines.append(enable_source(port, 0.2e-9))
+        elif port == "vco_en":
+            lines.append(enable_source("vco_en", 0.2e-9))
         else:
             lines.append(f"v{param_name(port)} {port} 0 {levels[port] * ctx['vdd']:.4g}")
     lines += ["",
