@@ -302,6 +302,19 @@ corner named.
    the command benches write now carries the shunt, and the trim deck converges at all eight
    codes (session runs of the loop bench on the extracted prescaler).
 
+6.13 Start check read a locked chain as slipping
+   With the re-centred prescaler of note 11.17 the loop bench at slow stopped in its start check
+   with fb_clk periods of 27, 24, 24, 24, 24, 23 and 24 tank cycles. The fb_clk periods after
+   43 ns were all 10.01 to 10.02 ns, which is 24 cycles of the 2.39 GHz tank, and the ring did not
+   slip. The first count came from the prescaler still pulling in, 23 ns after the tank started.
+   The 23 came from the counter: the fb_clk edge crept from 90 ps before a tank edge to 1 ps after
+   one as the tank settled, and counting tank edges between fb_clk edges moves that edge into the
+   next period. The count now places each fb_clk edge among the tank's cycles by interpolation and
+   counts whole cycles from half a cycle off the first edge's place, which reads a drift of up to
+   half a cycle as 24 and still reads 25 once a slip has built up half a cycle (pytest cases with a
+   delay drifting across a tank edge and with a chain slipping one cycle in thirty). The check
+   starts at 60 ns, after the pull-in (session run, loop bench at slow on the extracted prescaler).
+
 7 Real-number model
 ===================
 

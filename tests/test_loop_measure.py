@@ -46,6 +46,19 @@ def test_count_unlocked_chain_slipping_one_cycle_in_thirty():
     assert count_error(counts, RATIO) == 1
 
 
+def test_count_locked_chain_with_delay_drifting_across_a_tank_edge():
+    # the feedback edge slides from 0.1 cycle before a tank edge to 0.1 cycle after it
+    offsets = np.linspace(0.9, 1.1, 13)
+    fb = (2 + RATIO * np.arange(13) + offsets) * T_VCO + 0.13e-9
+    counts = cycle_counts(tank_edges(400), fb)
+    assert list(counts) == [RATIO] * 12
+
+
+def test_count_locked_chain_on_the_tank_edges():
+    fb = tank_edges(400)[5::RATIO][:10]
+    assert list(cycle_counts(tank_edges(400), fb)) == [RATIO] * 9
+
+
 @pytest.mark.parametrize("tank, fb", [
     (np.array([]), divided([24])),
     (tank_edges(100), np.array([1e-9])),

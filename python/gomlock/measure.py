@@ -209,7 +209,10 @@ def settle_time(times, errors, bound):
 # ---------------------------------------------------------------- divider count and correction
 
 def cycle_counts(tank_edges, fb_edges):
-    """Tank rising edges in each interval from one fb_clk edge up to the next."""
+    """Whole tank cycles from each fb_clk edge to the next. Each edge is given its place among the
+    tank's cycles by interpolation, and the cycles are counted from half a cycle off the first
+    edge's place, so that a locked chain whose delay drifts an fb_clk edge across a tank edge is
+    not read as 23 and a slipping chain still reads 25 once a cycle has built up."""
     tank = _finite(tank_edges, "tank edges")
     fb = _finite(fb_edges, "feedback edges")
     if fb.size < 2:
@@ -218,7 +221,8 @@ def cycle_counts(tank_edges, fb_edges):
         raise ValueError("edges are not in time order")
     if tank[0] > fb[0] or tank[-1] < fb[-1]:
         raise ValueError("the tank edges do not span the feedback edges")
-    return np.diff(np.searchsorted(tank, fb))
+    place = np.interp(fb, tank, np.arange(tank.size))
+    return np.diff(np.floor(place - place[0] + 0.5)).astype(int)
 
 
 def count_error(counts, ratio):

@@ -26,11 +26,11 @@ TMAX_RF       = characterise.TMAX_RF
 TMAX_SETTLE   = 500e-12
 SETTLE_SPAN   = 2.0e-6
 
-# At slow the tank starts about 20 ns after vco_en and the prescaler locks within two fb_clk
-# periods after that, so the count is checked from START_MIN. The varactor gates' bias then
-# settles for about 60 ns more (the tank 15 MHz low at 42 ns at slow, at its curve by about
-# 90 ns), so the reference follows the first fb_clk edge after START_CHECK.
-START_MIN    = 25e-9
+# At slow the tank starts about 20 ns after vco_en, and the drawn prescaler pulls in by about
+# 43 ns, so the count is checked from START_MIN. The varactor gates' bias then settles for about
+# 60 ns more (the tank 15 MHz low at 42 ns at slow, at its curve by about 90 ns), so the
+# reference follows the first fb_clk edge after START_CHECK.
+START_MIN    = 60e-9
 START_CHECK  = 100e-9
 PLACEHOLDER  = 0.1e-9
 ENABLE_AFTER = 3e-9

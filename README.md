@@ -20,8 +20,12 @@ oscillator with a 3-bit capacitor bank.
 
 Each leaf block is an xschem schematic in `cells/NAME/`, with the reason for each device's size
 beside it. The levels above are SPICE in `spice/`: the coil model and the top cell `gomlock`, which
-wires every block and the estimated wire loads. The start-up logic is `rtl/gomlock_ctrl.sv`, and
-`model/` holds the real-number models that its bench and the loop's model runs use.
+wires every block and the estimated wire loads between them. The prescaler is also drawn in Magic
+(`layout/prescaler.tcl`), and every bench simulates its extracted layout in place of its
+schematic. The start-up logic is `rtl/gomlock_ctrl.sv`, and `model/` holds the real-number models
+that its bench and the loop's model runs use.
+
+![Prescaler layout, 116.5 x 97.8 um, drawn by layout/prescaler.tcl and pictured by doc/prescaler_layout.py](doc/prescaler_layout.png)
 
 ## 2 Results
 
