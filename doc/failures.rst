@@ -167,6 +167,16 @@ corner named.
    and 50.03 deg at slow, so no resistor holds both with margin. The bandwidth row therefore still
    misses at fast, by 3 %. The icp calibration in BAND (architecture 4.5) is the remedy left.
 
+4.11 Bandwidth at fast with the drawn prescaler
+   With the extracted prescaler on the tank, start-up at fast and 125 C chooses band 2, and the
+   falling ramp's cold end then sits at 0.63 V with 146.3 MHz/V instead of 0.80 V with 125.5
+   MHz/V. The model bench at fast gives 1.586 to 1.882 MHz (worst at the hot start of the falling
+   ramp, 137.6 MHz/V), with 1.68 to 1.947 MHz at slow and 1.71 to 1.948 MHz at typical, so the
+   row is met at every corner with 5.7 % in hand (session runs of signoff sim on the extracted
+   prescaler). Nothing in the VCO or the filter changed, and the margin rests on which of two
+   bands that straddle 2.4 GHz at VDD/2 start-up picks at 125 C. The icp calibration of 4.10
+   stays the remedy that would make it independent of that choice.
+
 5 Charge pump, bias and filter
 ==============================
 
