@@ -140,19 +140,19 @@ def locked_start(counts, first_ref, first_fb=START_MIN - 4e-9):
 
 
 def test_start_check_counts_up_to_the_reference():
-    table, fb = locked_start([26, 24, 24, 24, 25], 55e-9)
-    assert start_check({}, table, fb, 55e-9) == pytest.approx(1.0, abs=1e-3)
+    table, fb = locked_start([26, 24, 24, 24, 25], START_MIN + 30e-9)
+    assert start_check({}, table, fb, START_MIN + 30e-9) == pytest.approx(1.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("counts", [[24, 23, 24], [25, 24, 24]])
 def test_start_check_miscount(counts):
-    table, fb = locked_start(counts, 52e-9, START_MIN + 1e-9)
+    table, fb = locked_start(counts, START_MIN + 27e-9, START_MIN + 1e-9)
     with pytest.raises(ngspice.SimulationError):
-        start_check({}, table, fb, 52e-9)
+        start_check({}, table, fb, START_MIN + 27e-9)
 
 
 def test_start_check_no_swing():
-    table, fb = locked_start([24, 24, 24], 52e-9)
+    table, fb = locked_start([24, 24, 24], START_MIN + 27e-9)
     table["v(xtop.tank_p)"] = np.full_like(table["time"], 0.9)
     with pytest.raises(ngspice.SimulationError):
-        start_check({}, table, fb, 52e-9)
+        start_check({}, table, fb, START_MIN + 27e-9)
