@@ -169,7 +169,8 @@ missing via on a signal path (tests/faults/prescaler_contact.patch) makes LVS fa
 
 The figures that the specification's rows judge are listed in the README's results table, each
 with the run that made it. The VCO and prescaler figures below come from the clean-clone CI run
-of commit 8dd6d46, worst over the corners and temperatures that each row names, on the schematic.
+of commit 692b96a, worst over the corners and temperatures that each row names. The VCO is its
+schematic, loaded by the drawn prescaler's extraction. The prescaler is its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -180,55 +181,76 @@ of commit 8dd6d46, worst over the corners and temperatures that each row names, 
      - Point
    * - VCO covered range, low end
      - <= 2.34 GHz
-     - 2.314 GHz
+     - 2.310 GHz
      - fast, -40 C
    * - VCO covered range, high end
      - >= 2.46 GHz
-     - 2.644 GHz
+     - 2.639 GHz
      - slow, 125 C
    * - least adjacent band overlap
      - >= 20 %
-     - 81.52 %
+     - 81.51 %
      - slow, -40 C
    * - least tank swing per node
      - >= 0.8 Vpp
-     - 0.844 Vpp
+     - 0.839 Vpp
      - slow, 125 C
-   * - prescaler lock, low end
+   * - prescaler lock, low end (extracted)
      - <= 2.30 GHz
-     - 2.266 GHz
+     - 2.277 GHz
      - fast, 125 C
-   * - prescaler lock, high end
+   * - prescaler lock, high end (extracted)
      - >= 2.50 GHz
-     - 2.568 GHz
+     - 2.539 GHz
      - typical, 125 C
+   * - injections missed, 2.30 to 2.50 GHz (extracted, alone)
+     - 0
+     - 0 of 9 at every point
+     - all six
 
-The prescaler bench finds each lock edge by a guided bisection of full lock tests. The table
-below gives its edges at the tank, in GHz, from the same run.
+The prescaler bench trims the ring at 27 C by its free-running count and finds each lock edge at
+the temperature end by a guided bisection of full lock tests. The table below gives its edges at
+the tank, in GHz, on the extracted layout from the same run, with the schematic's edges of the
+clean-clone CI run of commit 8dd6d46 beside them. The schematic no longer carried wire loads at
+8dd6d46 and the ring has since been re-centred (failure notes 11.11 to 11.17), so the two columns
+show what extraction and re-centring did together.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Trim code
      - Low, -40 C
      - High, -40 C
      - Low, 125 C
      - High, 125 C
+     - Schematic, 125 C
    * - typical
-     - 1.877
-     - 2.902
-     - 2.143
-     - 2.568
+     - 3
+     - 2.064
+     - 2.949
+     - 2.177
+     - 2.539
+     - 2.143 to 2.568
    * - slow
-     - 1.762
-     - 2.918
-     - 2.176
-     - 2.613
+     - 4
+     - 1.995
+     - 2.993
+     - 2.211
+     - 2.571
+     - 2.176 to 2.613
    * - fast
-     - 1.923
-     - 2.811
-     - 2.266
-     - 2.616
+     - 2
+     - 2.086
+     - 2.839
+     - 2.277
+     - 2.567
+     - 2.266 to 2.616
+
+The bench of the extracted prescaler alone (signoff/prescaler.toml, loaded by the mmd as in the
+top cell) trims it at 27 C and then runs a full lock test at each injection from 2.30 to
+2.50 GHz in 25 MHz steps at -40 and 125 C. It misses none of the nine at any corner and
+temperature end, in 6.9 to 7.9 minutes of one core a point.
 
 Corner crossings
 ----------------
@@ -239,6 +261,11 @@ mmd and div2 on the schematic, from one run of python/gomlock/crossings.py on co
 vco and prescaler command benches were not run at the crossings. Every block works at every
 crossing. The pump's hold leakage rises to 82 nA at fast transistors, low resistors and 125 C,
 which gives a static phase offset of 4.5 ps.
+
+The prescaler bench ran at the same crossings on the extracted prescaler (session run on commit
+692b96a, failure note 11.18). Its lock range holds 2.30 to 2.50 GHz at three crossings and misses
+the low end by 3 MHz (2.303 GHz) with ss transistors and low resistors at 125 C, where the trim
+sits at code 0, the end of its range.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +332,8 @@ The transistor run puts the whole top cell on transistors, starts in lock from a
 point with vco_en low (vco_en rises at 0.2 ns), and runs 300 ns past the first comparison. The
 reference is fed through 50 ohm with 100 ps edges in both runs.
 
-The characterisation inside the loop bench gave the values below (schematic, clean-clone CI
-run of commit 8dd6d46).
+The characterisation inside the loop bench gave the values below (clean-clone CI run of commit
+692b96a, extracted prescaler, every other block on its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -316,50 +343,55 @@ run of commit 8dd6d46).
      - Slow
      - Fast
    * - trim code (fb_clk rate, VCO off)
-     - 4
-     - 6
      - 3
+     - 4
+     - 2
    * - band code
      - 2
      - 4
      - 0
    * - vctrl preset
-     - 0.954 V
-     - 0.888 V
-     - 1.013 V
+     - 0.981 V
+     - 0.911 V
+     - 1.043 V
    * - VCO gain at the preset
-     - 167 MHz/V
-     - 194 MHz/V
-     - 141 MHz/V
+     - 166 MHz/V
+     - 193 MHz/V
+     - 140 MHz/V
    * - VCO load on vctrl
      - 3.46 pF
      - 3.52 pF
      - 3.37 pF
    * - 4.8 GHz ripple on vctrl (amplitude)
      - 11.8 mV
-     - 9.7 mV
-     - 16.0 mV
+     - 9.6 mV
+     - 15.7 mV
    * - pump's effective current
-     - 222 uA
-     - 182 uA
-     - 269 uA
+     - 225 uA
+     - 184 uA
+     - 271 uA
    * - pump's up and down currents
-     - 231 and 217 uA
-     - 197 and 175 uA
-     - 268 and 270 uA
+     - 237 and 219 uA
+     - 199 and 177 uA
+     - 269 and 272 uA
+   * - pump's net current at the preset
+     - 0.53 uA
+     - 0.44 uA
+     - 1.21 uA
    * - prescaler lock range at the tank
-     - 1.991 to 2.719 GHz
-     - 2.169 to 2.611 GHz
-     - 1.918 to 2.803 GHz
+     - 2.079 to 2.710 GHz
+     - 2.207 to 2.561 GHz
+     - 2.084 to 2.823 GHz
    * - ref_in to ref_clk
      - 138 ps
      - 173 ps
      - 116 ps
 
-The loop figures are listed below, from the clean-clone CI run of commit 8dd6d46 on the
-schematic. The model agreement is taken with the pump's two sides and the transistor run's own
-start state in the model (failure notes 7.5, 7.6 and 7.10). The bandwidth is given as the
-narrowest and widest of the lock point and both ends of both temperature ramps.
+The loop figures are listed below, from the same run. The model agreement is taken with the
+pump's two sides and the transistor run's own start state in the model (failure notes 7.5, 7.6
+and 7.10). The bandwidth is given as the narrowest and widest of the lock point and both ends
+of both temperature ramps. At fast the lock error is mostly the static offset that the pump's net
+current sets (1.21 uA over 271 uA times the 10 ns period is 45 ps).
 
 .. list-table::
    :header-rows: 1
@@ -372,15 +404,15 @@ narrowest and widest of the lock point and both ends of both temperature ramps.
      - Run
    * - lock error, last 20 cycles
      - <= 50 ps
-     - 36.04 ps
-     - 40.78 ps
-     - 43.42 ps
+     - 39.4 ps
+     - 46.7 ps
+     - 49.48 ps
      - settling
    * - settling time to 50 ps
      - 
-     - 140 ns
-     - 260 ns
-     - 170 ns
+     - 150 ns
+     - 480 ns
+     - 180 ns
      - settling
    * - tank cycles per fb_clk period, error
      - 0
@@ -396,37 +428,37 @@ narrowest and widest of the lock point and both ends of both temperature ramps.
      - transistor
    * - power in lock
      - <= 36 mW
-     - 19.96 mW
-     - 16.70 mW
-     - 24.95 mW
+     - 20.19 mW
+     - 16.81 mW
+     - 25.18 mW
      - transistor
    * - model against transistor run
      - <= 20 %
-     - 9.22 %
-     - 5.32 %
-     - 10.47 %
+     - 8.22 %
+     - 6.37 %
+     - 8.97 %
      - model, transistor
    * - bandwidth
      - 1.5 to 3 MHz
-     - 1.695 to 1.933 MHz
-     - 1.676 to 1.944 MHz
-     - 1.453 to 1.881 MHz (not met)
+     - 1.710 to 1.948 MHz
+     - 1.680 to 1.947 MHz
+     - 1.586 to 1.882 MHz
      - model
    * - phase margin, worst
      - >= 50 deg
-     - 55.4 deg
-     - 51.4 deg
-     - 58.3 deg
+     - 55.2 deg
+     - 51.3 deg
+     - 58.6 deg
      - model
    * - closed-loop -3 dB at the lock point
      - 
-     - 3.10 MHz
-     - 
-     - 
+     - 3.13 MHz
+     - 3.36 MHz
+     - 2.67 MHz
      - model
    * - integrated jitter, estimate
      - <= 1.5 ps
-     - 0.959 ps
+     - 0.951 ps
      - 
      - 
      - model, noise budget

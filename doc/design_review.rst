@@ -163,11 +163,12 @@ runs' waveforms.
        +-8 %), a varactor centred on the window, a filter with margin at the top.
      - rows bandwidth and phase_margin at every corner, worst of the lock point and both ramp
        ends; vco bench prints the gain across the window
-     - partly: a VCO whose varactor gates are biased from a level string that tracks
+     - yes: a VCO whose varactor gates are biased from a level string that tracks
        temperature, with the filter sized for the pump's measured current (failure note 4.10),
-       meets phase_margin at every corner and the bandwidth at typical and slow, but leaves
-       1.453 MHz at the cold end of the falling ramp at fast (README); two earlier attempts
-       were not taken (failure notes 4.8, 4.9)
+       meets phase_margin and the bandwidth at every corner on the drawn prescaler, at least
+       1.586 MHz at fast (failure note 4.11, README); the margin at fast rests on the band that
+       start-up picks at 125 C, and the icp calibration is not built; two earlier attempts were
+       not taken (failure notes 4.8, 4.9)
    * - R12
      - Most of the spread is temperature at a fixed band (207 MHz/V at -40 C and 85 MHz/V at
        125 C, slow corner, band 4), so no frozen icp code holds the ramp.
@@ -187,8 +188,9 @@ runs' waveforms.
        loop-full, outside CI.
      - rows lock_typical, lock_corners, lock_count_*, lock_correction_*; CPU time a corner in
        the README
-     - yes: loop bench in two runs, loop-full outside CI; 30 to 32 minutes a corner, still
-       over 30
+     - partly: loop bench in two runs, loop-full outside CI; 9.1 to 11.3 minutes of CPU a
+       corner alone on the machine, but 42 to 54 in the clean-clone CI run of commit 692b96a
+       with every processor busy (README), so still over 30 there
    * - R14
      - The whole top's operating point fails gmin stepping and leaves the VCO's enable inverter
        half on. From a 5 ns supply ramp at fast the bias took over 100 ns and the tank had not
@@ -199,7 +201,9 @@ runs' waveforms.
        at every corner.
      - rows lock_count_corners and lock_correction_corners; start-up deck of bias and VCO
      - yes: benches/startup.sp and benches/top_op.sp at three corners; the transistor
-       run starts from the operating point and checks the tank and the count first
+       run starts from the operating point and checks the tank and the count first; with the
+       drawn prescaler every deck carries a 1e15 ohm shunt on each node so that the operating
+       point converges at fast (failure note 6.12)
    * - R15
      - VCO cycles per reference cycle cannot show that the dividers count 24. A free-running
        prescaler 0.25 % fast shows the same excess per cycle as a correct loop removing a step.
@@ -207,7 +211,9 @@ runs' waveforms.
      - count_error_cycles counts tank cycles between consecutive fb_clk edges, exactly 24 while
        the prescaler is injection-locked.
      - rows lock_count_typical and lock_count_corners; test of the counter on an unlocked chain
-     - yes
+     - yes; the counter reads whole cycles from half a cycle off the first fb_clk edge, so a
+       locked chain whose delay drifts across a tank edge is not read as a slip (failure note
+       6.13)
    * - R16
      - model_error_pct taken relative to the step passes a model with twice the loop gain (about
        20 %).

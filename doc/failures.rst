@@ -724,3 +724,28 @@ corner named.
    edge. Note that typical now drifts +3.96 % at -40 C, inside the drift budget of 4 % but close
    to it. The difference of 2.6 % between the fast and typical drifts at 125 C is unchanged,
    so the generator's headroom at fast (11.14) remains the limit on a narrower lock range.
+
+11.18 Prescaler at the corner crossings
+   The crossings run of the prescaler bench on the extraction (python/gomlock/crossings.py with
+   --bench prescaler, session run on commit 692b96a) first stopped at both ss crossings. ngspice's
+   parameter check found a negative Pclm in the model bin of the generator's W 0.42 L 20 start-up
+   device, which signoff's runs skip with ng_nomodcheck. The crossings run now writes the same
+   start-up settings as signoff's runs. The prescaler then gave these figures, trimmed at 27 C at
+   each crossing's process and supply.
+
+   ==========================  ====  =========  ==========  ==========
+   Crossing                    Code  Drift (%)  Low (GHz)   High (GHz)
+   ==========================  ====  =========  ==========  ==========
+   ss, high RC, 1.71 V, -40 C  4     +2.86      1.995       2.993
+   ff, low RC, 1.71 V, 125 C   2     +0.24      2.290       2.573
+   ss, low RC, 1.71 V, 125 C   0     -2.35      2.303       2.605
+   ff, high RC, 1.89 V, -40 C  7     -0.10      2.048       2.885
+   ==========================  ====  =========  ==========  ==========
+
+   The ss transistors with low resistors miss the low edge by 3 MHz, with the trim at code 0, the
+   end of its range. The opposite crossing takes code 7, the other end, so the two crossings that
+   set the resistor corner against the transistor corner use up the trim's 27 to 36 % range at
+   both ends. The generator's resistors setting the ring's rate against the transistors is the
+   likely cause, and it was not simulated further. This is not mended and stands in
+   signoff/pending.
+

@@ -95,6 +95,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "models.spice").write_text(header(os.environ["PDK_ROOT"], fets, rescap, vdd, temp))
 
+    # the same start-up settings as signoff's runs; without ng_nomodcheck the ss models stop
+    # ngspice on a negative Pclm in the prescaler's long start-up device
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                       "set numdgt=10\nset ngbehavior=hsa\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
     failed = 0
     for name in args.bench or DECKS + sorted(COMMANDS):
         code, log = (command_bench(root, folder, name, args.crossing) if name in COMMANDS
