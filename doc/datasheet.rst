@@ -143,8 +143,8 @@ top cell. ``make layout`` writes build/layout/prescaler.gds, and
 .. image:: prescaler_layout.png
    :width: 100%
 
-The drawn block has these figures, from ``signoff run signoff/prescaler.toml`` (DRC, LVS and
-extraction of capacitance only).
+The drawn block has these figures, from ``signoff run signoff/prescaler.toml`` in the clean-clone
+CI run of commit 692b96a (DRC, LVS and extraction of capacitance only).
 
 .. list-table::
    :header-rows: 1

@@ -820,10 +820,7 @@ def local_context(root, folder, params):
     netlist = folder / "cells.spice"
     netlist.write_text("".join(cell.read_text() for cell in cells))
 
-    # the same start-up settings as signoff's runs; without ng_nomodcheck the slow corner's models
-    # stop ngspice at 125 C on a negative Pclm in the prescaler's long start-up device
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                       "set numdgt=10\nset ngbehavior=hsa\n")
+    ngspice.write_init(folder)
     os.environ.setdefault("SPICE_USERINIT_DIR", str(folder))
     return {"header": header, "netlist": netlist, "folder": folder, "corner": params.get("corner", process),
             "process": process, "vdd": params["vdd"], "temp": params["temp"], "root": root}

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gomlock import ngspice
+
 # name: fet corner, resistor and capacitor corner, supply, temperature
 CROSSINGS = {
     "slow_cold":       ("ss", "high", 1.71, -40),
@@ -95,10 +97,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "models.spice").write_text(header(os.environ["PDK_ROOT"], fets, rescap, vdd, temp))
 
-    # the same start-up settings as signoff's runs; without ng_nomodcheck the ss models stop
-    # ngspice on a negative Pclm in the prescaler's long start-up device
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                       "set numdgt=10\nset ngbehavior=hsa\n")
+    ngspice.write_init(folder)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
     failed = 0

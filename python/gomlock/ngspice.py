@@ -54,6 +54,14 @@ def extracted(netlist, cell):
     return int(bool(re.match(rf"\*\s*{re.escape(cell)}, extracted by Magic", before)))
 
 
+def write_init(folder):
+    """The .spiceinit that signoff's runs start with, for runs outside signoff. Without
+    ng_nomodcheck the ss models stop ngspice on a negative Pclm in the prescaler's long start-up
+    device."""
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                             "set numdgt=10\nset ngbehavior=hsa\n")
+
+
 # ---------------------------------------------------------------- runs
 
 def run(deck, folder, name):
