@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists layout layout-png loop loop-full model logic vco prescaler prescaler-alone crossings test check clean
+.PHONY: all netlists layout layout-png loop loop-full model logic gain vco prescaler prescaler-alone crossings test check clean
 
 all: netlists
 
@@ -87,6 +87,10 @@ model: netlists layout
 logic:
 	signoff sim $(CONFIG) logic --corner typical
 
+# the model's loop gain at the lock point, which carries the C1 fault
+gain: netlists layout
+	signoff sim $(CONFIG) gain --corner $(CORNER)
+
 # whole-transistor closed run of 1.5 us at typical, about an hour of one core, kept out of CI
 loop-full: netlists layout
 	GOMLOCK_LOOP=full signoff sim $(CONFIG) loop --corner typical
@@ -103,9 +107,16 @@ crossings: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn prescaler alone first (its layout checks and its own bench), then the whole PLL on its
-# extraction; both run whole, and either failing fails the check
+# The drawn prescaler's configuration and the PLL's start together, each extracting the layout on
+# its own, so the short one adds nothing to the wall time. Both run whole, its log is printed
+# after the PLL's, and either failing fails the check.
 check: netlists layout test
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/prescaler.toml; first=$$?; signoff run $(CONFIG) && exit $$first
+	@mkdir -p build
+	signoff run signoff/prescaler.toml > build/prescaler_signoff.log 2>&1 & drawn=$$!; \
+	  signoff run $(CONFIG); pll=$$?; \
+	  wait $$drawn; first=$$?; \
+	  echo "---- signoff/prescaler.toml"; cat build/prescaler_signoff.log; \
+	  echo "signoff/prescaler.toml exit $$first, $(CONFIG) exit $$pll"; \
+	  [ $$first -eq 0 ] && [ $$pll -eq 0 ]
