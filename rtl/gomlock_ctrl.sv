@@ -41,6 +41,7 @@ module gomlock_ctrl (
   localparam int unsigned ALIGN_CYCLES  = 1023;  // longest wait for a quiet phase, 10 us
   localparam int unsigned QUIET_RUN     = 2;
   localparam int unsigned ACQUIRE_LIMIT = 16;    // short windows before the hold is retried
+  localparam int unsigned RETRY_LIMIT   = 3;     // retries from the hold before the halt
 
   localparam logic [2:0] ADDR_CTRL   = 3'd0;
   localparam logic [2:0] ADDR_TRIM   = 3'd1;
@@ -74,6 +75,21 @@ module gomlock_ctrl (
   gomlock_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
 
   // ================================================================ registers
+  //
+  //   address  name    bits
+  //   0        CTRL    [0] enable, [1] restart, [2] manual_trim, [3] manual_band, [4] lol_clear
+  //   1        TRIM    [2:0] trim code, read back as driven
+  //   2        BAND    [2:0] band code, read back as driven
+  //   3        STATUS  [0] lock, [1] lol, [2] trim_error, [3] band_error, [6:4] state,
+  //                    [7] acquire_error (read only)
+  //   4        COUNT0  [7:0] last window count, low byte
+  //   5        COUNT1  [3:0] last window count, high byte
+  //   6        DIV     [1:0] mmd p, reset 2'b10
+  //   7        ICP     [1:0] pump current code, reset 2'b01
+  //
+  // restart and lol_clear are strobes and read back as 0. COUNT1 returns the high
+  // byte held at the last ref_clk edge with COUNT0 addressed, so a COUNT0 read
+  // followed by a COUNT1 read gives one count even if a window ends in between.
 
   logic       enable;
   logic       manual_trim;
@@ -85,6 +101,8 @@ module gomlock_ctrl (
   logic [1:0] div_code;
   logic [1:0] icp_code;
   logic       band_error;
+  logic       acquire_error;
+  logic [3:0] count_high_held;
 
   state_t      state;
   step_t       step;
@@ -103,6 +121,7 @@ module gomlock_ctrl (
       lol_clear   <= 1'b0;
       div_code    <= 2'b10;
       icp_code    <= 2'b01;
+      count_high_held <= '0;
     end else begin
       restart   <= write_ctrl && reg_wdata[1];
       lol_clear <= write_ctrl && reg_wdata[4];
@@ -114,18 +133,20 @@ module gomlock_ctrl (
       end
       if (reg_we && reg_addr == ADDR_DIV) div_code <= reg_wdata[1:0];
       if (reg_we && reg_addr == ADDR_ICP) icp_code <= reg_wdata[1:0];
+
+      if (!reg_we && reg_addr == ADDR_COUNT0) count_high_held <= last_count[11:8];
     end
   end
 
   wire [7:0] count_low  = last_count[7:0];
-  wire [7:0] count_high = {4'b0000, last_count[11:8]};
+  wire [7:0] count_high = {4'b0000, count_high_held};
 
   always_comb begin
     case (reg_addr)
       ADDR_CTRL:   reg_rdata = {3'b000, 1'b0, manual_band, manual_trim, 1'b0, enable};
       ADDR_TRIM:   reg_rdata = {5'b00000, trim};
       ADDR_BAND:   reg_rdata = {5'b00000, band};
-      ADDR_STATUS: reg_rdata = {1'b0, state, band_error, trim_error, lol, lock};
+      ADDR_STATUS: reg_rdata = {acquire_error, state, band_error, trim_error, lol, lock};
       ADDR_COUNT0: reg_rdata = count_low;
       ADDR_COUNT1: reg_rdata = count_high;
       ADDR_DIV:    reg_rdata = {6'b000000, div_code};
@@ -161,6 +182,7 @@ module gomlock_ctrl (
   // ================================================================ phase check
 
   logic       ref_late;
+  logic       late_rst_n;
   logic       late_sample;
   logic       phase_bad;
   logic [3:0] phase_run;
@@ -168,9 +190,16 @@ module gomlock_ctrl (
 
   gomlock_delay phase_delay (.clk_in(ref_clk), .clk_late(ref_late));
 
-  always_ff @(posedge ref_late or negedge ref_rst_n) begin
-    if (!ref_rst_n) late_sample <= 1'b0;
-    else            late_sample <= up || dn;
+  // The late sample's reset is released on ref_late, because a release from a
+  // ref_clk flop lands 0.7 to 2 ns before the late edge and fails recovery.
+  gomlock_reset_sync late_reset (.clk(ref_late), .rst_n(rst_n), .rst_sync_n(late_rst_n));
+
+  // ref_late is ref_clk propagated through the delay cells, not a clock of its
+  // own, so late_sample to phase_bad is timed as one ref_clk period less the
+  // delay and needs no exception. up and dn are asynchronous inputs.
+  always_ff @(posedge ref_late or negedge late_rst_n) begin
+    if (!late_rst_n) late_sample <= 1'b0;
+    else             late_sample <= up || dn;
   end
 
   // The late sample is retimed on ref_clk nine nanoseconds later, so a flop
@@ -240,6 +269,7 @@ module gomlock_ctrl (
   logic        releasing;
   logic [9:0]  align_timer;
   logic [4:0]  acquire_windows;
+  logic [1:0]  retries;
 
   wire searching = (state == TRIM && !manual_trim) || (state == BAND && !manual_band);
 
@@ -268,29 +298,45 @@ module gomlock_ctrl (
 
   wire [11:0] search_limit = (state == TRIM) ? 12'(TRIM_LIMIT) : 12'(BAND_LIMIT);
 
+  // acquisition in CLOSE
+  wire window_good = window_done && lock_error <= 12'd1 && !phase_dirty && !phase_bad;
+  wire acquiring   = (state == CLOSE) && !releasing;
+  wire acquired    = acquiring && window_good && good_windows == 3'(LOCK_WINDOWS - 1);
+  wire attempt_end = acquiring && !acquired
+                     && (window_timeout || (window_done && acquire_windows == 5'(ACQUIRE_LIMIT - 1)));
+
+  // A retry mends a first pump pulse that unlocked the prescaler, which is rare
+  // after a quiet-phase release. A loop that fails four attempts in a row has a
+  // fault that more retries will not mend (fb_clk stopped, a band outside the
+  // prescaler's lock range), and four attempts of at most 52 us each bound the
+  // halt to about 210 us after CLOSE begins.
+  wire give_up = attempt_end && retries == 2'(RETRY_LIMIT);
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      state        <= IDLE;
-      step         <= SEARCH_BITS;
-      wait_timer   <= '0;
-      settling     <= 1'b1;
-      search_bit   <= 2'd2;
-      search_code  <= 3'b100;
-      chosen_error <= '0;
-      good_windows <= '0;
-      releasing    <= 1'b1;
-      align_timer  <= '0;
+      state           <= IDLE;
+      step            <= SEARCH_BITS;
+      wait_timer      <= '0;
+      settling        <= 1'b1;
+      search_bit      <= 2'd2;
+      search_code     <= 3'b100;
+      chosen_error    <= '0;
+      good_windows    <= '0;
+      releasing       <= 1'b1;
+      align_timer     <= '0;
       acquire_windows <= '0;
-      trim_code    <= 3'b100;
-      band_code    <= 3'b100;
-      last_count   <= '0;
-      lock         <= 1'b0;
-      lol          <= 1'b0;
-      trim_error   <= 1'b0;
-      band_error   <= 1'b0;
-      window_clear <= 1'b1;
-      window_start <= 1'b0;
-      phase_dirty  <= 1'b0;
+      retries         <= '0;
+      trim_code       <= 3'b100;
+      band_code       <= 3'b100;
+      last_count      <= '0;
+      lock            <= 1'b0;
+      lol             <= 1'b0;
+      trim_error      <= 1'b0;
+      band_error      <= 1'b0;
+      acquire_error   <= 1'b0;
+      window_clear    <= 1'b1;
+      window_start    <= 1'b0;
+      phase_dirty     <= 1'b0;
     end else begin
       window_start <= 1'b0;
       window_clear <= 1'b0;
@@ -315,12 +361,13 @@ module gomlock_ctrl (
 
           // ---------------------------------------------------------- idle
           IDLE: begin
-            state        <= BIAS;
-            wait_timer   <= '0;
-            trim_error   <= 1'b0;
-            band_error   <= 1'b0;
-            good_windows <= '0;
-            window_clear <= 1'b1;
+            state         <= BIAS;
+            wait_timer    <= '0;
+            trim_error    <= 1'b0;
+            band_error    <= 1'b0;
+            acquire_error <= 1'b0;
+            good_windows  <= '0;
+            window_clear  <= 1'b1;
           end
 
           // ---------------------------------------------------------- bias
@@ -343,13 +390,24 @@ module gomlock_ctrl (
           TRIM, BAND: begin
             if (settling) begin
               if (wait_timer == 7'(SETTLE_CYCLES - 1)) begin
-                settling   <= 1'b0;
                 wait_timer <= '0;
-                if (searching) window_start <= 1'b1;
-                else           state        <= CLOSE;
-                releasing       <= 1'b1;
-                align_timer     <= '0;
-                acquire_windows <= '0;
+                if (searching) begin
+                  settling     <= 1'b0;
+                  window_start <= 1'b1;
+                end else if (state == TRIM) begin
+                  // manual_trim set during TRIM: the band is still searched
+                  state       <= BAND;
+                  step        <= SEARCH_BITS;
+                  search_bit  <= 2'd2;
+                  search_code <= 3'b100;
+                end else begin
+                  state           <= CLOSE;
+                  settling        <= 1'b0;
+                  releasing       <= 1'b1;
+                  align_timer     <= '0;
+                  acquire_windows <= '0;
+                  retries         <= '0;
+                end
               end else begin
                 wait_timer <= wait_timer + 7'd1;
               end
@@ -369,16 +427,18 @@ module gomlock_ctrl (
                 state <= HALT;
                 if (state == TRIM) trim_error <= 1'b1;
                 else               band_error <= 1'b1;
-              end else begin
-                if (state == TRIM) state <= BAND;
-                else               state <= CLOSE;
-                releasing       <= 1'b1;
-                align_timer     <= '0;
-                acquire_windows <= '0;
+              end else if (state == TRIM) begin
+                state       <= BAND;
                 settling    <= 1'b1;
                 step        <= SEARCH_BITS;
                 search_bit  <= 2'd2;
                 search_code <= 3'b100;
+              end else begin
+                state           <= CLOSE;
+                releasing       <= 1'b1;
+                align_timer     <= '0;
+                acquire_windows <= '0;
+                retries         <= '0;
               end
 
             end else if (window_done) begin
@@ -422,31 +482,33 @@ module gomlock_ctrl (
               window_start <= 1'b1;
             end
 
-            if (releasing) begin
-              // held
-
-            end else if (window_timeout) begin
+            // lock count
+            if (acquiring && window_timeout) begin
               good_windows <= '0;
-            end else if (window_done) begin
-              if (lock_error <= 12'd1 && !phase_dirty && !phase_bad) begin
-                if (good_windows != 3'(LOCK_WINDOWS)) good_windows <= good_windows + 3'd1;
-              end else begin
-                good_windows <= '0;
-              end
-            end
-
-            if (state == CLOSE && good_windows == 3'(LOCK_WINDOWS)) begin
-              state <= LOCKED;
-              lock  <= 1'b1;
-            end
-
-            // acquisition retried from the hold
-            if (state == CLOSE && !releasing && (window_done || window_timeout)) begin
+            end else if (acquiring && window_done) begin
               acquire_windows <= acquire_windows + 5'd1;
-              if (acquire_windows == 5'(ACQUIRE_LIMIT - 1)) begin
-                releasing   <= 1'b1;
-                align_timer <= '0;
-              end
+              if (window_good) good_windows <= good_windows + 3'd1;
+              else             good_windows <= '0;
+            end
+
+            if (acquired) begin
+              state   <= LOCKED;
+              lock    <= 1'b1;
+              retries <= '0;
+            end
+
+            // a count that does not return raises lol at once
+            if (acquiring && window_timeout) lol <= 1'b1;
+
+            // failed attempt: retry from the hold, or halt
+            if (give_up) begin
+              state         <= HALT;
+              lol           <= 1'b1;
+              acquire_error <= 1'b1;
+            end else if (attempt_end) begin
+              retries     <= retries + 2'd1;
+              releasing   <= 1'b1;
+              align_timer <= '0;
             end
 
             if (state == LOCKED

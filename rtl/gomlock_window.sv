@@ -80,6 +80,11 @@ module gomlock_window (
 
   // A count is taken only after fb_ready has fallen and risen again inside
   // this window. A stale fb_ready left by a stopped fb_clk cannot pass.
+  //
+  // fb_held reaches count with no synchroniser, held still by the handshake
+  // for at least two ref_clk cycles. The flow declares fb_clk and ref_clk
+  // asynchronous and bounds fb_held to count by a max delay of one ref_clk
+  // period.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       phase      <= IDLE;
