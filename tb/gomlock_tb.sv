@@ -10,6 +10,7 @@ module gomlock_tb;
 
   localparam real LOCK_BUDGET_US = 90.0;   // BIAS 1, TRIM 31, BAND 43, CLOSE 15
   localparam real LOSS_BUDGET_US = 6.0;    // two short windows and the return
+  localparam real HALT_BUDGET_US = 250.0;  // four attempts from the hold
   localparam real PHASE_LOCK_NS  = 0.1;
   localparam int  SEARCH_WINDOW  = 512;
 
@@ -100,6 +101,8 @@ module gomlock_tb;
   int   band_sar = -1;
   int   trim_sar = -1;
   real  locked_at_us = -1.0;
+  int   hold_returns = 0;
+  logic hold_last = 1'b0;
   bit   trim_moved = 1'b0;
   bit   band_moved = 1'b0;
   logic [2:0] trim_held;
@@ -110,6 +113,7 @@ module gomlock_tb;
     band_sar     = -1;
     trim_sar     = -1;
     locked_at_us = -1.0;
+    hold_returns = 0;
   endtask
 
   always @(posedge ref_clk) begin
@@ -119,6 +123,8 @@ module gomlock_tb;
     if (lock && locked_at_us < 0.0) locked_at_us = now_us();
     if (trim !== trim_held) trim_moved = 1'b1;
     if (band !== band_held) band_moved = 1'b1;
+    if (hold && !hold_last && ctrl.state == CLOSE) hold_returns++;
+    hold_last = hold;
   end
 
   task automatic watch_codes();
@@ -228,6 +234,14 @@ module gomlock_tb;
     reached = (ctrl.state == state);
   endtask
 
+  // a restart has taken effect once the state has passed through IDLE
+  task automatic wait_restart(input real limit_us, output bit reached);
+    real stop;
+    stop = now_us() + limit_us;
+    while (!visited[IDLE] && ctrl.state != IDLE && now_us() < stop) @(posedge ref_clk);
+    reached = visited[IDLE] || ctrl.state == IDLE;
+  endtask
+
   task automatic stop_fb(input bit stopped);
     if (stopped) force model.xmmd.fb_clk = 1'b0;
     else         release model.xmmd.fb_clk;
@@ -288,6 +302,27 @@ module gomlock_tb;
     check(trim == code, $sformatf("trim ends at %0d, not %0d", trim, code));
     check(!vco_en && !cp_en, "VCO or pump enabled after a trim error");
     check(!visited[BAND] && !visited[LOCKED], "sequence went on past the trim error");
+  endtask
+
+  task automatic expect_acquire_error(input string what);
+    bit reached;
+    logic [7:0] status;
+
+    wait_state(HALT, HALT_BUDGET_US, reached);
+    check(reached, $sformatf("%s: no halt within %.0f us", what, HALT_BUDGET_US));
+    if (!reached) return;
+    wait_us(5.0);
+
+    read_reg(ADDR_STATUS, status);
+    check(status[7] && status[1] && !status[0],
+          $sformatf("%s: STATUS reads %02h, acquire_error and lol expected", what, status));
+    check(status[6:4] == 3'(HALT) && status[3:2] == 2'b00, $sformatf("%s: STATUS reads %02h in HALT", what, status));
+    check(lol === 1'b1 && lock === 1'b0 && trim_error === 1'b0,
+          $sformatf("%s: lol %b lock %b trim_error %b", what, lol, lock, trim_error));
+    check(!cp_en && !vco_en && hold, $sformatf("%s: pump or VCO still on after the halt", what));
+    check(hold_returns == ctrl.RETRY_LIMIT,
+          $sformatf("%s: %0d retries from the hold, %0d expected", what, hold_returns, ctrl.RETRY_LIMIT));
+    check(!visited[LOCKED], $sformatf("%s: LOCKED reached", what));
   endtask
 
   // ================================================================ cases
@@ -402,10 +437,14 @@ module gomlock_tb;
     stored     = trim;
     first_band = band;
 
+    // The temperature step ends the stretch that expects lock; the next one
+    // begins with the relock after the restart.
     model.temperature_c = 125.0;
     wait_us(5.0);
     clear_observers();
     write_reg(ADDR_CTRL, CTRL_ENABLE | CTRL_MANUAL_TRIM | CTRL_RESTART);
+    wait_restart(1.0, reached);
+    check(reached && !lock, $sformatf("restart not taken: state %0d, lock %b", ctrl.state, lock));
     watch_codes();
     expect_locked("stored trim at 125 C", LOCK_BUDGET_US);
     check(!visited[TRIM], "TRIM ran with manual_trim set");
@@ -477,6 +516,103 @@ module gomlock_tb;
     check(!lol, "lol set again with the loop in lock");
   endtask
 
+  task automatic case_manual_trim_late();
+    logic [2:0] chosen;
+    bit         reached;
+
+    start_up();
+    wait_state(TRIM, 5.0, reached);
+    check(reached, "TRIM not reached");
+    wait_us(3.0);
+    chosen = 3'(nearest_trim() + 1);
+    write_reg(ADDR_CTRL, CTRL_ENABLE | CTRL_MANUAL_TRIM);
+    write_reg(ADDR_TRIM, {5'b0, chosen});
+    check(ctrl.state == TRIM, $sformatf("state %0d when manual_trim was set", ctrl.state));
+    wait_us(0.05);
+    watch_codes();
+    expect_locked("manual trim set in TRIM", LOCK_BUDGET_US);
+    check(visited[BAND] && band_sar >= 0, "no band search after manual_trim was set in TRIM");
+    check(trim == chosen && !trim_moved, $sformatf("trim %0d, written %0d", trim, chosen));
+    check(band == 3'(nearest_band()), $sformatf("band %0d, nearest %0d", band, nearest_band()));
+  endtask
+
+  // COUNT1 must give the high byte of the count that COUNT0 showed. The count
+  // is forced to 255 for the low byte and to 256 just after the edge that reads
+  // it, as a window ending there would set it.
+  task automatic case_count_read();
+    logic [7:0] low, high;
+
+    normal_start(LOCK_BUDGET_US);
+
+    @(negedge ref_clk);
+    force ctrl.last_count = 12'd255;
+    read_reg(ADDR_COUNT0, low);
+    @(posedge ref_clk);
+    #0.1;
+    force ctrl.last_count = 12'd256;
+    read_reg(ADDR_COUNT1, high);
+    check({high, low} == 16'd255, $sformatf("COUNT reads %02h%02h across a 255 to 256 update", high, low));
+
+    read_reg(ADDR_COUNT0, low);
+    read_reg(ADDR_COUNT1, high);
+    check({high, low} == 16'd256, $sformatf("COUNT reads %02h%02h after the update", high, low));
+    release ctrl.last_count;
+  endtask
+
+  // No stretch of this case expects lock: fb_clk stops as CLOSE begins and
+  // stays stopped until the sequencer halts.
+  task automatic case_fb_stop_close();
+    real stopped;
+    bit  reached;
+
+    start_up();
+    wait_state(CLOSE, LOCK_BUDGET_US, reached);
+    check(reached, "CLOSE not reached");
+    if (!reached) return;
+    stop_fb(1'b1);
+    stopped = now_us();
+
+    while (!lol && now_us() - stopped < 30.0) @(posedge ref_clk);
+    check(lol && ctrl.state == CLOSE,
+          $sformatf("lol %b in state %0d 30 us after fb_clk stopped in CLOSE", lol, ctrl.state));
+    expect_acquire_error("fb_clk stopped in CLOSE");
+
+    stop_fb(1'b0);
+    wait_us(20.0);
+    check(ctrl.state == HALT && !lock, "sequence went on after fb_clk returned");
+  endtask
+
+  // No stretch of this case expects lock: the tank lies above the prescaler's
+  // lock range from CLOSE to the halt. Trim 0 pulls the range down and band 7
+  // is the highest band.
+  task automatic case_band_above_lock();
+    logic [2:0] trim_chosen, band_chosen;
+    real        tank_low, range_high;
+    bit         reached;
+
+    rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    write_reg(ADDR_CTRL, 8'h00);
+    trim_chosen = 3'd0;
+    band_chosen = 3'd7;
+    tank_low    = model.xvco.frequency(model.window_low, band_chosen, model.temperature_c);
+    range_high  = model.xpsc.across(model.xpsc.HIGH, trim_chosen, model.temperature_c);
+    check(tank_low > range_high, $sformatf("band %0d starts at %.4f GHz, inside the lock range to %.4f GHz",
+                                           band_chosen, tank_low / 1e9, range_high / 1e9));
+    $display("band above lock: band %0d from %.4f GHz, lock range to %.4f GHz at trim %0d",
+             band_chosen, tank_low / 1e9, range_high / 1e9, trim_chosen);
+
+    write_reg(ADDR_TRIM, {5'b0, trim_chosen});
+    write_reg(ADDR_BAND, {5'b0, band_chosen});
+    write_reg(ADDR_CTRL, CTRL_ENABLE | CTRL_MANUAL_TRIM | CTRL_MANUAL_BAND);
+    watch_codes();
+    wait_state(CLOSE, 10.0, reached);
+    check(reached, "CLOSE not reached");
+    expect_acquire_error("band above the lock range");
+    check(trim == trim_chosen && band == band_chosen && !trim_moved && !band_moved,
+          $sformatf("trim %0d band %0d, written %0d and %0d", trim, band, trim_chosen, band_chosen));
+  endtask
+
   // ================================================================ main
 
   initial begin
@@ -500,6 +636,10 @@ module gomlock_tb;
     else if (case_name == "manual_band")    case_manual_band();
     else if (case_name == "manual_both")    case_manual_both();
     else if (case_name == "lol_clear")      case_lol_clear();
+    else if (case_name == "manual_trim_late") case_manual_trim_late();
+    else if (case_name == "count_read")       case_count_read();
+    else if (case_name == "fb_stop_close")    case_fb_stop_close();
+    else if (case_name == "band_above_lock")  case_band_above_lock();
     else $fatal(1, "bench: unknown case %s", case_name);
 
     $display("case %s checks = %0d failures = %0d trim_error = %0d", case_name, checks, failures, trim_error);

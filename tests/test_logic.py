@@ -110,6 +110,33 @@ def test_bench_lists_both_exhausted_cases():
             assert (CASES / name).exists(), name
 
 
+def case_files(name):
+    case = next(case for case in logic.BENCH_CASES if case.name == name)
+    return [logic.characterisation(file) for file in case.files]
+
+
+def test_stored_trim_has_its_own_27c_point():
+    main, *points = case_files("stored_trim")
+    assert main["temp"] == 27
+    assert sorted(point["temp"] for point in points) == [-40, 27, 125]
+    assert next(point for point in points if point["temp"] == 27) == main
+
+
+def test_typical_cases_use_the_loop_characterisation():
+    data = logic.characterisation(logic.LOOP_TYPICAL)
+    assert (data["corner"], data["temp"]) == ("typical", 27.0)
+    assert (CASES / logic.LOOP_TYPICAL).with_suffix(".txt").exists()
+    for name in ("start_typical", "fb_stop_close", "band_above_lock"):
+        assert case_files(name)[0] == data
+
+
+def test_bench_lists_the_acquisition_cases():
+    names = [case.name for case in logic.BENCH_CASES]
+    for name in ("fb_stop_close", "band_above_lock", "manual_trim_late", "count_read"):
+        assert names.count(name) == 1
+    assert len(names) == len(set(names))
+
+
 # ---------------------------------------------------------------- tools
 
 def test_missing_tool_fails(monkeypatch):

@@ -43,22 +43,31 @@ class Result:
     misses: list = field(default_factory=list)
 
 
+# Typical cases run on the loop bench's characterisation at 27 C. stored_trim
+# lists it again among its temperature points, between the -40 and 125 C
+# examples, so that its trim is taken at that point and not interpolated.
+LOOP_TYPICAL = "logic_loop_typical_690447b.json"
+
 BENCH_CASES = [
-    Case("start_typical",  ["logic_typical.json"]),
-    Case("start_slow",     ["logic_slow.json"]),
-    Case("start_fast",     ["logic_fast.json"]),
-    Case("trim_low",       ["logic_trim_fast.json"], exhausted=True),
-    Case("trim_high",      ["logic_trim_slow.json"], exhausted=True),
-    Case("ring_off_code",  ["logic_ring_off_code.json"]),
-    Case("band_off_step",  ["logic_band_off_step.json"]),
-    Case("fb_stop_trim",   ["logic_typical.json"]),
-    Case("fb_stop_locked", ["logic_typical.json"]),
-    Case("drift",          ["logic_typical.json"]),
-    Case("div5",           ["logic_div5.json"]),
-    Case("stored_trim",    ["logic_typical.json", "logic_typical_cold.json", "logic_typical_hot.json"]),
-    Case("manual_band",    ["logic_typical.json"]),
-    Case("manual_both",    ["logic_typical.json"]),
-    Case("lol_clear",      ["logic_typical.json"]),
+    Case("start_typical",    [LOOP_TYPICAL]),
+    Case("start_slow",       ["logic_slow.json"]),
+    Case("start_fast",       ["logic_fast.json"]),
+    Case("trim_low",         ["logic_trim_fast.json"], exhausted=True),
+    Case("trim_high",        ["logic_trim_slow.json"], exhausted=True),
+    Case("ring_off_code",    ["logic_ring_off_code.json"]),
+    Case("band_off_step",    ["logic_band_off_step.json"]),
+    Case("fb_stop_trim",     [LOOP_TYPICAL]),
+    Case("fb_stop_locked",   [LOOP_TYPICAL]),
+    Case("drift",            [LOOP_TYPICAL]),
+    Case("div5",             ["logic_div5.json"]),
+    Case("stored_trim",      [LOOP_TYPICAL, "logic_typical_cold.json", LOOP_TYPICAL, "logic_typical_hot.json"]),
+    Case("manual_band",      [LOOP_TYPICAL]),
+    Case("manual_both",      [LOOP_TYPICAL]),
+    Case("lol_clear",        [LOOP_TYPICAL]),
+    Case("manual_trim_late", [LOOP_TYPICAL]),
+    Case("count_read",       [LOOP_TYPICAL]),
+    Case("fb_stop_close",    [LOOP_TYPICAL]),
+    Case("band_above_lock",  [LOOP_TYPICAL]),
 ]
 
 
