@@ -77,6 +77,8 @@ module gomlock_model (
   mmd         xmmd  (.in_hz(divider_hz), .p(p), .fb_clk(fb_clk), .ratio(ratio));
 
   // ---------------------------------------------------------------- assertions while the loop is closed
+  // The lock and ratio checks also run at every reference edge, so that a state which began
+  // before a bench started to look is still counted while it lasts.
   wire closed = cp_en && !hold && ready;
 
   always @(vctrl)
@@ -88,7 +90,7 @@ module gomlock_model (
         window_faults++;
       end
 
-  always @(prescaler_locked or closed)
+  always @(prescaler_locked or closed or posedge ref_clk)
     if (closed && vco_en && inj_en)
       assert (prescaler_locked)
       else begin
@@ -97,7 +99,7 @@ module gomlock_model (
         lock_faults++;
       end
 
-  always @(ratio or closed)
+  always @(ratio or closed or posedge ref_clk)
     if (closed)
       assert (4 * ratio == n_div)
       else begin

@@ -8,7 +8,8 @@
 // it follows the tank at a quarter of it between the lock range's edges, which the prescaler's
 // own characterisation gives at the tank for each temperature point. Outside the range it is
 // pulled toward the tank's quarter by Adler's beat relation about the range's centre, so its
-// mean frequency stays between that quarter and the centre.
+// mean frequency stays between that quarter and the centre. With psc_held_locked in the
+// parameter file, which then carries no edges, the ring follows the tank whenever it is injected.
 module prescaler (
   input  real        vco_hz,
   input  real        temperature_c,
@@ -34,13 +35,20 @@ module prescaler (
   real lock_high[TEMPS];
   int  lock_code[TEMPS];
   real trim_ratio;
+  bit  held;
 
   initial begin
     temps = int'(value_of("temp_points"));
+    held  = has("psc_held_locked") && value_of("psc_held_locked") != 0.0;
     for (int j = 0; j < temps; j++) begin
       temp_c[j] = item("temp", j);
       for (int c = 0; c < 8; c++)
         trim_f[j][c] = entry("trim_rate", j, c);
+      if (held) begin
+        if (has($sformatf("psc_lock_low_%0d", j)))
+          $fatal(1, "model: prescaler held in lock and given lock edges at point %0d", j);
+        continue;
+      end
       lock_low[j]  = item("psc_lock_low", j);
       lock_high[j] = item("psc_lock_high", j);
       lock_code[j] = int'(item("psc_lock_code", j));
@@ -84,13 +92,17 @@ module prescaler (
   always @(vco_hz or temperature_c or inj_en or vco_en or ready or trim) begin
     real low, high, centre, half, offset;
     bit  injected;
-    low      = across(LOW, trim, temperature_c);
-    high     = across(HIGH, trim, temperature_c);
-    centre   = (low + high) / 8.0;
-    half     = (high - low) / 8.0;
-    offset   = vco_hz / 4.0 - centre;
     injected = vco_en && inj_en && vco_hz > 0.0;
-    locked   = ready && injected && vco_hz >= low && vco_hz <= high;
+    if (held)
+      locked = ready && injected;
+    else begin
+      low    = across(LOW, trim, temperature_c);
+      high   = across(HIGH, trim, temperature_c);
+      centre = (low + high) / 8.0;
+      half   = (high - low) / 8.0;
+      offset = vco_hz / 4.0 - centre;
+      locked = ready && injected && vco_hz >= low && vco_hz <= high;
+    end
 
     if (!ready)
       out_hz = 0.0;

@@ -29,11 +29,15 @@ module ramp_bench;
   // Temperature is stepped this often; 0.0165 C a step over a 1 ms ramp of 165 C
   localparam int RAMP_STEPS = 10000;
 
-  real period_ns, start_c, end_c, ramp_ns, lock_limit_ns;
+  real period_ns, start_c, end_c, ramp_ns, lock_limit_ns, bound_ns;
   real peak_error, vctrl_low, vctrl_high;
   bit  checking = 0;
   bit  bad      = 0;
   int  losses   = 0;
+
+  // Faults while checking, in the order of the faults line (window, lock, ratio, compliance)
+  int  ramp_faults[4] = '{0, 0, 0, 0};
+  real fault_ns       = -1e30;
 
   // ---------------------------------------------------------------- reference, 50 ohm source outside
   initial begin
@@ -42,6 +46,16 @@ module ramp_bench;
       #(period_ns / 2) ref_in = 1'b1;
       #(period_ns / 2) ref_in = 1'b0;
     end
+  end
+
+  // ---------------------------------------------------------------- simulated-time bound
+  // Start-up and the ramp end by themselves well inside this, so reaching it is a failure
+  initial begin
+    #1;
+    bound_ns = 20.0 + lock_limit_ns + ramp_ns + 20 * period_ns + 1e3;
+    #(bound_ns - $realtime);
+    $display("bound_reached %.6e", `NOW_S);
+    $finish;
   end
 
   // ---------------------------------------------------------------- sequence
@@ -58,6 +72,8 @@ module ramp_bench;
     // The reset must fall from unknown, so that the logic's asynchronous resets see an edge
     rst_n = 1'b0;
     #1;
+    if (dut.xpsc.held)
+      $fatal(1, "bench: the ramp needs the prescaler's lock edges, not a held lock");
     dut.temperature_c = start_c;
     #19;
     rst_n = 1'b1;
@@ -72,6 +88,8 @@ module ramp_bench;
     $display("start_trim_error %0d", trim_error);
     if (!lock) begin
       $display("locked 0");
+      $display("faults %0d %0d %0d %0d", dut.window_faults, dut.lock_faults, dut.ratio_faults, dut.compliance_faults);
+      $display("ramp_faults 0 0 0 0");
       $display("done");
       $finish;
     end
@@ -102,24 +120,43 @@ module ramp_bench;
     $display("trim_end %0d", trim);
     $display("lol %0d", lol);
     $display("faults %0d %0d %0d %0d", dut.window_faults, dut.lock_faults, dut.ratio_faults, dut.compliance_faults);
+    $display("ramp_faults %0d %0d %0d %0d", ramp_faults[0], ramp_faults[1], ramp_faults[2], ramp_faults[3]);
     $display("losses %0d", losses);
     $display("done");
     $finish;
   end
 
+  // ---------------------------------------------------------------- model faults in the ramp
+  task automatic ramp_fault(input int kind, input string what);
+    if (!checking) return;
+    if (ramp_faults[kind] == 0)
+      $display("ramp fault at %.3f us: %s", $realtime / 1e3, what);
+    ramp_faults[kind]++;
+    fault_ns = $realtime;
+  endtask
+
+  always @(dut.window_faults)     ramp_fault(0, $sformatf("vctrl %.3f V outside the tuning window", dut.vctrl));
+  always @(dut.lock_faults)       ramp_fault(1, "prescaler unlocked");
+  always @(dut.ratio_faults)      ramp_fault(2, $sformatf("divide ratio %0d", 4 * dut.ratio));
+  always @(dut.compliance_faults) ramp_fault(3, $sformatf("pump out of compliance at %.3f V", dut.vpump));
+
   // ---------------------------------------------------------------- loss count
-  // A loss is the start of a stretch with the phase error beyond half a reference period
-  // or the prescaler out of lock, from the model's own state.
-  always @(dut.phase_error_s or dut.prescaler_locked or checking)
+  // A loss is the start of a stretch with the phase error beyond half a reference period, the
+  // prescaler out of lock, or a model assertion within the last two reference periods, all from the
+  // model's own state.
+  function automatic bit out_of_lock();
+    return dut.phase_error_s > 0.5e-9 * period_ns || dut.phase_error_s < -0.5e-9 * period_ns
+           || !dut.prescaler_locked || $realtime - fault_ns < 2 * period_ns;
+  endfunction
+
+  always @(dut.phase_error_s or dut.prescaler_locked or checking or fault_ns)
     if (checking) begin
       if (dut.phase_error_s > peak_error)  peak_error = dut.phase_error_s;
       if (-dut.phase_error_s > peak_error) peak_error = -dut.phase_error_s;
-      if ((dut.phase_error_s > 0.5e-9 * period_ns || dut.phase_error_s < -0.5e-9 * period_ns
-           || !dut.prescaler_locked) && !bad) begin
+      if (out_of_lock() && !bad) begin
         bad = 1;
         losses++;
-      end else if (dut.phase_error_s <= 0.5e-9 * period_ns && dut.phase_error_s >= -0.5e-9 * period_ns
-                   && dut.prescaler_locked)
+      end else if (!out_of_lock())
         bad = 0;
     end
 

@@ -22,7 +22,7 @@ module step_bench;
   gomlock_model dut (.*);
 
   real period_ns, step_ns, settle_ns, length_ns, step_at_ns, stop_ns, first_ns, enable_ns;
-  real start_near_v, start_zero_v;
+  real start_near_v, start_zero_v, bias_ns, ready_ns;
   bit  recording = 0;
 
   initial begin
@@ -45,11 +45,20 @@ module step_bench;
     enable_ns  = first_ns + 3.0;
     stop_ns    = enable_ns + length_ns + 2 * period_ns;
 
-    // Start in lock: filter at the preset, pump on once the bias is up
-    #1;
+    // Start in lock: filter at the preset, and the bias timed so that the first fb_clk edge
+    // meets a reference edge. The pump is turned on only after that edge, which clears the UP
+    // that the detector has held since the first reference edge. Turned on earlier, that UP
+    // alone drove the pump out of compliance at the typical and fast corners.
+    bias_ns  = 1e9 * value_of("bias_start_s");
+    ready_ns = 1e9 * (value_of("delay_ref_s") - value_of("delay_fb_s")) - period_ns;
+    while (ready_ns < bias_ns + 1.0)
+      ready_ns = ready_ns + period_ns;
+    #(ready_ns - bias_ns);
     bias_en = 1'b1;
     dut.xlf.preset(value_of("vctrl_preset_v"));
     wait (dut.ready);
+    @(posedge fb_clk);
+    #1;
     cp_en = 1'b1;
   end
 
@@ -72,7 +81,15 @@ module step_bench;
   // is then the second stepped edge, as in the transistor run.
   initial begin
     #0;
+    // The step run is given no lock range, so the ring is held in lock. The loop bench's
+    // transistor run counts 24 tank cycles a fb_clk period over the same step.
+    if (dut.xpsc.held)
+      $display("prescaler held injection-locked");
+    else
+      $display("prescaler locked between its measured edges");
     #(step_at_ns - period_ns);
+    if (!dut.ready || !cp_en)
+      $fatal(1, "bench: bias not up or pump off before the step");
     $display("settled_error_s %.6e", dut.phase_error_s);
     $display("settled_vctrl_v %.6f", dut.vctrl);
     #(first_ns - period_ns / 2 - $realtime);

@@ -37,6 +37,7 @@ def test_small_drift_keeps_lock(tmp_path):
     found = run(tmp_path, hot_point(-30e6, 0.99))
     assert found["locked"] == 1
     assert found["losses"] == 0
+    assert found["ramp_faults"] == 0
     # 30 MHz lower at 140 MHz/V is about 0.21 V higher on vctrl
     assert found["vctrl_end_v"] - found["vctrl_start_v"] == pytest.approx(0.214, abs=0.02)
     # a forked wait ended by disable leaked about 1.2 GB over this ramp
@@ -47,6 +48,8 @@ def test_drift_past_the_window_is_a_loss(tmp_path):
     found = run(tmp_path, hot_point(-150e6, 1.0))
     assert found["locked"] == 1
     assert found["losses"] >= 1
+    assert found["ramp_faults"] > 0
+    assert "outside the tuning window" in (tmp_path / "ramp.log").read_text()
 
 
 def test_ring_drift_past_the_lock_range_is_a_loss(tmp_path):
@@ -54,6 +57,7 @@ def test_ring_drift_past_the_lock_range_is_a_loss(tmp_path):
     found = run(tmp_path, hot_point(0.0, 1.25))
     assert found["locked"] == 1
     assert found["losses"] >= 1
+    assert "ramp fault at" in (tmp_path / "ramp.log").read_text()
 
 
 def test_missing_logic_fails(tmp_path):

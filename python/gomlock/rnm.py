@@ -31,7 +31,6 @@ WINDOW_MARGIN  = 0.3
 TRIM_RATIO     = 6
 
 SETTLE_S = 6e-6
-TIME_OUT = 600
 
 CHARACTERISATION_KEYS = ("vdd", "temp", "n_div", "trim_code", "trim_rates_hz", "band_code", "band_rates_hz",
                          "tune_vctrl_v", "tune_freq_hz", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f",
@@ -89,12 +88,15 @@ POINT_KEYS = ("temp", "band_code", "band_rates_hz", "trim_rates_hz", "tune_vctrl
 LOCK_KEYS  = ("psc_lock_low_hz", "psc_lock_high_hz", "psc_lock_code")
 
 
-def check_point(point):
+def check_point(point, edges=True):
+    """One temperature point of the model. Without edges the prescaler is held in lock, which only
+    the step bench allows, and the lock keys are not read."""
     where = f"characterisation at {point.get('temp')} C"
-    missing = [key for key in POINT_KEYS + LOCK_KEYS if key not in point]
+    keys = POINT_KEYS + (LOCK_KEYS if edges else ())
+    missing = [key for key in keys if key not in point]
     if missing:
         raise ModelError(f"{where}: missing {', '.join(missing)}")
-    for key in POINT_KEYS + LOCK_KEYS:
+    for key in keys:
         try:
             numbers = np.asarray(np.atleast_1d(point[key]), dtype=float)
         except (TypeError, ValueError):
@@ -107,6 +109,8 @@ def check_point(point):
         raise ModelError(f"{where}: tuning curve needs two or more matching points")
     if np.any(np.diff(point["tune_vctrl_v"]) <= 0):
         raise ModelError(f"{where}: tuning curve vctrl is not rising")
+    if not edges:
+        return
     low, high, code = (point[key] for key in LOCK_KEYS)
     if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in (low, high, code)):
         raise ModelError(f"{where}: prescaler lock edges and code must be single numbers")
@@ -116,13 +120,14 @@ def check_point(point):
         raise ModelError(f"{where}: psc_lock_code {code} is not a trim code")
 
 
-def params_text(main, points=None):
+def params_text(main, points=None, edges=True):
     """Parameter file of the model: the corner's characterisation, and the VCO and prescaler at
-    one or more temperatures (by default the corner's own) for a ramp."""
+    one or more temperatures (by default the corner's own) for a ramp. Without edges the file
+    holds the prescaler in lock (psc_held_locked) and carries none of its lock keys."""
     check(main)
     points = sorted(points if points else [main], key=lambda point: point["temp"])
     for point in points:
-        check_point(point)
+        check_point(point, edges)
     if len({point["temp"] for point in points}) != len(points):
         raise ModelError("two characterisations at one temperature")
 
@@ -138,6 +143,8 @@ def params_text(main, points=None):
               ("band_code", main["band_code"]), ("trim_code", main["trim_code"]),
               ("vctrl_preset_v", main["vctrl_preset_v"]), ("temp_points", len(points))]
     values += pump_sides(main)
+    if not edges:
+        values.append(("psc_held_locked", 1))
     for j, data in enumerate(points):
         values += [(f"temp_{j}", data["temp"]), (f"band_code_{j}", data["band_code"]),
                    (f"tune_points_{j}", len(data["tune_vctrl_v"]))]
@@ -145,8 +152,9 @@ def params_text(main, points=None):
         values += [(f"tune_freq_{j}_{k}", f) for k, f in enumerate(data["tune_freq_hz"])]
         values += [(f"band_rate_{j}_{b}", f) for b, f in enumerate(data["band_rates_hz"])]
         values += [(f"trim_rate_{j}_{c}", f) for c, f in enumerate(data["trim_rates_hz"])]
-        values += [(f"psc_lock_low_{j}", data["psc_lock_low_hz"]), (f"psc_lock_high_{j}", data["psc_lock_high_hz"]),
-                   (f"psc_lock_code_{j}", data["psc_lock_code"])]
+        if edges:
+            values += [(f"psc_lock_low_{j}", data["psc_lock_low_hz"]), (f"psc_lock_high_{j}", data["psc_lock_high_hz"]),
+                       (f"psc_lock_code_{j}", data["psc_lock_code"])]
     return "".join(f"{name} {float(value):.12g}\n" for name, value in values)
 
 
@@ -171,9 +179,9 @@ def pump_sides(main):
     return list(zip(PUMP_SIDE_KEYS, values)) + [("icp_offset_a", offset)]
 
 
-def write_params(path, main, points=None):
+def write_params(path, main, points=None, edges=True):
     path = Path(path)
-    path.write_text(params_text(main, points))
+    path.write_text(params_text(main, points, edges))
     return path
 
 
@@ -197,30 +205,72 @@ def compile_bench(folder, bench, extra=(), blocks=BLOCKS, source=None):
     return image
 
 
-def run_bench(image, folder, plusargs, name, time_out=TIME_OUT):
-    """Run a compiled bench; returns its output lines. A fatal, a time-out or no 'done' raises."""
-    try:
-        done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True,
-                              text=True, timeout=time_out)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"model run {name} timed out after {time_out} s") from None
+def run_bench(image, folder, plusargs, name):
+    """Run a compiled bench, which ends itself in simulated time; returns its output lines. A fatal,
+    an error line, a bench that reached its simulated-time bound or no 'done' raises."""
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     lines = log.splitlines()
+    where = Path(folder) / f"{name}.log"
+    if any(line.startswith("bound_reached") for line in lines):
+        raise ModelError(f"model run {name} reached its simulated-time bound; see {where}")
     if done.returncode != 0 or "done" not in lines or any(line.startswith(("FATAL", "ERROR")) for line in lines):
-        raise ModelError(f"model run {name} failed (exit {done.returncode}); see {Path(folder) / (name + '.log')}")
+        raise ModelError(f"model run {name} failed (exit {done.returncode}); see {where}")
     return lines
 
 
-def step_response(params_json_path, folder, step_s=0.5e-9, length_s=300e-9, start=None):
-    """Model from lock with the reference delayed by step_s, taken as the transistor run takes it:
-    pump off across the first stepped edge and on 3 ns after it. start, when given, is the charge that
-    the transistor run's filter holds beyond its lock point half a period before that edge, as volts
-    on (the pump and vctrl nodes, C1). Returns the reference edges from the first comparison with
-    the pump on, and the phase error (fb minus ref, s) at each."""
+# ---------------------------------------------------------------- model faults
+
+# Counters in the order that the benches print them, and the text of each one's first warning
+FAULT_KINDS = ("window", "lock", "ratio", "compliance")
+WARNINGS    = {"window": "outside the tuning window", "lock": "model: prescaler unlocked",
+               "ratio": "model: divide ratio", "compliance": "model: pump out of compliance"}
+
+
+def fault_counts(lines, label="faults"):
+    """The four counters from the one line 'LABEL window lock ratio compliance'."""
+    found = [line.split() for line in lines if line.split()[:1] == [label]]
+    if len(found) != 1:
+        raise ModelError(f"{len(found)} '{label}' lines in the model's output, one expected")
+    words = found[0][1:]
+    if len(words) != len(FAULT_KINDS) or not all(word.isdigit() for word in words):
+        raise ModelError(f"unreadable model line: {' '.join(found[0])}")
+    return dict(zip(FAULT_KINDS, map(int, words)))
+
+
+def warned(lines):
+    """Kinds of fault whose first warning the model printed."""
+    kinds = set()
+    for line in lines:
+        if line.startswith("WARNING:") and " model: " in line:
+            kind = next((kind for kind, text in WARNINGS.items() if text in line), None)
+            if kind is None:
+                raise ModelError(f"unread model warning: {line}")
+            kinds.add(kind)
+    return kinds
+
+
+def run_faults(lines):
+    """Whole-run counters, checked against the warnings: a counter above zero without its warning,
+    or a warning with its counter at zero, means that the bench did not read the model it ran."""
+    counts = fault_counts(lines)
+    warnings = warned(lines)
+    disagree = [kind for kind in FAULT_KINDS if (counts[kind] > 0) != (kind in warnings)]
+    if disagree:
+        raise ModelError(f"fault counters and warnings disagree on {', '.join(disagree)}")
+    return counts
+
+
+def fault_list(counts):
+    return ", ".join(f"{count} {kind}" for kind, count in counts.items() if count)
+
+
+# ---------------------------------------------------------------- step
+
+def step_run(params, folder, step_s=0.5e-9, length_s=300e-9, start=None):
+    """The step bench on a parameter file; its output lines. Any model fault in the run fails it."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    params = write_params(folder / "step_params.txt", load(params_json_path))
     plusargs = [f"+params={params}", f"+step_s={step_s:.6g}", f"+length_s={length_s:.6g}",
                 f"+settle_s={SETTLE_S:.6g}"]
     if start is not None:
@@ -233,6 +283,27 @@ def step_response(params_json_path, folder, step_s=0.5e-9, length_s=300e-9, star
         plusargs += [f"+start_near_v={near:.9g}", f"+start_zero_v={zero:.9g}"]
     image = compile_bench(folder, "step_bench")
     lines = run_bench(image, folder, plusargs, "step")
+    counts = run_faults(lines)
+    if any(counts.values()):
+        first = next(line for line in lines if line.startswith("WARNING:"))
+        raise ModelError(f"model faults in the step run ({fault_list(counts)}); first: {first}")
+    return lines
+
+
+def step_response(params_json_path, folder, step_s=0.5e-9, length_s=300e-9, start=None):
+    """Model from lock with the reference delayed by step_s, taken as the transistor run takes it:
+    pump off across the first stepped edge and on 3 ns after it. start, when given, is the charge that
+    the transistor run's filter holds beyond its lock point half a period before that edge, as volts
+    on (the pump and vctrl nodes, C1). The prescaler is held injection-locked, because its lock edges
+    are not characterised for this run and the transistor run's count shows it locked over the step.
+    Returns the reference edges from the first comparison with the pump on, and the phase error
+    (fb minus ref, s) at each."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = write_params(folder / "step_params.txt", load(params_json_path), edges=False)
+    lines = step_run(params, folder, step_s, length_s, start)
+    if "prescaler held injection-locked" not in lines:
+        raise ModelError("the step bench did not hold the prescaler in lock")
     enable = enable_time(lines)
     ref, fb = edge_lists(lines)
     after = ref[ref > enable]
@@ -263,15 +334,16 @@ def logic_sources(root=ROOT):
     return sources
 
 
-def temperature_ramp(params, folder, logic, start_c, end_c, ramp_s=1e-3, lock_limit_s=300e-6, time_out=TIME_OUT):
+def temperature_ramp(params, folder, logic, start_c, end_c, ramp_s=1e-3, lock_limit_s=300e-6):
     """Start-up with the logic at start_c, then a ramp to end_c with the codes frozen. Returns the
-    figures that the ramp bench prints; 'locked' is 0 when start-up did not reach lock."""
+    figures that the ramp bench prints; 'locked' is 0 when start-up did not reach lock. A model fault
+    during the ramp is one of its losses, and 'ramp_faults' holds their number."""
     missing = [str(path) for path in logic if not Path(path).exists()]
     if missing:
         raise ModelError(f"the logic is missing: {', '.join(missing)}")
     image = compile_bench(folder, "ramp_bench", logic)
     lines = run_bench(image, folder, [f"+params={params}", f"+start_c={start_c:g}", f"+end_c={end_c:g}",
-                                      f"+ramp_s={ramp_s:g}", f"+lock_limit_s={lock_limit_s:g}"], "ramp", time_out)
+                                      f"+ramp_s={ramp_s:g}", f"+lock_limit_s={lock_limit_s:g}"], "ramp")
     found = {}
     for line in lines:
         words = line.split()
@@ -282,8 +354,15 @@ def temperature_ramp(params, folder, logic, start_c, end_c, ramp_s=1e-3, lock_li
                 raise ModelError(f"unreadable model line: {line}") from None
     if "locked" not in found:
         raise ModelError("no start-up result in the model's output")
+    whole = run_faults(lines)
+    ramp = fault_counts(lines, "ramp_faults")
+    if any(ramp[kind] > whole[kind] for kind in FAULT_KINDS):
+        raise ModelError(f"more faults in the ramp ({fault_list(ramp)}) than in the run ({fault_list(whole)})")
+    found["ramp_faults"] = float(sum(ramp.values()))
     if found["locked"] and "losses" not in found:
         raise ModelError("no loss count in the model's output")
+    if found["ramp_faults"] and not found.get("losses"):
+        raise ModelError(f"model faults in the ramp ({fault_list(ramp)}) and no loss counted")
     return found
 
 

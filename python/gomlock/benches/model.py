@@ -22,7 +22,6 @@ HOT   = 125.0
 
 RAMP_S       = 1e-3
 LOCK_LIMIT_S = 300e-6
-RAMP_TIMEOUT = 1200
 # The logic's ICP register resets to code 1, and nothing in start-up changes it
 ICP_CODE = 1
 # The lock range's edges read at most this far inside the ring's own
@@ -161,7 +160,7 @@ def ramp(ctx, corner, name, start, end, trim, band):
         points.append(corner.point(corner.main["temp"], corner.main["band_code"], corner.main["trim_code"]))
     params = rnm.write_params(folder / "params.txt", corner.main, points)
     logic = rnm.logic_sources(ctx["root"])
-    return rnm.temperature_ramp(params, folder, logic, start, end, RAMP_S, LOCK_LIMIT_S, RAMP_TIMEOUT)
+    return rnm.temperature_ramp(params, folder, logic, start, end, RAMP_S, LOCK_LIMIT_S)
 
 
 # ---------------------------------------------------------------- noise budget
