@@ -150,6 +150,109 @@ module gomlock_tb;
     return !model.prescaler_locked || error > 0.5 / ref_hz;
   endfunction
 
+  // ================================================================ model faults
+
+  // A case expects lock from its first lock until it disturbs the loop, and a model fault in
+  // that stretch fails the case. Faults outside it are counted and printed only. The stretch
+  // ends at a stopped fb_clk (fb_stop_locked, lol_clear), a reference drift or step (drift), a
+  // temperature step (stored_trim), a restart, a cleared enable or a write of TRIM, BAND, DIV
+  // or ICP, and otherwise at the end of the case. trim_low, trim_high and fb_stop_trim never
+  // lock and have no stretch.
+  localparam real BOUND_US    = 1500.0;
+  localparam int  FAULT_KINDS = 4;
+
+  bit  in_stretch     = 1'b0;
+  bit  stretch_over   = 1'b0;
+  real stretch_from   = 0.0;
+  int  at_open [FAULT_KINDS];
+  int  in_lock [FAULT_KINDS];
+
+  function automatic int model_faults(input int kind);
+    case (kind)
+      0:       return model.window_faults;
+      1:       return model.lock_faults;
+      2:       return model.ratio_faults;
+      default: return model.compliance_faults;
+    endcase
+  endfunction
+
+  function automatic string fault_text(input int kind);
+    case (kind)
+      0:       return $sformatf("vctrl %.3f V outside the tuning window", model.vctrl);
+      1:       return $sformatf("prescaler unlocked at %.1f MHz from the tank", model.vco_hz / 4e6);
+      2:       return $sformatf("divide ratio %0d, %0d expected", 4 * model.ratio, model.n_div);
+      default: return $sformatf("pump out of compliance at %.3f V", model.vpump);
+    endcase
+  endfunction
+
+  task automatic loop_disturbed(input string what);
+    if (in_stretch) begin
+      for (int kind = 0; kind < FAULT_KINDS; kind++)
+        in_lock[kind] = model_faults(kind) - at_open[kind];
+      $display("lock stretch %s: %.3f to %.3f us, ended by %s", case_name, stretch_from, now_us(), what);
+      in_stretch   = 1'b0;
+      stretch_over = 1'b1;
+    end
+  endtask
+
+  task automatic stretch_fault(input int kind);
+    if (in_stretch && model_faults(kind) - at_open[kind] == 1)
+      $display("fault %s: %s at %.3f us", case_name, fault_text(kind), now_us());
+  endtask
+
+  task automatic report_model_faults();
+    loop_disturbed("the end of the case");
+    $display("model_faults %s in_lock = %0d %0d %0d %0d run = %0d %0d %0d %0d", case_name,
+             in_lock[0], in_lock[1], in_lock[2], in_lock[3],
+             model_faults(0), model_faults(1), model_faults(2), model_faults(3));
+  endtask
+
+  // stretch start
+  always @(posedge lock)
+    if (!in_stretch && !stretch_over) begin
+      in_stretch   = 1'b1;
+      stretch_from = now_us();
+      for (int kind = 0; kind < FAULT_KINDS; kind++)
+        at_open[kind] = model_faults(kind);
+    end
+
+  // first fault of each kind in the stretch
+  always @(model.window_faults)     stretch_fault(0);
+  always @(model.lock_faults)       stretch_fault(1);
+  always @(model.ratio_faults)      stretch_fault(2);
+  always @(model.compliance_faults) stretch_fault(3);
+
+  // disturbances
+  always @(drift_hz)
+    if (drift_hz != 0.0) loop_disturbed("a reference drift");
+
+  always @(ref_hz)
+    if (drift_hz == 0.0) loop_disturbed("a reference step");
+
+  always @(model.temperature_c)
+    loop_disturbed("a temperature step");
+
+  always @(posedge ref_clk)
+    if (reg_we && (reg_addr == ADDR_CTRL ? (reg_wdata & CTRL_RESTART) != 0 || (reg_wdata & CTRL_ENABLE) == 0
+                                         : reg_addr != ADDR_STATUS && reg_addr != ADDR_COUNT0
+                                           && reg_addr != ADDR_COUNT1))
+      loop_disturbed($sformatf("a write of %02h to register %0d", reg_wdata, reg_addr));
+
+  // Every case ends by itself long before this, so reaching it is a failure
+  initial begin
+    #(BOUND_US * 1e3);
+    $display("bound %s: simulated-time bound of %.0f us reached", case_name, BOUND_US);
+    report_model_faults();
+    $display("case %s checks = %0d failures = %0d trim_error = %0d", case_name, checks, failures, trim_error);
+    $finish;
+  end
+
+  // A held prescaler is for the step bench alone
+  initial begin
+    #1;
+    if (model.xpsc.held) $fatal(1, "bench: the logic bench needs the prescaler's lock edges");
+  end
+
   // ================================================================ expected codes
 
   function automatic int ratio_now();
@@ -229,6 +332,7 @@ module gomlock_tb;
   endtask
 
   task automatic stop_fb(input bit stopped);
+    if (stopped) loop_disturbed("fb_clk stopped");
     if (stopped) force model.xmmd.fb_clk = 1'b0;
     else         release model.xmmd.fb_clk;
   endtask
@@ -502,6 +606,7 @@ module gomlock_tb;
     else if (case_name == "lol_clear")      case_lol_clear();
     else $fatal(1, "bench: unknown case %s", case_name);
 
+    report_model_faults();
     $display("case %s checks = %0d failures = %0d trim_error = %0d", case_name, checks, failures, trim_error);
     $finish;
   end

@@ -2,6 +2,7 @@
 # test_logic.py: logic bench output parsing and figures
 # ------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,44 +18,106 @@ def text(name):
 
 
 # ---------------------------------------------------------------- bench runs
+# The logic_icarus_*.log files are real runs, written by tests/cases/write_logic_logs.py; the
+# planted ones ran on a changed copy of the parameter file or of the testbench.
 
 def test_passing_case():
-    result = logic.parse_case(text("logic_case_pass.log"), "start_typical")
+    result = logic.parse_case(text("logic_icarus_start_typical.log"), "start_typical")
     assert (result.checks, result.failures, result.trim_error) == (15, 0, 0)
     assert result.misses == []
+    assert (result.in_lock_faults, result.other_faults) == (0, 0)
 
 
 def test_misses_are_counted_and_listed():
-    result = logic.parse_case(text("logic_case_misses.log"), "start_fast")
-    assert result.failures == 3
-    assert result.misses[2].endswith("band 7, nearest 2 at 90.045 us")
+    result = logic.parse_case(text("logic_icarus_planted_edges.log"), "start_typical")
+    assert result.failures == 5
+    assert result.misses[2].endswith("band 7, nearest 3 at 90.045 us")
 
 
 def test_trim_error_read_from_summary():
-    assert logic.parse_case(text("logic_case_exhausted.log"), "trim_low").trim_error == 1
+    assert logic.parse_case(text("logic_icarus_trim_low.log"), "trim_low").trim_error == 1
 
 
-def test_model_assertion_error_is_a_miss():
-    result = logic.parse_case(text("logic_case_assertion.log"), "drift")
+def test_fault_in_the_lock_stretch_is_a_miss():
+    result = logic.parse_case(text("logic_icarus_planted_headroom.log"), "start_typical")
+    assert result.failures == 1
+    assert result.misses == ["fault start_typical: pump out of compliance at 0.915 V at 83.105 us"]
+    assert (result.in_lock_faults, result.other_faults) == (2006, 3351 - 2006)
+
+
+def test_faults_outside_the_stretch_are_counted_only():
+    result = logic.parse_case(text("logic_icarus_manual_band.log"), "manual_band")
+    assert result.failures == 0
+    assert (result.in_lock_faults, result.other_faults) == (0, 206)
+
+
+def test_reached_bound_is_a_miss():
+    result = logic.parse_case(text("logic_icarus_planted_bound.log"), "start_typical")
+    assert result.failures == 1
+    assert result.misses == ["bound start_typical: simulated-time bound of 50 us reached"]
+
+
+def test_error_line_is_a_miss(tmp_path):
+    """An assertion without an action block, as Icarus reports it."""
+    (tmp_path / "failing.sv").write_text("module failing; initial begin assert (1 == 0); $finish; end endmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-o", "failing.vvp", "failing.sv"], cwd=tmp_path, check=True)
+    printed = subprocess.run(["vvp", "-n", "failing.vvp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    assert printed.startswith("ERROR: failing.sv:1:")
+    result = logic.parse_case(printed + text("logic_icarus_start_typical.log"), "start_typical")
     assert result.failures == 1
     assert result.misses[0].startswith("ERROR")
 
 
 def test_summary_of_another_case_fails():
     with pytest.raises(LogicError, match="summary is for case start_typical"):
-        logic.parse_case(text("logic_case_pass.log"), "start_slow")
+        logic.parse_case(text("logic_icarus_start_typical.log"), "start_slow")
 
 
 def test_failure_lines_must_match_count():
+    lines = text("logic_icarus_planted_edges.log").splitlines()
+    dropped = "\n".join(line for line in lines if "a state was skipped" not in line)
     with pytest.raises(LogicError, match="failure lines"):
-        logic.parse_case(text("logic_case_miscounted.log"), "lol_clear")
+        logic.parse_case(dropped, "start_typical")
 
 
-@pytest.mark.parametrize("content", ["", text("logic_case_cut.log"),
-                                     text("logic_case_pass.log") * 2])
+def cut(name, before):
+    whole = text(name)
+    return whole[:whole.index(before)]
+
+
+@pytest.mark.parametrize("content", ["", cut("logic_icarus_start_typical.log", "case start_typical checks"),
+                                     cut("logic_icarus_start_typical.log", "failures = 0"),
+                                     text("logic_icarus_start_typical.log") * 2])
 def test_missing_cut_or_repeated_summary_fails(content):
     with pytest.raises(LogicError, match="summary lines"):
-        logic.parse_case(content, "div5")
+        logic.parse_case(content, "start_typical")
+
+
+def edited(name, old, new):
+    whole = text(name)
+    assert whole.count(old) == 1
+    return whole.replace(old, new)
+
+
+@pytest.mark.parametrize("name, old, new, problem", [
+    ("logic_icarus_start_typical.log", "model_faults start_typical in_lock = 0 0 0 0 run = 0 0 0 0\n", "",
+     "0 model_faults lines"),
+    ("logic_icarus_start_typical.log", "in_lock = 0 0 0 0", "in_lock = 0 0 x 0", "0 model_faults lines"),
+    ("logic_icarus_start_typical.log", "model_faults start_typical", "model_faults start_slow", "is for case"),
+    ("logic_icarus_planted_headroom.log", "fault start_typical: pump out of compliance at 0.915 V at 83.105 us\n", "",
+     "0 fault lines against 1"),
+    ("logic_icarus_planted_headroom.log", "in_lock = 0 0 0 2006", "in_lock = 0 0 0 4000", "in lock and 3351"),
+    ("logic_icarus_manual_band.log", "WARNING: model/gomlock_model.sv:89: model: vctrl 0.300 V outside", "vctrl",
+     "window faults counted and the model's warning missing"),
+    ("logic_icarus_manual_band.log", "run = 193 0 0 13", "run = 193 0 0 0",
+     "0 compliance faults counted and the model's warning printed"),
+    ("logic_icarus_manual_band.log", "model: pump out of compliance", "model: pump too warm", "unread model warning"),
+])
+def test_fault_lines_missing_garbled_or_disagreeing_fail(name, old, new, problem):
+    case = name.removeprefix("logic_icarus_").removesuffix(".log")
+    case = "start_typical" if case.startswith("planted") else case
+    with pytest.raises(LogicError, match=problem):
+        logic.parse_case(edited(name, old, new), case)
 
 
 # ---------------------------------------------------------------- reset test

@@ -14,11 +14,11 @@ from pathlib import Path
 
 from gomlock import rnm
 
-ROOT     = Path(__file__).resolve().parents[3]
-CASES    = ROOT / "tests" / "cases"
-TIME_OUT = 600              # seconds a run
+ROOT  = Path(__file__).resolve().parents[3]
+CASES = ROOT / "tests" / "cases"
 
 SUMMARY = re.compile(r"^case (\S+) checks = (\d+) failures = (\d+) trim_error = ([01])$")
+FAULTS  = re.compile(r"^model_faults (\S+) in_lock = (\d+) (\d+) (\d+) (\d+) run = (\d+) (\d+) (\d+) (\d+)$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 CHECKED = re.compile(r"^reset_checks = (\d+)$")
 
@@ -41,6 +41,8 @@ class Result:
     failures: int
     trim_error: int
     misses: list = field(default_factory=list)
+    in_lock_faults: int = 0
+    other_faults: int = 0
 
 
 BENCH_CASES = [
@@ -65,7 +67,8 @@ BENCH_CASES = [
 # ---------------------------------------------------------------- output parsing
 
 def parse_case(text, name):
-    """Checks, failures and final trim_error of one bench run, from its printed lines."""
+    """Checks, failures and final trim_error of one bench run, from its printed lines. A model fault
+    in the case's lock stretch, a reached simulated-time bound and an error line each add a miss."""
     lines = text.splitlines()
     summaries = [SUMMARY.match(line) for line in lines]
     summaries = [match for match in summaries if match]
@@ -82,9 +85,42 @@ def parse_case(text, name):
     if len(misses) != failures or failures > checks:
         raise LogicError(f"case {name}: {len(misses)} failure lines against {failures} counted in {checks} checks")
 
-    # assertion errors of the model count as misses of the case
+    in_lock, run = model_faults(lines, name)
+    faults = [line for line in lines if line.startswith(f"fault {name}:")]
+    kinds = [kind for kind, count in in_lock.items() if count]
+    if len(faults) != len(kinds):
+        raise LogicError(f"case {name}: {len(faults)} fault lines against {len(kinds)} kinds of fault in lock")
+
+    bounds = [line for line in lines if line.startswith(f"bound {name}:")]
     errors = [line for line in lines if line.startswith("ERROR")]
-    return Result(name, checks, failures + len(errors), trim_error, misses + errors)
+    extra = faults + bounds + errors
+    return Result(name, checks, failures + len(extra), trim_error, misses + extra,
+                  sum(in_lock.values()), sum(run.values()) - sum(in_lock.values()))
+
+
+def model_faults(lines, name):
+    """The model's fault counters in the case's lock stretch and over the whole run, the latter
+    checked against the model's own warnings."""
+    found = [FAULTS.match(line) for line in lines]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise LogicError(f"case {name}: {len(found)} model_faults lines, one expected")
+    if found[0].group(1) != name:
+        raise LogicError(f"case {name}: model_faults line is for case {found[0].group(1)}")
+    counts = [int(found[0].group(index)) for index in range(2, 10)]
+    in_lock = dict(zip(rnm.FAULT_KINDS, counts[:4]))
+    run = dict(zip(rnm.FAULT_KINDS, counts[4:]))
+    try:
+        warned = rnm.warned(lines)
+    except rnm.ModelError as problem:
+        raise LogicError(f"case {name}: {problem}") from None
+    for kind in rnm.FAULT_KINDS:
+        if in_lock[kind] > run[kind]:
+            raise LogicError(f"case {name}: {in_lock[kind]} {kind} faults in lock and {run[kind]} in the run")
+        if (run[kind] > 0) != (kind in warned):
+            raise LogicError(f"case {name}: {run[kind]} {kind} faults counted and the model's warning "
+                             f"{'missing' if run[kind] else 'printed'}")
+    return in_lock, run
 
 
 def parse_reset(text, returncode):
@@ -123,18 +159,15 @@ def tool(name):
 
 def compile_top(top, sources, image, folder):
     done = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
-                          capture_output=True, text=True, timeout=TIME_OUT)
+                          capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.exists():
         raise LogicError(f"iverilog failed on {top}; see {folder / (top + '.compile.log')}")
 
 
 def simulate(image, plusargs, folder, name):
-    try:
-        done = subprocess.run([tool("vvp"), "-n", str(image), *plusargs], cwd=folder, capture_output=True,
-                              text=True, timeout=TIME_OUT)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"run {name} timed out after {TIME_OUT} s") from None
+    """One run; the bench ends itself at its own simulated-time bound at the latest."""
+    done = subprocess.run([tool("vvp"), "-n", str(image), *plusargs], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     return text, done.returncode
@@ -171,11 +204,23 @@ def case_data(case):
     return files
 
 
+def compile_bench(folder, root=ROOT):
+    rtl, model = sources(root)
+    image = folder / "gomlock_tb.vvp"
+    compile_top("gomlock_tb", model + rtl + [root / "tb" / "gomlock_tb.sv"], image, folder)
+    return image
+
+
+def run_case(image, folder, name, params):
+    text, returncode = simulate(image, [f"+params={params}", f"+case={name}"], folder, name)
+    if returncode != 0:
+        raise LogicError(f"case {name}: vvp exit {returncode}; see {folder / (name + '.log')}")
+    return parse_case(text, name)
+
+
 def run_bench(folder, cases=BENCH_CASES):
     loaded = [case_data(case) for case in cases]
-    rtl, model = sources(ROOT)
-    image = folder / "gomlock_tb.vvp"
-    compile_top("gomlock_tb", model + rtl + [ROOT / "tb" / "gomlock_tb.sv"], image, folder)
+    image = compile_bench(folder)
 
     results = []
     for case, (main, *others) in zip(cases, loaded):
@@ -183,10 +228,7 @@ def run_bench(folder, cases=BENCH_CASES):
             params = rnm.write_params(folder / f"{case.name}.params", main, others)
         except rnm.ModelError as problem:
             raise LogicError(f"case {case.name}: {problem}") from None
-        text, returncode = simulate(image, [f"+params={params}", f"+case={case.name}"], folder, case.name)
-        if returncode != 0:
-            raise LogicError(f"case {case.name}: vvp exit {returncode}; see {folder / (case.name + '.log')}")
-        results.append(parse_case(text, case.name))
+        results.append(run_case(image, folder, case.name, params))
     return results
 
 
@@ -219,6 +261,8 @@ def main():
 
     children = os.times()
     print(f"failures = {sum(result.failures for result in results)}")
+    print(f"model_faults_in_lock = {sum(result.in_lock_faults for result in results)}")
+    print(f"model_faults_outside = {sum(result.other_faults for result in results)}")
     print(f"trim_error_flag = {trim_error_flag(results, BENCH_CASES)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(results)}")
@@ -229,6 +273,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LogicError, subprocess.TimeoutExpired, OSError) as problem:
+    except (LogicError, OSError) as problem:
         print(f"Error: {problem}", file=sys.stderr)
         sys.exit(1)
