@@ -127,18 +127,27 @@ module ramp_bench;
   end
 
   // ---------------------------------------------------------------- model faults in the ramp
-  task automatic ramp_fault(input int kind, input string what);
+  function automatic string fault_text(input int kind);
+    case (kind)
+      0:       return $sformatf("vctrl %.3f V outside the tuning window", dut.vctrl);
+      1:       return "prescaler unlocked";
+      2:       return $sformatf("divide ratio %0d", 4 * dut.ratio);
+      default: return $sformatf("pump out of compliance at %.3f V", dut.vpump);
+    endcase
+  endfunction
+
+  task automatic ramp_fault(input int kind);
     if (!checking) return;
     if (ramp_faults[kind] == 0)
-      $display("ramp fault at %.3f us: %s", $realtime / 1e3, what);
+      $display("ramp fault at %.3f us: %s", $realtime / 1e3, fault_text(kind));
     ramp_faults[kind]++;
     fault_ns = $realtime;
   endtask
 
-  always @(dut.window_faults)     ramp_fault(0, $sformatf("vctrl %.3f V outside the tuning window", dut.vctrl));
-  always @(dut.lock_faults)       ramp_fault(1, "prescaler unlocked");
-  always @(dut.ratio_faults)      ramp_fault(2, $sformatf("divide ratio %0d", 4 * dut.ratio));
-  always @(dut.compliance_faults) ramp_fault(3, $sformatf("pump out of compliance at %.3f V", dut.vpump));
+  always @(dut.window_faults)     ramp_fault(0);
+  always @(dut.lock_faults)       ramp_fault(1);
+  always @(dut.ratio_faults)      ramp_fault(2);
+  always @(dut.compliance_faults) ramp_fault(3);
 
   // ---------------------------------------------------------------- loss count
   // A loss is the start of a stretch with the phase error beyond half a reference period, the
