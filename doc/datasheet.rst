@@ -472,10 +472,13 @@ fb_clk at the DIV ratio, then counts the chosen code's neighbour and keeps the n
 trim_error, lol and HALT when the nearest code is more than 10 counts from 512 or a count does
 not return within two windows. BAND holds vctrl at VDD/2 and searches the band the same way
 after 1 us of settling. CLOSE enables the pump on a quiet phase and declares lock after four
-256-cycle counts within one count of target with a clean phase check. LOCKED raises the sticky
-lol on a count error of two or more, on up or dn still high 1 ns after the reference edge for
-eight cycles running, or on a count that does not return. fb_clk is counted in its own domain
-and the count crosses by a handshake.
+256-cycle counts within one count of target with a clean phase check. A window that does not
+return in CLOSE, or an acquisition that runs out of windows, raises lol and returns the loop to
+the hold and CLOSE again. After three such retries the sequencer halts with lol and
+acquire_error set. A manual trim written while TRIM runs still goes on to BAND. LOCKED raises
+the sticky lol on a count error of two or more, on up or dn still high 1 ns after the reference
+edge for eight cycles running, or on a count that does not return. fb_clk is counted in its own
+domain and the count crosses by a handshake.
 
 The registers are listed below (8 bits, synchronous write).
 
@@ -497,10 +500,13 @@ The registers are listed below (8 bits, synchronous write).
      - band[2:0], read back as used
    * - 3
      - STATUS
-     - lock, lol, trim_error, band_error, state[2:0] (HALT is 6)
-   * - 4, 5
-     - COUNT
-     - last window count, 12 bits
+     - lock, lol, trim_error, band_error, state[2:0] (HALT is 6), bit 7 acquire_error
+   * - 4
+     - COUNT0
+     - last window count, bits 7:0; reading it captures the high bits for COUNT1
+   * - 5
+     - COUNT1
+     - last window count, bits 11:8, as captured by the last COUNT0 read
    * - 6
      - DIV
      - mmd p[1:0], reset 2'b10, also used by TRIM
@@ -508,9 +514,14 @@ The registers are listed below (8 bits, synchronous write).
      - ICP
      - icp[1:0], reset 2'b01
 
-The logic bench closes the sequencer around the real-number model in Icarus and runs fifteen
-cases, and every case passes (session run of ``make logic``, 108 s of one core). The model's
-prescaler takes the lock edges measured on the prescaler's transistor deck at each case's corner
-and temperature, so the stored-trim case (trim kept from 27 C, band searched again at 125 C) now
-locks after 44.6 us. The trim-exhausted cases end with trim_error set, and the Icarus reset test
-finds no unknown output after reset.
+The logic bench closes the sequencer around the real-number model in Icarus and runs nineteen
+cases, each bounded at 1500 us of simulated time, and every case passes (session run of
+``make logic`` on the landed design, 100 s of one core). A case fails on a check that misses or on
+any model fault (vctrl out of its window, the prescaler unlocked, a wrong ratio, the pump out of
+compliance) while it expects lock. The model's prescaler takes the lock edges measured on the
+prescaler's transistor deck at each case's corner and temperature. The stored-trim case (trim
+kept from 27 C, band searched again at 125 C) waits for the restart to take effect and then
+locks after 43.65 us. With fb_clk stopped on reaching CLOSE, and with a manual band whose tank
+lies above the prescaler's lock range, the sequencer retries three times from the hold and then
+halts with lol and acquire_error set. The trim-exhausted cases end with trim_error set, and the
+Icarus reset test finds no unknown output after reset.

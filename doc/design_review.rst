@@ -249,3 +249,202 @@ runs' waveforms.
      - vco bench; model_agreement
      - partly: the loop bench reads the tuning curve through the filter and prints the
        ripple; the vco bench still forces vctrl
+
+4 Review of the logic, the model and the drawn prescaler
+========================================================
+
+The design at the landing of the drawn prescaler was read again with every netlist, bench, test,
+model and note, and a few short runs of the logic bench were made on a copy. Each finding was
+checked against the code before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 18 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R20
+     - The pump's dummy node follows vctrl only at DC, so its charge is shared with the idle
+       source's node and the loop sees 225, 184 and 271 uA of the 442, 360 and 554 uA at DC
+       (typical, slow, fast), with up and down unequal.
+     - high
+     - Dummy node held at vctrl on the time scale of a pulse, effective current within 10 % of
+       DC at every corner, filter sized from it.
+     - the pump's bench in the loop's conditions at every corner; rows bandwidth and
+       phase_margin
+     - no: next work, signoff/pending pump-effective-current
+   * - R21
+     - Nothing matches the up and down currents at the operating point. At fast 45 ps of the
+       49.48 ps lock error is static offset from 1.21 uA of net pump current.
+     - high
+     - Current matching by a replica and amplifier, larger dummy-buffer input pairs, a shorter
+       reset overlap.
+     - rows lock_typical and lock_corners; spur bench mismatch samples
+     - no: next work
+   * - R22
+     - No low-pass on the mirror gates of the VCO's tail and the pump, so the bias cell's noise
+       reaches the tank (-97 dBc/Hz at 1 MHz free-running against the plan's -112).
+     - medium
+     - An RC low-pass on each mirror gate, bypassed during BIAS.
+     - jitter row
+     - no: next work, signoff/pending vco-common-mode-noise
+   * - R23
+     - The varactor gate levels hang from VDD, so supply moves the tuning by -200 MHz/V, and
+       the 1.8 kohm gate resistors load the tank.
+     - medium
+     - Supply-independent filtered levels, lighter gate resistors, a pushing figure in the vco
+       bench.
+     - vco bench; jitter row
+     - no: next work
+   * - R24
+     - C2 is 1 pF against 3.4 pF of varactor load on vctrl, so the varactors set the third
+       pole, and the slow margin has 1.3 degrees in hand.
+     - medium
+     - A designed capacitance that dominates the third pole, the n-well junction in the vctrl
+       load, at least 55 degrees everywhere.
+     - row phase_margin
+     - no: next work
+   * - R25
+     - No wire load on the bias lines or on upb and dnb, and one ideal supply for every block.
+     - low
+     - Wire loads on every net between blocks, one bench with the supply's resistance and
+       decoupling.
+     - loop bench
+     - no: next work
+   * - R26
+     - The model bench's ramp-end loop figures take only the VCO gain from the end
+       temperature, a band or trim that the model's start-up picks differently is only a
+       warning, and the settling run loads iref_vco with an NMOS diode.
+     - high
+     - Pump, vctrl load and divider delay characterised at each ramp-end temperature, a code
+       mismatch fails the bench, a PMOS diode to VDD on iref_vco.
+     - rows bandwidth and phase_margin (model bench)
+     - @R26@
+   * - R27
+     - CI took 108 of its 120 minutes, and a clean-clone run of 71f915d over 140: simulators
+       side by side in the model and loop benches, the C1 fault on the model bench, the lock-range
+       search in the loop bench, the longest benches started last.
+     - high
+     - One simulator at a time in every bench, faults on short benches, characterisation on the
+       smallest decks, CI within 45 minutes.
+     - the clean-clone CI's wall time in the README
+     - @R27@
+   * - R28
+     - The Icarus runs of the model and logic benches had wall-clock time-outs.
+     - medium
+     - Runs bounded by simulated time or a count of events.
+     - model and logic benches
+     - yes: every Icarus run is bounded by simulated time (the logic cases at 1500 us); no run
+       has a wall-clock time-out
+   * - R29
+     - The noise budget shaped each source through an open loop without the sampling delay, a
+       missing budget only printed a note, and the jitter stood on an unprinted VCO spectrum.
+     - medium
+     - Shaping through the model's own loop gain, a missing budget fails the bench, the
+       free-running VCO noise printed at 100 kHz, 1 MHz and 10 MHz.
+     - jitter row
+     - @R29@
+   * - R30
+     - correction_sign read only the sign, so a dead pump with vctrl drifting down read +1;
+       power_mw had no test; the model's start state was read inside the compared window.
+     - medium
+     - A size check against the effective pump charge, tests of a dead pump and of power on a
+       synthetic supply current, the start state from before the step.
+     - rows lock_correction_typical, lock_correction_corners, power_typical, model_agreement
+     - @R30@
+   * - R31
+     - No model assertion could fail a bench.
+     - high
+     - The step, ramp and logic benches read the models' fault counters and fail on a fault
+       while a case expects lock (the step bench on any), with the parser's fixtures from real
+       runs.
+     - logic_bench; loop and model benches
+     - yes: tests/test_model_faults.py plants a vctrl window, prescaler unlock, ratio and pump
+       compliance fault and sees each bench fail; the fixtures are written from Icarus runs by
+       tests/cases/write_logic_logs.py
+   * - R32
+     - CLOSE never reported a failed acquisition: fb_clk stopped on reaching CLOSE, or a band
+       above the prescaler's lock range, left the sequencer in CLOSE with no flag.
+     - high
+     - lol on any window time-out in CLOSE, and after three retries from the hold a halt with
+       lol and acquire_error (STATUS bit 7).
+     - logic_bench cases fb_stop_close and band_above_lock
+     - yes: both cases end with lol and acquire_error (@LOGICRUN@)
+   * - R33
+     - Smaller logic faults: a manual trim skipped BAND, COUNT could tear, the stored-trim case
+       waited on a stale lock, the logic bench trimmed at an interpolated 27 C point, the late
+       sample's reset came from another clock.
+     - medium
+     - BAND after a manual trim, COUNT1 captured on the COUNT0 read, the case waits for the
+       restart, the corner's own 27 C point, the late sample's reset synchronised to its clock;
+       for the flow, dont_touch on the delay cells and a constraint on the crossing.
+     - logic_bench; flow rows
+     - partly: logic cases manual_trim_late, count_read and stored_trim (@LOGICRUN@); the flow's
+       part waits for the flow (signoff/pending flow)
+   * - R34
+     - The settling run stops at 2 us while its error still moves; at fast it settles near -51
+       ps, which the bench reports as 49.48 ps.
+     - high
+     - Run until settled, bounded by a count of cycles, and judge the settled error.
+     - rows lock_typical and lock_corners
+     - no: built with the pump's repair (signoff/pending settling-until-settled)
+
+5 Review of the revised plan
+============================
+
+The revised plan was read once more by hand calculation. Each finding was answered in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 18 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R35
+     - A loop budget of 20 CPU-minutes cannot hold with a settling VCO that draws 2.4 GHz
+       waveforms and a transistor run started a cycle late, and a C1 fault judged at the ramp
+       ends would pay their characterisation again.
+     - high
+     - Loop 25 CPU-minutes a corner with a phase-domain settling VCO and a transistor run from
+       a DC operating point, both configurations started together, the C1 fault on the gain
+       bench's lock_point_margin row.
+     - the README's CI time
+     - @R35@
+   * - R36
+     - A settling rule on the last change alone passes a creeping loop.
+     - high
+     - Stop on the change plus its geometric remainder from three 20-cycle windows, with tests
+       on synthetic traces.
+     - rows lock_typical and lock_corners
+     - no: next work (signoff/pending settling-until-settled)
+   * - R37
+     - The bias filters are bypassed only during BIAS, so an enable edge later can starve the
+       tank for microseconds before the first band count.
+     - high
+     - Filtered gates biased in every state, or the bypass closed again after every enable edge,
+       with a start-up case of BAND after TRIM.
+     - start-up deck; logic_bench
+     - no: next work, with the filters of R22
+   * - R38
+     - The settled rule with the present pump fails lock_corners at fast, and R30's size check
+       from the DC current would fail a correct loop at fast.
+     - high
+     - R34 built with the pump's repair; R30's prediction from the effective current that the
+       loop bench characterises.
+     - lock and lock_correction rows
+     - @R38@
+   * - R39
+     - The gain budget's terms did not fit their own window, and the pump's effective current
+       was missing from it.
+     - medium
+     - Terms of 8, 8, 5 and 5 % (1.68:1), the process spread left to an icp calibration.
+     - rows bandwidth and phase_margin
+     - no: next work (signoff/pending icp-calibration, vco-gain-budget)

@@ -439,6 +439,31 @@ corner named.
    to see one slip of a ring as far outside the edge as the probe lies from the bracket's ends,
    capped at the prescaler bench's 40 ns.
 
+8.6 Failed acquisition never flagged
+   With fb_clk stopped on reaching CLOSE, the sequencer stayed in CLOSE with lock and lol low
+   while the pump drove vctrl to the rail between holds, and a manual band whose tank lay above
+   the prescaler's lock range looped the same way. A window time-out in CLOSE now raises lol,
+   and after three retries from the hold the sequencer halts with lol and acquire_error (STATUS
+   bit 7). The cases fb_stop_close and band_above_lock end flagged (session run of make logic).
+
+8.7 Manual trim set during TRIM skipped BAND
+   Writing manual_trim while TRIM ran took the sequencer from TRIM straight to CLOSE, so the band
+   of reset was used. The new case manual_trim_late failed on the old logic. TRIM now always
+   hands over to BAND, which searches the band at the trim in use. The case first recorded the
+   trim before the write reached the trim output, so it now watches the codes from 50 ns after
+   the write.
+
+8.8 COUNT read torn across an update
+   COUNT0 and COUNT1 were read from the live count, so a window that ended between the two reads
+   returned 0x1FF on a 255 to 256 update (case count_read). The high bits are now captured when
+   COUNT0 is read, and COUNT1 returns the captured value.
+
+8.9 Stored-trim case passed on a stale lock
+   After the restart the case waited for lock while lock was still high from before it, so the
+   wait returned at once and the case passed only while the step's error exceeded the phase
+   check. The case now waits until the restart has reached IDLE with lock low, and only then
+   waits for lock. It locks after 43.65 us at 125 C.
+
 9 Noise budget
 ==============
 
