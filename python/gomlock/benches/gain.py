@@ -41,6 +41,10 @@ def main():
 
     for name, value in figures(char).items():
         ngspice.report(name, value)
+
+    # CPU of one core by ngspice run
+    for name in sorted(ngspice.CPU_SECONDS):
+        ngspice.report(f"cpu_{name}_min", ngspice.CPU_SECONDS[name] / 60)
     ngspice.report("cpu_minutes", cpu_minutes())
     return 0
 
