@@ -175,15 +175,13 @@ def test_load_good_case():
     assert data["filter"]["c1_f"] == pytest.approx(70e-12)
 
 
-@pytest.mark.parametrize("change", ["drop_key", "drop_filter_key", "nan", "text", "drop_lock_edge", "drop_pump_side"])
+@pytest.mark.parametrize("change", ["drop_key", "drop_filter_key", "nan", "text", "drop_pump_side"])
 def test_load_bad_cases(tmp_path, change):
     data = json.loads((CASES / "characterisation_loop.json").read_text())
     if change == "drop_key":
         del data["icp_a"]
     elif change == "drop_filter_key":
         del data["filter"]["r3_ohm"]
-    elif change == "drop_lock_edge":
-        del data["psc_lock_high_hz"]
     elif change == "drop_pump_side":
         del data["icp_dn_a"]
     elif change == "nan":
@@ -194,6 +192,16 @@ def test_load_bad_cases(tmp_path, change):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
         load(path)
+
+
+def test_load_without_lock_edges(tmp_path):
+    data = json.loads((CASES / "characterisation_loop.json").read_text())
+    for key in ("psc_lock_low_hz", "psc_lock_high_hz", "psc_lock_code"):
+        data.pop(key, None)
+    path = tmp_path / "characterisation.json"
+    path.write_text(json.dumps(data))
+    assert load(path)["trim_code"] == data["trim_code"]
+    assert not any(key.startswith("psc_lock") for key in characterise.KEYS)
 
 
 def test_load_garbled_file(tmp_path):

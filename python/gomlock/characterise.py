@@ -2,13 +2,12 @@
 # characterise.py: block figures of the loop at one corner
 # ------------------------------------------------------------------
 
-import concurrent.futures
 import json
 import sys
 
 import numpy as np
 
-from gomlock import measure, ngspice, prescaler_range
+from gomlock import measure, ngspice
 
 F_VCO    = 2.4e9
 F_REF    = 100e6
@@ -41,13 +40,9 @@ PUMP_SKIP   = 2
 
 SWING_MIN = 0.4
 
-# The prescaler's lock edges read at most this far inside the ring's own
-LOCK_RESOLUTION = 10e6
-
 KEYS = ("corner", "process", "vdd", "temp", "n_div", "trim_code", "trim_rates_hz", "band_code", "band_rates_hz",
         "tune_vctrl_v", "tune_freq_hz", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v",
-        "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "filter", "delay_ref_s", "delay_fb_s", "fb_rise_s",
-        "psc_lock_low_hz", "psc_lock_high_hz", "psc_lock_code")
+        "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "filter", "delay_ref_s", "delay_fb_s", "fb_rise_s")
 FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
 
 
@@ -488,19 +483,12 @@ def characterise(ctx):
     trim_hz = trim_rates(ctx)
     trim = int(np.argmin(np.abs(np.array(trim_hz) - F_REF)))
 
-    # The filter's fit and the prescaler's lock range (for the model) need only the trim, so they run
-    # beside the band, the tuning curve and the pump, each simulator single-threaded
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        fitted = pool.submit(filter_values, ctx)
-        edges = pool.submit(prescaler_range.lock_range, ctx, trim, ctx["temp"], resolution=LOCK_RESOLUTION)
-
-        band_hz = band_rates(ctx, trim)
-        band = int(np.argmin(np.abs(np.array(band_hz) - F_VCO)))
-        curve = tuning(ctx, band, trim)
-        vctrl, kvco = preset(curve["tune_vctrl_v"], curve["tune_freq_hz"])
-        pumped = pump(ctx, vctrl, curve["vctrl_load_f"])
-        values = fitted.result()
-        low, high = edges.result()
+    band_hz = band_rates(ctx, trim)
+    band = int(np.argmin(np.abs(np.array(band_hz) - F_VCO)))
+    curve = tuning(ctx, band, trim)
+    vctrl, kvco = preset(curve["tune_vctrl_v"], curve["tune_freq_hz"])
+    pumped = pump(ctx, vctrl, curve["vctrl_load_f"])
+    values = filter_values(ctx)
 
     result = {"corner": ctx["corner"], "process": ctx["process"], "vdd": ctx["vdd"], "temp": ctx["temp"],
               "n_div": N_DIV, "trim_code": trim, "trim_rates_hz": list(map(float, trim_hz)),
@@ -511,8 +499,7 @@ def characterise(ctx):
               "vctrl_ripple_v": curve["vctrl_ripple_v"], "icp_a": pumped["icp_a"], "icp_up_a": pumped["icp_up_a"],
               "icp_dn_a": pumped["icp_dn_a"], "icp_offset_a": pumped["icp_offset_a"],
               "pump_level_error_s": pumped["pump_level_error_s"], "filter": values,
-              "delay_ref_s": pumped["delay_ref_s"], "delay_fb_s": curve["delay_fb_s"], "fb_rise_s": curve["fb_rise_s"],
-              "psc_lock_low_hz": low, "psc_lock_high_hz": high, "psc_lock_code": trim}
+              "delay_ref_s": pumped["delay_ref_s"], "delay_fb_s": curve["delay_fb_s"], "fb_rise_s": curve["fb_rise_s"]}
     (ctx["folder"] / "characterisation.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
 
@@ -542,8 +529,7 @@ def main():
     ctx = ngspice.context()
     result = characterise(ctx)
     for key in ("trim_code", "band_code", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v",
-                "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "delay_ref_s", "delay_fb_s", "fb_rise_s",
-                "psc_lock_low_hz", "psc_lock_high_hz"):
+                "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "delay_ref_s", "delay_fb_s", "fb_rise_s"):
         ngspice.report(key, result[key])
     for key, value in result["filter"].items():
         ngspice.report(key, value)

@@ -416,7 +416,7 @@ def main():
     print(f"trim_code = {char['trim_code']}")
     print(f"band_code = {char['band_code']}")
     for key in ("vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v", "icp_a", "icp_up_a", "icp_dn_a",
-                "icp_offset_a", "delay_ref_s", "delay_fb_s", "psc_lock_low_hz", "psc_lock_high_hz"):
+                "icp_offset_a", "delay_ref_s", "delay_fb_s"):
         ngspice.report(key, char[key])
 
     if os.environ.get("GOMLOCK_LOOP") == "full":
