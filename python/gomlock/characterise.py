@@ -82,8 +82,22 @@ def diode_load(node, name):
             "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1")
 
 
+def pmos_diode_load(node, name):
+    """Diode-connected pfet to VDD, sized as the VCO's tail mirror input (MBIAS), for iref_vco
+    where no VCO takes it. iref_vco is the bias cell's only sink output."""
+    return (f"x{name} {node} {node} vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 "
+            "ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1")
+
+
+def fb_clk_load():
+    """The detector's feedback flop, which is all that fb_clk drives in the top cell besides its wire."""
+    return ["* the detector's fb flop as the load of fb_clk",
+            "xfbflop fb_clk vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1",
+            "cw_fb_clk fb_clk 0 20f"]
+
+
 def oscillator(vctrl_node):
-    """VCO, coil and every load that the tank drives in the top cell."""
+    """VCO, coil and the blocks that load the tank: prescaler with the mmd, and div2_cml."""
     return ["",
             "* bias",
             "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
@@ -94,25 +108,17 @@ def oscillator(vctrl_node):
             "xcoil  tank_p tank_n 0 coil",
             "xpsc   tank_p tank_n on trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
             "xmmd   clk600 on off fb_clk vdd 0 mmd",
-            "xpfd   off fb_clk up upb dn dnb vdd 0 pfd",
             "xdiv   tank_p tank_n i_p i_n q_p q_n iref_div vdd 0 div2_cml",
-            "xobi   i_p i_n ck_i  vdd 0 out_buf",
-            "xobq   q_p q_n ck_q  vdd 0 out_buf",
-            "xobib  i_n i_p ck_ib vdd 0 out_buf",
-            "xobqb  q_n q_p ck_qb vdd 0 out_buf",
+            *fb_clk_load(),
             "",
-            "* output and wire loads, as in the top cell",
-            "cload_i   ck_i   0  100f",
-            "cload_q   ck_q   0  100f",
-            "cload_ib  ck_ib  0  100f",
-            "cload_qb  ck_qb  0  100f",
+            "* Each div2_cml output drives two out_buf inputs, which are replaced by 17 fF each (their",
+            "* input capacitance at 1.2 GHz, typical corner) plus the 15 fF wire",
+            "cl_i_p    i_p    0  49f",
+            "cl_i_n    i_n    0  49f",
+            "cl_q_p    q_p    0  49f",
+            "cl_q_n    q_n    0  49f",
             "cw_tank_p tank_p 0  30f",
             "cw_tank_n tank_n 0  30f",
-            "cw_fb_clk fb_clk 0  20f",
-            "cw_i_p    i_p    0  15f",
-            "cw_i_n    i_n    0  15f",
-            "cw_q_p    q_p    0  15f",
-            "cw_q_n    q_n    0  15f",
             "",
             "* 0.5 pC into one side starts the tank",
             "ikick 0 tank_p pulse(0 5m 0.1n 20p 20p 100p)",
@@ -137,17 +143,17 @@ def trim_rates(ctx):
     """fb_clk rate of the free-running ring for every trim code, VCO off and injection off as in TRIM."""
     lines = preamble(ctx, "trim count") + code_sources("trim", TRIM_MID) + [
         "",
-        "* bias, idle VCO, prescaler and divider",
+        "* bias, with each other output into its block's mirror input",
         "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
         diode_load("iref_cp", "cpin"),
         diode_load("iref_div", "divin"),
-        "xvco  tank_p tank_n vhalf off off off off iref_vco vdd 0 vco",
-        "vhalf vhalf 0 {vdd/2}",
-        "xcoil tank_p tank_n 0 coil",
-        "xpsc  tank_p tank_n off trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
+        pmos_diode_load("iref_vco", "vcoin"),
+        "",
+        "* The VCO is off in TRIM, so its tank is a quiet node behind the 30 fF injection",
+        "* capacitors, and both inputs are grounded",
+        "xpsc  0 0 off trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
         "xmmd  clk600 on off fb_clk vdd 0 mmd",
-        "xpfd  off fb_clk up upb dn dnb vdd 0 pfd",
-        "cw_fb_clk fb_clk 0 20f",
+        *fb_clk_load(),
         "",
         "* 30 uA for 0.3 ns into one ring node, since a balanced ring with no injection can sit still",
         "ikick xpsc.o1p 0 pulse(0 30u 0.1n 0.1n 0.1n 0.3n)",
@@ -348,7 +354,7 @@ def pump_deck(ctx, vctrl, vctrl_load, runs):
         "vprobe cp_out lf_in 0",
         "xlf   lf_in vctrl 0 loop_filter",
         "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
-        diode_load("iref_vco", "vcoin"),
+        pmos_diode_load("iref_vco", "vcoin"),
         diode_load("iref_div", "divin"),
         diode_load("iref_psc", "pscin"),
         "",
