@@ -325,6 +325,22 @@ corner named.
    delay drifting across a tank edge and with a chain slipping one cycle in thirty). The check
    starts at 60 ns, after the pull-in (session run, loop bench at slow on the extracted prescaler).
 
+6.14 Trim deck without the idle VCO found no operating point at fast
+   The trim count was moved to a deck of the bias, the prescaler (inputs grounded) and the mmd
+   loaded by one detector flop, without the idle VCO, coil and detector. At typical and slow it
+   read within 2.3 kHz of the old deck, but at fast, trim code 4, dynamic and true gmin stepping
+   and source stepping all failed, and ngspice sat in its transient operating point for 15 CPU
+   minutes until the run was stopped (gain bench at fast). The trim deck keeps the old circuit,
+   which converges at every code at all three corners, and is shortened instead: the rate is read
+   from clk600 over 12 to 25 ns, with fb_clk checked to rise every six clk600 cycles. That reads
+   up to 0.19 MHz below the old 45 ns fb_clk count (trim stage runs at all three corners).
+
+6.15 Pump current moved with a coarser time step
+   With the pump runs' largest step raised from 25 to 50 ps, the characterisation at typical read
+   229.5 uA of effective pump current instead of 225.4 uA (down side +2.2 %, level charge +6.5 %)
+   and the lock-point bandwidth 1.846 MHz instead of 1.819 MHz (gain bench at typical). The step
+   stays at 25 ps. Whether 25 ps is itself converged has not been run.
+
 7 Real-number model
 ===================
 

@@ -17,10 +17,15 @@ TRIM_MID = 4
 
 TMAX_RF   = 1 / F_VCO / 50
 TMAX_TRIM = 30e-12
+# 50 ps read the effective pump current 1.8 % high at typical, so the pump keeps 25 ps
 TMAX_PUMP = 25e-12
 
-TRIM_END   = 45e-9
+# The ring is still speeding up by about 0.1 % when the window closes. The trim rates read up to
+# 0.19 MHz below the fb_clk count over 12 to 45 ns at all three corners (measured), against a code
+# step of 3.5 to 3.9 MHz, and every corner picks the same code.
+TRIM_END   = 25e-9
 TRIM_START = 12e-9
+MMD_RATIO  = N_DIV // 4
 
 BAND_END   = 7e-9
 BAND_START = 3e-9
@@ -112,7 +117,8 @@ def oscillator(vctrl_node):
             *fb_clk_load(),
             "",
             "* Each div2_cml output drives two out_buf inputs, which are replaced by 17 fF each (their",
-            "* input capacitance at 1.2 GHz, typical corner) plus the 15 fF wire",
+            "* input capacitance at 1.2 GHz, typical corner) plus the 15 fF wire. Band and tuning",
+            "* frequencies read within 60 kHz of the deck with the buffers at all three corners.",
             "cl_i_p    i_p    0  49f",
             "cl_i_n    i_n    0  49f",
             "cl_q_p    q_p    0  49f",
@@ -143,17 +149,21 @@ def trim_rates(ctx):
     """fb_clk rate of the free-running ring for every trim code, VCO off and injection off as in TRIM."""
     lines = preamble(ctx, "trim count") + code_sources("trim", TRIM_MID) + [
         "",
-        "* bias, with each other output into its block's mirror input",
+        "* bias, idle VCO, prescaler and divider",
         "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
         diode_load("iref_cp", "cpin"),
         diode_load("iref_div", "divin"),
-        pmos_diode_load("iref_vco", "vcoin"),
         "",
-        "* The VCO is off in TRIM, so its tank is a quiet node behind the 30 fF injection",
-        "* capacitors, and both inputs are grounded",
-        "xpsc  0 0 off trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
+        "* The idle VCO, coil and detector stay in this deck although the count needs only the",
+        "* prescaler and the mmd. Without them the operating point at fast, trim code 4, failed",
+        "* and ngspice sat in its transient operating point.",
+        "xvco  tank_p tank_n vhalf off off off off iref_vco vdd 0 vco",
+        "vhalf vhalf 0 {vdd/2}",
+        "xcoil tank_p tank_n 0 coil",
+        "xpsc  tank_p tank_n off trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
         "xmmd  clk600 on off fb_clk vdd 0 mmd",
-        *fb_clk_load(),
+        "xpfd  off fb_clk up upb dn dnb vdd 0 pfd",
+        "cw_fb_clk fb_clk 0 20f",
         "",
         "* 30 uA for 0.3 ns into one ring node, since a balanced ring with no injection can sit still",
         "ikick xpsc.o1p 0 pulse(0 30u 0.1n 0.1n 0.1n 0.3n)",
@@ -162,14 +172,27 @@ def trim_rates(ctx):
     for code in range(CODES):
         control += alter_code("trim", code)
         control += ["reset", f"tran {TMAX_TRIM:.3g} {TRIM_END:.3g} 0 {TMAX_TRIM:.3g}",
-                    f"wrdata trim_{code}.txt v(fb_clk)", "destroy all"]
+                    f"wrdata trim_{code}.txt v(clk600) v(fb_clk)", "destroy all"]
     ngspice.run(ngspice.deck(lines, control), ctx["folder"], "char_trim")
 
     rates = []
     for code in range(CODES):
         table = ngspice.read_table(ctx["folder"] / f"trim_{code}.txt")
-        rates.append(measure.frequency(table["time"], table["v(fb_clk)"], ctx["vdd"] / 2, start=TRIM_START))
+        rates.append(trim_rate(table["time"], table["v(clk600)"], table["v(fb_clk)"], ctx["vdd"] / 2, f"trim {code}"))
     return rates
+
+
+def trim_rate(time, clk600, fb_clk, level, what):
+    """fb_clk rate as clk600's mean rate after TRIM_START over MMD_RATIO. fb_clk has only one or two
+    edges in the window, so it serves to check that the mmd divides by MMD_RATIO."""
+    ring = measure.edges(time, clk600, level)
+    fb = measure.edges(time, fb_clk, level)
+    if fb.size < 2:
+        raise ngspice.SimulationError(f"{what}: {fb.size} fb_clk edges, the mmd is not dividing")
+    counts = [np.count_nonzero((ring > first) & (ring <= second)) for first, second in zip(fb[:-1], fb[1:])]
+    if any(count != MMD_RATIO for count in counts):
+        raise ngspice.SimulationError(f"{what}: {counts} clk600 cycles between fb_clk edges, not {MMD_RATIO}")
+    return measure.frequency(time, clk600, level, start=TRIM_START) / MMD_RATIO
 
 
 # ---------------------------------------------------------------- band
