@@ -2,13 +2,12 @@
 # characterise.py: block figures of the loop at one corner
 # ------------------------------------------------------------------
 
-import concurrent.futures
 import json
 import sys
 
 import numpy as np
 
-from gomlock import measure, ngspice, prescaler_range
+from gomlock import measure, ngspice
 
 F_VCO    = 2.4e9
 F_REF    = 100e6
@@ -18,10 +17,15 @@ TRIM_MID = 4
 
 TMAX_RF   = 1 / F_VCO / 50
 TMAX_TRIM = 30e-12
+# 50 ps read the effective pump current 1.8 % high at typical, so the pump keeps 25 ps
 TMAX_PUMP = 25e-12
 
-TRIM_END   = 45e-9
+# The ring is still speeding up by about 0.1 % when the window closes. The trim rates read up to
+# 0.19 MHz below the fb_clk count over 12 to 45 ns at all three corners (measured), against a code
+# step of 3.5 to 3.9 MHz, and every corner picks the same code.
+TRIM_END   = 25e-9
 TRIM_START = 12e-9
+MMD_RATIO  = N_DIV // 4
 
 BAND_END   = 7e-9
 BAND_START = 3e-9
@@ -41,13 +45,9 @@ PUMP_SKIP   = 2
 
 SWING_MIN = 0.4
 
-# The prescaler's lock edges read at most this far inside the ring's own
-LOCK_RESOLUTION = 10e6
-
 KEYS = ("corner", "process", "vdd", "temp", "n_div", "trim_code", "trim_rates_hz", "band_code", "band_rates_hz",
         "tune_vctrl_v", "tune_freq_hz", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v",
-        "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "filter", "delay_ref_s", "delay_fb_s", "fb_rise_s",
-        "psc_lock_low_hz", "psc_lock_high_hz", "psc_lock_code")
+        "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "filter", "delay_ref_s", "delay_fb_s", "fb_rise_s")
 FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
 
 
@@ -87,8 +87,22 @@ def diode_load(node, name):
             "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1")
 
 
+def pmos_diode_load(node, name):
+    """Diode-connected pfet to VDD, sized as the VCO's tail mirror input (MBIAS), for iref_vco
+    where no VCO takes it. iref_vco is the bias cell's only sink output."""
+    return (f"x{name} {node} {node} vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 "
+            "ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1")
+
+
+def fb_clk_load():
+    """The detector's feedback flop, which is all that fb_clk drives in the top cell besides its wire."""
+    return ["* the detector's fb flop as the load of fb_clk",
+            "xfbflop fb_clk vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1",
+            "cw_fb_clk fb_clk 0 20f"]
+
+
 def oscillator(vctrl_node):
-    """VCO, coil and every load that the tank drives in the top cell."""
+    """VCO, coil and the blocks that load the tank: prescaler with the mmd, and div2_cml."""
     return ["",
             "* bias",
             "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
@@ -99,25 +113,18 @@ def oscillator(vctrl_node):
             "xcoil  tank_p tank_n 0 coil",
             "xpsc   tank_p tank_n on trim2 trim1 trim0 iref_psc clk600 vdd 0 prescaler",
             "xmmd   clk600 on off fb_clk vdd 0 mmd",
-            "xpfd   off fb_clk up upb dn dnb vdd 0 pfd",
             "xdiv   tank_p tank_n i_p i_n q_p q_n iref_div vdd 0 div2_cml",
-            "xobi   i_p i_n ck_i  vdd 0 out_buf",
-            "xobq   q_p q_n ck_q  vdd 0 out_buf",
-            "xobib  i_n i_p ck_ib vdd 0 out_buf",
-            "xobqb  q_n q_p ck_qb vdd 0 out_buf",
+            *fb_clk_load(),
             "",
-            "* output and wire loads, as in the top cell",
-            "cload_i   ck_i   0  100f",
-            "cload_q   ck_q   0  100f",
-            "cload_ib  ck_ib  0  100f",
-            "cload_qb  ck_qb  0  100f",
+            "* Each div2_cml output drives two out_buf inputs, which are replaced by 17 fF each (their",
+            "* input capacitance at 1.2 GHz, typical corner) plus the 15 fF wire. Band and tuning",
+            "* frequencies read within 60 kHz of the deck with the buffers at all three corners.",
+            "cl_i_p    i_p    0  49f",
+            "cl_i_n    i_n    0  49f",
+            "cl_q_p    q_p    0  49f",
+            "cl_q_n    q_n    0  49f",
             "cw_tank_p tank_p 0  30f",
             "cw_tank_n tank_n 0  30f",
-            "cw_fb_clk fb_clk 0  20f",
-            "cw_i_p    i_p    0  15f",
-            "cw_i_n    i_n    0  15f",
-            "cw_q_p    q_p    0  15f",
-            "cw_q_n    q_n    0  15f",
             "",
             "* 0.5 pC into one side starts the tank",
             "ikick 0 tank_p pulse(0 5m 0.1n 20p 20p 100p)",
@@ -146,6 +153,10 @@ def trim_rates(ctx):
         "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
         diode_load("iref_cp", "cpin"),
         diode_load("iref_div", "divin"),
+        "",
+        "* The idle VCO, coil and detector stay in this deck although the count needs only the",
+        "* prescaler and the mmd. Without them the operating point at fast, trim code 4, failed",
+        "* and ngspice sat in its transient operating point.",
         "xvco  tank_p tank_n vhalf off off off off iref_vco vdd 0 vco",
         "vhalf vhalf 0 {vdd/2}",
         "xcoil tank_p tank_n 0 coil",
@@ -161,14 +172,27 @@ def trim_rates(ctx):
     for code in range(CODES):
         control += alter_code("trim", code)
         control += ["reset", f"tran {TMAX_TRIM:.3g} {TRIM_END:.3g} 0 {TMAX_TRIM:.3g}",
-                    f"wrdata trim_{code}.txt v(fb_clk)", "destroy all"]
+                    f"wrdata trim_{code}.txt v(clk600) v(fb_clk)", "destroy all"]
     ngspice.run(ngspice.deck(lines, control), ctx["folder"], "char_trim")
 
     rates = []
     for code in range(CODES):
         table = ngspice.read_table(ctx["folder"] / f"trim_{code}.txt")
-        rates.append(measure.frequency(table["time"], table["v(fb_clk)"], ctx["vdd"] / 2, start=TRIM_START))
+        rates.append(trim_rate(table["time"], table["v(clk600)"], table["v(fb_clk)"], ctx["vdd"] / 2, f"trim {code}"))
     return rates
+
+
+def trim_rate(time, clk600, fb_clk, level, what):
+    """fb_clk rate as clk600's mean rate after TRIM_START over MMD_RATIO. fb_clk has only one or two
+    edges in the window, so it serves to check that the mmd divides by MMD_RATIO."""
+    ring = measure.edges(time, clk600, level)
+    fb = measure.edges(time, fb_clk, level)
+    if fb.size < 2:
+        raise ngspice.SimulationError(f"{what}: {fb.size} fb_clk edges, the mmd is not dividing")
+    counts = [np.count_nonzero((ring > first) & (ring <= second)) for first, second in zip(fb[:-1], fb[1:])]
+    if any(count != MMD_RATIO for count in counts):
+        raise ngspice.SimulationError(f"{what}: {counts} clk600 cycles between fb_clk edges, not {MMD_RATIO}")
+    return measure.frequency(time, clk600, level, start=TRIM_START) / MMD_RATIO
 
 
 # ---------------------------------------------------------------- band
@@ -353,7 +377,7 @@ def pump_deck(ctx, vctrl, vctrl_load, runs):
         "vprobe cp_out lf_in 0",
         "xlf   lf_in vctrl 0 loop_filter",
         "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
-        diode_load("iref_vco", "vcoin"),
+        pmos_diode_load("iref_vco", "vcoin"),
         diode_load("iref_div", "divin"),
         diode_load("iref_psc", "pscin"),
         "",
@@ -488,19 +512,12 @@ def characterise(ctx):
     trim_hz = trim_rates(ctx)
     trim = int(np.argmin(np.abs(np.array(trim_hz) - F_REF)))
 
-    # The filter's fit and the prescaler's lock range (for the model) need only the trim, so they run
-    # beside the band, the tuning curve and the pump, each simulator single-threaded
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        fitted = pool.submit(filter_values, ctx)
-        edges = pool.submit(prescaler_range.lock_range, ctx, trim, ctx["temp"], resolution=LOCK_RESOLUTION)
-
-        band_hz = band_rates(ctx, trim)
-        band = int(np.argmin(np.abs(np.array(band_hz) - F_VCO)))
-        curve = tuning(ctx, band, trim)
-        vctrl, kvco = preset(curve["tune_vctrl_v"], curve["tune_freq_hz"])
-        pumped = pump(ctx, vctrl, curve["vctrl_load_f"])
-        values = fitted.result()
-        low, high = edges.result()
+    band_hz = band_rates(ctx, trim)
+    band = int(np.argmin(np.abs(np.array(band_hz) - F_VCO)))
+    curve = tuning(ctx, band, trim)
+    vctrl, kvco = preset(curve["tune_vctrl_v"], curve["tune_freq_hz"])
+    pumped = pump(ctx, vctrl, curve["vctrl_load_f"])
+    values = filter_values(ctx)
 
     result = {"corner": ctx["corner"], "process": ctx["process"], "vdd": ctx["vdd"], "temp": ctx["temp"],
               "n_div": N_DIV, "trim_code": trim, "trim_rates_hz": list(map(float, trim_hz)),
@@ -511,8 +528,7 @@ def characterise(ctx):
               "vctrl_ripple_v": curve["vctrl_ripple_v"], "icp_a": pumped["icp_a"], "icp_up_a": pumped["icp_up_a"],
               "icp_dn_a": pumped["icp_dn_a"], "icp_offset_a": pumped["icp_offset_a"],
               "pump_level_error_s": pumped["pump_level_error_s"], "filter": values,
-              "delay_ref_s": pumped["delay_ref_s"], "delay_fb_s": curve["delay_fb_s"], "fb_rise_s": curve["fb_rise_s"],
-              "psc_lock_low_hz": low, "psc_lock_high_hz": high, "psc_lock_code": trim}
+              "delay_ref_s": pumped["delay_ref_s"], "delay_fb_s": curve["delay_fb_s"], "fb_rise_s": curve["fb_rise_s"]}
     (ctx["folder"] / "characterisation.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
 
@@ -542,8 +558,7 @@ def main():
     ctx = ngspice.context()
     result = characterise(ctx)
     for key in ("trim_code", "band_code", "vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v",
-                "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "delay_ref_s", "delay_fb_s", "fb_rise_s",
-                "psc_lock_low_hz", "psc_lock_high_hz"):
+                "icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "delay_ref_s", "delay_fb_s", "fb_rise_s"):
         ngspice.report(key, result[key])
     for key, value in result["filter"].items():
         ngspice.report(key, value)
