@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_loop_bench.py: start charge and edge pairing of the loop bench
+# test_loop_bench.py: closed-run control and checks of the loop bench
 # ------------------------------------------------------------------
 
 from pathlib import Path
@@ -8,78 +8,19 @@ import numpy as np
 import pytest
 
 from gomlock import ngspice
-from gomlock.benches.loop import (PERIOD, START_CHECK, START_MIN, WIRE_VCTRL, closed_control, filter_drift, pairing,
-                                  placed, start_charge, start_check)
+from gomlock.benches.loop import (GATES, OP_TOLERANCE, OP_VECTORS, PERIOD, PLACEHOLDER, POWER_SPAN, WIRE_VCTRL,
+                                  closed_control, filter_level, gate_presets, operating_point, pairing, placed,
+                                  start_check)
 from gomlock.characterise import load
 
 CHAR = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
-NEAR = CHAR["filter"]["c2_f"] + CHAR["filter"]["c3_f"] + CHAR["vctrl_load_f"] + WIRE_VCTRL
-C1 = CHAR["filter"]["c1_f"]
+FILTER = CHAR["filter"]
+NEAR = FILTER["c2_f"] + FILTER["c3_f"] + CHAR["vctrl_load_f"] + WIRE_VCTRL
+C1 = FILTER["c1_f"]
 PRESET = CHAR["vctrl_preset_v"]
 
 
-R1 = CHAR["filter"]["r1_ohm"]
-
-
-def end_state(vctrl, z, ripple=0.0):
-    """The last 2 ns of a charge run, with the tank's ripple at twice 2.4 GHz riding on vctrl."""
-    time = np.linspace(48e-9, 50e-9, 4001)
-    wave = ripple * np.sin(2 * np.pi * 4.8e9 * time + 0.7)
-    return {"time": time, "v(vctrl)": vctrl + wave, "v(xtop.xlf.z)": np.full_like(time, z)}
-
-
-@pytest.mark.parametrize("vctrl, z", [(PRESET + 0.04, PRESET + 0.002), (PRESET - 0.01, PRESET + 0.003)])
-@pytest.mark.parametrize("ripple", [0.0, 0.042])
-def test_filter_drift(vctrl, z, ripple):
-    near, zero = filter_drift(CHAR, end_state(vctrl, z, ripple))
-    assert near == pytest.approx(vctrl - PRESET, abs=2e-5)
-    assert zero == pytest.approx(z - PRESET, abs=1e-9)
-
-
-def test_filter_drift_needs_samples():
-    state = end_state(PRESET, PRESET)
-    short = {name: values[::2000] for name, values in state.items()}
-    with pytest.raises(ngspice.SimulationError):
-        filter_drift(CHAR, short)
-
-
-def shared(start, at, steps=20000):
-    """vctrl and C1 after at seconds of charge sharing through R1, from start, by small steps."""
-    near, zero = start["vctrl"], start["xtop.xlf.z"]
-    step = at / steps
-    for _ in range(steps):
-        current = (near - zero) / R1
-        near, zero = near - current * step / NEAR, zero + current * step / C1
-    return near, zero
-
-
-@pytest.mark.parametrize("drift", [(-0.020, 0.002), (0.015, -0.004), (0.0, 0.006)])
-@pytest.mark.parametrize("at", [25e-9, 52e-9])
-def test_start_charge_lands_on_the_preset(drift, at):
-    start = start_charge(CHAR, drift, at)
-    assert start["vctrl"] == start["xtop.cp_out"]
-    near, zero = shared(start, at)
-    assert near + drift[0] == pytest.approx(PRESET, abs=2e-5)
-    assert zero + drift[1] == pytest.approx(PRESET, abs=2e-5)
-
-
-def test_start_charge_keeps_the_charge():
-    drift = (-0.020, 0.002)
-    start = start_charge(CHAR, drift, 52e-9)
-    moved = NEAR * (start["vctrl"] - PRESET) + C1 * (start["xtop.xlf.z"] - PRESET)
-    assert moved == pytest.approx(-(NEAR * drift[0] + C1 * drift[1]), rel=1e-6)
-    assert start["vctrl"] > PRESET > start["xtop.xlf.z"]
-
-
-def test_start_charge_without_drift():
-    assert list(start_charge(CHAR).values()) == pytest.approx([PRESET] * 3)
-
-
-@pytest.mark.parametrize("drift, at", [((float("nan"), 0.0), 50e-9), ((0.01, 0.0), -1e-9), (("garbled", 0.0), 50e-9)])
-def test_start_charge_bad_drift(drift, at):
-    with pytest.raises((ngspice.SimulationError, ValueError)):
-        start_charge(CHAR, drift, at)
-
+# ---------------------------------------------------------------- edge pairing
 
 def test_pairing_after_a_slip():
     ref = 10e-9 * np.arange(1, 12)
@@ -98,61 +39,175 @@ def test_pairing_never():
 
 # ---------------------------------------------------------------- closed run
 
-
 def test_placed_reads_printed_times():
-    log = "run_fb_last         =  4.109000e-08\nrun_first = 4.82e-08\nrun_cp = 5.17e-08\nrun_end = 3.60e-07\n"
-    assert placed(log) == pytest.approx((4.82e-08, 5.17e-08, 3.60e-07))
+    log = ("run_fb_start        =  3.769000e-09\nrun_hold = 1.392e-08\nrun_first           =  1.3770e-08\n"
+           "run_cp = 1.727e-08\nrun_end = 3.278e-07\n")
+    assert placed(log) == pytest.approx((3.769e-09, 1.377e-08, 1.727e-08, 3.278e-07))
 
 
-@pytest.mark.parametrize("log", ["run_first = 4.82e-08\nrun_cp = 5.17e-08\n",
-                                 "run_first = 4.82e-08\nrun_cp = garbled\nrun_end = 3.6e-07\n",
-                                 "Index   time   run_hold   run_cp   run_end\n0   4.2e-08   5.1e-08   5.4e-08   3.6e-07\n", ""])
+@pytest.mark.parametrize("log", ["run_fb_start = 3.7e-09\nrun_first = 1.377e-08\nrun_cp = 1.727e-08\n",
+                                 "run_fb_start = 3.7e-09\nrun_first = 1.377e-08\nrun_cp = garbled\nrun_end = 3.3e-07\n",
+                                 "Index   time   run_hold   run_cp   run_end\n0   4.2e-08   5.1e-08   5.4e-08   3.6e-07\n",
+                                 ""])
 def test_placed_missing_time(log):
     with pytest.raises(ngspice.SimulationError):
         placed(log)
 
 
-def test_closed_control_moves_both_edges_after_the_check():
+@pytest.mark.parametrize("start, first", [(12e-9, 22e-9), (3.7e-9, 9e-9), (-1e-9, 13e-9)])
+def test_placed_edges_against_the_hold(start, first):
+    # the first edge must come before the sources' hold and the stepped one after it
+    log = f"run_fb_start = {start}\nrun_first = {first}\nrun_cp = {first + 3.5e-9}\nrun_end = {first + 312e-9}\n"
+    with pytest.raises(ngspice.SimulationError):
+        placed(log)
+
+
+def test_closed_control_places_the_second_edge():
     control = closed_control({"vdd": 1.8}, CHAR, 312e-9, 8.33e-12)
-    assert control[0] == f"stop when time > {START_CHECK:.6g}"
+    assert control[0] == "stop when v(fb_clk) < 0.9"
     assert control[1].startswith("tran 8.33e-12 ")
     moves = [line for line in control if line.startswith("alter")]
     assert moves == ["alter @vref[pulse] = [ 0 1.8 $&run_hold 1e-10 1e-10 4.9e-09 1e-08 ]",
                      "alter @vcp_en[pulse] = [ 0 1.8 $&run_hold 1e-10 1e-10 1 2 ]",
                      "alter @vref[pulse] = [ 0 1.8 $&run_ref 1e-10 1e-10 4.9e-09 1e-08 ]",
                      "alter @vcp_en[pulse] = [ 0 1.8 $&run_cp 1e-10 1e-10 1 2 ]"]
+    hold = [line for line in control if line.startswith("let run_hold")][0]
+    assert float(hold.split("+")[1]) == pytest.approx(PERIOD + PLACEHOLDER)
+    assert control.index(moves[0]) > control.index("meas tran run_fb_start when v(fb_clk)=0.9 rise=last")
     assert control.index(moves[2]) > control.index("meas tran run_first when v(fb_clk)=0.9 rise=last")
     lead = [line for line in control if line.startswith("let run_ref")][0]
     assert float(lead.split("+")[1]) == pytest.approx(0.5e-9 - CHAR["delay_ref_s"] - 50e-12)
     assert control[-1] == "resume"
 
 
-def locked_start(counts, first_ref, first_fb=START_MIN - 4e-9):
-    """Tank at 2.4 GHz with feedback edges from first_fb, every count of its cycles."""
-    tank_period = PERIOD / 24
-    time = np.arange(0, first_ref + 30e-9, tank_period / 40)
-    tank = np.sin(2 * np.pi * time / tank_period + 0.3)
-    fb = [first_fb]
-    for count in counts:
-        fb.append(fb[-1] + count * tank_period)
-    table = {"time": time, "v(xtop.tank_p)": 0.9 + 0.5 * tank, "v(xtop.tank_n)": 0.9 - 0.5 * tank}
-    return table, np.array(fb)
+# ---------------------------------------------------------------- start and filter
+
+def tank_table(swing, stop=40e-9):
+    time = np.arange(0, stop, 1 / 2.4e9 / 40)
+    wave = np.sin(2 * np.pi * 2.4e9 * time)
+    return {"time": time, "v(xtop.tank_p)": 0.9 + swing / 2 * wave, "v(xtop.tank_n)": 0.9 - swing / 2 * wave}
 
 
-def test_start_check_counts_up_to_the_reference():
-    table, fb = locked_start([26, 24, 24, 24, 25], START_MIN + 30e-9)
-    assert start_check({}, table, fb, START_MIN + 30e-9) == pytest.approx(1.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("counts", [[24, 23, 24], [25, 24, 24]])
-def test_start_check_miscount(counts):
-    table, fb = locked_start(counts, START_MIN + 27e-9, START_MIN + 1e-9)
-    with pytest.raises(ngspice.SimulationError):
-        start_check({}, table, fb, START_MIN + 27e-9)
+def test_start_check_reads_the_swing():
+    fb = np.array([3.8e-9, 13.8e-9])
+    assert start_check(tank_table(1.1), fb, 14.1e-9) == pytest.approx(1.1, rel=1e-3)
 
 
 def test_start_check_no_swing():
-    table, fb = locked_start([24, 24, 24], START_MIN + 27e-9)
-    table["v(xtop.tank_p)"] = np.full_like(table["time"], 0.9)
     with pytest.raises(ngspice.SimulationError):
-        start_check({}, table, fb, START_MIN + 27e-9)
+        start_check(tank_table(0.1), np.array([3.8e-9, 13.8e-9]), 14.1e-9)
+
+
+def test_start_check_reference_before_the_first_edge():
+    with pytest.raises(ngspice.SimulationError):
+        start_check(tank_table(1.1), np.array([13.8e-9]), 13.8e-9)
+
+
+def filter_table(near, zero, ripple=0.0):
+    time = np.arange(0, 60e-9, 5e-12)
+    wave = ripple * np.sin(2 * np.pi * 4.8e9 * time)
+    return {"time": time, "v(xtop.cp_out)": near + 0 * time, "v(vctrl)": near + wave, "v(xtop.xlf.z)": zero + 0 * time}
+
+
+@pytest.mark.parametrize("ripple", [0.0, 0.041])
+def test_filter_level_weights_each_node_by_its_capacitance(ripple):
+    level, total = filter_level(CHAR, filter_table(PRESET + 0.05, PRESET - 0.01, ripple), [10e-9, 30e-9])
+    assert total == pytest.approx(NEAR + C1)
+    assert level == pytest.approx([PRESET + (0.05 * NEAR - 0.01 * C1) / (NEAR + C1)] * 2, abs=2e-5)
+
+
+def test_filter_level_keeps_the_charge_shared_through_r1():
+    table = filter_table(PRESET, PRESET)
+    tau = FILTER["r1_ohm"] * NEAR * C1 / (NEAR + C1)
+    spread = 0.08 * np.exp(-table["time"] / tau)
+    for name in ("v(xtop.cp_out)", "v(vctrl)"):
+        table[name] = PRESET + spread * C1 / (NEAR + C1)
+    table["v(xtop.xlf.z)"] = PRESET - spread * NEAR / (NEAR + C1)
+    level, _ = filter_level(CHAR, table, [0.0, 20e-9, 40e-9])
+    assert level == pytest.approx([PRESET] * 3, abs=1e-9)
+
+
+def test_filter_level_missing_node():
+    table = filter_table(PRESET, PRESET)
+    del table["v(xtop.xlf.z)"]
+    with pytest.raises(ngspice.SimulationError):
+        filter_level(CHAR, table, [10e-9])
+
+
+def test_filter_level_past_the_run():
+    with pytest.raises(ngspice.SimulationError):
+        filter_level(CHAR, filter_table(PRESET, PRESET), [59.99e-9])
+
+
+# ---------------------------------------------------------------- operating point
+
+def op_table(offsets=None):
+    time = np.arange(0, 400e-9, 50e-12)
+    table = {"time": time}
+    for index, vector in enumerate(OP_VECTORS):
+        table[vector] = 0.3 + 0.05 * index + 0 * time
+    for vector, offset in (offsets or {}).items():
+        table[vector] = table[vector] + offset * np.exp(-time / 20e-9)
+    return table
+
+
+def test_operating_point_settled():
+    found = operating_point(op_table({"v(xtop.xpsc.vctrl)": 0.012}))
+    assert set(found) == set(OP_VECTORS)
+    assert found["v(xtop.xpsc.vctrl)"] == pytest.approx(0.012, abs=1e-6)
+    assert found["v(xtop.xbias.pgate)"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("vector", ["v(xtop.xvco.en_b)", "v(xtop.xpsc.vctrl)", "v(xtop.xcp.dummy)"])
+def test_operating_point_in_a_wrong_state(vector):
+    with pytest.raises(ngspice.SimulationError, match=vector.replace("(", r"\(").replace(")", r"\)")):
+        operating_point(op_table({vector: 3 * OP_TOLERANCE}))
+
+
+def test_operating_point_missing_node():
+    table = op_table()
+    del table["v(xtop.xbias.kick)"]
+    with pytest.raises(ngspice.SimulationError):
+        operating_point(table)
+
+
+def test_operating_point_run_too_short():
+    table = {name: values[: int(POWER_SPAN / 50e-12)] for name, values in op_table().items()}
+    with pytest.raises(ValueError):
+        operating_point(table)
+
+
+# ---------------------------------------------------------------- varactor gate presets
+
+def gate_table(shifts):
+    """A gate run: the tank from 0.1 ns and each gate dipping by its shift as the swing builds."""
+    period = 1 / 2.4e9
+    time = np.arange(0, 7e-9, period / 60)
+    wave = np.sin(2 * np.pi * (time - 0.1e-9) / period) * np.clip(time / 0.3e-9, 0, 1)
+    table = {"time": time, "v(tank_p)": 0.9 + 0.5 * wave, "v(tank_n)": 0.9 - 0.5 * wave}
+    build = np.clip(time / 2.5e-9, 0, 1) * np.exp(-np.clip(time - 2.5e-9, 0, None) / 12e-9)
+    for index, gate in enumerate(GATES):
+        table[f"v(xvco.{gate})"] = 0.4 + 0.5 * (index // 2) + shifts[index] * build + 0.25 * wave
+    return table
+
+
+def test_gate_presets_set_each_gate_against_its_shift():
+    shifts = [-0.090, -0.084, -0.095, -0.088, -0.081, -0.076]
+    presets = gate_presets(gate_table(shifts))
+    assert list(presets) == [f"xtop.xvco.{gate}" for gate in GATES]
+    expected = [0.4 + 0.5 * (index // 2) - shift for index, shift in enumerate(shifts)]
+    assert list(presets.values()) == pytest.approx(expected, abs=4e-3)
+
+
+def test_gate_presets_missing_gate():
+    table = gate_table([-0.09] * 6)
+    del table["v(xvco.vg2n)"]
+    with pytest.raises(ngspice.SimulationError):
+        gate_presets(table)
+
+
+def test_gate_presets_shift_still_growing():
+    table = gate_table([0.0] * 6)
+    table["v(xvco.vg0p)"] = table["v(xvco.vg0p)"] - 0.09 * table["time"] / 7e-9
+    with pytest.raises(ngspice.SimulationError):
+        gate_presets(table)

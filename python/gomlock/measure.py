@@ -7,6 +7,8 @@ import numpy as np
 PERIOD_TOLERANCE = 0.005
 PHASE_DRIFT      = 0.05
 LOCK_PERIODS     = 8
+CORRECTION_LOW   = 0.5
+CORRECTION_HIGH  = 2.0
 
 
 class RangeNotBounded(ValueError):
@@ -233,18 +235,107 @@ def count_error(counts, ratio):
     return float(np.abs(counts - ratio).max())
 
 
-def correction_sign(errors, vctrl, gain):
-    """+1 when, from the first cycle to the last, the phase error shrinks and vctrl moves the way
-    that pulls the feedback edge toward the reference (up when fb lags and gain is positive)."""
+def pump_charge(errors, up, down, at_zero=0.0):
+    """Charge (C) that one comparison puts into the filter for each phase error, from the pump's
+    effective up and down currents and its charge at zero error, as characterised."""
     errors = _finite(errors, "errors")
-    vctrl = _finite(vctrl, "vctrl")
-    if errors.size < 3 or errors.size != vctrl.size:
-        raise ValueError(f"need three or more errors with one vctrl each, got {errors.size} and {vctrl.size}")
+    up = _positive(up, "up current")
+    down = _positive(down, "down current")
+    at_zero = float(at_zero)
+    if not np.isfinite(at_zero):
+        raise ValueError("charge at zero error is not finite")
+    return at_zero + up * np.maximum(errors, 0) + down * np.minimum(errors, 0)
+
+
+def correction_sign(errors, level, gain, up, down, capacitance, at_zero=0.0):
+    """+1 when, from the first comparison to the last, the phase error shrinks, the filter moves the
+    way that pulls the feedback edge toward the reference (up when fb lags and gain is positive), and
+    its change is CORRECTION_LOW to CORRECTION_HIGH times what the pump's effective currents give for
+    the measured errors. level is the filter's charge over its whole capacitance (V), one value per
+    comparison, read after that comparison's pulse, so that the change is made by comparisons 1 to
+    the last. Returns the sign and the ratio of the change to the prediction."""
+    errors = _finite(errors, "errors")
+    level = _finite(level, "level")
+    if errors.size < 3 or errors.size != level.size:
+        raise ValueError(f"need three or more errors with one level each, got {errors.size} and {level.size}")
     gain = float(gain)
     if not np.isfinite(gain) or gain == 0:
         raise ValueError("gain must be finite and not zero")
     if errors[0] == 0:
         raise ValueError("the first error is zero, so there is nothing to correct")
+    capacitance = _positive(capacitance, "capacitance")
+
+    predicted = float(np.sum(pump_charge(errors[1:], up, down, at_zero))) / capacitance
+    if predicted == 0:
+        raise ValueError("the pump gives no charge for these errors")
+    change = float(level[-1] - level[0])
+    ratio = change / predicted
+
     shrinks = abs(errors[-1]) < abs(errors[0])
-    toward = np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0]) * np.sign(gain)
-    return 1 if shrinks and toward else -1
+    toward = np.sign(change) == np.sign(errors[0]) * np.sign(gain)
+    sized = CORRECTION_LOW <= ratio <= CORRECTION_HIGH
+    return (1 if shrinks and toward and sized else -1), ratio
+
+
+# ---------------------------------------------------------------- supply and operating point
+
+def supply_power(t, current, vdd, span):
+    """Mean power (W) from a supply over the last span of a run. current is ngspice's current into
+    the source's positive terminal, which is negative while the source delivers power."""
+    t, current = _series(t, current)
+    vdd = _positive(vdd, "vdd")
+    span = _positive(span, "span")
+    last = t >= t[-1] - span
+    if np.count_nonzero(last) < 4 or t[-1] - t[0] < span:
+        raise ValueError(f"the run is shorter than the {span:g} s span or has fewer than four samples in it")
+    drawn = -np.trapezoid(current[last], t[last]) / (t[last][-1] - t[last][0])
+    if drawn <= 0:
+        raise ValueError(f"the supply delivers {drawn:g} A, so the current's sign is wrong or nothing runs")
+    return float(drawn * vdd)
+
+
+def settled_offsets(t, columns, span):
+    """Each column's value at the first sample (the operating point of a transient) less its mean
+    over the last span, by column name."""
+    if not columns:
+        raise ValueError("no columns to compare")
+    span = _positive(span, "span")
+    found = {}
+    for name, values in columns.items():
+        time, values = _series(t, values)
+        last = time >= time[-1] - span
+        if np.count_nonzero(last) < 4 or time[-1] - time[0] < 2 * span:
+            raise ValueError(f"{name}: the run is shorter than twice the {span:g} s span")
+        settled = np.trapezoid(values[last], time[last]) / (time[last][-1] - time[last][0])
+        found[name] = float(values[0] - settled)
+    return found
+
+
+# ---------------------------------------------------------------- start of an oscillator
+
+def cycle_means(t, v, cycle_edges):
+    """Mean of v over each whole cycle between consecutive rising edges, and each cycle's middle."""
+    t, v = _series(t, v)
+    found = _finite(cycle_edges, "cycle edges")
+    if found.size < 2 or np.any(np.diff(found) <= 0):
+        raise ValueError("need two or more cycle edges in time order")
+    if found[0] < t[0] or found[-1] > t[-1]:
+        raise ValueError("the cycle edges lie outside the waveform")
+    level = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    area = np.diff(np.interp(found, t, level))
+    return area / np.diff(found), (found[1:] + found[:-1]) / 2
+
+
+def peak_offset(t, v, cycle_edges, rest):
+    """The cycle mean of v that lies furthest from rest, less rest. It must not be the last whole
+    cycle, because then the offset may still be growing."""
+    means, _ = cycle_means(t, v, cycle_edges)
+    rest = float(rest)
+    if not np.isfinite(rest):
+        raise ValueError("rest value is not finite")
+    if means.size < 3:
+        raise ValueError(f"{means.size} whole cycles, need 3")
+    index = int(np.argmax(np.abs(means - rest)))
+    if index == means.size - 1:
+        raise ValueError("the offset is still growing at the last whole cycle")
+    return float(means[index] - rest)

@@ -2,7 +2,6 @@
 # loop.py: settling run and transistor run of the loop
 # ------------------------------------------------------------------
 
-import concurrent.futures
 import os
 import re
 import resource
@@ -26,22 +25,45 @@ TMAX_RF       = characterise.TMAX_RF
 TMAX_SETTLE   = 500e-12
 SETTLE_SPAN   = 2.0e-6
 
-# At slow the tank starts about 20 ns after vco_en, and the drawn prescaler pulls in by about
-# 43 ns, so the count is checked from START_MIN. The varactor gates' bias then settles for about
-# 60 ns more (the tank 15 MHz low at 42 ns at slow, at its curve by about 90 ns), so the
-# reference follows the first fb_clk edge after START_CHECK.
-START_MIN    = 60e-9
-START_CHECK  = 100e-9
-PLACEHOLDER  = 0.1e-9
+# The top starts from its operating point with the VCO enabled and its tank kicked. The tank swings
+# within 5 ns at every corner, but at slow the prescaler is still pulling in at the first fb_clk edge
+# (23 tank cycles in the characterisation's tuning run), so the stepped reference edge follows the
+# second fb_clk edge.
+#
+# As the swing builds, the varactor gates (vg0p to vg2n) shift by 80 to 95 mV against their levels
+# and return through the bias resistors over tens of ns, pulling their levels with them, which moved
+# the tank 9 MHz between 5 and 40 ns at typical. A short run of the VCO and its loads at the preset
+# gives each gate's largest shift, and the top starts with every gate set against it. That leaves
+# 0.85 MHz of drift after 15 ns against 3.4 MHz without (typical, VCO and its loads alone).
+GATES     = [f"vg{bit}{side}" for bit in range(3) for side in "pn"]
+GATE_SPAN = 7e-9
+
+FIRST_HOLD   = PERIOD + 1e-9
+PLACEHOLDER  = 0.15e-9
+KICK_AT      = 0.1e-9
 ENABLE_AFTER = 3e-9
 AFTER_STEP   = 300e-9
 WIRE_VCTRL   = 40e-15
-RIPPLE_PERIODS = 5
 SWING_MIN    = 0.4
 POWER_SPAN   = 100e-9
 FULL_SPAN    = 1.45e-6
 
-TOP_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlf.z)", "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vdd)"]
+# Operating point against the last POWER_SPAN of the run, which is in lock. Wrong states seen before
+# (VCO enable inverter half on, generator off, bias kick stuck) are 0.3 V or more away. The VCO's gate
+# levels are left out, because the gate presets pull them by 20 to 40 mV at the operating point, and
+# they return within about 6 ns of the kick.
+OP_TOLERANCE = 0.05
+OP_NODES = {
+    "bias":      ["xtop.xbias.pgate", "xtop.xbias.ntb", "xtop.xbias.nset", "xtop.xbias.sense", "xtop.xbias.kick",
+                  "xtop.iref_cp", "xtop.iref_vco", "xtop.iref_div", "xtop.iref_psc"],
+    "vco":       ["xtop.xvco.en_b", "xtop.xvco.pbias"],
+    "pump":      ["xtop.xcp.vbn", "xtop.xcp.vbp", "xtop.xcp.vcp", "xtop.xcp.dummy", "xtop.xcp.gp", "xtop.xcp.gn"],
+    "filter":    ["xtop.cp_out", "vctrl", "xtop.xlf.z"],
+    "generator": ["xtop.xpsc.vctrl", "xtop.xpsc.pb"],
+}
+OP_VECTORS = [f"v({node})" for group in OP_NODES.values() for node in group]
+
+TOP_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vdd)"] + OP_VECTORS
 
 CONTROLS = ["band[2]", "band[1]", "band[0]", "trim[2]", "trim[1]", "trim[0]", "p[1]", "p[0]",
             "icp[1]", "icp[0]", "inj_en", "vco_en", "bias_en", "cp_en", "hold"]
@@ -155,7 +177,7 @@ def param_name(port):
 
 def levels_for(char):
     levels = {port: 0 for port in CONTROLS}
-    levels.update({"p[1]": 1, "icp[0]": 1, "bias_en": 1, "inj_en": 1})
+    levels.update({"p[1]": 1, "icp[0]": 1, "bias_en": 1, "inj_en": 1, "vco_en": 1})
     for bit in range(3):
         levels[f"band[{bit}]"] = (char["band_code"] >> bit) & 1
         levels[f"trim[{bit}]"] = (char["trim_code"] >> bit) & 1
@@ -167,12 +189,48 @@ def held_enable(node, at):
     return f"v{node} {node} 0 pulse(0 {{vdd}} {at:.6g} 100p 100p 1 2)"
 
 
-def top_deck(ctx, char, preset, control):
-    """The top cell started from its operating point with the VCO disabled, then enabled at once,
-    as the sequencer enables it in BAND. With vco_en low the operating point is unique; with it high
-    gmin stepping has landed in a state with the VCO's enable inverter half on."""
+def gate_deck(ctx, char):
+    """The VCO and every load of its tank from the operating point at the preset vctrl, kicked as the
+    top is kicked."""
+    lines = (characterise.preamble(ctx, "varactor gates at the start")
+             + characterise.code_sources("band", char["band_code"])
+             + characterise.code_sources("trim", char["trim_code"])
+             + [f"vhold vctrl 0 {char['vctrl_preset_v']:.6g}"]
+             + characterise.oscillator("vctrl"))
+    lines = [line for line in lines if not line.startswith("ikick ")]
+    lines.append(f"ikick 0 tank_p pulse(0 5m {KICK_AT:.3g} 20p 20p 100p)")
+    vectors = "gates.txt v(tank_p) v(tank_n) " + " ".join(f"v(xvco.{gate})" for gate in GATES)
+    control = [f"tran {TMAX_RF:.3g} {GATE_SPAN:.3g} 0 {TMAX_RF:.3g}", f"wrdata {vectors}"]
+    return ngspice.deck(lines, control)
+
+
+def gate_presets(table):
+    """Each varactor gate's start: its operating point less the largest shift of its cycle mean that
+    the swing gives it."""
+    time = table["time"]
+    tank = measure.edges(time, table["v(tank_p)"] - table["v(tank_n)"], 0.0)
+    presets = {}
+    for gate in GATES:
+        column = table.get(f"v(xvco.{gate})")
+        if column is None:
+            raise ngspice.SimulationError(f"gate run: no column v(xvco.{gate})")
+        try:
+            shift = measure.peak_offset(time, column, tank, column[0])
+        except ValueError as error:
+            raise ngspice.SimulationError(f"gate run: {gate}: {error}") from None
+        presets[f"xtop.xvco.{gate}"] = float(column[0]) - shift
+    return presets
+
+
+def gate_run(ctx, char):
+    ngspice.run(gate_deck(ctx, char), ctx["folder"], "transistor_gates")
+    return gate_presets(ngspice.read_table(ctx["folder"] / "gates.txt"))
+
+
+def top_deck(ctx, char, gates, control):
+    """The top cell from its operating point in the locked state, with the filter at the preset, the
+    varactor gates at their presets and the pump disabled, and a kick that starts the tank."""
     levels = levels_for(char)
-    placeholder = START_CHECK + PLACEHOLDER
     lines = [f"* gomlock transistor run, corner {ctx['corner']}",
              f".include {ctx['header']}",
              f".include {ctx['netlist']}",
@@ -186,14 +244,12 @@ def top_deck(ctx, char, preset, control):
              + " ref_clk fb_clk up dn vctrl vdd 0 gomlock"]
     for port in CONTROLS:
         if port == "cp_en":
-            lines.append(held_enable("cp_en", placeholder))
-        elif port == "vco_en":
-            lines.append(enable_source("vco_en", 0.2e-9))
+            lines.append(held_enable("cp_en", FIRST_HOLD))
         else:
             lines.append(f"v{param_name(port)} {port} 0 {levels[port] * ctx['vdd']:.4g}")
     lines += ["",
               "* reference through 50 ohm, held low until the run places its first edge",
-              *clock_source("ref", "ref_in", placeholder),
+              *clock_source("ref", "ref_in", FIRST_HOLD),
               "",
               "* output loads",
               "cload_i  ck_i  0 100f",
@@ -202,21 +258,28 @@ def top_deck(ctx, char, preset, control):
               "cload_qb ck_qb 0 100f",
               "",
               "* 0.5 pC into one side starts the tank",
-              "ikick 0 xtop.tank_p pulse(0 5m 0.3n 20p 20p 100p)",
+              f"ikick 0 xtop.tank_p pulse(0 5m {KICK_AT:.3g} 20p 20p 100p)",
               characterise.prescaler_nodeset("xtop.xpsc"),
-              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in preset.items())]
+              filter_ics(["xtop.cp_out", "vctrl", "xtop.xlf.z"], char["vctrl_preset_v"]),
+              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in gates.items())]
     return ngspice.deck(lines, control + ["wrdata top.txt " + " ".join(TOP_VECTORS)])
 
 
+def next_rise(half):
+    """Run on to the next rising fb_clk edge."""
+    return [f"stop when v(fb_clk) < {half:.6g}", "resume", "delete all",
+            f"stop when v(fb_clk) > {half:.6g}", "resume", "delete all"]
+
+
 def closed_control(ctx, char, span, tmax):
-    """Run to START_CHECK, wait for the next rising fb_clk edge, place the reference STEP after it
-    and the pump enable ENABLE_AFTER later, and stop span after that edge.
+    """Run to the second rising fb_clk edge, place the reference STEP after it and the pump enable
+    ENABLE_AFTER later, and stop span after that edge.
 
     ngspice keeps a pulse's breakpoints only from one that is still pending when the pulse is
-    altered, and otherwise steps over the new edges. The sources' first edges therefore sit
-    PLACEHOLDER after START_CHECK in the deck and are moved twice: first to PLACEHOLDER after the
-    edge extrapolated from the last two, which is still ahead when the edge itself is seen, and
-    then to their places."""
+    altered, and otherwise steps over the new edges. The sources' first edges therefore sit at
+    FIRST_HOLD in the deck, between the first two fb_clk edges, and are moved twice: at the first
+    edge to PLACEHOLDER after the second one predicted a reference period later, which is still
+    ahead when the second edge is seen, and then to their places."""
     vdd, half = ctx["vdd"], ctx["vdd"] / 2
     lead = STEP - char["delay_ref_s"] - EDGE / 2
 
@@ -226,31 +289,27 @@ def closed_control(ctx, char, span, tmax):
                 f"alter @vcp_en[pulse] = [ 0 {vdd:.4g} $&{when['cp']} 1e-10 1e-10 1 2 ]"]
 
     # control vectors carry a prefix, since a name such as hold is also a node of the top cell
-    return [f"stop when time > {START_CHECK:.6g}",
-            f"tran {tmax:.3g} {START_CHECK + 2 * PERIOD + span:.6g} 0 {tmax:.3g}",
-            "delete all",
-            "",
-            "* hold both edges just past the extrapolated feedback edge",
-            f"meas tran run_fb_last when v(fb_clk)={half:.6g} rise=last",
-            f"let run_cut = run_fb_last - {PERIOD / 2:.6g}",
-            f"meas tran run_fb_prev when v(fb_clk)={half:.6g} rise=last to=$&run_cut",
-            f"let run_hold = 2 * run_fb_last - run_fb_prev + {PLACEHOLDER:.6g}",
-            *move({"ref": "run_hold", "cp": "run_hold"}),
-            "",
-            "* next rising feedback edge",
-            f"stop when v(fb_clk) < {half:.6g}",
-            "resume",
+    return [f"stop when v(fb_clk) < {half:.6g}",
+            f"tran {tmax:.3g} {FIRST_HOLD + 2 * PERIOD + span:.6g} 0 {tmax:.3g}",
             "delete all",
             f"stop when v(fb_clk) > {half:.6g}",
             "resume",
             "delete all",
+            "",
+            "* first feedback edge, and both sources held just past the next one",
+            f"meas tran run_fb_start when v(fb_clk)={half:.6g} rise=last",
+            f"let run_hold = run_fb_start + {PERIOD + PLACEHOLDER:.6g}",
+            "print run_hold",
+            *move({"ref": "run_hold", "cp": "run_hold"}),
+            "",
+            "* second feedback edge",
+            *next_rise(half),
             f"meas tran run_first when v(fb_clk)={half:.6g} rise=last",
             "",
             "* reference and pump enable placed from it",
             f"let run_ref = run_first + {lead:.6g}",
             f"let run_cp = run_first + {STEP + ENABLE_AFTER:.6g}",
             f"let run_end = run_first + {span:.6g}",
-            "print run_hold",
             "print run_cp",
             "print run_end",
             *move({"ref": "run_ref", "cp": "run_cp"}),
@@ -259,127 +318,123 @@ def closed_control(ctx, char, span, tmax):
 
 
 def placed(log):
-    """First reference edge, pump enable and end time that the closed run printed."""
+    """First feedback edge, stepped feedback edge, pump enable and end time that the run printed."""
     found = ngspice.measures(log)
-    missing = [name for name in ("run_first", "run_cp", "run_end") if name not in found]
+    names = ("run_fb_start", "run_first", "run_cp", "run_end")
+    missing = [name for name in names if name not in found]
     if missing:
         raise ngspice.SimulationError(f"transistor run printed no {', '.join(missing)}")
-    return found["run_first"], found["run_cp"], found["run_end"]
+    start, first, enable, end = (found[name] for name in names)
+    if not 0 < start < FIRST_HOLD < first < enable < end:
+        raise ngspice.SimulationError(f"transistor run: feedback edges at {start:.4g} and {first:.4g} s, pump enable at "
+                                      f"{enable:.4g} s and end at {end:.4g} s, against the sources' hold at {FIRST_HOLD:.4g} s")
+    return start, first, enable, end
 
 
-def near_capacitance(char):
-    """C2, C3, the VCO's load and the wire on vctrl, which R3 joins into one node at the loop's rates."""
+def filter_level(char, table, starts):
+    """The filter's charge over its whole capacitance (V), averaged over a reference period from each
+    of starts. C2 sits on cp_out, the VCO's load on vctrl and C1 on the zero node."""
     values = char["filter"]
-    return values["c2_f"] + values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL
-
-
-def start_charge(char, drift=(0.0, 0.0), at=0.0):
-    """Filter node voltages at t = 0. drift is how far vctrl and C1 stand above the preset at time at
-    in a run started with every node at the preset. Each node starts against it, so that both sit at
-    the preset at that time. Their common level moves by the charge alone. Their difference is shared
-    out through R1 meanwhile, so it starts larger by exp(at / tau)."""
-    near, c1 = near_capacitance(char), char["filter"]["c1_f"]
-    near_drift, zero_drift = (float(value) for value in drift)
-    if not (np.isfinite(near_drift) and np.isfinite(zero_drift) and np.isfinite(at) and at >= 0):
-        raise ngspice.SimulationError(f"start against drift {drift!r} at {at!r} s")
-    tau = char["filter"]["r1_ohm"] * near * c1 / (near + c1)
-    common = -(near * near_drift + c1 * zero_drift) / (near + c1)
-    spread = -(near_drift - zero_drift) * np.exp(at / tau)
-    preset = char["vctrl_preset_v"]
-    near_v = preset + common + spread * c1 / (near + c1)
-    return {"xtop.cp_out": near_v, "vctrl": near_v, "xtop.xlf.z": preset + common - spread * near / (near + c1)}
-
-
-def filter_drift(char, table):
-    """Volts that vctrl and C1 stand above the preset at the end of a run. vctrl carries the tank's
-    common mode at twice the VCO frequency, so each node is averaged over the last RIPPLE_PERIODS
-    periods of that ripple."""
+    parts = [(values["c2_f"] + WIRE_VCTRL / 2, "v(xtop.cp_out)"),
+             (values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL / 2, "v(vctrl)"),
+             (values["c1_f"], "v(xtop.xlf.z)")]
+    missing = [name for _, name in parts if name not in table]
+    if missing:
+        raise ngspice.SimulationError(f"transistor run: no column {', '.join(missing)}")
     time = table["time"]
-    last = time >= time[-1] - RIPPLE_PERIODS / (2 * F_VCO)
-    if np.count_nonzero(last) < 4:
-        raise ngspice.SimulationError("charge run: fewer than four samples in its last ripple periods")
+    total = sum(capacitance for capacitance, _ in parts)
+    charge = sum(capacitance * table[name] for capacitance, name in parts)
+    level = []
+    for start in starts:
+        inside = (time >= start) & (time <= start + PERIOD)
+        if np.count_nonzero(inside) < 4:
+            raise ngspice.SimulationError(f"transistor run: fewer than four samples after {start:.4g} s")
+        level.append(float(np.trapezoid(charge[inside], time[inside]) / (time[inside][-1] - time[inside][0]) / total))
+    return np.array(level), total
 
-    def mean(node):
-        return float(np.trapezoid(table[node][last], time[last]) / (time[last][-1] - time[last][0]))
 
-    preset = char["vctrl_preset_v"]
-    return mean("v(vctrl)") - preset, mean("v(xtop.xlf.z)") - preset
+def operating_point(table):
+    """Each listed node's value at the operating point less its mean over the last POWER_SPAN, in lock.
+    Any node beyond OP_TOLERANCE fails the run."""
+    columns = {vector: table[vector] for vector in OP_VECTORS if vector in table}
+    missing = [vector for vector in OP_VECTORS if vector not in columns]
+    if missing:
+        raise ngspice.SimulationError(f"transistor run: no column {', '.join(missing)}")
+    offsets = measure.settled_offsets(table["time"], columns, POWER_SPAN)
+    far = {vector: offset for vector, offset in offsets.items() if abs(offset) > OP_TOLERANCE}
+    if far:
+        listed = ", ".join(f"{vector} {offset * 1e3:+.1f} mV" for vector, offset in far.items())
+        raise ngspice.SimulationError(f"transistor run: operating point away from lock at {listed}")
+    return offsets
 
 
-def start_check(ctx, table, fb, first_ref):
-    """The tank swings and every fb_clk period holds 24 tank cycles before the reference starts."""
+def start_check(table, fb, first_ref):
+    """The tank swings before the stepped reference edge."""
     time = table["time"]
-    late = (time >= START_MIN) & (time <= first_ref)
+    late = (time >= fb[0]) & (time <= first_ref)
+    if np.count_nonzero(late) < 4:
+        raise ngspice.SimulationError("transistor run: no samples between the first fb_clk edge and the reference")
     swing = min(np.ptp(table["v(xtop.tank_p)"][late]), np.ptp(table["v(xtop.tank_n)"][late]))
     if swing < SWING_MIN:
-        raise ngspice.SimulationError(f"transistor run: tank swing {swing:.3g} Vpp after {START_MIN:g} s")
-    tank = measure.edges(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0)
-    ready = fb[(fb >= START_MIN) & (fb <= first_ref + PERIOD / 2)]
-    if ready.size < 2:
-        raise ngspice.SimulationError(f"transistor run: {ready.size} fb_clk edges after {START_MIN:g} s")
-    counts = measure.cycle_counts(tank, ready)
-    if np.any(counts != N_DIV):
-        raise ngspice.SimulationError(f"transistor run: fb_clk periods of {list(counts)} tank cycles before the reference")
+        raise ngspice.SimulationError(f"transistor run: tank swing {swing:.3g} Vpp after the first fb_clk edge")
     return swing
 
 
-def closed_run(ctx, char, preset, span, name):
-    """The closed run from its start, checked up to its first reference edge."""
-    log = ngspice.run(top_deck(ctx, char, preset, closed_control(ctx, char, span, TMAX_RF)), ctx["folder"], name)
-    first_ref, enable, _ = placed(log)
+def closed_run(ctx, char, span, name):
+    """The closed run from its operating point, and the times that it placed."""
+    gates = gate_run(ctx, char)
+    log = ngspice.run(top_deck(ctx, char, gates, closed_control(ctx, char, span, TMAX_RF)), ctx["folder"], name)
+    times = placed(log)
     table = ngspice.read_table(ctx["folder"] / "top.txt")
-    fb = measure.edges(table["time"], table["v(fb_clk)"], ctx["vdd"] / 2)
-    swing = start_check(ctx, table, fb, first_ref)
-    start_vctrl = float(np.interp(first_ref, table["time"], table["v(vctrl)"]))
-    return table, enable, swing, start_vctrl
+    return table, times
 
 
 def transistor_run(ctx, char):
-    # The tank's start moves charge through the varactors for longer than the run waits for its
-    # reference. A charge run with every filter node at the preset, stopped at its first reference
-    # edge, gives the state to start against.
-    table, _, _, _ = closed_run(ctx, char, start_charge(char), STEP, "charge")
-    drift, at = filter_drift(char, table), float(table["time"][-1])
-
-    # start against that drift, then the step and AFTER_STEP of closed loop
-    table, enable, swing, start_vctrl = closed_run(ctx, char, start_charge(char, drift, at),
-                                                   PERIOD + AFTER_STEP + 2e-9, "transistor")
+    table, times = closed_run(ctx, char, PERIOD + AFTER_STEP + 2e-9, "transistor")
     (ctx["folder"] / "top.txt").rename(ctx["folder"] / "transistor.txt")
-    figures, ref, errors = judge_transistor(ctx, char, table, enable, swing, start_vctrl)
-    near, c1 = near_capacitance(char), char["filter"]["c1_f"]
-    figures["start_charge_pc"] = (near * drift[0] + c1 * drift[1]) * 1e12
-    figures["start_spread_mv"] = (drift[0] - drift[1]) * 1e3
-    return figures, ref, errors
+    return judge_transistor(ctx, char, table, times)
 
 
-def judge_transistor(ctx, char, table, enable, swing, start_vctrl):
+def judge_transistor(ctx, char, table, times):
+    start, first, enable, _ = times
     time, half = table["time"], ctx["vdd"] / 2
     ref = measure.edges(time, table["v(ref_clk)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
     tank = measure.edges(time, table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"], 0.0)
+    if ref.size == 0 or fb.size < 2:
+        raise ngspice.SimulationError(f"transistor run: {ref.size} reference and {fb.size} fb_clk edges")
+    swing = start_check(table, fb[fb >= start - PERIOD / 4], ref[0])
+    stepped, first_error = float(ref[0]), float(measure.phase_errors(ref[:2], fb)[0])
+
     ref = ref[(ref > enable) & (ref < time[-1] - 0.6 * PERIOD)]
     errors = measure.phase_errors(ref, fb)
     np.savetxt(ctx["folder"] / "phase_error.txt", np.column_stack([ref, errors]), header="ref_edge_s error_s")
 
-    counted = fb[(fb >= ref[0] - PERIOD) & (fb <= time[-1])]
-    counts = measure.cycle_counts(tank, counted)
-    vctrl = [float(np.mean(table["v(vctrl)"][(time >= edge) & (time < edge + PERIOD)]))
-             for edge in ref[:FIRST_CYCLES + 1]]
-    sign = measure.correction_sign(errors[:FIRST_CYCLES + 1], vctrl, char["kvco_hz_per_v"])
+    # every fb_clk period from the stepped edge on
+    counts = measure.cycle_counts(tank, fb[fb >= first - PERIOD / 4])
 
-    last = time >= time[-1] - POWER_SPAN
-    current = -np.trapezoid(table["i(vdd)"][last], time[last]) / (time[last][-1] - time[last][0])
+    level, capacitance = filter_level(char, table, ref[:FIRST_CYCLES + 1])
+    sign, ratio = measure.correction_sign(errors[:FIRST_CYCLES + 1], level, char["kvco_hz_per_v"], char["icp_up_a"],
+                                          char["icp_dn_a"], capacitance, char["icp_offset_a"] / F_REF)
+
+    offsets = operating_point(table)
+    with open(ctx["folder"] / "operating_point.txt", "w") as listing:
+        listing.write("# node  operating point less its mean over the last "
+                      f"{POWER_SPAN * 1e9:.0f} ns (mV)\n")
+        for vector, offset in offsets.items():
+            listing.write(f"{vector:24s} {offset * 1e3:+9.2f}\n")
+
+    power = measure.supply_power(time, table["i(vdd)"], ctx["vdd"], POWER_SPAN)
     return {"count_error_cycles": measure.count_error(counts, N_DIV), "correction_sign": sign,
-            "power_mw": current * ctx["vdd"] * 1e3, "first_error_ps": errors[0] * 1e12,
-            "tank_swing_v": swing, "start_vctrl_v": start_vctrl}, ref, errors
+            "correction_ratio": ratio, "power_mw": power * 1e3, "first_error_ps": first_error * 1e12,
+            "step_edge_ns": stepped * 1e9, "tank_swing_v": swing, "op_worst_mv": max(abs(offset) for offset in offsets.values()) * 1e3}, ref, errors
 
 
 # ---------------------------------------------------------------- whole-transistor settling run
 
 def full_run(ctx, char):
-    """The closed loop on transistors for FULL_SPAN after the step, from the transistor run's start
-    but without its charge correction."""
-    table, enable, _, _ = closed_run(ctx, char, start_charge(char), FULL_SPAN, "full")
+    """The closed loop on transistors for FULL_SPAN after the step, from the transistor run's start."""
+    table, (_, _, enable, _) = closed_run(ctx, char, FULL_SPAN, "full")
     time, half = table["time"], ctx["vdd"] / 2
     ref = measure.edges(time, table["v(ref_clk)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
@@ -392,27 +447,43 @@ def full_run(ctx, char):
 # ---------------------------------------------------------------- model agreement
 
 def model_agreement(ctx):
-    """model_error_pct, with the model started from the transistor run's own filter state, and
-    that state (volts beyond the lock point on vctrl and on C1)."""
+    """model_error_pct, with the model started from the filter state that the transistor run holds
+    half a period before its stepped edge, and that state (volts beyond the lock point on vctrl and
+    on C1)."""
     from gomlock import compare
     return compare.agreement(ctx["folder"], window_s=AFTER_STEP, step_s=STEP)
 
 
 # ---------------------------------------------------------------- main
 
-def report_cpu():
-    """CPU minutes of one core by stage, and of the whole bench with its own Python."""
-    ngspice.report("cpu_characterisation_min", ngspice.cpu_minutes("char_") + ngspice.cpu_minutes("range_"))
-    ngspice.report("cpu_settling_min", ngspice.cpu_minutes("settle"))
-    ngspice.report("cpu_transistor_min", ngspice.cpu_minutes("charge") + ngspice.cpu_minutes("transistor"))
+def stage_cpu():
+    """CPU seconds of this process and every simulator it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
-    ngspice.report("cpu_total_min", (own.ru_utime + own.ru_stime + ngspice.child_cpu()) / 60)
+    return own.ru_utime + own.ru_stime + ngspice.child_cpu()
+
+
+class Stages:
+    """CPU minutes of each stage in turn, which holds because the stages run one after the other."""
+
+    def __init__(self):
+        self.minutes, self.mark = {}, stage_cpu()
+
+    def done(self, name):
+        now = stage_cpu()
+        self.minutes[name], self.mark = (now - self.mark) / 60, now
+
+    def report(self):
+        for name, minutes in self.minutes.items():
+            ngspice.report(f"cpu_{name}_min", minutes)
+        ngspice.report("cpu_total_min", stage_cpu() / 60)
 
 
 def main():
     ctx = ngspice.context()
     print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
+    stages = Stages()
     char = characterise.characterise(ctx)
+    stages.done("characterisation")
     print(f"trim_code = {char['trim_code']}")
     print(f"band_code = {char['band_code']}")
     for key in ("vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v", "icp_a", "icp_up_a", "icp_dn_a",
@@ -422,16 +493,18 @@ def main():
     if os.environ.get("GOMLOCK_LOOP") == "full":
         for name, value in full_run(ctx, char).items():
             ngspice.report(name, value)
-        ngspice.report("cpu_full_min", ngspice.cpu_minutes("full"))
+        stages.done("full")
+        stages.report()
         return 0
 
-    # the settling and transistor runs share only the characterisation, so they run side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        settled = pool.submit(settling_run, ctx, char)
-        figures, ref, errors = transistor_run(ctx, char)
-        settled = settled.result()
+    # one simulator at a time, since signoff gives the bench one core
+    settled = settling_run(ctx, char)
+    stages.done("settling")
     for name, value in settled.items():
         ngspice.report(name, value)
+
+    figures, _, _ = transistor_run(ctx, char)
+    stages.done("transistor")
     for name, value in figures.items():
         ngspice.report(name, value)
 
@@ -441,10 +514,11 @@ def main():
     except Exception as error:
         print(f"loop bench failed: model agreement: {error}", file=sys.stderr)
         return 1
+    stages.done("model")
     ngspice.report("start_near_mv", near * 1e3)
     ngspice.report("start_zero_mv", zero * 1e3)
     ngspice.report("model_error_pct", agreement)
-    report_cpu()
+    stages.report()
     return 0
 
 
