@@ -325,6 +325,51 @@ corner named.
    delay drifting across a tank edge and with a chain slipping one cycle in thirty). The check
    starts at 60 ns, after the pull-in (session run, loop bench at slow on the extracted prescaler).
 
+6.14 Transistor run waited 100 ns for its start
+   The transistor run started with the VCO disabled at the operating point, placed its reference
+   after 100 ns, once the tank, the prescaler and the varactor gates had settled, and first ran a
+   separate charge run up to that edge to learn the start charge on the filter. It cost 26.6
+   CPU-minutes at typical under CI load. The run now starts from the operating point with every
+   control at its locked level, the filter at the preset and the pump disabled, and a 0.5 pC kick
+   at 0.1 ns swings the tank within 5 ns at every corner. The stepped reference edge follows the
+   second fb_clk edge (13.4 to 13.7 ns), because at slow the first fb_clk period holds 23 tank
+   cycles while the prescaler pulls in. The charge run is gone, and the model still starts from the
+   filter's state half a period before the stepped edge. The whole stage (the gate run of note 6.15
+   and the top) took 5.95, 4.55 and 7.15 CPU-minutes at typical, slow and fast, with about 39,500
+   time points each (session runs from the gain bench's characterisation).
+
+   The operating point was shown correct at all three corners by the bench itself. Each node of
+   the bias, the VCO's enable and bias, the pump's bias, dummy and buffer, the filter and the
+   prescaler's generator is read at t = 0 and against its mean over the last 100 ns of the same
+   run, in lock, and the run fails if any differs by more than 50 mV. The largest differences were
+   8.2, 6.7 and 10.3 mV (typical, slow, fast), all on C1's node, which moves from the preset to the
+   lock point. Outside the filter the largest were 2.1, 5.1 and 1.8 mV on the pump's buffer and
+   dummy, and at most 0.42 mV on the bias and the generator. The wrong states met before (note 6.4,
+   note 6.3) are 0.3 V or more away. At fast dynamic gmin stepping still fails and true gmin
+   stepping completes.
+
+6.15 Varactor gates drifted the tank after the start
+   Started as in note 6.14, the transistor run at typical gave model_error_pct 15.63 % against
+   8.22 % on main, and its first errors grew by 20 ps before the loop acted. As the swing builds,
+   each varactor gate falls 80 to 95 mV against its level, and the gates and their levels return
+   over tens of ns, so the tank (VCO and its loads alone at the preset) ran 9 MHz fast at 5 ns and
+   3.4 MHz fast at 15 ns. The model does not see that drift. A 7 ns run of the VCO and its loads
+   at the preset now gives each gate's largest shift of its cycle mean, and the top starts with
+   each gate set against it. That leaves 0.85 MHz after 15 ns, and the figure fell to 9.74 %
+   (typical), 8.24 % (slow) and 9.02 % (fast). The rest of the difference from main is the start
+   charge that the varactors draw from vctrl as the swing builds (about 0.11 pC at typical, vctrl 8
+   to 18 mV low half a period before the step), which the model takes in its start state.
+
+6.16 Correction sign passed a dead pump
+   correction_sign compared only the signs of the first and last values over ten cycles, so a dead
+   pump with vctrl drifting down by varactor charge read +1 (review finding R30). It now also
+   requires the filter's change (its charge over its whole capacitance) to lie within 0.5 to 2
+   times the charge that the pump's effective up and down currents, as characterised at the
+   bench's own corner, give for the measured errors. The ratio read 0.943, 0.964 and 0.926 at
+   typical, slow and fast. Tests cover a dead pump with drift, a pump at 0.49 of its DC current
+   (passes on the effective current and fails on the DC current) and a swapped pump. power_mw had
+   no test and no sign check, and now fails on a supply that delivers no current.
+
 7 Real-number model
 ===================
 

@@ -279,7 +279,11 @@ def closed_control(ctx, char, span, tmax):
     altered, and otherwise steps over the new edges. The sources' first edges therefore sit at
     FIRST_HOLD in the deck, between the first two fb_clk edges, and are moved twice: at the first
     edge to PLACEHOLDER after the second one predicted a reference period later, which is still
-    ahead when the second edge is seen, and then to their places."""
+    ahead when the second edge is seen, and then to their places.
+
+    At slow the first fb_clk period holds 23 tank cycles, so the placeholder lands 0.57 ns after
+    the second edge and the stepped reference edge alone is taken without breakpoints. Its 100 ps
+    ramp still gets twelve steps at TMAX_RF, and its error read -500.0 ps."""
     vdd, half = ctx["vdd"], ctx["vdd"] / 2
     lead = STEP - char["delay_ref_s"] - EDGE / 2
 
@@ -425,9 +429,10 @@ def judge_transistor(ctx, char, table, times):
             listing.write(f"{vector:24s} {offset * 1e3:+9.2f}\n")
 
     power = measure.supply_power(time, table["i(vdd)"], ctx["vdd"], POWER_SPAN)
+    worst = max(abs(offset) for offset in offsets.values())
     return {"count_error_cycles": measure.count_error(counts, N_DIV), "correction_sign": sign,
             "correction_ratio": ratio, "power_mw": power * 1e3, "first_error_ps": first_error * 1e12,
-            "step_edge_ns": stepped * 1e9, "tank_swing_v": swing, "op_worst_mv": max(abs(offset) for offset in offsets.values()) * 1e3}, ref, errors
+            "step_edge_ns": stepped * 1e9, "tank_swing_v": swing, "op_worst_mv": worst * 1e3}, ref, errors
 
 
 # ---------------------------------------------------------------- whole-transistor settling run
