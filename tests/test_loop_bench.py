@@ -211,3 +211,37 @@ def test_gate_presets_shift_still_growing():
     table["v(xvco.vg0p)"] = table["v(xvco.vg0p)"] - 0.09 * table["time"] / 7e-9
     with pytest.raises(ngspice.SimulationError):
         gate_presets(table)
+
+
+# ---------------------------------------------------------------- main
+
+def test_main_runs_each_stage_in_turn(monkeypatch, tmp_path, capsys):
+    from gomlock.benches import loop
+    order = []
+    monkeypatch.setattr(loop.ngspice, "context", lambda: {"netlist": "cells.spice", "folder": tmp_path})
+    monkeypatch.setattr(loop.ngspice, "extracted", lambda netlist, cell: 1)
+    monkeypatch.setattr(loop.characterise, "characterise", lambda ctx: order.append("characterisation") or CHAR)
+    monkeypatch.setattr(loop, "settling_run", lambda ctx, char: order.append("settling") or {"lock_error_ps": 39.4})
+    figures = {"count_error_cycles": 0, "power_mw": 20.19}
+    monkeypatch.setattr(loop, "transistor_run", lambda ctx, char: order.append("transistor") or (figures, None, None))
+    monkeypatch.setattr(loop, "model_agreement", lambda ctx: order.append("model") or (9.7, (-0.0175, 0.0008)))
+    assert loop.main() == 0
+    assert order == ["characterisation", "settling", "transistor", "model"]
+    printed = capsys.readouterr().out
+    for name in ("lock_error_ps", "count_error_cycles", "model_error_pct", "cpu_characterisation_min",
+                 "cpu_settling_min", "cpu_transistor_min", "cpu_model_min", "cpu_total_min"):
+        assert f"\n{name} = " in printed
+
+
+def test_main_fails_when_the_model_fails(monkeypatch, tmp_path):
+    from gomlock.benches import loop
+    monkeypatch.setattr(loop.ngspice, "context", lambda: {"netlist": "cells.spice", "folder": tmp_path})
+    monkeypatch.setattr(loop.ngspice, "extracted", lambda netlist, cell: 1)
+    monkeypatch.setattr(loop.characterise, "characterise", lambda ctx: CHAR)
+    monkeypatch.setattr(loop, "settling_run", lambda ctx, char: {})
+    monkeypatch.setattr(loop, "transistor_run", lambda ctx, char: ({"power_mw": 20.19}, None, None))
+
+    def broken(ctx):
+        raise RuntimeError("no model")
+    monkeypatch.setattr(loop, "model_agreement", broken)
+    assert loop.main() == 1
