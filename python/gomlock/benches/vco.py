@@ -2,7 +2,7 @@
 # vco.py: VCO bands, swing, gain and vctrl load
 # ------------------------------------------------------------------
 
-import re
+import resource
 import sys
 
 import numpy as np
@@ -15,9 +15,14 @@ POINTS   = 7            # tuning points a band
 MARGIN   = 0.3          # tuning window is MARGIN to vdd - MARGIN (V)
 TMAX     = 1 / F_TARGET / 50
 
-START    = 20e-9        # start-up at each tuning point
-SEGMENT  = 5e-9         # measured after the start-up
-SETTLE   = 1.5e-9       # left out at the start of a segment
+# Band sweep run lengths. The tank is still settling at FULL, 0.2 MHz a ns at typical, so every
+# read that sets a row or the lock band's curve keeps FULL and reads exactly as before. A SHORT read
+# less the mean start tail of the two FULL reads lies within 1.5 MHz of its FULL read at typical
+# 27 C, slow -40 C and fast 125 C, which moves the least overlap by under 0.1 percentage points.
+FULL     = 25e-9
+SHORT    = 10e-9
+READ     = 3.5e-9       # frequency and swing over the last READ of a run
+SPREAD   = 2e6          # largest difference between the start tails of the FULL reads (Hz)
 RAMP     = 0.1e-9
 
 STEP     = 25e-3        # vctrl steps v0 - STEP, v0 + STEP, v0 - STEP
@@ -25,9 +30,7 @@ LEAD     = 4e-9         # extra start-up before the first hold
 HOLD     = 30e-9
 WINDOW   = 8e-9         # measured at the end of each hold
 
-TRIM_MID  = 4
-RAMP_ENDS = (-40, 125)  # temperature ends for the frozen lock band
-RAMP_FROM = 27          # the run that chooses the frozen band
+TRIM_MID = 4
 
 
 # ---------------------------------------------------------------- decks
@@ -36,12 +39,12 @@ def bits(code, width=3):
     return [(code >> index) & 1 for index in reversed(range(width))]
 
 
-def circuit(ctx, band, vctrl, header=None, filtered=False):
+def circuit(ctx, band, vctrl, filtered=False):
     """The VCO with its coil, fed by the bias cell and loaded by both dividers."""
     band_levels = bits(band)
     trim_levels = bits(TRIM_MID)
     lines = [f"* vco bench, corner {ctx['corner']}",
-             f".include {header or ctx['header']}",
+             f".include {ctx['header']}",
              f".include {ctx['netlist']}",
              f".include {ctx['root'] / 'spice/coil.spice'}",
              ".option method=trap",
@@ -96,46 +99,67 @@ def pwl(levels, hold, start):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
-# ---------------------------------------------------------------- sweep of every band
+# ---------------------------------------------------------------- band sweep
 
-def sweep(ctx, tuning, codes=range(BANDS), header=None, tag="", points=None):
-    """Tank frequency of each band at the given points of tuning (every point by default; the
-    others are NaN), and the smallest swing met."""
-    # Every point starts from its own operating point. The tank's start pulls the varactor gates
-    # through their coupling capacitors, and they take about 15 ns to return to their levels; a
-    # staircase with 8 ns holds read up to 0.4 % low.
-    points = range(len(tuning)) if points is None else points
-    end = START + SEGMENT
-    control = []
-    for code in codes:
-        for index, level in enumerate(bits(code)):
-            control.append(f"alter vband{2 - index} dc = {level * ctx['vdd']:.6g}")
-        for point in points:
-            control += [f"alter vvctrl dc = {tuning[point]:.6g}",
-                        f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
-                        f"wrdata band{code}_{point}{tag}.txt v(tank_p) v(tank_n)"]
-    ngspice.run(ngspice.deck(circuit(ctx, 0, tuning[points[0]], header), control), ctx["folder"], f"vco_sweep{tag}")
-
-    curves, swings = np.full((len(codes), len(tuning)), np.nan), []
-    for row, code in enumerate(codes):
-        for point in points:
-            table = ngspice.read_table(ctx["folder"] / f"band{code}_{point}{tag}.txt")
-            time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
-            inside = time >= START + SETTLE
-            curves[row, point] = measure.frequency(time[inside], tank_p[inside] - tank_n[inside], 0.0)
-            swings.append(min(np.ptp(tank_p[inside]), np.ptp(tank_n[inside])))
-    return curves, min(swings)
+def window(time, tank_p, tank_n, end):
+    """Frequency and the smaller node swing over the last READ before end."""
+    inside = (time >= end - READ) & (time <= end)
+    frequency = measure.frequency(time[inside], tank_p[inside] - tank_n[inside], 0.0)
+    return frequency, float(min(np.ptp(tank_p[inside]), np.ptp(tank_n[inside])))
 
 
-def header_at(ctx, temp):
-    """A copy of the corner's header at another temperature."""
-    text = ctx["header"].read_text()
-    changed, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
-    if count != 1:
-        raise ngspice.SimulationError(f"{ctx['header']} holds {count} .temp lines, expected one")
-    path = ctx["folder"] / f"header_{temp:g}.spice"
-    path.write_text(changed)
-    return path
+def sweep(ctx, tuning, lengths, tag=""):
+    """Frequency, swing and start tail of each (code, point) read, run for its length in lengths.
+    The tail is how far the run's own SHORT window reads above its last window, NaN for a SHORT run."""
+    # Every read starts from its own operating point. The tank's start pulls the varactor gates and
+    # their level string, which take tens of ns to return, and a staircase with 8 ns holds read up
+    # to 0.4 % low.
+    control = ["save v(tank_p) v(tank_n)"]
+    for (code, point), length in lengths.items():
+        control += [f"alter vband{2 - index} dc = {level * ctx['vdd']:.6g}" for index, level in enumerate(bits(code))]
+        control += [f"alter vvctrl dc = {tuning[point]:.6g}",
+                    f"tran {TMAX / 4:.4g} {length:.6g} 0 {TMAX:.4g}",
+                    f"wrdata band{code}_{point}{tag}.txt v(tank_p) v(tank_n)",
+                    "destroy all"]
+    code, point = next(iter(lengths))
+    ngspice.run(ngspice.deck(circuit(ctx, code, tuning[point]), control), ctx["folder"], f"vco_sweep{tag}")
+
+    reads = {}
+    for (code, point), length in lengths.items():
+        table = ngspice.read_table(ctx["folder"] / f"band{code}_{point}{tag}.txt")
+        time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
+        if time[-1] < length - TMAX:
+            raise ngspice.SimulationError(f"band {code} point {point} ends at {time[-1]:.4g} s of {length:.4g}")
+        frequency, swing = window(time, tank_p, tank_n, length)
+        tail = window(time, tank_p, tank_n, SHORT)[0] - frequency if length > SHORT else np.nan
+        reads[code, point] = (frequency, swing, tail)
+    return reads
+
+
+def start_tail(reads):
+    """Mean start tail of the full-length reads (Hz)."""
+    tails = [tail for _, _, tail in reads.values() if np.isfinite(tail)]
+    if not tails:
+        raise ngspice.SimulationError("no full-length read to take the start tail from")
+    if np.ptp(tails) > SPREAD:
+        raise ngspice.SimulationError("start tails " + ", ".join(f"{tail / 1e6:.2f}" for tail in tails)
+                                      + f" MHz differ by more than {SPREAD / 1e6:g} MHz")
+    return float(np.mean(tails))
+
+
+def corrected(read, tail):
+    """Frequency of a read, a SHORT one moved down by the start tail."""
+    frequency, _, own = read
+    return frequency if np.isfinite(own) else frequency - tail
+
+
+def remaining(reads, band):
+    """Reads still wanted: the lock band at every point in full, the other bands' window ends."""
+    full = {key for key, read in reads.items() if np.isfinite(read[2])}
+    lengths = {(band, point): FULL for point in range(POINTS) if (band, point) not in full}
+    lengths.update({(code, point): SHORT for code in range(BANDS) for point in (0, POINTS - 1)
+                    if code != band and (code, point) not in reads})
+    return lengths
 
 
 def lock_point(curve, tuning):
@@ -166,14 +190,15 @@ def mean_over(time, value, mask):
     return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
 
 
-def gain_and_load(ctx, band, centre, header=None, tag=""):
+def gain_and_load(ctx, band, centre):
     levels = [centre - STEP, centre + STEP, centre - STEP]
     end = LEAD + len(levels) * HOLD
-    control = [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
-               f"wrdata step{tag}.txt v(tank_p) v(tank_n) i(vvctrl) i(vddvco) i(viref)"]
-    ngspice.run(ngspice.deck(circuit(ctx, band, pwl(levels, HOLD, LEAD), header), control), ctx["folder"], f"vco_step{tag}")
+    control = ["save v(tank_p) v(tank_n) i(vvctrl) i(vddvco) i(viref)",
+               f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
+               "wrdata step.txt v(tank_p) v(tank_n) i(vvctrl) i(vddvco) i(viref)"]
+    ngspice.run(ngspice.deck(circuit(ctx, band, pwl(levels, HOLD, LEAD)), control), ctx["folder"], "vco_step")
 
-    table = ngspice.read_table(ctx["folder"] / f"step{tag}.txt")
+    table = ngspice.read_table(ctx["folder"] / "step.txt")
     time, tank_p, tank_n = table["time"], table["v(tank_p)"], table["v(tank_n)"]
     tank = tank_p - tank_n
 
@@ -201,7 +226,8 @@ def gain_and_load(ctx, band, centre, header=None, tag=""):
 def ripple(ctx, band, centre):
     """Amplitude at twice the tank frequency and peak-to-peak of vctrl fed through the loop filter (V)."""
     end = LEAD + HOLD
-    control = [f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
+    control = ["save v(tank_p) v(tank_n) v(vctrl)",
+               f"tran {TMAX / 4:.4g} {end:.6g} 0 {TMAX:.4g}",
                "wrdata ripple.txt v(tank_p) v(tank_n) v(vctrl)"]
     ngspice.run(ngspice.deck(circuit(ctx, band, centre, filtered=True), control), ctx["folder"], "vco_ripple")
 
@@ -218,36 +244,30 @@ def ripple(ctx, band, centre):
 
 # ---------------------------------------------------------------- figures
 
-def frozen_band(ctx, band, tuning, temp, centre):
-    """Lock point and gain of the 27 C lock band at another temperature, with the tuning curve's slope
-    at the 27 C lock point for comparison."""
-    header = header_at(ctx, temp)
-    tag = f"_{temp:g}".replace("-", "m")
-    curve = sweep(ctx, tuning, [band], header, tag)[0][0]
-    point = lock_point(curve, tuning)
-    slope = float(np.interp(centre, (tuning[1:] + tuning[:-1]) / 2, window_gains(curve, tuning)))
-    if point is None:
-        return None, None, slope
-    gain = gain_and_load(ctx, band, point, header, tag)[0]
-    return point, gain, slope
-
-
 def main():
     ctx = ngspice.context()
     print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
     vdd = ctx["vdd"]
     tuning = np.linspace(MARGIN, vdd - MARGIN, POINTS)
-    middle = POINTS // 2
+    middle, last = POINTS // 2, POINTS - 1
     try:
-        # Every band at the window's ends and at mid-rail, which give the coverage, the overlap and
-        # the band search, and then the rest of the lock band's curve for its gain
-        reach = [0, middle, POINTS - 1]
-        curves, swing = sweep(ctx, tuning, points=reach)
-        band = int(np.argmin(np.abs(curves[:, middle] - F_TARGET)))
-        rest = [point for point in range(POINTS) if point not in reach]
-        filled, filled_swing = sweep(ctx, tuning, [band], tag="_lock", points=rest)
-        curves[band, rest] = filled[0, rest]
-        swing = min(swing, filled_swing)
+        # Mid-rail of every band picks the lock band. The lowest band at the bottom of the window
+        # sets the low cover edge and the least swing, and the highest band at the top sets the
+        # high edge. A SHORT read swings 2 to 23 mV more than the same point at FULL, so it cannot
+        # set the least swing low.
+        cover = {(0, 0): FULL, (BANDS - 1, last): FULL}
+        reads = sweep(ctx, tuning, {**{(code, middle): SHORT for code in range(BANDS)}, **cover}, "_mid")
+        tail = start_tail(reads)
+        band = int(np.argmin([abs(corrected(reads[code, middle], tail) - F_TARGET) for code in range(BANDS)]))
+
+
+        # the lock band at every point and the other bands' window ends
+        reads.update(sweep(ctx, tuning, remaining(reads, band), "_ends"))
+
+        curves = np.full((BANDS, POINTS), np.nan)
+        for (code, point), read in reads.items():
+            curves[code, point] = corrected(read, tail)
+        swing = min(read[1] for read in reads.values())
         np.savetxt(ctx["folder"] / "curves.txt", np.column_stack([tuning, curves.T]),
                    header="vctrl_v " + " ".join(f"band{code}_hz" for code in range(BANDS)))
         bands = [(np.nanmin(curve), np.nanmax(curve)) for curve in curves]
@@ -258,11 +278,6 @@ def main():
         gain, load, tank_cm, supply, bias = gain_and_load(ctx, band, centre)
         steps = window_gains(curves[band], tuning)
         ripple_amplitude, ripple_pp = ripple(ctx, band, centre)
-
-        # the band chosen here is frozen and taken to both temperature ends
-        ends = {}
-        if np.isclose(ctx["temp"], RAMP_FROM):
-            ends = {temp: frozen_band(ctx, band, tuning, temp, centre) for temp in RAMP_ENDS}
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"vco bench failed: {failure}", file=sys.stderr)
         return 1
@@ -280,6 +295,7 @@ def main():
     ngspice.report("lock_vctrl_v", centre)
     ngspice.report("supply_ma", supply * 1e3)
     ngspice.report("iref_ua", bias * 1e6)
+    ngspice.report("start_tail_mhz", tail / 1e6)
 
     # gain over the tuning window of the lock band
     ngspice.report("gain_window_min_mhz_per_v", steps.min() / 1e6)
@@ -290,18 +306,11 @@ def main():
     ngspice.report("vctrl_ripple_mv", ripple_amplitude * 1e3)
     ngspice.report("vctrl_ripple_pp_mv", ripple_pp * 1e3)
 
-    # frozen band at the temperature ends: a lock point outside the window prints as 0 in reach
-    gains = [gain]
-    for temp, (point, end_gain, slope) in ends.items():
-        name = "cold" if temp < RAMP_FROM else "hot"
-        ngspice.report(f"frozen_in_window_{name}", float(point is not None))
-        ngspice.report(f"frozen_slope_{name}_mhz_per_v", slope / 1e6)
-        if point is not None:
-            ngspice.report(f"frozen_vctrl_{name}_v", point)
-            ngspice.report(f"frozen_gain_{name}_mhz_per_v", end_gain / 1e6)
-            gains.append(end_gain)
-    if len(gains) == 3:
-        ngspice.report("frozen_gain_ratio", max(gains) / min(gains))
+    # CPU of one core
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    ngspice.report("cpu_sweep_min", ngspice.cpu_minutes("vco_sweep"))
+    ngspice.report("cpu_step_min", ngspice.cpu_minutes("vco_step") + ngspice.cpu_minutes("vco_ripple"))
+    ngspice.report("cpu_total_min", (own.ru_utime + own.ru_stime + ngspice.child_cpu()) / 60)
     return 0
 
 
