@@ -177,6 +177,34 @@ corner named.
    bands that straddle 2.4 GHz at VDD/2 start-up picks at 125 C. The icp calibration of 4.10
    stays the remedy that would make it independent of that choice.
 
+4.12 VCO bench over its CPU budget
+   The vco bench took 9.6 minutes of one core at typical and 27 C, 4.4 at slow and -40 C and 4.0
+   at fast and 125 C, against 4 minutes a point (session runs of signoff sim). Each of its 28
+   tuning reads ran 25 ns from its own operating point, and the 27 C points also swept the lock
+   band at -40 and 125 C for its frozen gain, which no row uses. The reads that set a row or the
+   lock band's curve still run 25 ns: the lowest band at the bottom of the window, the highest at
+   the top, and the lock band at every point. The other 20 stop at 10 ns and are moved down by
+   the start tail of the two cover-edge reads (their 10 ns read less their 25 ns read, 3.5 to
+   6.4 MHz over the nine points). Measured on the 25 ns traces of typical 27 C, slow -40 C and
+   fast 125 C, that puts them within 1.5 MHz of their 25 ns reads. The frozen-band sweeps were
+   removed, because the model bench takes the ramp ends itself. The nine points, run one after
+   the other, now take 2.6 to 3.6 minutes each. At the three points run before and after, every
+   row figure, the gain, the vctrl load and the ripple read as before, except the least overlap
+   (84.73 to 84.65 % at typical 27 C, 81.51 to 81.42 % at slow -40 C, 87.38 to 87.32 % at fast
+   125 C).
+
+4.13 Tuning and gain reads not settled
+   The tuning reads, 21.5 to 25 ns after the tank starts, still fall by about 0.2 MHz a ns. A
+   60 ns run at typical (band 2, vctrl 0.9 V) read 2398.16 MHz in that window and 2396.32 MHz at
+   56 to 60 ns, while the varactor gate bias lev0 rose from 0.410 to 0.417 V. The gain read is
+   further from settled: taken 25 and 30 ns after each step it gives 135.7 and 141.8 MHz/V at
+   typical, where the tuning curve's slope at the lock point is about 155 MHz/V. The tank's start
+   and every vctrl step pull the varactor gates through the coupling and varactor capacitance,
+   and the gates return through their 2 kohm resistors and the level string over tens of ns. The
+   reads were left as they are, so that the figures compare with earlier runs. The cover rows
+   keep 30 MHz of margin or more. The gain and vctrl load are not rows, and a settled gain needs
+   holds of well over 30 ns.
+
 5 Charge pump, bias and filter
 ==============================
 
