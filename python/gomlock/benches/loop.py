@@ -75,15 +75,31 @@ def pairing(ref, fb):
 
 # ---------------------------------------------------------------- settling run
 
+# The model's first fb_clk ramp starts here, within its first half period. Each run checks that the
+# edges it read lie on the model's phase within EDGE_TOLERANCE.
+FB_FIRST       = 3e-9
+EDGE_TOLERANCE = 0.5e-12
+SETTLE_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xvco.slip)", "v(xvco.lead)"]
 
-def settling_deck(ctx, char):
+
+def mirror_input(node, name):
+    """Diode-connected pfet to vdd, sized as the VCO's mirror input, for a bias output that sinks."""
+    return (f"x{name} {node} {node} vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 "
+            "ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1")
+
+
+def fb_ramp(char):
+    """Full swing time of the fitted fb_clk edge, from its 20 to 80 % rise time."""
+    return char["fb_rise_s"] / 0.6
+
+
+def settling_deck(ctx, char, span=SETTLE_SPAN):
     volts, freqs = char["tune_vctrl_v"], char["tune_freq_hz"]
     if len(volts) != 5:
         raise ngspice.SimulationError(f"the VCO model takes 5 tuning points, got {len(volts)}")
     curve = " ".join(f"v{index + 1}={v:.6g} f{index + 1}={f:.8g}" for index, (v, f) in enumerate(zip(volts, freqs)))
-    # the model's oscillator starts at phase 0, so its first rising edge comes half a period in
-    first_fb = PERIOD / 2 + char["delay_fb_s"] + char["fb_rise_s"] / 1.2
-    first_ref = first_fb + STEP
+    ramp = fb_ramp(char)
+    first_ref = FB_FIRST + ramp / 2 + STEP
     enable = first_ref + ENABLE_AFTER
     lines = [f"* gomlock settling run, corner {ctx['corner']}",
              f".include {ctx['header']}",
@@ -106,14 +122,16 @@ def settling_deck(ctx, char):
              "xcp   up upb dn dnb cp_out off cp_en off on iref_cp vdd 0 cp",
              "xlf   cp_out vctrl 0 loop_filter",
              "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
-             characterise.diode_load("iref_vco", "vcoin"),
+             "",
+             "* mirror inputs of the blocks that are not simulated (iref_vco is sunk by the bias cell)",
+             mirror_input("iref_vco", "vcoin"),
              characterise.diode_load("iref_div", "divin"),
              characterise.diode_load("iref_psc", "pscin"),
              "",
-             "* VCO and dividers, fitted at this corner",
+             "* VCO and dividers in the phase domain, fitted at this corner",
              f"xvco  vctrl fb_clk 0 gomlock_vco_model {curve}",
-             f"+ cload={char['vctrl_load_f']:.4g} ndiv={N_DIV} delay={char['delay_fb_s']:.4g} phase=0",
-             f"+ rise={char['fb_rise_s'] / 0.6:.4g} vhigh={ctx['vdd']:.4g}",
+             f"+ cload={char['vctrl_load_f']:.4g} fnom={F_VCO:.6g} ndiv={N_DIV} delay={char['delay_fb_s']:.6g}",
+             f"+ first={FB_FIRST:.6g} rise={ramp:.6g} vhigh={ctx['vdd']:.4g}",
              "",
              "* wire loads, as in the top cell",
              "cw_fb_clk fb_clk 0  20f",
@@ -122,29 +140,66 @@ def settling_deck(ctx, char):
              "cw_cp_out cp_out 0  20f",
              "cw_vctrl  vctrl  0  20f",
              filter_ics(["cp_out", "vctrl", "xlf.z"], char["vctrl_preset_v"])]
-    control = [f"tran {TMAX_SETTLE:.3g} {first_ref + SETTLE_SPAN:.6g} 0 {TMAX_SETTLE:.3g}",
-               "wrdata settle.txt v(ref_clk) v(fb_clk) v(vctrl)"]
+    control = [f"tran {TMAX_SETTLE:.3g} {first_ref + span:.6g} 0 {TMAX_SETTLE:.3g}",
+               "wrdata settle.txt " + " ".join(SETTLE_VECTORS)]
     return ngspice.deck(lines, control), enable
 
 
-def settling_run(ctx, char):
-    deck, enable = settling_deck(ctx, char)
-    ngspice.run(deck, ctx["folder"], "settle")
-    table = ngspice.read_table(ctx["folder"] / "settle.txt")
+def model_edges(table, char):
+    """Times at which the VCO model's own phase puts fb_clk through half swing, read from the slip
+    and lead that the run wrote."""
+    missing = [name for name in ("time", "v(xvco.slip)", "v(xvco.lead)") if name not in table]
+    if missing:
+        raise ngspice.SimulationError(f"settling run wrote no {', '.join(missing)}")
+    time, slip, lead = table["time"], table["v(xvco.slip)"], table["v(xvco.lead)"]
+
+    # the divided clock's own time past the half-swing point of the first edge, in ns
+    place = (1e9 * (time - FB_FIRST) - slip - 1e9 * char["delay_fb_s"] * lead
+             - 1e9 * fb_ramp(char) * (1 + lead) / 2)
+    period = 1e9 * PERIOD
+    cycles = np.floor(place / period)
+    index = np.nonzero(np.diff(cycles) > 0)[0]
+    below = place[index] - cycles[index + 1] * period
+    above = place[index + 1] - cycles[index + 1] * period
+    return time[index] - below * (time[index + 1] - time[index]) / (above - below)
+
+
+def fb_edge_error(table, char, vdd):
+    """Largest distance of a read fb_clk rising edge from the model's own phase."""
+    read = measure.edges(table["time"], table["v(fb_clk)"], vdd / 2)
+    expected = model_edges(table, char)
+    if read.size != expected.size or read.size < 2:
+        raise ngspice.SimulationError(f"settling run: {read.size} fb_clk edges read, {expected.size} in the model's phase")
+    return float(np.abs(read - expected).max())
+
+
+def settling_errors(ctx, table, enable):
+    """Reference edges and phase errors from the first edge that pairs after the pump is enabled."""
     time, half = table["time"], ctx["vdd"] / 2
     ref = measure.edges(time, table["v(ref_clk)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
     ref = ref[(ref > enable) & (ref < time[-1] - 0.6 * PERIOD)]
     if ref.size < LAST_CYCLES + 1:
         raise ngspice.SimulationError(f"settling run: {ref.size} reference edges after the pump was enabled")
-
     first, errors = pairing(ref, fb)
+    return ref, first, errors
+
+
+def settling_run(ctx, char):
+    deck, enable = settling_deck(ctx, char)
+    ngspice.run(deck, ctx["folder"], "settle")
+    table = ngspice.read_table(ctx["folder"] / "settle.txt")
+    edge_error = fb_edge_error(table, char, ctx["vdd"])
+    if edge_error > EDGE_TOLERANCE:
+        raise ngspice.SimulationError(f"settling run: fb_clk edges {edge_error * 1e12:.3g} ps from the model's phase")
+
+    ref, first, errors = settling_errors(ctx, table, enable)
     lock_error = measure.lock_error(errors, LAST_CYCLES)
     settle = ref[first] - ref[0] + measure.settle_time(ref[first:], errors, SETTLE_BOUND)
     np.savetxt(ctx["folder"] / "settle_phase_error.txt", np.column_stack([ref[first:], errors]),
                header="ref_edge_s error_s")
     return {"lock_error_ps": lock_error * 1e12, "settle_ns": settle * 1e9, "settle_first_error_ps": errors[0] * 1e12,
-            "settle_slipped_cycles": first}
+            "settle_slipped_cycles": first, "settle_edge_error_ps": edge_error * 1e12}
 
 
 # ---------------------------------------------------------------- whole top
