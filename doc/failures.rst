@@ -325,6 +325,42 @@ corner named.
    delay drifting across a tank edge and with a chain slipping one cycle in thirty). The check
    starts at 60 ns, after the pull-in (session run, loop bench at slow on the extracted prescaler).
 
+6.14 Behavioural VCO phase read once a half period
+   The XSPICE oscillator of the settling run took vctrl as its control and set each half period
+   from one reading of it, taken 3/4 of the way through, while the pump's ripple on vctrl changes
+   within the cycle. Against an exact integration of the tuning curve over each run's own vctrl,
+   its fb_clk edges were up to 6.7, 9.8 and 3.7 ps off in the first 20 cycles (typical, slow,
+   fast), drifted by -0.09 to -0.10 ps a cycle after lock, and stood 18.0, 15.5 and 18.0 ps early
+   2 us after the step. The VCO model now integrates the tuning curve on a capacitor, and the
+   oscillator only places each edge, as a breakpoint, where that phase crosses the next half
+   period. At slow its edges stayed within 0.12 ps of an exact integration of the run's vctrl
+   over 2 us. Each run now prints settle_edge_error_ps, the largest distance of a read fb_clk edge
+   from the model's phase (0.004 ps at slow), and fails above 0.5 ps (settling runs driven from
+   the gain bench's characterisation at each corner).
+
+6.15 Phase-domain edges without breakpoints moved the lock error by up to 22 ps
+   A first phase-domain model drew fb_clk in a B source from the integrated phase, with the step
+   held to a third of the edge (65 to 77 ps). Its edges were within 0.02 ps of the model's phase,
+   but at ngspice's default tolerances the lock error read 34.88 ps at slow against 46.70 ps for
+   the earlier model, and 54.52 ps at fast against 49.48 ps. At fast the error held -26.7 ps from
+   1.0 to 1.6 us and then moved to -54.5 ps within 200 ns. Two slow runs that differed only in the
+   load on iref_vco agreed within 0.002 ps for 36 cycles and then ended at -34.2 and -56.1 ps.
+   With reltol=1e-4 and chgtol=1e-16 the same slow deck read 47.91 ps (7.0 CPU-minutes), and the
+   earlier model read 46.70 ps at 500 ps steps and 49.26 ps at 77 ps steps. Twelve open-loop pump
+   runs at slow between -80 and -10 ps gave a net charge per cycle that rises by only 0.06 fC/ps
+   between -38.5 and -33.7 ps against 0.19 to 0.26 fC/ps elsewhere, so a fraction of a fC of
+   error per cycle can move the static error by tens of ps. The likely cause is that edges falling
+   between arbitrary time points give such errors at the default tolerances. The model now puts
+   every edge on a breakpoint (note 6.14). At slow it reads 48.49 ps and follows the
+   tight-tolerance run within 3.5 ps over the whole run and 1.8 ps after the first 40 cycles.
+
+6.16 iref_vco loaded by an nfet diode
+   The settling run loaded iref_vco, which the bias cell sinks through an nfet, with an nfet diode
+   to ground, so the output sat near 0 V and its sink carried no current. It is now loaded by a
+   pfet diode to vdd sized as the VCO's mirror input (L 0.25 um, W 8 um, two fingers). The output
+   has no DC path to the pump, and its effect on the lock error is not resolved from the spread of
+   note 6.15.
+
 7 Real-number model
 ===================
 
