@@ -83,3 +83,64 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ngspice.SimulationError, match="PDK_ROOT"):
         prescaler_alone.loads({"root": tmp_path})
+
+
+# ---------------------------------------------------------------- trim
+
+def fake_trim(monkeypatch, tmp_path, rate):
+    """A bench whose free-running ring runs at rate(code), with the mmd dividing it by 6."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        for b2, b1, b0, label in re.findall(r"alterparam b2=(\d)\s+alterparam b1=(\d)\s+alterparam b0=(\d)"
+                                            r".*?wrdata (trim\d+)\.txt", deck, re.S):
+            frequency = rate(4 * int(b2) + 2 * int(b1) + int(b0))
+            time = np.arange(0, prescaler.FREE_STOP, 2e-12)
+            clk = np.where((time * frequency + 0.25) % 1.0 < 0.5, 1.8, 0.0)
+            fb = np.where((time * frequency / 6) % 1.0 < 0.5, 1.8, 0.0)
+            np.savetxt(tmp_path / f"{label}.txt", np.column_stack([time, clk, fb, np.zeros_like(time)]))
+        return ""
+
+    def read_table(path):
+        data = np.loadtxt(path)
+        return {"time": data[:, 0], "v(clk600)": data[:, 1], "v(fb_clk)": data[:, 2], "i(vpsc)": data[:, 3]}
+
+    monkeypatch.setattr(prescaler_alone.ngspice, "run", run)
+    monkeypatch.setattr(prescaler.ngspice, "read_table", read_table)
+    ctx = {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "header": tmp_path / "header.spice",
+           "netlist": tmp_path / "cells.spice", "root": tmp_path}
+    return ctx, decks
+
+
+def simulated_codes(decks):
+    return sorted(int(code) for deck in decks for code in re.findall(r"wrdata trim(\d)\.txt", deck))
+
+
+@pytest.mark.parametrize("start, step", [(534e6, 0.036), (560e6, 0.036), (470e6, 0.04), (640e6, 0.03),
+                                         (594e6, 0.02), (548e6, 0.035)])
+def test_trim_walk_picks_the_nearest_of_all_codes(monkeypatch, tmp_path, start, step):
+    def rate(code):
+        return start * (1 + step) ** code
+    ctx, decks = fake_trim(monkeypatch, tmp_path, rate)
+    code, frequencies = prescaler_alone.trim(ctx, [])
+    nearest = int(np.argmin([abs(rate(index) - prescaler.F_CLK) for index in range(prescaler.CODES)]))
+    assert code == nearest
+    assert frequencies[code] == pytest.approx(rate(code), rel=1e-3)
+    assert {3, 4} <= set(frequencies)
+
+
+def test_trim_walk_runs_only_the_codes_it_needs(monkeypatch, tmp_path):
+    ctx, decks = fake_trim(monkeypatch, tmp_path, lambda code: 534e6 * 1.036 ** code)
+    code, _ = prescaler_alone.trim(ctx, [])
+    assert code == 3 and simulated_codes(decks) == [3, 4]
+
+    ctx, decks = fake_trim(monkeypatch, tmp_path, lambda code: 640e6 * 1.03 ** code)
+    code, _ = prescaler_alone.trim(ctx, [])
+    assert code == 0 and simulated_codes(decks) == [0, 1, 2, 3, 4]
+
+
+def test_trim_walk_fails_when_the_rate_does_not_rise(monkeypatch, tmp_path):
+    ctx, _ = fake_trim(monkeypatch, tmp_path, lambda code: 600e6 - 5e6 * code)
+    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+        prescaler_alone.trim(ctx, [])

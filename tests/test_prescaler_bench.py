@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_prescaler_bench.py: lock-edge search of the prescaler bench
+# test_prescaler_bench.py: beat, edge estimates and edge search
 # ------------------------------------------------------------------
 
 import math
@@ -10,149 +10,106 @@ import pytest
 from gomlock import measure, ngspice
 from gomlock.benches import prescaler
 
-CENTRE   = 2.38e9
-SLOW_HOT = 2.3634e9         # four times the slow ring at 27 C, the centre of the slow 125 C run
+# The six corner points of the extracted prescaler at typical, slow and fast, -40 and 125 C:
+# the search centre (four times the free-running ring at that temperature), the centre of the
+# lock range, its half widths and how far the beats far out depart from Adler's relation
+POINTS = {
+    "typical -40":  (2.4870e9, 2.5075e9, 442e6, 442e6, -0.2, 0.0),
+    "typical 125":  (2.3535e9, 2.3583e9, 182e6, 182e6, -0.2, 0.0),
+    "slow -40":     (2.4913e9, 2.4925e9, 499e6, 499e6, 0.0, 0.2),
+    "slow 125":     (2.3922e9, 2.3910e9, 180e6, 180e6, 0.2, -0.2),
+    "fast -40":     (2.4404e9, 2.4625e9, 376e6, 376e6, -0.2, 0.2),
+    "fast 125":     (2.4129e9, 2.4220e9, 145e6, 145e6, 0.0, 0.0),
+}
 
 
-def adler(low, high, skew=1.0):
-    """A synthetic injection-locked divider: locked between low and high, and outside them the
-    beat of Adler's relation about the middle of the range, scaled by skew."""
-    middle, half = (low + high) / 2, (high - low) / 2
+# ---------------------------------------------------------------- a ring by Adler's equation
+
+def ring(f_inj, stop, middle, half, shape=0.0, phase=1.0, step=2e-12):
+    """clk600 of a ring injection-locked by Adler's equation: locked within half of middle, and
+    outside it a beat of sqrt(offset^2 - half^2), scaled far out by up to (1 + shape)."""
+    offset = f_inj - middle
+    if abs(offset) > half:
+        stretch = 1 + shape * min(abs(offset) / half - 1, 1.0)
+        offset = math.copysign(math.sqrt(half ** 2 + (offset ** 2 - half ** 2) * stretch), offset)
+    pull, push = 2 * math.pi * offset, 2 * math.pi * half
+    count = int(stop / step) + 1
+    phases = np.empty(count)
+    for index in range(count):
+        phases[index] = phase
+        k1 = pull - push * math.sin(phase)
+        k2 = pull - push * math.sin(phase + step * k1 / 2)
+        k3 = pull - push * math.sin(phase + step * k2 / 2)
+        k4 = pull - push * math.sin(phase + step * k3)
+        phase += step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+    time = np.arange(count) * step
+    cycles = (f_inj * time - phases / (2 * math.pi)) / prescaler.RATIO
+    return time, np.where(cycles % 1.0 < 0.5, 1.8, 0.0)
+
+
+def bench(middle, low_half, high_half, low_shape=0.0, high_shape=0.0, liar=None):
+    """A run function for the search. liar(frequency) may overturn a probe's verdict."""
 
     def run(frequency, full):
-        offset = frequency - middle
-        if abs(offset) <= half:
-            return True, frequency / prescaler.RATIO
-        beat = skew * math.sqrt(offset ** 2 - half ** 2)
-        return False, (frequency - math.copysign(beat, offset)) / prescaler.RATIO
-    return run
-
-
-def slipping(low, high, skew=1.0, shrink=0.0):
-    """Adler's beat as a lock window reads it near an edge: a window that holds fewer than two
-    slips reads one slip a window, and a short probe that sees no slip reads lock. Short probes
-    see the range shrink narrower on each side (a negative shrink widens it)."""
-
-    def run(frequency, full):
+        low = frequency < middle
+        settle = prescaler.LOCK_SETTLE if full else prescaler.PROBE_SETTLE
         window = prescaler.LOCK_WINDOW if full else prescaler.PROBE_WINDOW
-        low_seen, high_seen = (low, high) if full else (low + shrink, high - shrink)
-        middle, half = (low_seen + high_seen) / 2, (high_seen - low_seen) / 2
-        offset = frequency - middle
-        if abs(offset) <= half:
-            return True, frequency / prescaler.RATIO
-        beat = skew * math.sqrt(offset ** 2 - half ** 2)
-        if beat * window < 1 and not full:
-            return True, frequency / prescaler.RATIO
-        if beat * window < 2:
-            beat = 1 / window
-        return False, (frequency - math.copysign(beat, offset)) / prescaler.RATIO
+        time, clk = ring(frequency, settle + window, middle, low_half if low else high_half,
+                         low_shape if low else high_shape, phase=(frequency * 1e-6) % (2 * math.pi))
+        flag, beat = prescaler.lock_test(time, clk, frequency, settle, 0.9)
+        if not full and liar is not None and liar(frequency):
+            return not flag, float("nan")
+        return flag, beat
     return run
 
 
-def full_tests(edge):
-    return [(frequency, flag) for frequency, flag, full in edge.tests if full]
-
-
-def search(side, run, centre=CENTRE, **options):
-    edge = prescaler.EdgeSearch(side, centre, **options)
+def search(side, run, centre):
+    edge = prescaler.EdgeSearch(side, centre)
     while not edge.done():
         frequency, full = edge.next()
-        flag, f_out = run(frequency, full)
-        edge.record(frequency, full, flag, f_out)
+        flag, beat = run(frequency, full)
+        edge.record(frequency, full, flag, beat)
     return edge
 
 
-# ---------------------------------------------------------------- edge estimate
-
-def test_estimate_recovers_an_adler_edge():
-    # half range 200 MHz about the centre: 300 MHz out beats at sqrt(300^2 - 200^2) = 223.6 MHz
-    f_inj = CENTRE + 300e6
-    f_out = (f_inj - math.sqrt(300e6 ** 2 - 200e6 ** 2)) / 4
-    assert prescaler.edge_estimate(f_inj, f_out, CENTRE) == pytest.approx(CENTRE + 200e6, rel=1e-9)
-    f_inj = CENTRE - 300e6
-    f_out = (f_inj + math.sqrt(300e6 ** 2 - 200e6 ** 2)) / 4
-    assert prescaler.edge_estimate(f_inj, f_out, CENTRE) == pytest.approx(CENTRE - 200e6, rel=1e-9)
+def counts(edge):
+    full = edge.full_count()
+    return len(edge.tests) - full, full
 
 
-def test_estimate_without_beat_below_offset_is_none():
-    assert prescaler.edge_estimate(CENTRE + 100e6, (CENTRE + 100e6 - 150e6) / 4, CENTRE) is None
+# ---------------------------------------------------------------- beat
+
+def test_beat_of_a_steady_slip():
+    # the output runs 40 MHz slow against a quarter of the injection, so the beat is 160 MHz
+    f_inj = 2.4e9
+    time = np.arange(0, 60e-9, 2e-12)
+    clk = np.where((time * (f_inj - 160e6) / 4) % 1.0 < 0.5, 1.8, 0.0)
+    assert prescaler.beat(time, clk, f_inj, 10e-9, 0.9) == pytest.approx(160e6, rel=2e-3)
 
 
-@pytest.mark.parametrize("values", [(float("nan"), 6e8, CENTRE), (2.5e9, -1.0, CENTRE), (2.5e9, 6e8, 0.0)])
-def test_estimate_rejects_bad_input(values):
+@pytest.mark.parametrize("offset", [-230e6, 195e6, 420e6])
+def test_beat_of_an_adler_ring_near_the_edge(offset):
+    # Near an edge the slips come in bursts. Timing whole cycles reads Adler's beat, where the
+    # mean output frequency over the window can read 10 to 20 % off.
+    middle, half = 2.36e9, 182e6
+    time, clk = ring(middle + offset, 55e-9, middle, half)
+    expected = math.sqrt(offset ** 2 - half ** 2)
+    assert prescaler.beat(time, clk, middle + offset, 15e-9, 0.9) == pytest.approx(expected, rel=0.01)
+
+
+def test_beat_under_one_cycle_is_nan():
+    middle, half = 2.36e9, 182e6
+    time, clk = ring(middle - 183e6, 55e-9, middle, half)
+    assert math.isnan(prescaler.beat(time, clk, middle - 183e6, 15e-9, 0.9))
+
+
+def test_beat_of_a_stalled_ring_is_nan_and_garbled_input_fails():
+    time = np.linspace(0, 60e-9, 1000)
+    assert math.isnan(prescaler.beat(time, np.full(time.size, 0.9), 2.4e9, 20e-9, 0.9))
+    clk = np.where((time * 6e8) % 1.0 < 0.5, 1.8, 0.0)
+    clk[500] = np.nan
     with pytest.raises(ValueError):
-        prescaler.edge_estimate(*values)
-
-
-def test_secant_meets_zero_of_a_linear_squared_beat():
-    # beat^2 = 4e8 Hz * (f - 2.57 GHz): 30 and 60 MHz past the edge beat at 109.5 and 154.9 MHz
-    near = (2.60e9, math.sqrt(4e8 * 30e6))
-    far = (2.63e9, math.sqrt(4e8 * 60e6))
-    assert prescaler.secant_estimate(near, far) == pytest.approx(2.57e9, rel=1e-9)
-    assert prescaler.secant_estimate(far, near) == pytest.approx(2.57e9, rel=1e-9)
-    low_near, low_far = (2.10e9, near[1]), (2.07e9, far[1])
-    assert prescaler.secant_estimate(low_near, low_far) == pytest.approx(2.13e9, rel=1e-9)
-
-
-def test_secant_without_slope_is_none_and_garbled_input_fails():
-    assert prescaler.secant_estimate((2.6e9, 50e6), (2.63e9, 50e6)) is None
-    with pytest.raises(ValueError):
-        prescaler.secant_estimate((2.6e9, float("nan")), (2.63e9, 50e6))
-
-
-# ---------------------------------------------------------------- search
-
-@pytest.mark.parametrize("low, high", [(2.159e9, 2.555e9), (1.772e9, 2.907e9), (2.273e9, 2.612e9)])
-@pytest.mark.parametrize("skew", [0.8, 1.0, 1.3])
-def test_search_brackets_both_edges(low, high, skew):
-    run = adler(low, high, skew)
-    found_low, found_high = search(-1, run), search(1, run)
-    for found, edge in ((found_low, low), (found_high, high)):
-        assert found.done()
-        assert abs(found.outside - found.inside) <= prescaler.RESOLUTION
-        assert min(found.inside, found.outside) <= edge <= max(found.inside, found.outside)
-    # the reported edges are locked points, on the inner side of the true edges
-    assert low <= found_low.inside < low + prescaler.RESOLUTION
-    assert high - prescaler.RESOLUTION < found_high.inside <= high
-    assert len([test for test in found_low.tests + found_high.tests if test[2]]) <= 12
-
-
-def test_short_probe_verdicts_never_set_the_edge():
-    # short probes call lock up to 15 MHz past the edge; the edge still comes from full tests
-    truth = adler(2.2e9, 2.6e9)
-
-    def run(frequency, full):
-        return truth(frequency, True) if full or frequency > 2.615e9 else (True, frequency / 4)
-    edge = search(1, run)
-    assert 2.6e9 - prescaler.RESOLUTION < edge.inside <= 2.6e9
-
-
-def test_search_extends_past_a_locked_reach():
-    edge = search(1, adler(2.0e9, CENTRE * 1.36))
-    assert CENTRE * 1.36 - prescaler.RESOLUTION < edge.inside <= CENTRE * 1.36
-
-
-def test_search_fails_when_still_locked_at_its_end():
-    with pytest.raises(measure.RangeNotBounded):
-        search(1, adler(1.0e9, 4.0e9))
-
-
-def test_search_fails_when_nothing_locks():
-    with pytest.raises(ngspice.SimulationError):
-        search(-1, lambda frequency, full: (False, float("nan")))
-
-
-def test_search_fails_on_a_verdict_against_the_bracket():
-    edge = prescaler.EdgeSearch(1, CENTRE)
-    edge.record(2.60e9, True, False, float("nan"))
-    with pytest.raises(ngspice.SimulationError):
-        edge.record(2.65e9, True, True, 2.65e9 / 4)
-
-
-@pytest.mark.parametrize("side, centre", [(0, CENTRE), (1, float("nan")), (-1, -1.0)])
-def test_search_rejects_bad_setup(side, centre):
-    with pytest.raises(ValueError):
-        prescaler.EdgeSearch(side, centre)
+        prescaler.beat(time, clk, 2.4e9, 20e-9, 0.9)
 
 
 # ---------------------------------------------------------------- lock test
@@ -165,12 +122,11 @@ def square(frequency, stop, phase_step=0.0, step_at=None, samples=40):
 
 def test_lock_test_on_known_waveforms():
     time, clk = square(2.4e9 / 4, 60e-9)
-    flag, f_out = prescaler.lock_test(time, clk, 2.4e9, 20e-9, 0.9)
-    assert flag and f_out == pytest.approx(600e6, rel=1e-3)
+    flag, beat = prescaler.lock_test(time, clk, 2.4e9, 20e-9, 0.9)
+    assert flag and math.isnan(beat)
     # a quarter-cycle slip inside the window is a loss of lock
     time, clk = square(2.4e9 / 4, 60e-9, 0.25, 40e-9)
-    flag, _ = prescaler.lock_test(time, clk, 2.4e9, 20e-9, 0.9)
-    assert not flag
+    assert not prescaler.lock_test(time, clk, 2.4e9, 20e-9, 0.9)[0]
     # the right output at twice the injection is not locked
     time, clk = square(2.4e9 / 4, 60e-9)
     assert not prescaler.lock_test(time, clk, 4.8e9, 20e-9, 0.9)[0]
@@ -178,94 +134,147 @@ def test_lock_test_on_known_waveforms():
 
 def test_lock_test_with_a_stalled_ring():
     time = np.linspace(0, 60e-9, 1000)
-    flag, f_out = prescaler.lock_test(time, np.full(time.size, 0.9), 2.4e9, 20e-9, 0.9)
-    assert not flag and math.isnan(f_out)
+    flag, beat = prescaler.lock_test(time, np.full(time.size, 0.9), 2.4e9, 20e-9, 0.9)
+    assert not flag and math.isnan(beat)
 
 
-@pytest.mark.parametrize("lie", [+12e6, -12e6])
-def test_short_probes_wrong_near_the_edge_do_not_trap_the_search(lie):
-    # short probes move the edge by 12 MHz either way; full tests must still bracket it
-    truth = adler(2.2e9, 2.6e9)
-    shifted = adler(2.2e9, 2.6e9 + lie)
+# ---------------------------------------------------------------- edge estimates
 
-    def run(frequency, full):
-        return truth(frequency, True) if full else shifted(frequency, False)
-    edge = search(1, run)
-    assert 2.6e9 - prescaler.RESOLUTION < edge.inside <= 2.6e9
-
-
-# ---------------------------------------------------------------- short probes in the way
-
-def test_false_short_lock_at_slow_125c_costs_one_full_test():
-    # Close to the slow 125 C run. A short probe reads lock 0.4 MHz below the low edge, and the
-    # full tests near it see one slip a window. Halving toward that probe used up the run's ten
-    # full tests.
-    low, high = 2.2362e9, 2.554e9
-    edge = search(-1, slipping(low, high, 0.96), centre=SLOW_HOT)
-    traps = [frequency for frequency, flag, full in edge.tests if not full and flag and frequency < low]
-    assert len(traps) == 1
-    assert full_tests(edge).count((traps[0], False)) == 1
-    assert low <= edge.inside < low + prescaler.RESOLUTION
-    assert edge.outside < low
-    assert len(full_tests(edge)) <= 5
-
-    high_edge = search(1, slipping(low, high, 0.96), centre=SLOW_HOT)
-    assert high - prescaler.RESOLUTION < high_edge.inside <= high
-    assert len(full_tests(high_edge)) <= 5
+def test_adler_edge_known_answer():
+    # half range 200 MHz about the centre: 300 MHz out beats at sqrt(300^2 - 200^2)
+    centre = 2.38e9
+    beat = math.sqrt(300e6 ** 2 - 200e6 ** 2)
+    assert prescaler.adler_edge(centre + 300e6, beat, centre) == pytest.approx(centre + 200e6, rel=1e-9)
+    assert prescaler.adler_edge(centre - 300e6, beat, centre) == pytest.approx(centre - 200e6, rel=1e-9)
+    assert prescaler.adler_edge(centre + 100e6, 150e6, centre) is None
 
 
-def test_false_short_unlock_inside_the_edge_costs_one_full_test():
-    # Short probes read a settling ring up to 8 MHz inside the low edge as unlocked. The walk out
-    # from the first lock must not halve its way toward such a probe.
-    low = 2.2975e9
-    edge = search(-1, slipping(low, 2.5975e9, 0.9, shrink=8e6), centre=SLOW_HOT)
-    assert low <= edge.inside < low + prescaler.RESOLUTION
-    assert len(full_tests(edge)) <= 5
+@pytest.mark.parametrize("values", [(float("nan"), 6e8, 2.38e9), (2.5e9, -1.0, 2.38e9), (2.5e9, 6e7, 0.0)])
+def test_adler_edge_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        prescaler.adler_edge(*values)
 
 
-@pytest.mark.parametrize("shrink", [-12e6, -8e6, 0.0, 8e6, 12e6])
-@pytest.mark.parametrize("skew", [0.8, 0.95, 1.1])
-@pytest.mark.parametrize("low, high", [(2.2362e9, 2.554e9), (2.15e9, 2.45e9), (2.28e9, 2.60e9)])
-def test_search_closes_well_within_its_budget(low, high, skew, shrink):
-    run = slipping(low, high, skew, shrink)
-    for side, truth in ((-1, low), (1, high)):
-        edge = search(side, run, centre=SLOW_HOT)
-        assert min(edge.inside, edge.outside) <= truth <= max(edge.inside, edge.outside)
-        assert abs(edge.outside - edge.inside) <= prescaler.RESOLUTION
-        assert len(full_tests(edge)) <= 8
+@pytest.mark.parametrize("side", [-1, 1])
+def test_fitted_edge_recovers_centre_and_half_range(side):
+    middle, half = 2.41e9, 150e6
+    points = [(middle + side * distance, math.sqrt(distance ** 2 - half ** 2)) for distance in (170e6, 240e6)]
+    assert prescaler.fitted_edge(points[0], points[1], side) == pytest.approx(middle + side * half, rel=1e-9)
+    assert prescaler.fitted_edge(points[1], points[0], side) == pytest.approx(middle + side * half, rel=1e-9)
 
 
-def test_no_short_probe_after_the_first_full_test():
-    edge = search(-1, slipping(2.2362e9, 2.554e9, 0.96), centre=SLOW_HOT)
+def test_fitted_edge_on_beats_of_a_simulated_ring():
+    # Beats of two unlocked full tests below the low edge of the extracted prescaler (typical,
+    # 125 C), where full tests locked at 2177.09 MHz and not at 2174.75 MHz
+    edge = prescaler.fitted_edge((2125.51e6, 132.65e6), (2167.74e6, 49.14e6), -1)
+    assert 2174.75e6 < edge < 2177.09e6
+
+
+def test_fitted_edge_without_a_range_is_none_and_garbled_input_fails():
+    assert prescaler.fitted_edge((2.6e9, 50e6), (2.6e9, 60e6), 1) is None
+    # beats that fall going outward admit no lock range
+    assert prescaler.fitted_edge((2.6e9, 100e6), (2.7e9, 50e6), 1) is None
+    with pytest.raises(ValueError):
+        prescaler.fitted_edge((2.6e9, float("nan")), (2.63e9, 50e6), 1)
+
+
+# ---------------------------------------------------------------- search
+
+@pytest.mark.parametrize("point", sorted(POINTS))
+def test_search_brackets_both_edges_at_every_corner_point(point):
+    centre, middle, low_half, high_half, low_shape, high_shape = POINTS[point]
+    run = bench(middle, low_half, high_half, low_shape, high_shape)
+    for side, half in ((-1, low_half), (1, high_half)):
+        edge = search(side, run, centre)
+        truth = middle + side * half
+        assert abs(edge.outside - edge.inside) <= prescaler.RESOLUTION * (1 + 1e-9)
+        # a ring just outside the edge slips slower than the window shows, so the bracket may
+        # sit up to a resolution past Adler's edge
+        assert min(edge.inside, edge.outside) - prescaler.RESOLUTION <= truth
+        assert truth <= max(edge.inside, edge.outside) + prescaler.RESOLUTION
+        probes, full = counts(edge)
+        assert probes <= prescaler.SHORT_RUNS and full <= 5
+
+
+def test_search_with_the_range_far_off_the_free_running_ring():
+    # the lock range centred 4 % above four times the free-running ring, its low edge 47 MHz
+    # from the search centre
+    run = bench(2.454e9, 151e6, 151e6, -0.2, -0.2)
+    for side, truth in ((-1, 2.303e9), (1, 2.605e9)):
+        edge = search(side, run, 2.35e9)
+        assert abs(edge.inside - truth) <= 2 * prescaler.RESOLUTION
+        assert edge.full_count() <= 6
+
+
+@pytest.mark.parametrize("lie", ["inside", "outside"])
+def test_wrong_probes_do_not_trap_the_search(lie):
+    # probes within 15 MHz of the edge read the opposite verdict with no beat
+    centre, middle, low_half, high_half, _, _ = POINTS["slow 125"]
+    edge_low = middle - low_half
+
+    def liar(frequency):
+        distance = edge_low - frequency
+        return 0 < distance < 15e6 if lie == "outside" else 0 < -distance < 15e6
+    edge = search(-1, bench(middle, low_half, high_half, liar=liar), centre)
+    assert abs(edge.outside - edge.inside) <= prescaler.RESOLUTION * (1 + 1e-9)
+    assert abs(edge.inside - edge_low) <= 2 * prescaler.RESOLUTION
+    assert edge.full_count() <= 7
+
+
+def test_search_extends_past_a_locked_first_probe():
+    centre = 2.4e9
+    run = bench(centre, 0.26 * centre, 0.26 * centre)
+    edge = search(1, run, centre)
+    assert edge.extensions == 1
+    assert abs(edge.inside - 1.26 * centre) <= 2 * prescaler.RESOLUTION
+
+
+def test_search_fails_when_still_locked_at_its_end():
+    with pytest.raises(measure.RangeNotBounded):
+        search(1, lambda frequency, full: (True, float("nan")), 2.4e9)
+
+
+def test_search_fails_when_nothing_locks():
+    with pytest.raises(ngspice.SimulationError):
+        search(-1, lambda frequency, full: (False, float("nan")), 2.4e9)
+
+
+def test_search_fails_on_a_verdict_against_the_bracket():
+    edge = prescaler.EdgeSearch(1, 2.38e9)
+    edge.record(2.60e9, True, False, float("nan"))
+    with pytest.raises(ngspice.SimulationError):
+        edge.record(2.65e9, True, True, float("nan"))
+    edge = prescaler.EdgeSearch(-1, 2.38e9)
+    edge.record(2.20e9, True, True, float("nan"))
+    with pytest.raises(ngspice.SimulationError):
+        edge.record(2.25e9, True, False, 30e6)
+
+
+def test_bracketed_edge_takes_no_more_runs():
+    edge = prescaler.EdgeSearch(1, 2.38e9)
+    edge.record(2.540e9, True, True, float("nan"))
+    edge.record(2.542e9, True, False, float("nan"))
+    assert edge.done()
+    with pytest.raises(ValueError):
+        edge.next()
+
+
+@pytest.mark.parametrize("side, centre", [(0, 2.38e9), (1, float("nan")), (-1, -1.0)])
+def test_search_rejects_bad_setup(side, centre):
+    with pytest.raises(ValueError):
+        prescaler.EdgeSearch(side, centre)
+
+
+def test_no_probe_after_the_first_full_test():
+    centre, middle, low_half, high_half, low_shape, high_shape = POINTS["typical 125"]
+    edge = search(-1, bench(middle, low_half, high_half, low_shape, high_shape), centre)
     first = [index for index, test in enumerate(edge.tests) if test[2]][0]
     assert all(full for _, _, full in edge.tests[first:])
 
 
-# ---------------------------------------------------------------- estimates from few slips
+# ---------------------------------------------------------------- trim
 
-def test_flat_beats_near_the_edge_keep_the_estimate_near():
-    # The last two full misses of the slow 125 C run each held one slip, so their beats are flat
-    # and the secant through them lands 36 MHz inside the edge. Adler's relation is kept instead.
-    edge = prescaler.EdgeSearch(-1, 2.3634014e9)
-    for frequency, beat in ((2.23312e9, 26.35e6), (2.23410e9, 26.00e6)):
-        edge.record(frequency, True, False, (frequency + beat) / prescaler.RATIO)
-    assert prescaler.secant_estimate((2.23410e9, 26.00e6), (2.23312e9, 26.35e6)) > 2.265e9
-    assert edge.estimate == pytest.approx(prescaler.adler_edge(2.23410e9, 26.00e6, 2.3634014e9), rel=1e-12)
-    assert edge.estimate == pytest.approx(2.23674e9, abs=10e3)
-
-
-def test_secant_past_the_centre_is_not_taken():
-    # two short probes of three slips each, whose secant meets zero beyond the centre
-    edge = prescaler.EdgeSearch(-1, 2.38e9)
-    for frequency, beat in ((2.06076e9, 120.0e6), (2.10069e9, 119.9999e6)):
-        edge.record(frequency, False, False, (frequency + beat) / prescaler.RATIO)
-    assert prescaler.secant_estimate((2.10069e9, 119.9999e6), (2.06076e9, 120.0e6)) > 2.38e9
-    assert 2.10069e9 < edge.estimate < 2.38e9
-    assert edge.estimate == pytest.approx(prescaler.adler_edge(2.10069e9, 119.9999e6, 2.38e9), rel=1e-12)
-
-
-def test_adler_edge_matches_the_estimate_from_an_output():
-    f_inj, f_out = CENTRE - 300e6, (CENTRE - 300e6 + 223.6e6) / prescaler.RATIO
-    assert prescaler.adler_edge(f_inj, 223.6e6, CENTRE) == pytest.approx(
-        prescaler.edge_estimate(f_inj, f_out, CENTRE), rel=1e-12)
-    assert prescaler.adler_edge(f_inj, 300e6, CENTRE) is None
+def test_rising_trim_passes_and_a_fold_fails():
+    prescaler.check_rising({0: 534e6, 3: 598e6, 4: 611e6, 7: 681e6})
+    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+        prescaler.check_rising({2: 590e6, 3: 598e6, 4: 596e6})

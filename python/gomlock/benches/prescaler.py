@@ -34,13 +34,13 @@ PROBE_SETTLE = 12e-9
 PROBE_WINDOW = 25e-9
 
 RESOLUTION = 2.5e6          # Hz at the injection
-REACH      = 0.30           # first probe on each side, as a share of the centre
-EXTEND     = 0.15           # outward again while the first probe still locks
+REACH      = 0.20           # first probe on each side, as a share of the centre
+EXTEND     = 0.10           # outward again while that probe still locks
 EXTENSIONS = 2
+NEAR       = 35e6           # an unlocked point this close to the estimate is enough to aim full tests
+OUTSET     = 25e6           # a second probe goes this far outside the estimate
+SHORT_RUNS = 4              # probes on each edge
 FULL_RUNS  = 10             # full lock tests on each edge before the search gives up
-SHORT_RUNS = 4
-SOFT_WIDTH = 30e6           # short probes stop once their bracket is this narrow
-SECANT_CAP = 2              # a secant jumps at most this many times as far as Adler's relation
 
 
 # ---------------------------------------------------------------- decks
@@ -58,7 +58,7 @@ def circuit(ctx, trim_temp, cells=()):
         lines.append(f".temp {TRIM_TEMP}")
     lines += [f".include {ctx['netlist']}"] + [f".include {path}" for path in cells]
     lines += [
-              ".option method=trap",
+              ".option method=trap klu",
               ".param b2=0 b1=0 b0=0 en=0 amp=0 finj=2.4g",
               "",
               "* supplies and controls",
@@ -144,6 +144,16 @@ def free_figures(ctx, name):
 
 # ---------------------------------------------------------------- trim at 27 C
 
+def check_rising(frequencies):
+    """Fail unless the ring's rate rises with the trim code, which the logic's search and the
+    shorter trim of the prescaler-alone bench both rely on. frequencies maps code to Hz."""
+    codes = sorted(frequencies)
+    values = np.array([frequencies[code] for code in codes])
+    if np.any(np.diff(values) <= 0):
+        listing = ", ".join(f"{code}: {frequencies[code] / 1e6:.1f}" for code in codes)
+        raise ngspice.SimulationError(f"ring rate does not rise with the trim code (MHz by code: {listing})")
+
+
 def trim(ctx, cells=()):
     control = []
     for code in range(CODES):
@@ -155,63 +165,85 @@ def trim(ctx, cells=()):
         f_clk, power = free_figures(ctx, f"trim{code}")
         frequencies.append(f_clk)
         powers.append(power)
+    check_rising(dict(enumerate(frequencies)))
 
     # the code nearest the target, as the logic keeps the nearer of a code and its neighbour
     code = int(np.argmin(np.abs(np.array(frequencies) - F_CLK)))
     return code, np.array(frequencies), powers[code]
 
 
-# ---------------------------------------------------------------- lock edges
+# ---------------------------------------------------------------- lock test
+
+def beat(time, clk, f_inj, start, level):
+    """Beat between the injection and RATIO times the output after start, timed over whole beat
+    cycles. NaN when the window holds less than one cycle, or fewer than three output edges."""
+    found = measure.edges(time, clk, level)
+    found = found[found >= start]
+    if found.size < 3:
+        return float("nan")
+
+    # output phase against the injection, in injection cycles
+    phase = (found - found[0]) * f_inj - RATIO * np.arange(found.size)
+    cycles = int(np.floor(abs(phase[-1])))
+    if cycles < 1:
+        return float("nan")
+
+    # time of the last whole cycle, interpolated between output edges
+    target = math.copysign(cycles, phase[-1])
+    after = int(np.nonzero(np.sign(target) * (phase - target) >= 0)[0][0])
+    before = after - 1
+    fraction = (target - phase[before]) / (phase[after] - phase[before])
+    end = found[before] + fraction * (found[after] - found[before])
+    return float(cycles / (end - found[0]))
+
 
 def lock_test(time, clk, f_inj, start, level):
-    """The lock verdict over the window after start, and the mean output frequency there (NaN
-    with under three output edges)."""
+    """The lock verdict over the window after start, and the beat there (NaN if not timed)."""
     try:
         flag = measure.locked(time, clk, f_inj, RATIO, start, level=level)
     except ValueError:
         flag = False                        # too few output edges: the ring stalled or runs slow
-    try:
-        output = measure.frequency(time, clk, level, start)
-    except ValueError:
-        output = float("nan")
-    return flag, output
+    return flag, (float("nan") if flag else beat(time, clk, f_inj, start, level))
 
 
-def edge_estimate(f_inj, f_out, centre):
-    """Lock edge from one unlocked point, by Adler's relation: the beat between the injection and
-    RATIO times the output is sqrt(offset^2 - half range^2). None where the beat is not below the offset."""
-    values = np.array([f_inj, f_out, centre], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+# ---------------------------------------------------------------- edge estimates
+
+def adler_edge(f_inj, beat_hz, centre):
+    """Lock edge from one unlocked point and the range centre, by Adler's relation: the beat is
+    sqrt(offset^2 - half range^2). None where the beat is not below the offset."""
+    values = np.array([f_inj, beat_hz, centre], dtype=float)
+    if not np.all(np.isfinite(values)) or f_inj <= 0 or centre <= 0 or beat_hz < 0:
         raise ValueError(f"edge estimate needs positive frequencies, got {values}")
-    return adler_edge(f_inj, abs(f_inj - RATIO * f_out), centre)
-
-
-def adler_edge(f_inj, beat, centre):
     offset = f_inj - centre
-    if beat >= abs(offset):
+    if beat_hz >= abs(offset):
         return None
-    return centre + math.copysign(math.sqrt(offset ** 2 - beat ** 2), offset)
+    return centre + math.copysign(math.sqrt(offset ** 2 - beat_hz ** 2), offset)
 
 
-def secant_estimate(first, second):
-    """Lock edge from two unlocked points (f_inj, beat) on one side: where the line through their
-    squared beats meets zero. Near an edge the squared beat is linear in the injection, whatever
-    the centre, and for points outside a convex curve the zero falls on the unlocked side. None
-    when the points give no slope."""
-    (f_first, beat_first), (f_second, beat_second) = first, second
-    values = np.array([f_first, beat_first, f_second, beat_second], dtype=float)
+def fitted_edge(first, second, side):
+    """Lock edge from two unlocked points (f_inj, beat) on one side, by Adler's relation with the
+    centre and half range both fitted. None where the points admit no such range."""
+    (f_first, b_first), (f_second, b_second) = first, second
+    values = np.array([f_first, b_first, f_second, b_second], dtype=float)
     if not np.all(np.isfinite(values)) or f_first <= 0 or f_second <= 0:
-        raise ValueError(f"secant estimate needs finite frequencies, got {values}")
-    rise = beat_second ** 2 - beat_first ** 2
-    if rise == 0 or f_first == f_second:
+        raise ValueError(f"edge fit needs finite frequencies, got {values}")
+    if f_first == f_second:
         return None
-    return f_first - beat_first ** 2 * (f_second - f_first) / rise
 
+    # beat^2 = (f - centre)^2 - half^2 is linear in centre and in centre^2 - half^2
+    centre = ((f_first ** 2 - f_second ** 2) - (b_first ** 2 - b_second ** 2)) / (2 * (f_first - f_second))
+    half_squared = (f_first - centre) ** 2 - b_first ** 2
+    if half_squared <= 0:
+        return None
+    return centre + side * math.sqrt(half_squared)
+
+
+# ---------------------------------------------------------------- edge search
 
 class EdgeSearch:
-    """One lock edge, found by full lock tests to within RESOLUTION. Short probes first narrow a
-    soft bracket, the beat of each unlocked point places the next run, and bisection finishes.
-    Only full tests set the edge. side is -1 for the low edge and +1 for the high edge."""
+    """One lock edge, bracketed by full lock tests to within RESOLUTION. Short probes find an
+    unlocked point near the edge, and the beats of unlocked points place the full tests. Only
+    full tests bound the edge. side is -1 for the low edge and +1 for the high edge."""
 
     def __init__(self, side, centre, resolution=RESOLUTION, full_runs=FULL_RUNS):
         if side not in (-1, 1):
@@ -219,162 +251,230 @@ class EdgeSearch:
         if not (np.isfinite(centre) and centre > 0 and np.isfinite(resolution) and resolution > 0):
             raise ValueError("centre and resolution must be positive")
         self.side, self.centre, self.resolution, self.full_runs = side, float(centre), float(resolution), full_runs
-        self.reach = centre * (1 + side * REACH)
         self.extensions = 0
-        self.estimate = None
-        self.soft_in = self.centre
+        self.soft_in = None
         self.soft_out = None
         self.inside = None
         self.outside = None
-        self.misses = 0
-        self.locks = 0
+        self.stuck = 0
         self.beats = []
         self.tests = []
+
+    # ------------------------------------------------ ordering along the side
 
     def outward(self, a, b):
         """True when a lies farther from the centre than b on this side."""
         return self.side * (a - b) > 0
 
     def nearer(self, a, b):
+        if a is None or b is None:
+            return b if a is None else a
         return b if self.outward(a, b) else a
 
     def farther(self, a, b):
+        if a is None or b is None:
+            return b if a is None else a
         return a if self.outward(a, b) else b
+
+    def distance(self, a, b):
+        return abs(a - b)
+
+    # ------------------------------------------------ state
 
     def done(self):
         return (self.inside is not None and self.outside is not None
                 and abs(self.outside - self.inside) <= self.resolution * (1 + 1e-9))
 
-    def short_stage(self):
-        if any(test[2] for test in self.tests):
-            return False
-        if self.soft_out is None:
-            return True
-        shorts = len(self.tests)
-        return shorts < SHORT_RUNS and abs(self.soft_out - self.soft_in) > SOFT_WIDTH
+    def full_count(self):
+        return sum(1 for test in self.tests if test[2])
 
-    def inside_soft(self, frequency):
-        """frequency if it lies inside the soft bracket with a margin, else the bracket's middle."""
-        margin = self.resolution / 2
-        if (frequency is not None and self.outward(frequency, self.soft_in + self.side * margin)
-                and self.outward(self.soft_out - self.side * margin, frequency)):
+    def estimate(self):
+        """Edge from the unlocked points nearest the centre, or None. An unlocked point that shows
+        less than one beat cycle lies within a few MHz of the edge and is taken as it stands.
+        Otherwise the estimate comes from their beats and must lie between the centre and the
+        nearest unlocked point."""
+        unlocked = [test[0] for test in self.tests if not test[1]]
+        if not unlocked:
+            return None
+        nearest = min(unlocked, key=lambda f: self.side * f)
+        points = sorted(self.beats, key=lambda pair: self.side * pair[0])
+        if not points or self.outward(points[0][0], nearest):
+            return nearest
+        near = points[0][0]
+
+        def fits(edge):
+            return edge is not None and self.outward(near, edge) and self.outward(edge, self.centre)
+
+        if len(points) >= 2:
+            edge = fitted_edge(points[0], points[1], self.side)
+            if fits(edge):
+                return edge
+        edge = adler_edge(points[0][0], points[0][1], self.centre)
+        return edge if fits(edge) else None
+
+    def nearest_beat(self):
+        return min((pair[0] for pair in self.beats), key=lambda f: self.side * f)
+
+    def short_stage(self):
+        """True while probes still have to find an unlocked point near the edge."""
+        if self.full_count():
+            return False
+        if not self.tests:
+            return True
+        if len(self.tests) >= SHORT_RUNS:
+            return False
+        if self.soft_out is None or self.tests[-1][1]:
+            return True
+        edge = self.estimate()
+        if edge is None:
+            return True
+        if not self.beats or self.outward(self.nearest_beat(), self.soft_out):
+            return False                    # an unlocked probe without a beat cycle is near the edge
+        return self.distance(self.nearest_beat(), edge) > NEAR
+
+    def middle(self):
+        inner = self.centre if self.soft_in is None else self.soft_in
+        return (inner + self.soft_out) / 2
+
+    def probe(self):
+        """Frequency of the next probe."""
+        if self.soft_out is None:
+            return self.centre * (1 + self.side * (REACH + EXTEND * self.extensions))
+        # A probe aimed outside the estimate locked: further out by a step that doubles, but not
+        # past the middle
+        if self.tests[-1][1]:
+            locked = len(self.tests) - 1 - max(index for index, test in enumerate(self.tests) if not test[1])
+            return self.nearer(self.soft_in + self.side * OUTSET * 2 ** locked, self.middle())
+        edge = self.estimate()
+        if edge is None:
+            return self.middle()
+        frequency = edge + self.side * OUTSET
+        inner = self.centre if self.soft_in is None else self.soft_in
+        if self.outward(frequency, inner) and self.outward(self.soft_out, frequency):
             return frequency
-        return (self.soft_in + self.soft_out) / 2
+        return self.middle()
+
+    def anchor(self):
+        """Where the full tests aim: the estimate, unless a locked probe lies beyond it, then the
+        farthest locked probe, or without either the middle of the probes' bracket."""
+        edge = self.estimate()
+        if self.soft_in is not None and (edge is None or self.outward(self.soft_in, edge)):
+            return self.soft_in
+        if edge is None and self.soft_out is not None:
+            return self.middle()
+        return edge
+
+    # ------------------------------------------------ next run
 
     def next(self):
         """(frequency, full) of the next run."""
         if self.done():
             raise ValueError("the edge is already bracketed")
         if self.short_stage():
-            if self.soft_out is None:
-                return self.reach, False
-            aim = None if self.estimate is None else self.estimate - self.side * SOFT_WIDTH / 2
-            return self.inside_soft(aim), False
-        if len([test for test in self.tests if test[2]]) >= self.full_runs:
+            return self.probe(), False
+        if self.full_count() >= self.full_runs:
             raise ngspice.SimulationError(f"lock edge not bracketed within {self.full_runs} full tests: "
                                           f"locked at {self.inside}, unlocked at {self.outside}")
-        step = self.resolution / 2
-        guess = None if self.estimate is None else self.estimate - self.side * step
+
+        res = self.resolution
+        edge = self.anchor()
         if self.inside is None and self.outside is None:
-            frequency = self.inside_soft(guess)
-        elif self.inside is None:
-            # A short probe's lock that the full tests have reached no longer bounds the walk. Such
-            # a probe errs only near the edge, so the doubling step starts again from its first length.
-            if self.soft_in != self.centre and not self.outward(self.outside, self.soft_in + self.side * step):
-                self.soft_in = self.centre
-                self.misses = 1
-            # the nearer of the beat's guess and a doubling step, so that a guess stuck near the
-            # unlocked side still makes progress
-            frequency = self.outside - self.side * step * 2 ** self.misses
-            if guess is not None and self.outward(self.outside, guess):
-                frequency = self.nearer(frequency, guess)
-            # A short probe's lock in the way gets a full test of its own. Halving the distance to
-            # it costs a full test each time and never reaches it.
-            if not self.outward(frequency, self.soft_in):
-                frequency = (self.centre + self.outside) / 2 if self.soft_in == self.centre else self.soft_in
+            if edge is None:
+                raise ngspice.SimulationError("no unlocked point to aim the full lock tests at")
+            frequency = edge - self.side * res / 2
         elif self.outside is None:
-            if self.soft_out is not None and not self.outward(self.soft_out, self.inside + self.side * step):
-                self.soft_out = None
-                self.locks = 1
-            # A doubling step, and once two steps have still locked, at least halfway to a short
-            # probe's unlock. That unlock gets a full test of its own once the walk comes within a
-            # resolution of it.
-            frequency = self.inside + self.side * self.resolution * 2 ** (self.locks - 1)
-            if self.soft_out is not None:
-                if self.locks >= 3:
-                    frequency = self.farther(frequency, (self.inside + self.soft_out) / 2)
-                if not self.outward(self.soft_out, frequency + self.side * self.resolution):
-                    frequency = self.soft_out
+            # Out from the last lock to just past the estimate, or by a step that doubles while
+            # the estimate gives no farther aim
+            frequency = self.walk(self.inside, 1, edge)
+            if self.in_way(self.soft_out, frequency, self.inside):
+                frequency = self.soft_out
+        elif self.inside is None:
+            frequency = self.walk(self.outside, -1, edge)
+            if self.in_way(self.soft_in, frequency, self.outside):
+                frequency = self.soft_in
+            # never onto or past the centre, where the ring runs free
+            if not self.outward(frequency, self.centre):
+                frequency = (self.centre + self.outside) / 2
+                if self.distance(frequency, self.centre) < self.resolution / 4:
+                    raise ngspice.SimulationError(f"the search for the {'high' if self.side > 0 else 'low'} "
+                                                  f"edge reached the centre {self.centre:g} Hz with no lock")
         else:
             frequency = (self.inside + self.outside) / 2
-        if not self.outward(frequency, self.centre):
-            raise ngspice.SimulationError(f"the search for the {'high' if self.side > 0 else 'low'} edge "
-                                          f"reached the centre {self.centre:g} Hz with no lock")
         return frequency, True
 
-    def plausible(self, line, near):
-        """True when a secant's zero lies between the nearest unlocked point and the centre, and
-        no more than SECANT_CAP times as far from that point as Adler's relation puts the edge."""
-        if not (self.outward(near[0], line) and self.outward(line, self.centre)):
-            return False
-        single = adler_edge(near[0], near[1], self.centre)
-        return single is None or abs(line - near[0]) <= SECANT_CAP * abs(single - near[0])
+    def in_way(self, probe, frequency, bound):
+        """True when a probe lies between bound and the next full test, more than a resolution
+        from bound. Such a probe gets a full test of its own. Nearer to bound, the closing step
+        of one resolution is the better test."""
+        return (probe is not None and self.distance(probe, bound) > self.resolution
+                and self.distance(probe, bound) < self.distance(frequency, bound))
 
-    def record(self, frequency, full, flag, f_out):
-        """Take the verdict of one run; f_out is the mean output frequency (NaN if unknown)."""
+    def walk(self, bound, direction, edge):
+        """Next full test from a one-sided bound, moving outward (direction +1) or inward (-1):
+        to just past the estimate when that is more than a resolution away, else by a step
+        that doubles each time."""
+        res = self.resolution
+        target = None if edge is None else edge + direction * self.side * res / 2
+        if target is not None and direction * self.side * (target - bound) > res:
+            self.stuck = 0
+            return target
+        step = res * 2 ** max(self.stuck - 1, 0)
+        self.stuck += 1
+        return bound + direction * self.side * step
+
+    # ------------------------------------------------ verdicts
+
+    def record(self, frequency, full, flag, beat_hz):
+        """Take the verdict of one run and its beat (NaN if not timed)."""
         frequency = float(frequency)
         self.tests.append((frequency, bool(flag), bool(full)))
-        if not flag and np.isfinite(f_out) and f_out > 0:
-            estimate = edge_estimate(frequency, f_out, self.centre)
-            self.beats.append((frequency, abs(frequency - RATIO * f_out)))
-            if len(self.beats) >= 2:
-                near, far = sorted(self.beats, key=lambda pair: self.side * pair[0])[:2]
-                line = secant_estimate(near, far)
-                if line is not None and self.plausible(line, near):
-                    estimate = line
-            if estimate is not None:
-                self.estimate = estimate
+        if not flag and np.isfinite(beat_hz) and beat_hz > 0:
+            self.beats.append((frequency, float(beat_hz)))
 
         if not full:
-            if self.soft_out is None and flag:
-                self.extensions += 1
-                if self.extensions > EXTENSIONS:
-                    raise measure.RangeNotBounded(f"still locked at {frequency:g} Hz, the end of the search")
-                self.soft_in = frequency
-                self.reach = self.centre * (1 + self.side * (REACH + EXTEND * self.extensions))
-            elif flag:
+            if flag:
+                if self.soft_out is None:
+                    self.extensions += 1
+                    if self.extensions > EXTENSIONS:
+                        raise measure.RangeNotBounded(f"still locked at {frequency:g} Hz, the end of the search")
                 self.soft_in = self.farther(self.soft_in, frequency)
             else:
-                self.soft_out = frequency if self.soft_out is None else self.nearer(self.soft_out, frequency)
+                self.soft_out = self.nearer(self.soft_out, frequency)
             return
 
         if flag:
             if self.outside is not None and not self.outward(self.outside, frequency):
                 raise ngspice.SimulationError(f"locked at {frequency:g} Hz beyond an unlocked {self.outside:g} Hz")
-            self.inside = frequency if self.inside is None else self.farther(self.inside, frequency)
+            self.inside = self.farther(self.inside, frequency)
+            # a probe that a full test contradicts no longer bounds anything
+            if self.soft_out is not None and not self.outward(self.soft_out, frequency):
+                self.soft_out = None
             self.soft_in = self.farther(self.soft_in, frequency)
-            self.locks += 1
         else:
             if self.inside is not None and not self.outward(frequency, self.inside):
                 raise ngspice.SimulationError(f"unlocked at {frequency:g} Hz inside a locked {self.inside:g} Hz")
-            self.outside = frequency if self.outside is None else self.nearer(self.outside, frequency)
-            self.soft_out = self.nearer(self.soft_out, frequency) if self.soft_out is not None else frequency
-            self.misses += 1
+            self.outside = self.nearer(self.outside, frequency)
+            if self.soft_in is not None and not self.outward(frequency, self.soft_in):
+                self.soft_in = None
+            self.soft_out = self.nearer(self.soft_out, frequency)
 
 
-def lock_edges(ctx, code, centre, temp_code):
-    """Low and high lock edges by full lock tests, and the free-running ring at the corner's
-    temperature, which rides in the first deck."""
+def free_running(ctx, code):
+    """Ring frequency with the injection off at the corner's own temperature."""
+    ngspice.run(ngspice.deck(circuit(ctx, False), free_point(code, "free")), ctx["folder"], "prescaler_free")
+    f_hot, _ = free_figures(ctx, "free")
+    return f_hot
+
+
+def lock_edges(ctx, code, centre):
+    """Low and high lock edges by full lock tests, about centre (Hz at the injection)."""
     searches = [EdgeSearch(-1, centre), EdgeSearch(1, centre)]
     level = ctx["vdd"] / 2
-    f_hot = None
-    for round_index in range(2 + 2 * FULL_RUNS + EXTENSIONS):
+    for round_index in range(2 * (SHORT_RUNS + FULL_RUNS) + EXTENSIONS):
         pending = [search for search in searches if not search.done()]
         if not pending:
             break
         control, runs = [], []
-        if f_hot is None:
-            control += free_point(temp_code, "free")
         for index, search in enumerate(pending):
             frequency, full = search.next()
             name = f"lock{round_index}_{index}"
@@ -382,16 +482,14 @@ def lock_edges(ctx, code, centre, temp_code):
             runs.append((search, frequency, full, name))
         ngspice.run(ngspice.deck(circuit(ctx, False), control), ctx["folder"], f"prescaler_lock{round_index}")
 
-        if f_hot is None:
-            f_hot, _ = free_figures(ctx, "free")
         for search, frequency, full, name in runs:
             time, clk, _, _ = waveform(ctx, name)
             start = LOCK_SETTLE if full else PROBE_SETTLE
-            flag, f_out = lock_test(time, clk, frequency, start, level)
-            search.record(frequency, full, flag, f_out)
+            flag, beat_hz = lock_test(time, clk, frequency, start, level)
+            search.record(frequency, full, flag, beat_hz)
     if not all(search.done() for search in searches):
         raise ngspice.SimulationError("lock edges not bracketed within the run count")
-    return searches[0], searches[1], f_hot
+    return searches[0], searches[1]
 
 
 # ---------------------------------------------------------------- main
@@ -410,7 +508,8 @@ def main():
     f_free = frequencies[code]
     centre = RATIO * f_free
 
-    low, high, f_hot = lock_edges(ctx, code, centre, code)
+    f_hot = free_running(ctx, code)
+    low, high = lock_edges(ctx, code, RATIO * f_hot)
 
     steps = np.diff(frequencies) / frequencies[:-1] * 100
     ngspice.report("trim_code", code)

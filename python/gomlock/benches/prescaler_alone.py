@@ -6,8 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from gomlock import ngspice
 from gomlock.benches import prescaler as bench
 
@@ -36,6 +34,34 @@ def loads(ctx):
     return paths
 
 
+def trim(ctx, cells):
+    """Trim code nearest the target at 27 C. Codes 3 and 4 run first, then one code at a time
+    outward until the target lies between two codes run, so the code is the one that a run of
+    every code picks wherever the rate rises with the code. The prescaler bench checks that
+    rise over all eight codes, and this one over the codes it runs."""
+    frequencies = {}
+    codes = [3, 4]
+    for round_index in range(bench.CODES):
+        control = []
+        for code in codes:
+            control += bench.free_point(code, f"trim{code}")
+        ngspice.run(ngspice.deck(bench.circuit(ctx, True, cells), control), ctx["folder"],
+                    f"prescaler_trim{round_index}")
+        for code in codes:
+            frequencies[code], _ = bench.free_figures(ctx, f"trim{code}")
+        bench.check_rising(frequencies)
+
+        low, high = min(frequencies), max(frequencies)
+        if frequencies[low] > bench.F_CLK and low > 0:
+            codes = [low - 1]
+        elif frequencies[high] < bench.F_CLK and high < bench.CODES - 1:
+            codes = [high + 1]
+        else:
+            break
+    code = min(sorted(frequencies), key=lambda key: abs(frequencies[key] - bench.F_CLK))
+    return code, frequencies
+
+
 def misses(ctx, code, cells):
     """Injection frequencies at which the ring, trimmed to code, does not lock at the header's
     temperature. One full lock test each, in one ngspice process."""
@@ -59,12 +85,12 @@ def main():
     ctx = ngspice.context()
     print(f"prescaler_extracted = {ngspice.extracted(ctx['netlist'], 'prescaler')}")
     cells = loads(ctx)
-    code, frequencies, _ = bench.trim(ctx, cells)
+    code, frequencies = trim(ctx, cells)
     missed = misses(ctx, code, cells)
 
     ngspice.report("trim_code", code)
     ngspice.report("free_running_mhz", frequencies[code] / 1e6)
-    ngspice.report("free_running_mid_mhz", float(np.mean(frequencies[3:5])) / 1e6)
+    ngspice.report("free_running_mid_mhz", (frequencies[3] + frequencies[4]) / 2e6)
     for frequency in missed:
         print(f"prescaler alone: no lock at {frequency / 1e9:.3f} GHz with trim code {code}", file=sys.stderr)
     ngspice.report("lock_misses", len(missed))
