@@ -40,6 +40,7 @@ EXTENSIONS = 2
 NEAR       = 35e6           # an unlocked point this close to the estimate is enough to aim full tests
 OUTSET     = 25e6           # a second probe goes this far outside the estimate
 SHORT_RUNS = 4              # probes on each edge
+AIM        = 0.5            # first full test outside the estimate, in resolutions
 FULL_RUNS  = 10             # full lock tests on each edge before the search gives up
 
 
@@ -381,10 +382,10 @@ class EdgeSearch:
         if self.inside is None and self.outside is None:
             if edge is None:
                 raise ngspice.SimulationError("no unlocked point to aim the full lock tests at")
-            frequency = edge - self.side * res / 2
+            # On the extracted ring the full tests' edge lay up to 6 MHz outside the beats'
+            # estimate (typical and fast, 125 C), so the first test goes just outside it
+            frequency = edge + self.side * AIM * res
         elif self.outside is None:
-            # Out from the last lock to just past the estimate, or by a step that doubles while
-            # the estimate gives no farther aim
             frequency = self.walk(self.inside, 1, edge)
             if self.in_way(self.soft_out, frequency, self.inside):
                 frequency = self.soft_out
@@ -411,8 +412,8 @@ class EdgeSearch:
 
     def walk(self, bound, direction, edge):
         """Next full test from a one-sided bound, moving outward (direction +1) or inward (-1):
-        to just past the estimate when that is more than a resolution away, else by a step
-        that doubles each time."""
+        to just beyond the estimate when that is more than a resolution away, else by one
+        resolution, then by steps that double."""
         res = self.resolution
         target = None if edge is None else edge + direction * self.side * res / 2
         if target is not None and direction * self.side * (target - bound) > res:
