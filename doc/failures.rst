@@ -490,6 +490,53 @@ corner named.
    fast, 125 C the edges of 11.13 are found again within 1 MHz, with at most four full tests an
    edge (build/signoff/search_3 and search_4).
 
+10.5 Prescaler bench over its CPU budget
+   One run alone of the bench at typical, 125 C took 6.10 CPU-minutes, over the 5 allowed a
+   point (1.5 for the trim at 27 C and 4.6 for the edges). The search spent eight probes and
+   eight full lock tests there. Its first probes lay 30 % from the centre, where a beat says
+   little about the edge, and each later aim came from a secant through squared beats, which
+   falls outside the edge while the points are far out (29 MHz past the high edge from the
+   probes at 2.636 and 2.773 GHz). The deck also ran on the default sparse solver.
+
+   The deck now runs on KLU, which gave the same clk600 edges within 1e-4 ps, in 7.4 s in place
+   of 11 s a free run. The search centre is four times the ring's free-running rate at the
+   corner's temperature, taken from a deck of its own. The first probe lies 20 % out and the
+   next one 25 MHz outside the estimate. The estimate fits Adler's relation to the two unlocked
+   points nearest the centre with the centre and half range both free (note 10.6). Full tests
+   start half a resolution outside the estimate, because on the extracted ring the full tests'
+   edge lay up to 6 MHz outside it. The full test (15 ns settle, 40 ns window, 50 steps an
+   injection cycle) and the resolution (a locked and an unlocked full test at most 2.5 MHz
+   apart) are as before. The six points gave the figures below (signoff sim with one core,
+   points run one after the other).
+
+   ========  ======  ==========  ==========  ====  ===========
+   Corner    Temp    Low (GHz)   High (GHz)  Runs  CPU (min)
+   ========  ======  ==========  ==========  ====  ===========
+   typical   -40 C   2.064       2.949       10    3.21
+   typical   125 C   2.176       2.540       10    3.55
+   slow      -40 C   1.995       2.993       11    3.74
+   slow      125 C   2.211       2.571       13    4.18
+   fast      -40 C   2.085       2.840       10    3.85
+   fast      125 C   2.277       2.567       10    3.13
+   ========  ======  ==========  ==========  ====  ===========
+
+   Every edge lies within 2.5 MHz of the table in note 11.17. The trim takes about 1 minute of
+   each point and the hot free run 0.15. The bench of the prescaler alone shares the deck and
+   the full test, and took 3.74 CPU-minutes at typical, 125 C. It now runs trim codes 3 and 4
+   first and then one code at a time outward until the target lies between two codes run, and
+   both benches fail when the ring's rate does not rise with the code. It took 2.43 to 3.67
+   CPU-minutes over the six points, and 3.17 at fast, -40 C when run again on a quieter machine.
+
+10.6 Beats read from the mean output frequency
+   The search took the beat of an unlocked point as the injection frequency less four times the
+   mean clk600 frequency over the window. Near an edge the ring slips in bursts and the window
+   holds part of a beat cycle, so the mean misread the beat. At 2.1724 GHz (typical, 125 C) it
+   read 26.98 MHz where the slips came 32.45 MHz apart, and at 2.0618 GHz it read 210.35 MHz
+   against 220.03. The beat is now timed over the whole beat cycles in the window from the
+   output phase against the injection, and a window with less than one cycle gives none. From
+   the beats of the probe at 2.1255 GHz and the full test at 2.1677 GHz the fit puts the low
+   edge at 2.1755 GHz, between the full tests' unlock at 2.1748 and lock at 2.1771 GHz.
+
 11 Prescaler layout
 ===================
 
