@@ -59,14 +59,14 @@ module gomlock_model (
   // ---------------------------------------------------------------- blocks
   bias        xbias (.bias_en(bias_en), .ready(ready));
 
-  ref_buf     xref  (.ref_in(ref_in), .ref_clk(ref_clk));
+  ref_buf     xref  (.ref_in(ref_in), .temperature_c(temperature_c), .ref_clk(ref_clk));
 
   pfd         xpfd  (.ref_clk(ref_clk), .fb_clk(fb_clk), .up(up), .dn(dn), .phase_error_s(phase_error_s));
 
   cp          xcp   (.up(up), .dn(dn), .cp_en(cp_en), .hold(hold), .ready(ready), .icp(icp), .vout(vpump),
-                     .current_a(pump_a), .compliance_faults(compliance_faults));
+                     .temperature_c(temperature_c), .current_a(pump_a), .compliance_faults(compliance_faults));
 
-  loop_filter xlf   (.current_a(pump_a), .hold(hold), .vctrl(vctrl), .vpump(vpump));
+  loop_filter xlf   (.current_a(pump_a), .hold(hold), .temperature_c(temperature_c), .vctrl(vctrl), .vpump(vpump));
 
   vco         xvco  (.vctrl(vctrl), .temperature_c(temperature_c), .band(band), .vco_en(vco_en), .ready(ready),
                      .freq_hz(vco_hz));
@@ -74,7 +74,7 @@ module gomlock_model (
   prescaler   xpsc  (.vco_hz(vco_hz), .temperature_c(temperature_c), .inj_en(inj_en), .vco_en(vco_en),
                      .ready(ready), .trim(trim), .out_hz(divider_hz), .locked(prescaler_locked));
 
-  mmd         xmmd  (.in_hz(divider_hz), .p(p), .fb_clk(fb_clk), .ratio(ratio));
+  mmd         xmmd  (.in_hz(divider_hz), .p(p), .temperature_c(temperature_c), .fb_clk(fb_clk), .ratio(ratio));
 
   // ---------------------------------------------------------------- assertions while the loop is closed
   // The lock and ratio checks also run at every reference edge, so that a state which began

@@ -9,6 +9,7 @@
 module mmd (
   input  real        in_hz,
   input  logic [1:0] p,
+  input  real        temperature_c,
   output logic       fb_clk,
   output int         ratio
 );
@@ -18,6 +19,7 @@ module mmd (
   localparam real SLACK = 1e-5;
 
   real delay_ns;
+  real delay_at[TEMPS];
   real phase;
   real freq;
   real last;
@@ -26,11 +28,26 @@ module mmd (
   int  ticket = 0;
   int  due    = 0;
 
+  function automatic void follow(real t);
+    real where;
+    where    = place(t);
+    delay_ns = blend(delay_at[below(where)], delay_at[above(where)], where);
+  endfunction
+
+  initial begin
+    load_points();
+    for (int j = 0; j < point_count; j++)
+      delay_at[j] = 1e9 * item("delay_fb_s", j);
+    forever begin
+      follow(temperature_c);
+      @(temperature_c);
+    end
+  end
+
   initial begin : divide
     real        now, wait_ns, seen_hz;
     logic [1:0] seen_p;
 
-    delay_ns = 1e9 * value_of("delay_fb_s");
     fb_clk   = 1'b0;
     phase    = 0.0;
     freq     = 0.0;

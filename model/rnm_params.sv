@@ -63,4 +63,44 @@ package rnm_params;
     return value_of($sformatf("%s_%0d_%0d", name, row, column));
   endfunction
 
+  // ---------------------------------------------------------------- temperature points
+  localparam int TEMPS = 3;
+
+  int  point_count = 0;
+  real point_c[TEMPS];
+
+  function automatic void load_points();
+    if (point_count > 0) return;
+    point_count = int'(value_of("temp_points"));
+    if (point_count < 1 || point_count > TEMPS)
+      $fatal(1, "model: %0d temperature points, 1 to %0d allowed", point_count, TEMPS);
+    for (int j = 0; j < point_count; j++)
+      point_c[j] = item("temp", j);
+  endfunction
+
+  // Place of t among the points: the index of the point at or below it plus its share of the way
+  // to the next one. Outside the points the end point holds.
+  function automatic real place(real t);
+    int j;
+    load_points();
+    if (point_count == 1 || t <= point_c[0]) return 0.0;
+    if (t >= point_c[point_count - 1]) return point_count - 1;
+    j = 0;
+    while (t > point_c[j + 1])
+      j++;
+    return j + (t - point_c[j]) / (point_c[j + 1] - point_c[j]);
+  endfunction
+
+  function automatic int below(real where);
+    return int'($floor(where));
+  endfunction
+
+  function automatic int above(real where);
+    return below(where) + 1 < point_count ? below(where) + 1 : below(where);
+  endfunction
+
+  function automatic real blend(real low, real high, real where);
+    return low + (high - low) * (where - $floor(where));
+  endfunction
+
 endpackage

@@ -4,9 +4,10 @@
 
 `timescale 1ns/1fs
 
-// The characterisation gives one tuning curve a temperature, taken in its own chosen band, and
-// every band's frequency at VDD/2. Another band is that curve scaled by the ratio of the two band
-// frequencies. Between temperatures the frequency is interpolated linearly.
+// The characterisation gives one tuning curve a temperature, taken in one band, and every band's
+// frequency at VDD/2. The bank adds a fixed capacitance, so another band is that curve with 1/f^2
+// moved by the difference that the two bands' frequencies at VDD/2 give. Between temperatures the
+// frequency is interpolated linearly.
 module vco (
   input  real        vctrl,
   input  real        temperature_c,
@@ -17,7 +18,6 @@ module vco (
 );
   import rnm_params::*;
 
-  localparam int TEMPS  = 3;
   localparam int POINTS = 16;
 
   int  temps;
@@ -58,7 +58,13 @@ module vco (
   endfunction
 
   function automatic real at_point(int j, real v, int code);
-    return along(j, v) * band_f[j][code] / band_f[j][curve_band[j]];
+    real f, inverse;
+    f = along(j, v);
+    if (code == curve_band[j] || f <= 0.0)
+      return f;
+    inverse = 1.0 / (f * f) + 1.0 / (band_f[j][code] * band_f[j][code])
+            - 1.0 / (band_f[j][curve_band[j]] * band_f[j][curve_band[j]]);
+    return inverse > 0.0 ? 1.0 / $sqrt(inverse) : 0.0;
   endfunction
 
   function automatic real frequency(real v, int code, real t);

@@ -67,3 +67,17 @@ def test_missing_logic_fails(tmp_path):
     params = rnm.write_params(tmp_path / "params.txt", main)
     with pytest.raises(rnm.ModelError):
         rnm.temperature_ramp(params, tmp_path, [tmp_path / "absent.sv"], 27, 125, ramp_s=RAMP_S)
+
+
+def test_pump_of_each_temperature_sets_its_static_error(tmp_path):
+    """The corner has no pump offset; the 125 C point has 1 uA of it and a 290 uA down side, so the
+    loop ends the ramp 34.5 ps early (1 uA x 10 ns / 290 uA), as the step bench finds at one point.
+    The tank does not drift, so no net charge is needed to move vctrl."""
+    main = json.loads(TYPICAL.read_text())
+    hot = hot_point(0.0, 1.0)
+    hot.update(icp_up_a=580e-6, icp_dn_a=290e-6, icp_offset_a=1e-6, vctrl_load_f=main["vctrl_load_f"],
+               delay_fb_s=main["delay_fb_s"], delay_ref_s=main["delay_ref_s"], filter=main["filter"])
+    params = rnm.write_params(tmp_path / "params.txt", main, [main, hot])
+    found = rnm.temperature_ramp(params, tmp_path, rnm.logic_sources(), 27, 125, ramp_s=RAMP_S)
+    assert found["locked"] == 1 and found["losses"] == 0
+    assert found["peak_error_s"] == pytest.approx(34.5e-12, abs=1.5e-12)

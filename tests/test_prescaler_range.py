@@ -73,6 +73,22 @@ def test_both_edges_share_a_batch_and_steps_are_counted(ring):
     assert all(len(batch) <= 2 for batch in FakeProbe.batches)
 
 
+def test_known_ring_rate_replaces_the_free_running_run(monkeypatch):
+    monkeypatch.setattr(prescaler_range, "Probe", FakeProbe)
+    FakeProbe.low, FakeProbe.high, FakeProbe.free = 2.27 * GHZ, 2.56 * GHZ, None
+    found_low, found_high = prescaler_range.lock_range({}, 4, 27, ring_hz=0.6 * GHZ)
+    assert 2.27 * GHZ <= found_low < 2.27 * GHZ + prescaler_range.RESOLUTION
+    assert 2.56 * GHZ - prescaler_range.RESOLUTION < found_high <= 2.56 * GHZ
+
+
+@pytest.mark.parametrize("rate", [0.0, -6e8, float("nan"), "600 MHz"])
+def test_bad_ring_rate_fails(monkeypatch, rate):
+    monkeypatch.setattr(prescaler_range, "Probe", FakeProbe)
+    FakeProbe.low, FakeProbe.high, FakeProbe.free = 2.27 * GHZ, 2.56 * GHZ, 2.4 * GHZ
+    with pytest.raises(prescaler_range.RangeError):
+        prescaler_range.lock_range({}, 4, 27, ring_hz=rate)
+
+
 def test_range_past_the_first_bracket_is_extended(ring):
     found_low, found_high = ring(1.60 * GHZ, 2.50 * GHZ, 2.40 * GHZ)
     assert 1.60 * GHZ <= found_low < 1.60 * GHZ + prescaler_range.RESOLUTION
@@ -200,13 +216,13 @@ def test_every_logic_case_file_carries_its_edges():
 
 # ---------------------------------------------------------------- model prescaler
 
-def pull(tmp_path, data, tanks):
-    (tmp_path / "params.txt").write_text(rnm.params_text(data))
+def pull(tmp_path, data, tanks, points=None, temp=27.0):
+    (tmp_path / "params.txt").write_text(rnm.params_text(data, points))
     (tmp_path / "tanks.txt").write_text("".join(f"{tank:.9e}\n" for tank in tanks))
     image = rnm.compile_bench(tmp_path, "prescaler_pull_bench", blocks=["rnm_params.sv", "prescaler.sv"],
                               source=CASES / "prescaler_pull_bench.sv")
-    lines = rnm.run_bench(image, tmp_path, [f"+params={tmp_path / 'params.txt'}", f"+tanks={tmp_path / 'tanks.txt'}"],
-                          "pull")
+    lines = rnm.run_bench(image, tmp_path, [f"+params={tmp_path / 'params.txt'}", f"+tanks={tmp_path / 'tanks.txt'}",
+                                            f"+temperature_c={temp:g}"], "pull")
     points = [line.split()[1:] for line in lines if line.startswith("point ")]
     return [float(point[1]) for point in points], [int(point[2]) for point in points]
 
@@ -260,3 +276,48 @@ def test_probe_decks_build_from_the_prescaler_bench(tmp_path, monkeypatch):
     assert probe.free_running() == pytest.approx(600e6, rel=1e-3)
     assert probe.locked([2.4e9], [30e-9]) == [True]
     assert len(decks) == 2 and all(".temp 125" in deck for deck in decks)
+
+
+# ---------------------------------------------------------------- edges at the ends alone
+
+def three_points(middle_edges=False):
+    cold, middle, hot = typical(), typical(), typical()
+    cold.update(temp=-40, psc_lock_low_hz=2.00e9, psc_lock_high_hz=2.80e9, psc_lock_code=4)
+    hot.update(temp=125, psc_lock_low_hz=2.10e9, psc_lock_high_hz=2.45e9, psc_lock_code=4)
+    if not middle_edges:
+        for key in rnm.LOCK_KEYS:
+            del middle[key]
+    return cold, middle, hot
+
+
+def test_middle_point_without_edges_interpolates_between_the_ends(tmp_path):
+    """At 27 C the edges lie 67/165 of the way from the -40 C to the 125 C pair: 2.0406 and 2.6579 GHz."""
+    share = 67 / 165
+    low, high = 2.00e9 + share * 0.10e9, 2.80e9 - share * 0.35e9
+    _, locked = pull(tmp_path, typical(), [low + 2e6, low - 2e6, high - 2e6, high + 2e6], three_points(), 27.0)
+    assert locked == [1, 0, 1, 0]
+
+
+def test_middle_point_edges_are_used_where_given(tmp_path):
+    _, locked = pull(tmp_path, typical(), [2.45e9, 2.52e9], three_points(middle_edges=True), 27.0)
+    assert locked == [1, 1]
+    cold, middle, hot = three_points(middle_edges=True)
+    middle.update(psc_lock_high_hz=2.50e9)
+    _, locked = pull(tmp_path, typical(), [2.45e9, 2.52e9], [cold, middle, hot], 27.0)
+    assert locked == [1, 0]
+
+
+@pytest.mark.parametrize("end", [0, 2])
+def test_end_point_without_edges_fails(end):
+    points = list(three_points(middle_edges=True))
+    for key in rnm.LOCK_KEYS:
+        del points[end][key]
+    with pytest.raises(rnm.ModelError, match="psc_lock"):
+        rnm.params_text(typical(), points)
+
+
+def test_middle_point_with_part_of_its_edges_fails():
+    cold, middle, hot = three_points()
+    middle["psc_lock_low_hz"] = 2.0e9
+    with pytest.raises(rnm.ModelError, match="psc_lock_high_hz"):
+        rnm.params_text(typical(), [cold, middle, hot])

@@ -188,6 +188,21 @@ def test_first_order_loop_figures():
     assert closed == pytest.approx(1e6, rel=0.05)
 
 
+def test_loop_reads_only_its_own_values():
+    """open_loop, which the noise budget shares, needs no more than the loop's values."""
+    data = typical()
+    values = {key: data[key] for key in ("filter", "vctrl_load_f", "icp_a", "kvco_hz_per_v", "n_div", "delay_fb_s")}
+    freq = np.logspace(4, 8, 50)
+    assert np.allclose(rnm.open_loop(values, freq), rnm.loop_gain(data, freq))
+    assert rnm.unity_figures(values) == pytest.approx(rnm.loop_figures(data))
+
+
+@pytest.mark.parametrize("code", [4, -1, 1.5, None])
+def test_bad_pump_code_fails(code):
+    with pytest.raises(rnm.ModelError):
+        rnm.pump_scale(code)
+
+
 def test_pump_code_scales_the_gain():
     low = rnm.loop_figures(typical(), icp_code=0)[0]
     high = rnm.loop_figures(typical(), icp_code=3)[0]
@@ -208,10 +223,97 @@ def test_params_carry_c1_and_each_temperature():
     hot["temp"] = 125
     hot["tune_freq_hz"] = [f - 40e6 for f in hot["tune_freq_hz"]]
     text = rnm.params_text(typical(), [typical(), hot])
-    assert "c1_f 7e-11\n" in text
+    assert "c1_f_0 7e-11\n" in text and "c1_f_1 7e-11\n" in text
     assert "temp_points 2\n" in text
     assert "temp_1 125\n" in text
     assert f"tune_freq_1_0 {2.325e9:.12g}\n" in text
+
+
+def test_points_carry_their_own_loop_values():
+    """A point with the pump's two sides gives its own pump, filter, load and delays; a point
+    without them takes the corner's."""
+    main = typical()
+    hot = typical()
+    hot.update(temp=125, icp_up_a=250e-6, icp_dn_a=240e-6, icp_offset_a=2e-6, vctrl_load_f=1.2e-12,
+               delay_fb_s=500e-12, delay_ref_s=150e-12,
+               filter=dict(main["filter"], r1_ohm=4500.0, c1_f=72e-12))
+    cold = typical()
+    cold["temp"] = -40
+    text = rnm.params_text(main, [cold, main, hot])
+    assert f"icp_up_a_0 {main['icp_a']:.12g}\n" in text and "icp_offset_a_0 0\n" in text
+    assert "icp_up_a_2 0.00025\n" in text and "icp_dn_a_2 0.00024\n" in text and "icp_offset_a_2 2e-06\n" in text
+    assert "r1_ohm_2 4500\n" in text and "c1_f_2 7.2e-11\n" in text and "r1_ohm_1 5000\n" in text
+    assert "vctrl_load_f_2 1.2e-12\n" in text and "delay_fb_s_2 5e-10\n" in text and "delay_ref_s_2 1.5e-10\n" in text
+
+
+@pytest.mark.parametrize("drop", ["filter", "vctrl_load_f", "delay_fb_s", "delay_ref_s", "icp_dn_a"])
+def test_point_with_pump_sides_and_a_missing_value_fails(drop):
+    hot = typical()
+    hot.update(temp=125, icp_up_a=250e-6, icp_dn_a=240e-6)
+    del hot[drop]
+    with pytest.raises(rnm.ModelError):
+        rnm.params_text(typical(), [typical(), hot])
+
+
+@pytest.mark.parametrize("change", [{"filter": {"r1_ohm": 5e3}}, {"vctrl_load_f": "1p"},
+                                    {"delay_fb_s": float("nan")}, {"icp_up_a": -1e-4}])
+def test_point_with_garbled_loop_values_fails(change):
+    hot = typical()
+    hot.update(temp=125, icp_up_a=250e-6, icp_dn_a=240e-6)
+    hot.update(change)
+    with pytest.raises(rnm.ModelError):
+        rnm.params_text(typical(), [typical(), hot])
+
+
+def lc_tank(band, volts):
+    """Ideal tank: 2.5 nH, 1.7 pF fixed, 25 fF a bank code, 150 fF/V away at the varactor."""
+    capacitance = 1.7e-12 + 25e-15 * band - 150e-15 * (np.asarray(volts) - 0.9)
+    return 1 / (2 * math.pi * np.sqrt(2.5e-9 * capacitance))
+
+
+def test_band_moves_by_a_fixed_capacitance():
+    volts = np.linspace(0.4, 1.4, 5)
+    rates = [float(lc_tank(band, 0.9)) for band in range(8)]
+    moved = rnm.band_frequency(lc_tank(2, volts), rates, 2, 5)
+    assert moved == pytest.approx(lc_tank(5, volts), rel=1e-12)
+    assert rnm.band_frequency(lc_tank(2, volts), rates, 2, 2) == pytest.approx(lc_tank(2, volts), rel=0)
+
+    # scaling by the ratio of the band rates keeps the relative gain, which is 3.5 % off here
+    scaled = lc_tank(2, volts) * rates[5] / rates[2]
+    gain = np.diff(moved) / np.diff(scaled)
+    assert np.all(np.abs(gain - 1) > 0.02)
+
+
+def test_band_with_no_frequency_fails():
+    rates = [2.4e9] * 7 + [1e6]
+    with pytest.raises(rnm.ModelError):
+        rnm.band_frequency([2.4e9], rates, 7, 0)
+
+
+def test_model_vco_follows_the_same_band_move(tmp_path):
+    data = typical()
+    volts = [0.4, 0.65, 0.9, 1.15, 1.4]
+    data.update(tune_vctrl_v=volts, tune_freq_hz=[float(f) for f in lc_tank(3, volts)], band_code=3,
+                band_rates_hz=[float(lc_tank(band, 0.9)) + 5e6 for band in range(8)])
+    params = tmp_path / "params.txt"
+    params.write_text(rnm.params_text(data))
+    bench = tmp_path / "vco_bench.sv"
+    bench.write_text("""`timescale 1ns/1fs
+module vco_bench;
+  import rnm_params::*;
+  real vctrl = 0.7, temperature_c = 27.0, freq_hz;
+  logic [2:0] band = 3'd6;
+  vco dut (.vctrl(vctrl), .temperature_c(temperature_c), .band(band), .vco_en(1'b1), .ready(1'b1), .freq_hz(freq_hz));
+  initial begin #1 $display("freq %.9e", freq_hz); $display("done"); $finish; end
+endmodule
+""")
+    image = rnm.compile_bench(tmp_path, "vco_bench", blocks=["rnm_params.sv", "vco.sv"], source=bench)
+    lines = rnm.run_bench(image, tmp_path, [f"+params={params}"], "vco")
+    freq = float(next(line.split()[1] for line in lines if line.startswith("freq ")))
+    along = np.interp(0.7, volts, data["tune_freq_hz"])
+    expected = rnm.band_frequency([along], data["band_rates_hz"], 3, 6)[0]
+    assert freq == pytest.approx(expected, rel=1e-9)
+    assert freq == pytest.approx(lc_tank(6, 0.7), rel=2e-4)
 
 
 @pytest.mark.parametrize("name", ["characterisation_garbled.json", "characterisation_no_c1.json", "absent.json"])
@@ -226,7 +328,7 @@ def test_same_temperature_twice_fails():
 
 
 def test_parameter_file_without_a_value_fails(tmp_path):
-    text = "".join(line + "\n" for line in rnm.params_text(typical()).splitlines() if not line.startswith("c1_f "))
+    text = "".join(line + "\n" for line in rnm.params_text(typical()).splitlines() if not line.startswith("c1_f_0 "))
     (tmp_path / "params.txt").write_text(text)
     image = rnm.compile_bench(tmp_path, "step_bench")
     with pytest.raises(rnm.ModelError):

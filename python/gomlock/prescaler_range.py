@@ -163,13 +163,18 @@ class Edge:
         return self.closed() and known.get(self.inner) is True and known.get(self.outer) is False
 
 
-def lock_range(ctx, trim_code, temp, resolution=RESOLUTION):
+def lock_range(ctx, trim_code, temp, resolution=RESOLUTION, ring_hz=None):
     """Lowest and highest injection frequency (Hz at the tank) at which the prescaler stays
     locked, with trim_code at temp, at the corner of ctx's model header. The edges are locked
     frequencies within resolution of an unlocked one, so the range never reads wider than the
-    ring's own."""
+    ring's own. ring_hz, the free-running ring's rate where already known, places the first
+    brackets in place of a run of its own."""
     probe = Probe(ctx, trim_code, temp)
-    centre = bench.RATIO * probe.free_running()
+    if ring_hz is None:
+        ring_hz = probe.free_running()
+    elif not (isinstance(ring_hz, (int, float)) and math.isfinite(ring_hz) and ring_hz > 0):
+        raise RangeError(f"free-running ring rate {ring_hz!r} is not a positive number")
+    centre = bench.RATIO * ring_hz
     width = min(SPAN * centre, resolution * 2 ** MAX_STEPS)
 
     edges = [Edge("low", centre, centre - width, width, resolution),

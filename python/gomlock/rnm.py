@@ -86,6 +86,24 @@ def check(data, where="characterisation"):
 POINT_KEYS = ("temp", "band_code", "band_rates_hz", "trim_rates_hz", "tune_vctrl_v", "tune_freq_hz")
 # Prescaler lock range at the tank, from prescaler_range.lock_range in the trim code psc_lock_code
 LOCK_KEYS  = ("psc_lock_low_hz", "psc_lock_high_hz", "psc_lock_code")
+# Loop values that a point may carry for its own temperature; the pump's two sides mark such a
+# point, and its icp_offset_a is 0 where not given
+LOOP_KEYS  = ("icp_up_a", "icp_dn_a", "vctrl_load_f", "delay_fb_s", "delay_ref_s", "filter")
+
+
+def band_frequency(freqs, rates, source, target):
+    """Tank frequency in band target from a curve measured in band source. The bank adds a fixed
+    capacitance, so 1/f^2 moves by the same amount at every vctrl, taken from the two bands' rates
+    at VDD/2. Moving a measured curve two bands this way lands within 1.6 MHz of the curve
+    measured there, and its gain at 2.4 GHz within 1.3 % (typical, -40 and 125 C)."""
+    freqs = np.asarray(freqs, dtype=float)
+    if target == source:
+        return freqs
+    shift = 1 / rates[target] ** 2 - 1 / rates[source] ** 2
+    inverse = 1 / freqs ** 2 + shift
+    if np.any(inverse <= 0):
+        raise ModelError(f"band {target} from band {source}: no frequency")
+    return 1 / np.sqrt(inverse)
 
 
 def check_point(point, edges=True):
@@ -121,28 +139,27 @@ def check_point(point, edges=True):
 
 
 def params_text(main, points=None, edges=True):
-    """Parameter file of the model: the corner's characterisation, and the VCO and prescaler at
-    one or more temperatures (by default the corner's own) for a ramp. Without edges the file
-    holds the prescaler in lock (psc_held_locked) and carries none of its lock keys."""
+    """Parameter file of the model: the corner's characterisation, and the VCO, prescaler, pump,
+    filter and delays at one or more temperatures (by default the corner's own) for a ramp. With
+    edges, the coldest and hottest points must carry the prescaler's lock edges and a point between
+    them may leave them out, so that the model interpolates across it. Without edges the file holds
+    the prescaler in lock (psc_held_locked) and carries none of its lock keys."""
     check(main)
     points = sorted(points if points else [main], key=lambda point: point["temp"])
-    for point in points:
-        check_point(point, edges)
+    for index, point in enumerate(points):
+        end = index in (0, len(points) - 1)
+        check_point(point, edges and (end or any(key in point for key in LOCK_KEYS)))
     if len({point["temp"] for point in points}) != len(points):
         raise ModelError("two characterisations at one temperature")
 
-    filt = main["filter"]
     values = [("vdd", main["vdd"]), ("temperature_c", main["temp"]), ("n_div", main["n_div"]),
               ("ref_hz", F_REF), ("icp_a", main["icp_a"]),
-              ("r1_ohm", filt["r1_ohm"]), ("c1_f", filt["c1_f"]), ("c2_f", filt["c2_f"]),
-              ("r3_ohm", filt["r3_ohm"]), ("c3_f", filt["c3_f"]), ("vctrl_load_f", main["vctrl_load_f"]),
               ("delay_ref_s", main["delay_ref_s"]), ("delay_fb_s", main["delay_fb_s"]),
               ("pfd_reset_s", PFD_RESET_S), ("hold_ohm", HOLD_OHM), ("bias_start_s", BIAS_START_S),
               ("pump_headroom_v", PUMP_HEADROOM), ("window_margin_v", WINDOW_MARGIN),
               ("trim_ratio", TRIM_RATIO),
               ("band_code", main["band_code"]), ("trim_code", main["trim_code"]),
               ("vctrl_preset_v", main["vctrl_preset_v"]), ("temp_points", len(points))]
-    values += pump_sides(main)
     if not edges:
         values.append(("psc_held_locked", 1))
     for j, data in enumerate(points):
@@ -152,10 +169,39 @@ def params_text(main, points=None, edges=True):
         values += [(f"tune_freq_{j}_{k}", f) for k, f in enumerate(data["tune_freq_hz"])]
         values += [(f"band_rate_{j}_{b}", f) for b, f in enumerate(data["band_rates_hz"])]
         values += [(f"trim_rate_{j}_{c}", f) for c, f in enumerate(data["trim_rates_hz"])]
-        if edges:
+        if edges and all(key in data for key in LOCK_KEYS):
             values += [(f"psc_lock_low_{j}", data["psc_lock_low_hz"]), (f"psc_lock_high_{j}", data["psc_lock_high_hz"]),
                        (f"psc_lock_code_{j}", data["psc_lock_code"])]
+        values += [(f"{name}_{j}", value) for name, value in loop_values(main, data)]
     return "".join(f"{name} {float(value):.12g}\n" for name, value in values)
+
+
+def loop_values(main, point):
+    """Pump, filter, vctrl load and delays of one temperature point: the point's own where it
+    carries the pump's two sides, else the corner's."""
+    own = any(key in point for key in PUMP_SIDE_KEYS)
+    source = point if own else main
+    where = f"characterisation at {source.get('temp')} C"
+    missing = [key for key in LOOP_KEYS if own and key not in point]
+    if missing:
+        raise ModelError(f"{where}: carries the pump's sides but not {', '.join(missing)}")
+    filt = source["filter"]
+    if not isinstance(filt, dict) or any(key not in filt for key in FILTER_KEYS):
+        raise ModelError(f"{where}: filter lacks one of {', '.join(FILTER_KEYS)}")
+    values = pump_sides(source) or [("icp_up_a", source["icp_a"]), ("icp_dn_a", source["icp_a"]),
+                                    ("icp_offset_a", 0.0)]
+    values += [(key, filt[key]) for key in FILTER_KEYS]
+    values += [(key, source[key]) for key in ("vctrl_load_f", "delay_fb_s", "delay_ref_s")]
+    for name, value in values:
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"{where}: {name} is not a number") from None
+        if isinstance(value, bool) or not math.isfinite(number):
+            raise ModelError(f"{where}: {name} is not finite")
+        if name != "icp_offset_a" and number <= 0 and not name.startswith("delay"):
+            raise ModelError(f"{where}: {name} must be positive")
+    return values
 
 
 def pump_sides(main):
@@ -382,27 +428,40 @@ def edge_lists(lines):
 
 # ---------------------------------------------------------------- linear loop
 
-def loop_gain(params, freq, kvco=None, icp_code=1):
+def pump_scale(icp_code):
+    """Pump current against code 1, where it is characterised: 0.75 to 1.5 for codes 0 to 3."""
+    if icp_code not in (0, 1, 2, 3):
+        raise ModelError(f"icp code {icp_code!r} is not 0 to 3")
+    return (3 + icp_code) / 4
+
+
+def open_loop(values, freq, kvco=None, icp_code=1):
     """Open-loop gain of the charge-pump loop at freq (Hz), with the sampling delay of half a
-    reference period and the divider's own delay."""
-    check(params)
-    filt = params["filter"]
-    kvco = params["kvco_hz_per_v"] if kvco is None else kvco
-    icp = params["icp_a"] * (3 + icp_code) / 4
+    reference period and the divider's own delay. Reads only the filter, vctrl_load_f, icp_a,
+    kvco_hz_per_v, n_div and delay_fb_s of values, so the noise budget shapes through it too."""
+    filt = values["filter"]
+    kvco = values["kvco_hz_per_v"] if kvco is None else kvco
+    icp = values["icp_a"] * pump_scale(icp_code)
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    c3 = filt["c3_f"] + params["vctrl_load_f"]
+    c3 = filt["c3_f"] + values["vctrl_load_f"]
     zero_branch = filt["r1_ohm"] + 1 / (s * filt["c1_f"])
     out_branch = filt["r3_ohm"] + 1 / (s * c3)
     admittance = s * filt["c2_f"] + 1 / zero_branch + 1 / out_branch
     transfer = 1 / admittance / (1 + s * filt["r3_ohm"] * c3)
-    delay = 0.5 / F_REF + params["delay_fb_s"]
-    return icp * transfer * kvco / (params["n_div"] * s) * np.exp(-s * delay)
+    delay = 0.5 / F_REF + values["delay_fb_s"]
+    return icp * transfer * kvco / (values["n_div"] * s) * np.exp(-s * delay)
 
 
-def loop_figures(params, kvco=None, icp_code=1):
-    """Unity-gain frequency (Hz), phase margin (deg) and closed-loop -3 dB frequency (Hz)."""
+def loop_gain(params, freq, kvco=None, icp_code=1):
+    check(params)
+    return open_loop(params, freq, kvco, icp_code)
+
+
+def unity_figures(values, kvco=None, icp_code=1):
+    """Unity-gain frequency (Hz), phase margin (deg) and closed-loop -3 dB frequency (Hz) of
+    open_loop."""
     freq = np.logspace(4, 9, 4001)
-    gain = loop_gain(params, freq, kvco, icp_code)
+    gain = open_loop(values, freq, kvco, icp_code)
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0 or below[0] == 0 or magnitude[0] < 1:
@@ -421,3 +480,8 @@ def loop_figures(params, kvco=None, icp_code=1):
         raise ModelError("the closed-loop response does not fall 3 dB below 1 GHz")
     return float(crossing), margin, float(freq[falling[0]])
 
+
+def loop_figures(params, kvco=None, icp_code=1):
+    """Unity-gain frequency (Hz), phase margin (deg) and closed-loop -3 dB frequency (Hz)."""
+    check(params)
+    return unity_figures(params, kvco, icp_code)

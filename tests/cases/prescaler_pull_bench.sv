@@ -19,6 +19,7 @@ module prescaler_pull_bench;
                  .ready(ready), .trim(trim), .out_hz(out_hz), .locked(locked));
 
   initial begin
+    if ($value$plusargs("temperature_c=%f", tank_hz)) temperature_c = tank_hz;
     if (!$value$plusargs("tanks=%s", path)) $fatal(1, "bench: no +tanks=FILE");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "bench: cannot open %s", path);
