@@ -96,7 +96,40 @@ def test_plain_loop_crossover_is_icp_r1_kvco_over_2pi_n(params):
     expected = 290e-6 * 5e3 * 140e6 / (2 * math.pi * 24)
     assert unity == pytest.approx(expected, rel=0.005)
     assert expected == pytest.approx(1.3463e6, rel=1e-3)
-    assert margin == pytest.approx(90, abs=0.5)
+    # the detector samples once a period, which the loop carries as half a period of delay
+    assert margin == pytest.approx(90 - 360 * expected * 0.5 / 100e6, abs=0.1)
+    assert margin == pytest.approx(87.58, abs=0.1)
+
+
+def test_budget_shapes_through_the_model_loop(params):
+    """The budget's loop is the model's own, delays and pump code included, so its crossover and
+    margin are the model's figures."""
+    from gomlock import rnm
+    freq = budget.grid()
+    assert np.allclose(budget.open_loop(params, freq), rnm.open_loop(params, freq, icp_code=1))
+    unity, margin = budget.crossover(params)
+    model_unity, model_margin, _ = rnm.unity_figures(params)
+    assert unity == pytest.approx(model_unity, rel=1e-6)
+    assert margin == pytest.approx(model_margin, abs=1e-6)
+
+
+def test_sampling_delay_raises_the_peaking(params):
+    """Without the half-period delay the margin reads about 3 degrees higher near 1.8 MHz, and the
+    VCO's high-pass peaks less."""
+    freq = budget.grid()
+    with_delay = budget.closed_loop(budget.open_loop(params, freq))[1]
+    without = dict(params, delay_fb_s=params["delay_fb_s"] - 0.5 / 100e6)
+    plain = budget.closed_loop(budget.open_loop(without, freq))[1]
+    assert np.max(np.abs(with_delay)) > np.max(np.abs(plain)) * 1.02
+    assert budget.crossover(without)[1] - budget.crossover(params)[1] == pytest.approx(
+        360 * budget.crossover(params)[0] * 0.5 / 100e6, rel=0.1)
+
+
+def test_pump_code_scales_the_detector_gain(params):
+    freq = budget.grid()
+    low = budget.shape(params, freq, {"pump": ("pump", np.full_like(freq, 1e-22))})["pump"][0]
+    high = budget.shape(dict(params, icp_code=3), freq, {"pump": ("pump", np.full_like(freq, 1e-22))})["pump"][0]
+    assert low / high == pytest.approx(1.5 ** 2, rel=0.01)
 
 
 def test_typical_loop_is_type_two_with_margin(params):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gomlock import measure, ngspice
+from gomlock import measure, ngspice, rnm
 
 F_LOW     = 10e3
 F_HIGH    = 50e6
@@ -27,12 +27,18 @@ KICK_FLAT = 10e-12
 KICK_RAMP = 5e-12
 GAP       = 12             # VCO cycles between kicks
 SETTLE    = 6              # cycles left out after a kick while the amplitude recovers
-START     = 20e-9          # tank within 3e-5 of its frequency by 12 ns
+START     = 14e-9          # tank within 3e-5 of its frequency by 12 ns
 HARMONICS = 4              # ISF Fourier terms fitted besides the mean
 PUSH      = 20e-6          # common current step into each tank node after the kicks
 PUSH_WAIT = 12e-9          # vctrl through R3 and the tail bias recover within a few ns
 PUSH_READ = 6e-9
-STEPS     = 200            # time steps a VCO cycle in the kick run
+
+# 100 steps a VCO cycle and a 14 ns start give 0.959 ps at typical against 0.951 ps with 200 steps
+# and 20 ns (VCO 798 against 788 fs, other sources within 1 fs), in 67 s of one core against 153 s
+STEPS     = 100
+
+# Free-running VCO noise is printed at these offsets
+FREE_OFFSETS = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
 
 REF_EDGE  = 100e-12        # rise and fall of the reference source, as in the loop bench
 SOURCE    = 50             # ohm, reference source impedance
@@ -137,13 +143,9 @@ def filter_impedance(filt, load_f, freq):
 
 
 def open_loop(params, freq):
-    """Open-loop gain: pump (A/rad), filter, VCO over s, 1/N and the feedback delay."""
-    freq = np.asarray(freq, dtype=float)
-    s = 2j * np.pi * freq
-    z = filter_impedance(params["filter"], params["vctrl_load_f"], freq)
-    detector = params["icp_a"] / (2 * np.pi)
-    vco = 2 * np.pi * params["kvco_hz_per_v"] / s
-    return detector * z * vco / params["n_div"] * np.exp(-s * params["delay_fb_s"])
+    """Open-loop gain of the model's own loop (rnm.open_loop): pump, filter, VCO over s, 1/N, the
+    feedback delay and the detector's sampling delay of half a reference period."""
+    return rnm.open_loop(params, freq, icp_code=params["icp_code"])
 
 
 def closed_loop(gain):
@@ -154,16 +156,10 @@ def closed_loop(gain):
 
 def crossover(params):
     """Unity-gain frequency of the loop and the phase margin there."""
-    freq = np.logspace(4, 9, 5001)
-    gain = open_loop(params, freq)
-    below = np.nonzero(np.abs(gain) < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise BudgetError("the loop gain has no unity crossing between 10 kHz and 1 GHz")
-    index = below[0]
-    f0, f1 = freq[index - 1], freq[index]
-    g0, g1 = np.log(np.abs(gain[index - 1])), np.log(np.abs(gain[index]))
-    unity = math.exp(math.log(f0) + (math.log(f1) - math.log(f0)) * g0 / (g0 - g1))
-    margin = 180 + np.degrees(np.angle(open_loop(params, [unity])[0]))
+    try:
+        unity, margin, _ = rnm.unity_figures(params, icp_code=params["icp_code"])
+    except rnm.ModelError as error:
+        raise BudgetError(str(error)) from None
     return unity, margin
 
 
@@ -322,7 +318,7 @@ def shape(params, freq, sources):
     vctrl (V^2/Hz, pump open), edge (s^2/Hz at a detector input) and vco (rad^2/Hz, free running)."""
     low, high = closed_loop(open_loop(params, freq))
     carrier = params["n_div"] * F_REF
-    detector = params["icp_a"] / (2 * np.pi)
+    detector = params["icp_a"] * rnm.pump_scale(params["icp_code"]) / (2 * np.pi)
     shaped = {}
     for name, (kind, density) in sources.items():
         density = np.asarray(density, dtype=float)
@@ -724,12 +720,13 @@ def sources(params, paths, vco, freq):
     mean, cosines, sines = isf_series(vco["phases"], vco["steps"])
     common, differential = tank_current(vco["tank_common"]), tank_current(vco["tank_diff"])
     found["VCO"] = ("vco", vco_phase(freq, mean, cosines, sines, common, differential, carrier, vco["slow"]))
-    free = vco_phase(np.array([1e6]), mean, cosines, sines, common, differential, carrier, vco["slow"])[0]
+    free = vco_phase(np.array(list(FREE_OFFSETS.values())), mean, cosines, sines, common, differential, carrier,
+                     vco["slow"])
 
     figures = {"pump_on_s": paths["on_time"], "pump_duty": duty,
                "isf_mean_rad_per_c": mean, "pushing_rad_per_c": vco["slow"],
-               "isf_rms_rad_per_c": math.sqrt(mean ** 2 + 0.5 * float(np.sum(cosines ** 2 + sines ** 2))),
-               "vco_free_1mhz_dbc": float(dbc(free))}
+               "isf_rms_rad_per_c": math.sqrt(mean ** 2 + 0.5 * float(np.sum(cosines ** 2 + sines ** 2)))}
+    figures.update({f"vco_free_{name}_dbc": float(level) for name, level in zip(FREE_OFFSETS, dbc(free))})
     return found, figures
 
 
