@@ -253,12 +253,27 @@ def test_middle_point_has_no_edges_and_ends_have_theirs(corner):
 
 # ---------------------------------------------------------------- the whole bench
 
-def run_bench(tmp_path, monkeypatch, capsys, corner="typical", picked=None, budget=None):
-    """The bench on the stand-in blocks, with the ramps replaced by their start-up codes."""
+def run_bench(tmp_path, monkeypatch, capsys, corner="typical", picked=None, budget=None, logic=None):
+    """The bench on the stand-in blocks. The start-ups alone pick the nearest codes unless logic
+    names others by temperature, and the ramps give their start-up codes unless picked names others."""
     ctx = context(tmp_path, corner)
     monkeypatch.setattr(model.ngspice, "context", lambda: ctx)
     monkeypatch.setattr(model.ngspice, "extracted", lambda netlist, cell: 1)
     ramps = []
+    starts = []
+
+    def temperature_ramp(params, folder, sources, start, end, ramp_s, lock_limit_s):
+        assert start == end and ramp_s == model.START_UP_S
+        text = Path(params).read_text()
+        assert "temp_points 1\n" in text and "psc_lock_low_0 " in text
+        starts.append(start)
+        if logic and logic.get(start) == "no lock":
+            return {"locked": 0}
+        nearest = Blocks().tank(start, np.arange(8), ctx["vdd"] / 2)
+        trim, band = (4 if start > 100 else 5), int(np.argmin(np.abs(nearest - 2.4e9)))
+        trim, band = logic.get(start, (trim, band)) if logic else (trim, band)
+        return {"locked": 1, "trim_code": trim, "band_code": band}
+    monkeypatch.setattr(model.rnm, "temperature_ramp", temperature_ramp)
 
     def ramp(ctx, corner, name, start, end, trim, band):
         ramps.append((name, start, end, trim, band))
@@ -278,6 +293,7 @@ def run_bench(tmp_path, monkeypatch, capsys, corner="typical", picked=None, budg
         failed = None
     except ngspice.SimulationError as error:
         failed = str(error)
+    assert starts == [model.COLD, model.HOT]
     return capsys.readouterr().out, ramps, failed
 
 
@@ -325,3 +341,21 @@ def test_budget_runs_at_typical_alone(tmp_path, monkeypatch, capsys, blocks):
         raise AssertionError("the budget ran away from typical")
     printed, _, failed = run_bench(tmp_path, monkeypatch, capsys, corner="slow", budget=budget)
     assert failed is None and "jitter_ps" not in printed
+
+
+def test_codes_are_those_the_start_up_picks(tmp_path, monkeypatch, capsys, blocks):
+    """The logic at -40 C picks band 3, one off the nearest (2): the ramp and the loop figures at both
+    of its ends take band 3, and the pump runs at band 3's lock points."""
+    printed, ramps, failed = run_bench(tmp_path, monkeypatch, capsys, logic={model.COLD: (6, 3)})
+    assert failed is None
+    assert ramps[0] == ("rise", model.COLD, model.HOT, 6, 3)
+    assert "rise_band_code = 3" in printed and "rise_trim_code = 6" in printed
+    pumps = {(call[1], call[2]) for call in blocks.calls if call[0] == "pump"}
+    wanted = model.lock_point(VOLTS, Blocks().tank(-40.0, 3, np.array(VOLTS)))[0]
+    assert any(temp == model.COLD and vctrl == pytest.approx(wanted, abs=1e-3) for temp, vctrl in pumps)
+
+
+def test_start_up_without_lock_keeps_the_nearest_codes(tmp_path, monkeypatch, capsys, blocks):
+    printed, ramps, failed = run_bench(tmp_path, monkeypatch, capsys, logic={model.HOT: "no lock"})
+    assert failed is None
+    assert ramps[1][3:] == (4, 4)

@@ -18,6 +18,8 @@ HOT   = 125.0
 
 RAMP_S       = 1e-3
 LOCK_LIMIT_S = 300e-6
+# A start-up alone is a ramp of this length from a temperature to itself
+START_UP_S   = 1e-6
 # The logic's ICP register resets to code 1, and nothing in start-up changes it
 ICP_CODE = 1
 # The lock range's edges read at most this far inside the ring's own
@@ -28,13 +30,16 @@ PUMP_KEYS = ("icp_a", "icp_up_a", "icp_dn_a", "icp_offset_a", "delay_ref_s")
 
 # ---------------------------------------------------------------- other temperatures
 
+def label(temp):
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}"
+
+
 def at_temperature(ctx, temp):
     """A copy of the context whose header sets another temperature, with its own folder."""
     text = ctx["header"].read_text()
     if not re.search(r"(?m)^\.temp\s", text):
         raise ngspice.SimulationError(f"{ctx['header']} sets no .temp")
-    label = f"temp_{'m' if temp < 0 else ''}{abs(temp):g}"
-    folder = ctx["folder"] / label
+    folder = ctx["folder"] / f"temp_{label(temp)}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text))
@@ -141,8 +146,10 @@ class Corner:
         return point["tune_vctrl_v"], [float(freq) for freq in freqs]
 
     def codes(self, temp):
-        """Trim and band that a start-up at temp chooses: the trim whose ring is nearest 100 MHz at
-        the count, and the band nearest 2.4 GHz at VDD/2 by the model's own VCO."""
+        """Trim and band nearest their targets at temp: the trim whose ring is nearest 100 MHz at the
+        count, and the band nearest 2.4 GHz at VDD/2 by the model's own VCO. The logic's search
+        counts in whole cycles, so where two bands lie within a count of each other it may pick
+        the other one."""
         point = self.temperature(temp)
         half = self.main["vdd"] / 2
         at_half = [np.interp(half, *self.curve(temp, band)) for band in range(characterise.CODES)]
@@ -172,8 +179,8 @@ class Corner:
         return values, volts, gain, inside
 
     def lock_edges(self, temp):
-        """Prescaler lock edges at temp, in the trim code that a start-up there chooses. The trim
-        count gives the ring's rate, which places the first brackets."""
+        """Prescaler lock edges at temp, in the trim code nearest its target there. The trim count
+        gives the ring's rate, which places the first brackets."""
         if temp not in self.edges:
             trim, _ = self.codes(temp)
             ring = rnm.TRIM_RATIO * self.temperature(temp)["trim_rates_hz"][trim]
@@ -221,6 +228,28 @@ def loop_points(corner, ramps):
 
 # ---------------------------------------------------------------- ramps
 
+def start_up(ctx, corner, temp):
+    """Trim and band that the logic picks in a start-up at temp, from the model with that
+    temperature's data alone. The searches run with the pump off and vctrl held, so the corner's
+    pump and filter stand in for the temperature's own. Without lock the nearest codes are kept,
+    and the ramp from temp counts its loss."""
+    folder = ctx["folder"] / f"start_{label(temp)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    point = dict(corner.temperature(temp))
+    point.update(zip(rnm.LOCK_KEYS, corner.lock_edges(temp)))
+    params = rnm.write_params(folder / "params.txt", corner.main, [point])
+    found = rnm.temperature_ramp(params, folder, rnm.logic_sources(ctx["root"]), temp, temp, START_UP_S, LOCK_LIMIT_S)
+    nearest_codes = corner.codes(temp)
+    if not found["locked"]:
+        print(f"model bench: no lock in the start-up at {temp:g} C, nearest codes kept", file=sys.stderr)
+        return nearest_codes
+    picked = int(found["trim_code"]), int(found["band_code"])
+    if picked != nearest_codes:
+        print(f"model bench: the start-up at {temp:g} C picks trim {picked[0]} and band {picked[1]}, the nearest "
+              f"are trim {nearest_codes[0]} and band {nearest_codes[1]}", file=sys.stderr)
+    return picked
+
+
 def ramp(ctx, corner, name, start, end, trim, band):
     """Start-up with the logic at start, then a 1 ms ramp to end with the codes frozen.
 
@@ -242,7 +271,8 @@ def ramp(ctx, corner, name, start, end, trim, band):
 
 def ramp_result(corner, name, codes, found):
     """Losses of one ramp and the failures that it met. A start-up in other codes than the bench
-    characterised for fails the bench, since the loop figures at the ramp's ends would not be its own."""
+    characterised for fails the bench, since the loop figures at the ramp's ends would then not be
+    the ramp's own."""
     start, end, trim, band = codes
     if not found["locked"]:
         print(f"model bench: ramp {name} did not lock at {start:g} C within {LOCK_LIMIT_S * 1e6:g} us "
@@ -345,14 +375,22 @@ def main():
     ngspice.report("c1_pf", main_char["filter"]["c1_f"] * 1e12)
     clock.lap("characterisation")
 
-    # codes that each ramp's start-up chooses, held to its far end
+    # temperature points and the lock edges at the ramps' ends
+    for temp in (COLD, HOT):
+        corner.codes(temp)
+    clock.lap("temperatures")
+    for temp in (COLD, HOT):
+        corner.lock_edges(temp)
+    clock.lap("edges")
+
+    # codes that each ramp's start-up picks, held to its far end
     ramps = {}
     for name, start, end in (("rise", COLD, HOT), ("fall", HOT, COLD)):
-        trim, band = corner.codes(start)
+        trim, band = start_up(ctx, corner, start)
         ramps[name] = (start, end, trim, band)
         print(f"{name}_trim_code = {trim}")
         print(f"{name}_band_code = {band}")
-    clock.lap("temperatures")
+    clock.lap("start_ups")
 
     # loop figures
     figures = loop_points(corner, ramps)
@@ -375,10 +413,7 @@ def main():
     ngspice.report("phase_margin_deg", min(values["phase_margin_deg"] for values in figures.values()))
     (ctx["folder"] / "loop_points.json").write_text(json.dumps(figures, indent=2) + "\n")
 
-    # lock edges at the ramps' ends, then the ramps
-    for temp in (COLD, HOT):
-        corner.lock_edges(temp)
-    clock.lap("edges")
+    # ramps
     corner.record(ctx["folder"] / "temperatures.json")
     losses = 0
     for name, codes in ramps.items():
