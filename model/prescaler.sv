@@ -39,6 +39,8 @@ module prescaler (
   real lock_low[TEMPS];
   real lock_high[TEMPS];
   int  lock_code[TEMPS];
+  real edge_low;
+  real edge_high;
 
   initial begin
     temps = int'(value_of("temp_points"));
@@ -70,6 +72,16 @@ module prescaler (
     trim_ratio = value_of("trim_ratio");
     out_hz = 0.0;
     locked = 1'b0;
+
+    // The edges are read again only when the code or the temperature moves, not at every step of
+    // the tank, which took a quarter of a ramp's CPU time
+    forever begin
+      if (!held) begin
+        edge_low  = across(LOW, trim, temperature_c);
+        edge_high = across(HIGH, trim, temperature_c);
+      end
+      @(temperature_c or trim);
+    end
   end
 
   // The edges were measured in one trim code. Another code moves them by the ratio of the two
@@ -108,19 +120,17 @@ module prescaler (
     return across(FREE, code, t);
   endfunction
 
-  always @(vco_hz or temperature_c or inj_en or vco_en or ready or trim) begin
-    real low, high, centre, half, offset;
+  always @(vco_hz or temperature_c or inj_en or vco_en or ready or trim or edge_low or edge_high) begin
+    real centre, half, offset;
     bit  injected;
     injected = vco_en && inj_en && vco_hz > 0.0;
     if (held)
       locked = ready && injected;
     else begin
-      low    = across(LOW, trim, temperature_c);
-      high   = across(HIGH, trim, temperature_c);
-      centre = (low + high) / 8.0;
-      half   = (high - low) / 8.0;
+      centre = (edge_low + edge_high) / 8.0;
+      half   = (edge_high - edge_low) / 8.0;
       offset = vco_hz / 4.0 - centre;
-      locked = ready && injected && vco_hz >= low && vco_hz <= high;
+      locked = ready && injected && vco_hz >= edge_low && vco_hz <= edge_high;
     end
 
     if (!ready)
