@@ -406,6 +406,61 @@ corner named.
    priority outside signoff so that it could finish (36 minutes in all, 37 at fast). The model
    bench's time-out is now 100 minutes, as for the loop bench.
 
+7.13 Ramp codes taken from the band deck
+   In the model bench's session run at typical on commit 92f02c3 the rising ramp started at
+   -40 C in band 2 while the bench had characterised band 1, and the bench only warned. The
+   bench chose from the band deck's rates, which read about 10 MHz above the settled tuning
+   curve (2396.7 against 2386.2 MHz in band 2 at 27 C), while the model's VCO follows the curve.
+   With the choice taken from the model's own frequencies the next run still missed, because
+   the logic counts in whole cycles: at -40 C band 1 lay 17.4 MHz below 2.4 GHz and band 2
+   13.4 MHz above, under one count of a 512-cycle window apart, and the logic picked band 1. The
+   bench now takes each ramp's codes from a start-up of the logic and model alone at the start
+   temperature (about 2 s of Icarus), and a ramp that starts in other codes fails the bench.
+
+7.14 Band moved by the ratio of the band rates
+   The model moved a tuning curve to another band by the ratio of the two bands' rates, which
+   keeps the relative gain. The curves measured in bands 1 and 3 at -40 and 125 C at typical
+   (same run as 7.13) put the gain two bands away 4 to 6 % off that way (148.1 against
+   154.5 MHz/V in band 3 at -40 C). With 1/f^2 moved by a fixed bank capacitance the curve lands
+   within 1.6 MHz and the gain within 1.3 %. The model and the bench now move bands that way, and
+   the bench runs one tuning curve a temperature in place of one a band and temperature.
+
+7.15 Model bench over its CPU budget
+   The bench took 25.7 CPU-minutes alone at typical against the 15 of its budget (same run as
+   7.13, its thread pools made to run one task at a time): 6.2 of characterisation with a
+   prescaler lock-range search at 27 C that no row used, 10.7 of codes and four tuning curves
+   at the ramps' ends, and 8.8 of lock edges, ramps and noise budget. The bench now has no
+   thread pool and runs one simulator at a time, skips the 27 C lock edges (the model interpolates them, 7.16), runs one tuning curve
+   a temperature (7.14), passes the trim count's ring rate to the edge search in place of its
+   own free-running run, runs the kick run at 100 steps a cycle (9.4), and the model's filter
+   no longer holds 1 ns steps under the pump's steady offset current, nor does its prescaler
+   read its edges again at every tank step. With the pump characterised at every ramp end
+   (7.17) it took 14.6 (slow) and 16.6 (fast) CPU-minutes, and about 16.1 at typical, of which
+   the characterisation functions (trim count, band deck, tuning curves, pump) are 7.9 to 10.5.
+   The slow and fast runs still had the prescaler's edge reads of the earlier model, whose
+   removal took the two typical ramps from 4.2 to 2.5 minutes.
+
+7.16 Lock edges at the ends of a ramp alone
+   The ramps read the prescaler's lock edges at -40 and 125 C only, and the model interpolates
+   them across the corner's own temperature. On the run of 7.13 the interpolation put the 27 C
+   edges 23 and 73 MHz above the 2005 and 2614 MHz measured there (trim 2, moved from the trim 3
+   measurement by the codes' rate ratio), with 2.4 GHz 214 MHz inside the measured pair, so no
+   loss is hidden at 27 C. The nearest approach of 2.4 GHz to an edge is at the ends, where the
+   edges are measured.
+
+7.17 Bandwidth under 1.5 MHz at -40 C with the ramp-end pump and filter
+   With the pump's effective currents, the filter, the vctrl load and the delays characterised
+   at each ramp end, the bandwidth row fails at every corner at the -40 C end: 1.493 MHz at
+   typical (falling ramp, band 3, vctrl 0.567 V, 197.2 uA against 225.4 uA at the lock point,
+   R1 8069 against 8299 ohm), 1.324 MHz at slow (rising ramp, band 3, vctrl 0.750 V, 177.2 uA,
+   R1 9112 against 9934 ohm) and 1.425 MHz at fast (rising ramp at the corner's own -40 C, band 1,
+   vctrl 0.834 V, 124.5 MHz/V). With the corner's pump and filter the same points read 1.715,
+   1.458 and 1.448 MHz. At fast the logic's start-up picks band 1 where the characterisation's
+   lock point, and with it the loop bench, takes band 0 (1.611 MHz), the two lying 0.1 MHz from
+   a tie at VDD/2. The pump loses current at low vctrl when cold, and R1 falls by 3 to 8 % at
+   -40 C, so Icp R1 does not hold. Not fixed in this block: the icp calibration in BAND
+   (signoff/pending, icp-calibration) or a pump with more headroom at low vctrl is needed.
+
 8 Logic
 =======
 
@@ -454,6 +509,15 @@ corner named.
    The mean of the kick ISF under-read the slow sensitivity by 1.47 times, because vctrl and
    the tail bias recover more slowly than the fit window. A current step after the kicks in
    the same run gives it.
+
+9.4 Loop without the sampling delay
+   The budget shaped its sources through an open loop without the half period of sampling delay
+   that the model's loop carries, which read 3.1 to 3.4 degrees less lag near 1.8 MHz and less
+   peaking. The budget now shapes through rnm.open_loop, and the jitter at typical went from
+   0.951 to 0.989 ps (model bench at typical on commit ec5b307). Of that, 0.008 ps is the kick
+   run at 100 steps a cycle from 14 ns in place of 200 from 20 ns, measured on the same
+   characterisation (0.959 against 0.951 ps). The free-running VCO reads -76.0, -101.6 and
+   -124.3 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
 
 10 Prescaler bench
 ==================
