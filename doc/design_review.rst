@@ -323,7 +323,10 @@ checked against the code before it was recorded.
      - Pump, vctrl load and divider delay characterised at each ramp-end temperature, a code
        mismatch fails the bench, a PMOS diode to VDD on iref_vco.
      - rows bandwidth and phase_margin (model bench)
-     - @R26@
+     - yes: the model bench characterises the pump, filter, vctrl load and delays at each ramp
+       end and fails on a start-up in other codes (failure notes 7.13 to 7.17); every
+       characterisation deck and the settling run load iref_vco with a pfet diode (6.21). The
+       bandwidth row then misses at -40 C (signoff/pending)
    * - R27
      - CI took 108 of its 120 minutes, and a clean-clone run of 71f915d over 140: simulators
        side by side in the model and loop benches, the C1 fault on the model bench, the lock-range
@@ -332,7 +335,8 @@ checked against the code before it was recorded.
      - One simulator at a time in every bench, faults on short benches, characterisation on the
        smallest decks, CI within 45 minutes.
      - the clean-clone CI's wall time in the README
-     - @R27@
+     - yes: the clean-clone CI run of commit 70debed took 29.1 minutes of wall time; every
+       bench runs its simulations one after the other (README)
    * - R28
      - The Icarus runs of the model and logic benches had wall-clock time-outs.
      - medium
@@ -347,7 +351,9 @@ checked against the code before it was recorded.
      - Shaping through the model's own loop gain, a missing budget fails the bench, the
        free-running VCO noise printed at 100 kHz, 1 MHz and 10 MHz.
      - jitter row
-     - @R29@
+     - yes: the budget shapes through the model's open loop with its half-period delay, a
+       missing budget fails the bench, and it prints vco_free_100khz_dbc, vco_free_1mhz_dbc and
+       vco_free_10mhz_dbc (failure note 9.4)
    * - R30
      - correction_sign read only the sign, so a dead pump with vctrl drifting down read +1;
        power_mw had no test; the model's start state was read inside the compared window.
@@ -355,7 +361,10 @@ checked against the code before it was recorded.
      - A size check against the effective pump charge, tests of a dead pump and of power on a
        synthetic supply current, the start state from before the step.
      - rows lock_correction_typical, lock_correction_corners, power_typical, model_agreement
-     - @R30@
+     - yes: correction_sign needs the correction within 0.5 to 2 times the effective pump's
+       charge (correction_ratio), with tests of a dead pump with drift, a pump at 0.49 of DC and
+       power on a synthetic supply current; the model starts from the filter state half a period
+       before the stepped edge (failure note 6.18)
    * - R31
      - No model assertion could fail a bench.
      - high
@@ -373,7 +382,7 @@ checked against the code before it was recorded.
      - lol on any window time-out in CLOSE, and after three retries from the hold a halt with
        lol and acquire_error (STATUS bit 7).
      - logic_bench cases fb_stop_close and band_above_lock
-     - yes: both cases end with lol and acquire_error (@LOGICRUN@)
+     - yes: both cases end with lol and acquire_error (session run of make logic)
    * - R33
      - Smaller logic faults: a manual trim skipped BAND, COUNT could tear, the stored-trim case
        waited on a stale lock, the logic bench trimmed at an interpolated 27 C point, the late
@@ -383,7 +392,7 @@ checked against the code before it was recorded.
        restart, the corner's own 27 C point, the late sample's reset synchronised to its clock;
        for the flow, dont_touch on the delay cells and a constraint on the crossing.
      - logic_bench; flow rows
-     - partly: logic cases manual_trim_late, count_read and stored_trim (@LOGICRUN@); the flow's
+     - partly: logic cases manual_trim_late, count_read and stored_trim (session run of make logic); the flow's
        part waits for the flow (signoff/pending flow)
    * - R34
      - The settling run stops at 2 us while its error still moves; at fast it settles near -51
@@ -417,7 +426,9 @@ The revised plan was read once more by hand calculation. Each finding was answer
        a DC operating point, both configurations started together, the C1 fault on the gain
        bench's lock_point_margin row.
      - the README's CI time
-     - @R35@
+     - yes: in the clean-clone CI run of commit 70debed the loop bench took 13.75, 12.85 and
+       17.79 CPU-minutes (typical, slow, fast) with every processor busy, the gain bench 3.1 to
+       4.1; the model bench took 16.52 at typical, over its 15 (signoff/pending)
    * - R36
      - A settling rule on the last change alone passes a creeping loop.
      - high
@@ -440,7 +451,8 @@ The revised plan was read once more by hand calculation. Each finding was answer
      - R34 built with the pump's repair; R30's prediction from the effective current that the
        loop bench characterises.
      - lock and lock_correction rows
-     - @R38@
+     - partly: R30's prediction uses the effective current that the loop bench characterises at
+       its own corner; the settled rule waits for the pump's repair
    * - R39
      - The gain budget's terms did not fit their own window, and the pump's effective current
        was missing from it.

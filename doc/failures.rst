@@ -584,7 +584,9 @@ corner named.
    lock point, and with it the loop bench, takes band 0 (1.611 MHz), the two lying 0.1 MHz from
    a tie at VDD/2. The pump loses current at low vctrl when cold, and R1 falls by 3 to 8 % at
    -40 C, so Icp R1 does not hold. Not fixed in this block: the icp calibration in BAND
-   (signoff/pending, icp-calibration) or a pump with more headroom at low vctrl is needed.
+   (signoff/pending, icp-calibration) or a pump with more headroom at low vctrl is needed. In
+   the clean-clone CI run of commit 70debed the start-up at fast took band 0 and the row read
+   1.610 MHz there, so the fast corner's pass rests on that tie.
 
 8 Logic
 =======
