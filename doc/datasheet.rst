@@ -169,7 +169,7 @@ missing via on a signal path (tests/faults/prescaler_contact.patch) makes LVS fa
 
 The figures that the specification's rows judge are listed in the README's results table, each
 with the run that made it. The VCO and prescaler figures below come from the clean-clone CI run
-of commit 692b96a, worst over the corners and temperatures that each row names. The VCO is its
+of commit 70debed, worst over the corners and temperatures that each row names. The VCO is its
 schematic, loaded by the drawn prescaler's extraction. The prescaler is its extracted layout.
 
 .. list-table::
@@ -189,7 +189,7 @@ schematic, loaded by the drawn prescaler's extraction. The prescaler is its extr
      - slow, 125 C
    * - least adjacent band overlap
      - >= 20 %
-     - 81.51 %
+     - 81.42 %
      - slow, -40 C
    * - least tank swing per node
      - >= 0.8 Vpp
@@ -201,7 +201,7 @@ schematic, loaded by the drawn prescaler's extraction. The prescaler is its extr
      - fast, 125 C
    * - prescaler lock, high end (extracted)
      - >= 2.50 GHz
-     - 2.539 GHz
+     - 2.540 GHz
      - typical, 125 C
    * - injections missed, 2.30 to 2.50 GHz (extracted, alone)
      - 0
@@ -210,7 +210,7 @@ schematic, loaded by the drawn prescaler's extraction. The prescaler is its extr
 
 The prescaler bench trims the ring at 27 C by its free-running count and finds each lock edge at
 the temperature end by a guided bisection of full lock tests. The table below gives its edges at
-the tank, in GHz, on the extracted layout from the same run, with the schematic's edges of the
+the tank, in GHz, on the extracted layout from the clean-clone CI run of commit 692b96a, with the schematic's edges of the
 clean-clone CI run of commit 8dd6d46 beside them. The schematic no longer carried wire loads at
 8dd6d46 and the ring has since been re-centred (failure notes 11.11 to 11.17), so the two columns
 show what extraction and re-centring did together.
@@ -325,15 +325,19 @@ sits at code 0, the end of its range.
 =============
 
 The loop is judged in two runs. The settling run puts ref_buf, pfd, cp, loop_filter and bias on
-transistors and replaces the VCO and the dividers with a behavioural oscillator fitted to the
-corner's characterisation (tuning curve, vctrl load, divider delay and fb_clk edge). It starts
-from the preset codes and vctrl with the reference 0.5 ns from the feedback edge and runs 2 us.
-The transistor run puts the whole top cell on transistors, starts in lock from an operating
-point with vco_en low (vco_en rises at 0.2 ns), and runs 300 ns past the first comparison. The
-reference is fed through 50 ohm with 100 ps edges in both runs.
+transistors and replaces the VCO and the dividers with a phase-domain model fitted to the
+corner's characterisation (tuning curve, vctrl load, divider delay and fb_clk edge). The model
+integrates the tuning curve and places each fb_clk edge on a breakpoint where the phase crosses
+the next half period, so no 2.4 GHz waveform is simulated. It starts from the preset codes and
+vctrl with the reference 0.5 ns from the feedback edge and runs 2 us. The transistor run puts the
+whole top cell on transistors and starts from its operating point with every control at its
+locked level and the varactor gates preset against their start shift. The stepped reference
+edge follows the second fb_clk edge, and the run goes on 300 ns past it. The reference is fed
+through 50 ohm with 100 ps edges in both runs.
 
 The characterisation inside the loop bench gave the values below (clean-clone CI run of commit
-692b96a, extracted prescaler, every other block on its schematic).
+70debed, extracted prescaler, every other block on its schematic). The loop bench no longer
+measures the prescaler's lock range, which none of its rows uses.
 
 .. list-table::
    :header-rows: 1
@@ -378,10 +382,6 @@ The characterisation inside the loop bench gave the values below (clean-clone CI
      - 0.53 uA
      - 0.44 uA
      - 1.21 uA
-   * - prescaler lock range at the tank
-     - 2.079 to 2.710 GHz
-     - 2.207 to 2.561 GHz
-     - 2.084 to 2.823 GHz
    * - ref_in to ref_clk
      - 138 ps
      - 173 ps
@@ -390,8 +390,12 @@ The characterisation inside the loop bench gave the values below (clean-clone CI
 The loop figures are listed below, from the same run. The model agreement is taken with the
 pump's two sides and the transistor run's own start state in the model (failure notes 7.5, 7.6
 and 7.10). The bandwidth is given as the narrowest and widest of the lock point and both ends
-of both temperature ramps. At fast the lock error is mostly the static offset that the pump's net
-current sets (1.21 uA over 271 uA times the 10 ns period is 45 ps).
+of both temperature ramps, each with the pump, filter, vctrl load and delays characterised at its
+own temperature. It misses at the -40 C end at typical and slow (failure note 7.17). At fast the
+lock error is mostly the static offset that the pump's net current sets (1.21 uA over 271 uA
+times the 10 ns period is 45 ps). The correction sign also requires the vctrl change over the
+first ten cycles to lie within 0.5 to 2 times what the pump's effective currents predict, and
+the ratio read 0.944, 0.964 and 0.927.
 
 .. list-table::
    :header-rows: 1
@@ -404,14 +408,14 @@ current sets (1.21 uA over 271 uA times the 10 ns period is 45 ps).
      - Run
    * - lock error, last 20 cycles
      - <= 50 ps
-     - 39.4 ps
-     - 46.7 ps
-     - 49.48 ps
+     - 41.0 ps
+     - 48.28 ps
+     - 49.5 ps
      - settling
    * - settling time to 50 ps
      - 
      - 150 ns
-     - 480 ns
+     - 490 ns
      - 180 ns
      - settling
    * - tank cycles per fb_clk period, error
@@ -434,21 +438,21 @@ current sets (1.21 uA over 271 uA times the 10 ns period is 45 ps).
      - transistor
    * - model against transistor run
      - <= 20 %
-     - 8.22 %
-     - 6.37 %
-     - 8.97 %
+     - 9.70 %
+     - 8.21 %
+     - 9.02 %
      - model, transistor
    * - bandwidth
      - 1.5 to 3 MHz
-     - 1.710 to 1.948 MHz
-     - 1.680 to 1.947 MHz
-     - 1.586 to 1.882 MHz
+     - 1.493 to 1.941 MHz (missed)
+     - 1.324 to 1.947 MHz (missed)
+     - 1.610 to 1.896 MHz
      - model
    * - phase margin, worst
      - >= 50 deg
-     - 55.2 deg
-     - 51.3 deg
-     - 58.6 deg
+     - 54.5 deg
+     - 51.31 deg
+     - 57.37 deg
      - model
    * - closed-loop -3 dB at the lock point
      - 
@@ -458,7 +462,7 @@ current sets (1.21 uA over 271 uA times the 10 ns period is 45 ps).
      - model
    * - integrated jitter, estimate
      - <= 1.5 ps
-     - 0.951 ps
+     - 0.991 ps
      - 
      - 
      - model, noise budget
