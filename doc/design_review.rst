@@ -428,7 +428,8 @@ The revised plan was read once more by hand calculation. Each finding was answer
      - the README's CI time
      - yes: in the clean-clone CI run of commit 70debed the loop bench took 13.75, 12.85 and
        17.79 CPU-minutes (typical, slow, fast) with every processor busy, the gain bench 3.1 to
-       4.1; the model bench took 16.52 at typical, over its 15 (signoff/pending)
+       4.1; the model bench took 16.52 at typical
+       there and 11.61 in one run alone, within its 15
    * - R36
      - A settling rule on the last change alone passes a creeping loop.
      - high
