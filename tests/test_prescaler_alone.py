@@ -18,6 +18,19 @@ def divided(frequency, locked, stop):
     return time, np.where(np.sin(2 * np.pi * rate * time) > 0, 1.8, 0.0)
 
 
+def read_table(path):
+    data = np.loadtxt(path)
+    return {"time": data[:, 0], "v(clk600)": data[:, 1], "v(fb_clk)": data[:, 2], "i(vpsc)": data[:, 3]}
+
+
+def faked(monkeypatch, tmp_path, run):
+    """The bench's context, with ngspice replaced by run and the tables it writes read back."""
+    monkeypatch.setattr(prescaler_alone.ngspice, "run", run)
+    monkeypatch.setattr(prescaler.ngspice, "read_table", read_table)
+    return {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "header": tmp_path / "header.spice",
+            "netlist": tmp_path / "cells.spice", "root": tmp_path}
+
+
 def fake_bench(monkeypatch, tmp_path, band):
     """A bench whose ring locks inside band (low, high) and nowhere else."""
     decks = []
@@ -31,15 +44,7 @@ def fake_bench(monkeypatch, tmp_path, band):
             np.savetxt(tmp_path / f"{label}.txt", np.column_stack([time, clk, clk, np.zeros_like(time)]))
         return ""
 
-    def read_table(path):
-        data = np.loadtxt(path)
-        return {"time": data[:, 0], "v(clk600)": data[:, 1], "v(fb_clk)": data[:, 2], "i(vpsc)": data[:, 3]}
-
-    monkeypatch.setattr(prescaler_alone.ngspice, "run", run)
-    monkeypatch.setattr(prescaler.ngspice, "read_table", read_table)
-    ctx = {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "header": tmp_path / "header.spice",
-           "netlist": tmp_path / "cells.spice", "root": tmp_path}
-    return ctx, decks
+    return faked(monkeypatch, tmp_path, run), decks
 
 
 def test_injections_span_the_row():
@@ -102,15 +107,7 @@ def fake_trim(monkeypatch, tmp_path, rate):
             np.savetxt(tmp_path / f"{label}.txt", np.column_stack([time, clk, fb, np.zeros_like(time)]))
         return ""
 
-    def read_table(path):
-        data = np.loadtxt(path)
-        return {"time": data[:, 0], "v(clk600)": data[:, 1], "v(fb_clk)": data[:, 2], "i(vpsc)": data[:, 3]}
-
-    monkeypatch.setattr(prescaler_alone.ngspice, "run", run)
-    monkeypatch.setattr(prescaler.ngspice, "read_table", read_table)
-    ctx = {"folder": tmp_path, "corner": "typical", "vdd": 1.8, "header": tmp_path / "header.spice",
-           "netlist": tmp_path / "cells.spice", "root": tmp_path}
-    return ctx, decks
+    return faked(monkeypatch, tmp_path, run), decks
 
 
 def simulated_codes(decks):

@@ -119,7 +119,8 @@ its simulations one after the other.
 The model bench at typical took 16.52 minutes in that run and 13.67 in the clean-clone CI run of
 commit c7bd434, and one run alone took 11.61 (session run of `signoff sim` at typical on c7bd434),
 within the 15 a corner that the plan allows. The clean-clone CI run of c7bd434 (a documents-only
-change on 70debed) gave the same figures in 24.6 minutes of wall time. The prescaler alone, in the drawn prescaler's configuration,
+change on 70debed) gave the same figures in 24.6 minutes of wall time, and the run of commit
+9b1956f (documents and one pending row) took 22.3 minutes. The prescaler alone, in the drawn prescaler's configuration,
 took 3.28 and 3.07 min at typical (-40 and 125 C), 3.26 and 3.25 at slow, and 4.09 and 3.28 at fast.
 
 ![Lock transient, settling run](doc/lock_settling_typical.png)
