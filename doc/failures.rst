@@ -292,6 +292,84 @@ corner named.
    347 uA at typical, but the pump's other figures were not run again with it, so it is not
    in the cell.
 
+5.11 Effective current lost on the switch nodes
+   A 30 pF dummy raised the pump's effective current at typical only from 237 and 219 uA to
+   267 and 272 uA of 441 uA at DC (trial decks of the pump bench's stage). The filter gives the
+   output 1 pF at the pulse's time scale, so a 0.5 ns pulse moves it by 100 to 190 mV, and the
+   switch node (about 1 pF of cascode drain in weak inversion) follows the output while it is
+   on and then gives that charge to the dummy. The cascodes now run in strong inversion at
+   L 0.3 with 4 to 8 % of the old width and even finger counts, and the dummy holds 15 pF. The
+   pump bench reads 418 and 412 uA at typical, and 92 to 95 % of DC at each corner's own
+   temperature.
+
+5.12 Steering at the sources dropped
+   Switches between the sources and two cascodes kept the output's swing off the switched
+   nodes and gave 96 to 97 % of DC, but the branch that is off drifts through its cascode
+   towards the output, and with the large sources that flicker needs the net charge at zero
+   error read -3.1 uA, -75 ps of offset (trial deck at typical). The switches stay on the
+   drain side.
+
+5.13 Probe current rang under trapezoidal steps
+   After each pulse the current through the pump's probe alternated by up to 230 uA from step
+   to step, and the charge per cycle read the up and down currents 4.4 % apart (402.7 and
+   385.5 uA, trial deck at typical) where the same run with gear read them 0.5 % apart (391.7
+   and 393.5 uA). The pump runs of the characterisation and of the pump bench take gear.
+
+5.14 Detector inputs unlike in the pump runs
+   fb_clk came straight from the 50 ohm source while ref_clk came through ref_buf, so at zero
+   error at the pins the up pulse was 12 ps shorter than dn. fb_clk now passes through a
+   second ref_buf, both inputs carry 20 fF of wire, and the widths differ by the error alone
+   (298.1 and 296.3 ps at 1.1 ps, pump bench at typical).
+
+5.15 Flicker corner far above 100 kHz
+   The old pump's output noise with both sources on read 489, 200 and 109 pA/sqrt(Hz) at 10 kHz,
+   100 kHz and 1 MHz over a 17 pA floor at typical: the bias cell's noise through the mirror
+   gates and the cascode gates. An RC of tens of kHz on the mirror gates cannot help, because
+   its resistor's own noise reaches the output through the sources' 3 to 13 mS. The gates are
+   filtered by 1 Mohm and 27 pF beside the sources' own gates (a corner near 2 kHz by hand
+   estimate), the cascode gates by 1 Mohm and 11 pF, and the nmos sources run at W/L 3 and L 8
+   for a third of the gm. The corner reads 59 to 83 kHz at the pump bench's points (fast at
+   125 C after 5.17). The filtered gates follow a temperature ramp with a time constant near
+   0.1 ms by the same estimate, which no bench simulates.
+
+5.16 Matching loop added noise near its crossing
+   The replica carries a quarter of the pump's units, so within the matching loop's bandwidth
+   its noise reaches the output 3.3 times over, and with the loop crossing near 30 kHz the
+   output read 202 pA/sqrt(Hz) at 10 kHz (trial deck at typical). With a 0.2 uA tail in the
+   amplifier and a 10 kohm load on the replica it reads 50 pA at typical (pump bench), and the
+   tail is now 0.1 uA. A tail ten times larger is switched in while en is low, so that the trim
+   settles before CLOSE.
+
+5.17 Segment switches leaked onto the filtered cascode gates
+   At fast and 125 C the minimum-length pmos that hold the unused segments' cascode gates at
+   VDD leaked into the 1 Mohm node, and the output read 205 pA/sqrt(Hz) at 10 kHz with its
+   corner at 134 kHz (pump bench at fast). At L 0.5 the same point reads 66 pA and 74 kHz
+   (single noise deck at fast and 125 C).
+
+5.18 Switching charge grows with temperature
+   With matched DC currents and symmetric detector pulses the pump still delivers a net charge
+   at zero error that rises with temperature: the static offset reads -7.8, 0.6 and 10.5 ps at
+   typical (-40, 27 and 125 C), 3.4 and -27.5 ps at slow (125 and -40 C) and -1.4 and 21.1 ps
+   at fast (-40 and 125 C), and up against down 2.7 % at typical -40 C and 7.3 % at slow
+   -40 C. The residue scales with the pmos halves of the steering gates (19.5, 12.2 and
+   10.5 ps at typical 125 C with 40, 30 and 28 um), and sharper gate edges (inv_16) moved the
+   cold points by -7 to -9 ps and widened the spread to 22.6 ps. Not fixed: the gates' width is
+   set where the typical corner's points straddle zero, and the points at the far temperature
+   of each corner miss.
+
+5.19 Reset overlap of the detector
+   The reset overlap was 417 ps at typical. With buf_1 in place of clkdlybuf4s25_1 in the
+   reset path it reads 297 ps at typical, 416 and 396 ps at slow (125 and -40 C) and 215 and
+   241 ps at fast (-40 and 125 C), and the pump still delivers 0.8 to 1.3 times the effective
+   current's charge for a 5 ps change of error at every point (pump bench).
+
+5.20 Pump current at the bottom of the tuning window
+   The nmos sources at W/L 3 need 0.2 V, so with the cascode and switch the down current falls
+   below 0.6 V: -11, -22 and -36 % at 0.5, 0.4 and 0.3 V at slow and 125 C, and -3.5 % at 0.4 V
+   at typical and -40 C, where the old pump held its current to 0.3 V (DC sweeps of the
+   pump with the final sources and cascodes). The up current falls by 10 % at VDD - 0.3 V at
+   slow. The -40 C ramp end's lock point at typical (0.567 V) keeps its current within 1 %.
+
 6.5 Static phase error of about 1 ns from device bypass
    With ngspice's device bypass the VCO and its loads drew a false 13 to 33 uA from a floating
    vctrl, and the loop held a static phase error of +921 ps at typical. Bypass is set in no

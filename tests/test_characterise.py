@@ -240,3 +240,81 @@ def test_pump_sides_reversed_pump():
     errors = [0.5e-9, -0.5e-9, 0.0]
     with pytest.raises(ValueError):
         pump_sides(errors, [charge(error, -300e-6, 270e-6, 0.0) for error in errors])
+
+
+# ---------------------------------------------------------------- one pump run
+
+PERIOD = 1 / characterise.F_REF
+
+
+def square(time, first, width, delay=0.0, vdd=1.8, edge=20e-12):
+    """A clock or pulse train of the reference period, with linear edges."""
+    phase = np.mod(time - first - delay, PERIOD)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - width) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def pump_run(tmp_path, error=30e-12, up_width=330e-12, dn_width=300e-12, charge_per_cycle=12e-15,
+             delay_ref=170e-12, delay_fb=165e-12):
+    time = np.arange(0, 5e-9 + characterise.PUMP_CYCLES * PERIOD + 4e-9, 2e-12)
+    first = 5e-9
+    ref_clk = square(time, first, PERIOD / 2, delay_ref)
+    # one rectangular current pulse a cycle, 1 ns after the reference edge
+    current = np.where(np.mod(time - first - delay_ref - 1e-9, PERIOD) < 100e-12, charge_per_cycle / 100e-12, 0.0)
+    columns = {"time": time, "v(ref_in)": square(time, first, PERIOD / 2),
+               "v(ref_clk)": ref_clk, "v(fb_in)": square(time, first + error + delay_ref - delay_fb, PERIOD / 2),
+               "v(fb_clk)": square(time, first + error, PERIOD / 2, delay_ref),
+               "v(up)": square(time, first, up_width, delay_ref + 60e-12),
+               "v(dn)": square(time, first, dn_width, delay_ref + 60e-12), "i(vprobe)": current}
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    (tmp_path / "pump_test.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                                              for row in rows) + "\n")
+    return {"folder": tmp_path, "vdd": 1.8}
+
+
+def test_pump_run_known_figures(tmp_path):
+    found = characterise.pump_cycle(pump_run(tmp_path), "test")
+    assert found["delay_ref"] == pytest.approx(170e-12, abs=0.5e-12)
+    assert found["delay_fb"] == pytest.approx(165e-12, abs=0.5e-12)
+    assert found["error"] == pytest.approx(30e-12, abs=0.5e-12)
+    assert found["charge"] == pytest.approx(12e-15, rel=0.01)
+    assert found["up_width"] == pytest.approx(330e-12, abs=1e-12)
+    assert found["dn_width"] == pytest.approx(300e-12, abs=1e-12)
+
+
+def test_pump_run_widths_follow_their_pulses(tmp_path):
+    found = characterise.pump_cycle(pump_run(tmp_path, up_width=300e-12, dn_width=330e-12), "test")
+    assert found["dn_width"] - found["up_width"] == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_pump_run_without_pulses_fails(tmp_path):
+    ctx = pump_run(tmp_path)
+    text = (tmp_path / "pump_test.txt").read_text().split("\n")
+    names = text[0].split()
+    column = names.index("v(up)")
+    rows = [line.split() for line in text[1:] if line]
+    for row in rows:
+        row[column] = "0.0"
+    (tmp_path / "pump_test.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(ngspice.SimulationError):
+        characterise.pump_cycle(ctx, "test")
+
+
+def test_pump_run_missing_column_fails(tmp_path):
+    ctx = pump_run(tmp_path)
+    text = (tmp_path / "pump_test.txt").read_text().split("\n")
+    names = text[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(fb_in)"]
+    body = [" ".join(line.split()[index] for index in keep) for line in text[1:] if line]
+    (tmp_path / "pump_test.txt").write_text(" ".join(names[index] for index in keep) + "\n" + "\n".join(body) + "\n")
+    with pytest.raises(ngspice.SimulationError):
+        characterise.pump_cycle(ctx, "test")
+
+
+def test_pulse_width_of_an_open_pulse_fails():
+    time = np.linspace(0, 1e-9, 101)
+    wave = np.where(time > 0.5e-9, 1.8, 0.0)
+    with pytest.raises(ngspice.SimulationError):
+        characterise.pulse_widths(time, wave, 0.9, [0.0])
