@@ -357,11 +357,17 @@ corner named.
    set where the typical corner's points straddle zero, and the points at the far temperature
    of each corner miss.
 
-5.19 Reset overlap of the detector
-   The reset overlap was 417 ps at typical. With buf_1 in place of clkdlybuf4s25_1 in the
-   reset path it reads 297 ps at typical, 416 and 396 ps at slow (125 and -40 C) and 215 and
-   241 ps at fast (-40 and 125 C), and the pump still delivers 0.8 to 1.3 times the effective
-   current's charge for a 5 ps change of error at every point (pump bench).
+5.19 Shorter reset overlap kept out of the detector
+   With buf_1 in place of clkdlybuf4s25_1 in the reset path the overlap read 297 ps at typical
+   against 417 ps, 416 and 396 ps at slow (125 and -40 C) and 215 and 241 ps at fast (-40 and
+   125 C), and the pump still gave 0.8 to 1.3 times the effective current's charge for a 5 ps
+   change of error at every point (pump bench). But the trim deck of the characterisation then
+   found no operating point for trim code 4 at fast: gmin and source stepping failed and
+   ngspice sat in its transient operating point for 15 CPU minutes until the loop bench was
+   stopped. clkdlybuf4s15_1 and a nodeset on the detector's reset and outputs failed the same
+   way, and clkdlybuf4s25_1 converges (single trim decks at fast). The detector keeps
+   clkdlybuf4s25_1 and its 417 ps. The pump bench's figures in 5.11 to 5.18 were taken with
+   buf_1.
 
 5.20 Pump current at the bottom of the tuning window
    The nmos sources at W/L 3 need 0.2 V, so with the cascode and switch the down current falls

@@ -33,11 +33,11 @@ C {lab_pin.sym} -60 320 0 0 {name=l10 lab=q_dn}
 N 60 300 100 300 {lab=both_n}
 C {lab_pin.sym} 100 300 0 1 {name=l11 lab=both_n}
 T {nand2_1: low when up and dn are both high} -40 340 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_1.sym} 0 440 0 0 {name=xdelay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 0 440 0 0 {name=xdelay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 440 0 0 {name=l12 lab=both_n}
 N 40 440 80 440 {lab=reset_b}
 C {lab_pin.sym} 80 440 0 1 {name=l13 lab=reset_b}
-T {buf_1: reset overlap 300 ps at typical, 420 at slow} -40 480 0 0 0.2 0.2 {}
+T {clkdlybuf4s25_1: with the nand, 230 ps of reset delay against the dead zone} -40 480 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 0 0 0 {name=xup_first VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=q_up}
 N 840 0 880 0 {lab=up_n}
