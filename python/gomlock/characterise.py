@@ -39,12 +39,12 @@ TUNE_WINDOW  = 5e-9
 TUNE_RAMP    = 0.2e-9
 TANK_STARTED = 6e-9
 
-PUMP_OFFSET = 0.5e-9
-# The level run's two sources would switch at the same instant, where gear's step collapsed
-PUMP_NUDGE  = 1e-12
+PUMP_OFFSET  = 0.5e-9
+PUMP_CYCLES  = 7
+PUMP_SKIP    = 2
 PUMP_VECTORS = ("v(ref_in)", "v(ref_clk)", "v(fb_in)", "v(fb_clk)", "v(up)", "v(dn)", "i(vprobe)")
-PUMP_CYCLES = 7
-PUMP_SKIP   = 2
+# The level run's two sources would switch at the same instant, where gear's step collapsed
+PUMP_NUDGE   = 1e-12
 
 SWING_MIN = 0.4
 
@@ -396,8 +396,8 @@ def pump_deck(ctx, vctrl, vctrl_load, runs):
         "cw_fb    fb_clk  0  20f",
         "cw_ref   ref_clk 0  20f",
         ".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in ("cp_out", "lf_in", "vctrl", "xlf.z"))]
-    # Trapezoidal steps ring in the probe current after each pulse, which read the up and down
-    # currents 4 % apart on a matched pump, so these runs take gear
+    # Trapezoidal steps ring in the probe current after each pulse and read the up and down
+    # currents 4.4 % apart where gear reads them 0.5 % apart, so these runs take gear
     lines = [line.replace(".option method=trap klu", ".option method=gear klu") for line in lines]
     control = []
     for name, offset in runs:
