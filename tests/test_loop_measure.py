@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------
-# test_loop_measure.py: divider count, correction, power, operating point
+# test_loop_measure.py: settling, divider count, correction, power
 # ------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
-from gomlock.measure import (correction_sign, count_error, cycle_counts, cycle_means, peak_offset, pump_charge,
-                             settled_offsets, supply_power)
+from gomlock.measure import (NotSettled, correction_sign, count_error, cycle_counts, cycle_means, peak_offset,
+                             pump_charge, settle_check, settle_scan, settled_offsets, settling, static_offset,
+                             supply_power, window_means)
 
 T_VCO = 1 / 2.4e9
 RATIO = 24
@@ -19,6 +20,191 @@ def tank_edges(cycles, start=0.13e-9):
 def divided(periods, offset=0.31):
     """fb_clk edges after the given numbers of tank cycles, each offset into its tank cycle."""
     return (np.cumsum([0] + list(periods)) + 2 + offset) * T_VCO + 0.13e-9
+
+
+# ---------------------------------------------------------------- settled error
+
+PS       = 1e-12
+CYCLE    = 10e-9
+FIRST    = 200
+EVERY    = 20
+BOUND    = 500
+RUN_TIME = CYCLE * np.arange(1, BOUND + 1)
+
+
+def fast_corner(time):
+    """The fast corner's creep of review finding R34 (-47.6, -48.7 and -49.4 ps at 1.6, 1.8 and
+    2.0 us), as one exponential through those points. It gives -45.9 ps at 1.4 us against -45.0 read
+    there, where a faster part had not yet died out."""
+    ratio = 0.7 / 1.1
+    final = -49.4 - 0.7 * ratio / (1 - ratio)
+    return (final + (-49.4 - final) * ratio ** ((time - 2e-6) / 0.2e-6)) * PS
+
+
+def slow_pole(time, left=13.0, final=-30.0):
+    """A 5 us pole with left ps still to come at 2 us."""
+    return (final + left * np.exp(-(time - 2e-6) / 5e-6)) * PS
+
+
+def test_fast_corner_trace_holds_its_points():
+    found = fast_corner(np.array([1.4e-6, 1.6e-6, 1.8e-6, 2.0e-6])) / PS
+    assert found == pytest.approx([-45.0, -47.6, -48.7, -49.4], abs=0.9)
+    assert found[1:] == pytest.approx([-47.6, -48.7, -49.4], abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fast_corner_reads_its_settled_error(sign):
+    errors = sign * fast_corner(RUN_TIME)
+
+    # 2 us is not enough, although the last window alone is within the row
+    assert settle_check(errors[:FIRST], FIRST, BOUND) is None
+    assert np.abs(errors[FIRST - 20:FIRST]).max() < 50 * PS
+
+    # the rule holds at 280 cycles and again at 300
+    count, state = settle_scan(errors, FIRST, EVERY, BOUND)
+    assert count == 300
+    assert 50.4 * PS < state["lock_error"] < 51.2 * PS
+    assert np.sign(state["last_change"]) == -sign
+    assert settling(errors[:280])["settled"] and not settling(errors[:260])["settled"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slow_pole_fails_at_the_bound(sign):
+    with pytest.raises(NotSettled, match="500 reference cycles"):
+        settle_scan(sign * slow_pole(RUN_TIME), FIRST, EVERY, BOUND)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slow_pole_with_no_bound(sign):
+    # A change below the 0.1 ps floor counts as none, which leaves floor / (1 - r) = 2.5 ps of a
+    # 5 us pole unread.
+    time = CYCLE * np.arange(1, 3001)
+    count, state = settle_scan(sign * slow_pole(time), FIRST, EVERY, 3000)
+    assert 1000 < count < 1200
+    assert 27.3 * PS < state["lock_error"] < 30.0 * PS
+    assert state["remainder"] == 0.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flat_trace_with_noise_settles_at_once(sign):
+    noise = np.random.default_rng(7).uniform(-0.3, 0.3, BOUND)
+    count, state = settle_scan(sign * (12.0 + noise) * PS, FIRST, EVERY, BOUND)
+    assert count == FIRST
+    assert 12.0 * PS < state["lock_error"] < 12.31 * PS
+
+
+def test_steady_drift_reaches_the_bound():
+    ramp = (-40.0 - 0.05 * np.arange(BOUND)) * PS
+    state = settling(ramp[:FIRST])
+    assert state["ratio"] == pytest.approx(1.0)
+    assert not state["settled"]
+    with pytest.raises(NotSettled, match="500 reference cycles"):
+        settle_scan(ramp, FIRST, EVERY, BOUND)
+
+
+def test_growing_drift_has_no_remainder():
+    drift = (-40.0 - 0.05 * np.arange(BOUND) - 1e-4 * np.arange(BOUND) ** 2) * PS
+    state = settling(drift[:FIRST])
+    assert state["ratio"] > 1
+    assert state["remainder"] is None and state["lock_error"] is None and not state["settled"]
+    with pytest.raises(NotSettled, match="remainder none"):
+        settle_scan(drift, FIRST, EVERY, BOUND)
+
+
+@pytest.mark.parametrize("means, remainder, worst", [
+    ([0.0, -1.0, -1.5], -0.5, 2.0),
+    ([0.0, 1.0, 1.5], 0.5, 2.0),
+    ([-40.0, -42.0, -41.0], -1.0 / 3, 41 + 1.0 / 3),
+    ([-40.0, -41.0, -40.5], -1.0 / 6, 40 + 2.0 / 3),
+])
+def test_settling_known_windows(means, remainder, worst):
+    # the last window holds one value, so its worst error is its mean
+    errors = np.repeat(means, 20) * PS
+    state = settling(errors)
+    assert window_means(errors) == pytest.approx(np.array(means) * PS, abs=1e-18)
+    assert state["last_change"] == pytest.approx((means[2] - means[1]) * PS, abs=1e-18)
+    assert state["remainder"] == pytest.approx(remainder * PS, abs=1e-18)
+    assert state["lock_error"] == pytest.approx(worst * PS, abs=1e-18)
+
+
+def test_settling_floor():
+    # a change of 0.09 ps counts as none, one of 0.11 ps after none can't be extrapolated
+    settled = settling(np.repeat([-30.0, -30.5, -30.59], 20) * PS)
+    assert settled["settled"] and settled["remainder"] == 0.0
+    assert settled["lock_error"] == pytest.approx(30.59 * PS, abs=1e-18)
+    creeping = settling(np.repeat([-30.0, -30.05, -30.16], 20) * PS)
+    assert not creeping["settled"] and creeping["remainder"] is None
+
+
+def test_settling_limit():
+    # |d2| + remainder of 0.45 ps settles, 0.6 ps does not
+    assert settling(np.repeat([0.0, 0.9, 1.2], 20) * PS)["settled"]
+    assert not settling(np.repeat([0.0, 0.6, 0.9], 20) * PS)["settled"]
+
+
+def test_settle_check_needs_the_rule_twice():
+    # a creep of 0.4 ps a window whose last window's mean a burst of noise pulls back by 0.35 ps
+    creep = (-78.0 - 0.02 * np.arange(FIRST)) * PS
+    creep[-20:] += 0.35 * PS
+    assert settling(creep)["settled"]
+    assert not settling(creep[:-20])["settled"]
+    assert settle_check(creep, FIRST, BOUND) is None
+
+
+def test_settle_check_goes_on_below_the_bound():
+    ramp = (-40.0 - 0.05 * np.arange(FIRST)) * PS
+    assert settle_check(ramp, FIRST, BOUND) is None
+    with pytest.raises(NotSettled):
+        settle_check(ramp, BOUND, BOUND)
+
+
+@pytest.mark.parametrize("errors", [
+    np.full(59, -30 * PS),
+    np.where(np.arange(80) == 70, np.nan, -30 * PS),
+    ["-3e-11"] * 59 + ["garbled"],
+    np.full((80, 2), -30 * PS),
+    [],
+])
+def test_settling_bad_input(errors):
+    with pytest.raises(ValueError):
+        settling(errors)
+
+
+@pytest.mark.parametrize("rule", [{"window": 0}, {"limit": -0.5e-12}, {"floor": float("nan")}])
+def test_settling_bad_rule(rule):
+    with pytest.raises(ValueError):
+        settling(np.full(80, -30 * PS), **rule)
+
+
+@pytest.mark.parametrize("first, step, bound, length", [(FIRST, EVERY, BOUND, 250), (0, EVERY, BOUND, BOUND),
+                                                        (FIRST, 0, BOUND, BOUND), (600, EVERY, BOUND, BOUND)])
+def test_settle_scan_bad_schedule(first, step, bound, length):
+    with pytest.raises(ValueError):
+        settle_scan(fast_corner(RUN_TIME)[:length], first, step, bound)
+
+
+# ---------------------------------------------------------------- static offset
+
+def test_static_offset_known_answers():
+    # 0.526 uA net up at zero error, balanced by 218.9 uA of down pulses, gives -24.0 ps
+    assert static_offset(0.526e-6, 236.9e-6, 218.9e-6, CYCLE) == pytest.approx(-24.03e-12, abs=0.01e-12)
+    assert static_offset(-0.526e-6, 236.9e-6, 218.9e-6, CYCLE) == pytest.approx(22.20e-12, abs=0.01e-12)
+    assert static_offset(0.0, 236.9e-6, 218.9e-6, CYCLE) == 0.0
+
+
+def test_static_offset_zeroes_the_pump_charge():
+    up, down, period = 236.9e-6, 218.9e-6, CYCLE
+    for net in (1.2e-6, -0.8e-6):
+        offset = static_offset(net, up, down, period)
+        assert pump_charge([offset], up, down, net * period)[0] == pytest.approx(0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("net, up, down, period", [(float("nan"), 2e-4, 2e-4, CYCLE), (1e-6, 2e-4, 0.0, CYCLE),
+                                                   (1e-6, -2e-4, 2e-4, CYCLE), (1e-6, 2e-4, 2e-4, 0.0),
+                                                   ("garbled", 2e-4, 2e-4, CYCLE)])
+def test_static_offset_bad_input(net, up, down, period):
+    with pytest.raises(ValueError):
+        static_offset(net, up, down, period)
 
 
 # ---------------------------------------------------------------- cycle counter
