@@ -26,7 +26,7 @@ pump supply bench: vctrl ripple and static offset through the supply's impedance
 * rs stands for the pad, bond wire, package and the on-chip rail from the pad to the pump
 * path, an estimate of 1 ohm in each of vdd and vss. cdec is MOS decoupling under the pump
 * path, about half of its 15000 um2 at 8 fF/um2, an estimate. The runs without them set
-* rs to 1 mohm, which leaves the blocks on the ideal source within 1 uV.
+* rs to 1 mohm, which leaves the blocks on the ideal source within 2 uV.
 vsup    sup    0      {vdd}
 rsup    sup    vddl   {rs}
 rgnd    vssl   0      {rs}

@@ -450,6 +450,55 @@ corner named.
    has no DC path to the pump, and its effect on the lock error is not resolved from the spread of
    note 6.20.
 
+6.22 Settling run stopped at 2 us while its error still moved
+   The settling run ended 2 us after the step and judged the largest error of its last 20 cycles,
+   so at fast it read 49.5 ps while the window means still moved by 0.75 ps every 20 cycles (review
+   finding R34). With the remainder extrapolated from the last three windows, the same runs read
+   51.65 ps at fast and 59.1 ps at slow, and at typical (41.0 ps) the changes still grew, so no
+   remainder could be extrapolated (loop bench at slow and fast, settling stage at typical from the
+   same characterisation, commit 21a061a). The tail is the loop's own. R1 C1 is 1.1 us at slow, and
+   the slow run's error after 1 us fits an exponential of 1.6 us. The run now goes on from 2 us in
+   one ngspice process in pipe mode, paused every 20 reference cycles, until the rule of note 6.23
+   holds, and a run that reaches 460 cycles fails with no lock_error_ps. The figure is the last
+   window's worst error moved by the remainder. The bench also prints the last change, the
+   remainder and the cycles run. The run starts with the pump enabled at the operating point, the
+   detector steered idle and checked so, which puts every node of the pump path at its DC value at
+   the preset, and it lists the capacitor nodes of cp and bias, read from the netlist, with their
+   drift from the operating point (settle_nodes.txt, at most 0.32 mV, on the buffer's gate gp).
+
+6.23 Settled rule stopped on numerical noise
+   Paused by stop when time > t, the run got a time point at t and different steps after it. The
+   slow run paused every 20 cycles from 2 us then differed by up to 0.48 ps from the same run first
+   paused at 2.4 us, and stopped at 2.4 us reading 78.6 ps while the other went on creeping by about
+   0.4 ps a window to 81.2 ps at 3.6 us. A pause on a 1 V/s ramp source adds no time point, and it
+   repeats an uninterrupted run of the VCO model exactly (pytest). In the pump path a resume still
+   leaves rounding differences near 1e-11 V, which grow to the same 0.5 ps, and the run stopped at
+   2.4 us again, on a last change of -0.03 ps. At the default tolerances the window means carry
+   that much noise (note 6.20). The run now pauses on the ramp, and the rule must hold at two
+   consecutive checks, 20 cycles apart. With that the slow run went on to 5 us and did not settle,
+   and R34's fast sequence (pytest) still reads 50.5 ps, at 3.0 us. A single check would have passed
+   it at 2.8 us (settling stage alone from the slow characterisation, runs in the order given).
+
+6.24 Equal wire loads on upb and dnb moved the static offset by 20 to 30 ps
+   The top cell loaded up and dn with 5 fF and upb and dnb with nothing (review finding R25). With
+   5 fF on all four, the pump path's net charge at the same phase error rose by 5.4 fC a cycle at
+   -21.8 ps and by 4.5 fC at +38.4 ps (pump path alone at typical). The settling run at slow sat
+   near -82 ps with the loads and near -53 ps without them, both still moving at 4.6 us, and the
+   loop bench now reads 70.13 ps at typical and 71.13 ps at fast against 41.0 and 49.5 ps, and does
+   not settle at slow. The unequal loads had hidden 20 to 30 ps of the pump's static offset. The
+   loads stay equal, and removing the offset is left to the pump's current matching (review finding
+   R21). The characterisation's pump deck still loads up and dn alone, so static_offset_ps (-24.0,
+   -24.6 and -44.5 ps at typical, slow and fast) is read without the top cell's loads, from a fit
+   through errors of -0.5, 0 and +0.5 ns, and it is not what the loop settles to.
+
+6.25 Model agreement fell with the top cell's loads
+   With the loads of note 6.24 in the top cell, model_error_pct rose from 9.70, 8.21 and 9.02 % to
+   15.97, 15.86 and 12.30 % (typical, slow, fast), and the correction ratio fell from 0.944, 0.964
+   and 0.927 to 0.884, 0.883 and 0.891. The transistor run takes the top cell's loads, while the
+   model and the correction check take the pump's currents from the characterisation's pump deck,
+   which has no load on upb and dnb. That deck taking the top cell's loads is the likely fix, and
+   it has not been run.
+
 7 Real-number model
 ===================
 

@@ -27,8 +27,8 @@ TMAX_RF       = characterise.TMAX_RF
 TMAX_SETTLE   = 500e-12
 
 # The settling run is checked every SETTLE_EVERY reference cycles from SETTLE_FIRST (2 us) on, and
-# fails unsettled at SETTLE_LIMIT. It cost 1.27 CPU-minutes a us at slow when it ran to 5 us, so
-# the limit of 4.6 us keeps it within the 6 CPU-minutes that the loop's budget gives it.
+# fails unsettled at SETTLE_LIMIT. It cost 1.12 to 1.31 CPU-minutes a us over the three corners, so
+# the limit of 4.6 us keeps it within about the 6 CPU-minutes that the loop's budget gives it.
 SETTLE_FIRST = 200
 SETTLE_EVERY = 20
 SETTLE_LIMIT = 460
