@@ -487,17 +487,17 @@ corner named.
    loop bench now reads 70.13 ps at typical and 71.13 ps at fast against 41.0 and 49.5 ps, and does
    not settle at slow. The unequal loads had hidden 20 to 30 ps of the pump's static offset. The
    loads stay equal, and removing the offset is left to the pump's current matching (review finding
-   R21). The characterisation's pump deck still loads up and dn alone, so static_offset_ps (-24.0,
-   -24.6 and -44.5 ps at typical, slow and fast) is read without the top cell's loads, from a fit
-   through errors of -0.5, 0 and +0.5 ns, and it is not what the loop settles to.
+   R21). In these runs the characterisation's pump deck loaded up and dn alone, so static_offset_ps
+   (-24.0, -24.6 and -44.5 ps at typical, slow and fast) was read without the top cell's loads, from
+   a fit through errors of -0.5, 0 and +0.5 ns, and it was not what the loop settled to.
 
 6.25 Model agreement fell with the top cell's loads
    With the loads of note 6.24 in the top cell, model_error_pct rose from 9.70, 8.21 and 9.02 % to
    15.97, 15.86 and 12.30 % (typical, slow, fast), and the correction ratio fell from 0.944, 0.964
    and 0.927 to 0.884, 0.883 and 0.891. The transistor run takes the top cell's loads, while the
    model and the correction check take the pump's currents from the characterisation's pump deck,
-   which has no load on upb and dnb. That deck taking the top cell's loads is the likely fix, and
-   it has not been run.
+   which had no load on upb and dnb in these runs. That deck taking the top cell's loads is the
+   likely fix, and it has not been run.
 
 7 Real-number model
 ===================
