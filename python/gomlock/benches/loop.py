@@ -84,10 +84,6 @@ def clock_source(name, node, first, vdd_expr="{vdd}"):
             f"r{name} {name}_src {node} 50"]
 
 
-def enable_source(node, at):
-    return f"v{node} {node} 0 pwl(0 0 {at:.6g} 0 {at + 100e-12:.6g} {{vdd}})"
-
-
 def filter_ics(nodes, volts):
     return ".ic " + " ".join(f"v({node})={volts:.6g}" for node in nodes)
 
