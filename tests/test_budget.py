@@ -415,3 +415,56 @@ def test_converter_missing_everywhere_fails(tmp_path):
     netlist.write_text(".subckt prescaler inj_p inj_n\n.ends\n")
     with pytest.raises(budget.BudgetError):
         budget.converter_cell({"netlist": netlist, "root": tmp_path})
+
+
+# ---------------------------------------------------------------- varactor levels
+
+def test_frequency_noise_shapes_as_a_vco_phase(params):
+    """fm noise S_f (Hz^2/Hz) is a free-running phase S_f / f^2, high-passed like the VCO."""
+    freq = budget.grid()
+    shaped = budget.shape(params, freq, {"fm": ("fm", np.full_like(freq, 4.0)), "vco": ("vco", 4.0 / freq ** 2)})
+    assert np.allclose(shaped["fm"], shaped["vco"])
+    assert shaped["fm"][-1] == pytest.approx(4.0 / 50e6 ** 2, rel=0.02)
+
+
+CELLS = """.subckt bias a b vdd vss
+XRREF a b vss sky130_fd_pr__res_high_po w=1 l=186 mult=1 m=1
+.ends bias
+.subckt vco tank_p tank_n vctrl vdd vss
+XRS1 lev1 lev0 vss sky130_fd_pr__res_high_po w=8 l=12 mult=1 m=1
+XRREF vr vss vss sky130_fd_pr__res_high_po w=1 l=186 mult=1 m=1
+.ends vco
+"""
+
+
+def test_level_reference_is_lengthened_in_the_vco_only():
+    text = budget.scaled_levels(CELLS, 0.02)
+    vco = text[text.index(".subckt vco"):]
+    assert "XRREF vr vss vss sky130_fd_pr__res_high_po w=1 l=189.72 " in vco
+    assert "XRS1 lev1 lev0 vss sky130_fd_pr__res_high_po w=8 l=12 " in vco
+    assert text[:text.index(".subckt vco")] == CELLS[:CELLS.index(".subckt vco")]
+
+
+def test_level_reference_with_upper_case_length():
+    text = budget.scaled_levels(CELLS.replace("w=1 l=186", "W=1 L=186"), 0.5)
+    assert "L=279 " in text[text.index(".subckt vco"):]
+
+
+@pytest.mark.parametrize("cells", [CELLS.replace(".subckt vco", ".subckt vcx").replace(".ends vco", ".ends vcx"),
+                                   CELLS.replace("XRREF vr", "XRREG vr")])
+def test_level_reference_missing_fails(cells):
+    with pytest.raises(BudgetError):
+        budget.scaled_levels(cells)
+
+
+@pytest.mark.parametrize("reads, slope", [([(0.70, 2.400e9), (0.714, 2.3968e9)], -228.6e6),
+                                         ([(0.714, 2.3968e9), (0.70, 2.400e9)], -228.6e6),
+                                         ([(0.70, 2.400e9), (0.714, 2.4032e9)], 228.6e6)])
+def test_level_slope_of_known_reads(reads, slope):
+    assert budget.level_slope(reads) == pytest.approx(slope, rel=1e-3)
+
+
+@pytest.mark.parametrize("reads", [[(0.70, 2.4e9), (0.70002, 2.39e9)], [(0.70, float("nan")), (0.714, 2.39e9)]])
+def test_level_slope_fails_on_unmoved_or_garbled_reads(reads):
+    with pytest.raises(BudgetError):
+        budget.level_slope(reads)

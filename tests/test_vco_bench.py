@@ -168,3 +168,114 @@ def test_remaining_skips_a_full_read_of_the_lock_band():
     lengths = vco.remaining(reads, 0)
     assert (0, 0) not in lengths
     assert lengths[0, 3] == vco.FULL
+
+
+# ---------------------------------------------------------------- supply pushing
+
+def fake_push(monkeypatch, slope, stop_early=None):
+    """ngspice.run for the pushing deck: a tank at 2.4 GHz + slope * (vdd - 1.8), one file a read."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        vdd = None
+        for line in deck.splitlines():
+            found = re.match(r"alterparam vdd = (\S+)", line)
+            if found:
+                vdd = float(found.group(1))
+            found = re.match(r"wrdata (\S+)", line)
+            if found:
+                end = vco.FULL if stop_early is None else stop_early
+                time = np.arange(0, end + 1e-15, 2e-12)
+                tank = 0.5 * np.sin(2 * np.pi * (2.4e9 + slope * (vdd - 1.8)) * time)
+                rows = "\n".join(f"{t:.12e} {0.8 + v:.9e} {0.8 - v:.9e}" for t, v in zip(time, tank))
+                (folder / found.group(1)).write_text("time v(tank_p) v(tank_n)\n" + rows + "\n")
+        return ""
+
+    monkeypatch.setattr(vco.ngspice, "run", run)
+    return decks
+
+
+@pytest.mark.parametrize("slope", [-200e6, -12e6, 30e6])
+def test_pushing_reads_the_supply_slope(monkeypatch, ctx, slope):
+    fake_push(monkeypatch, slope)
+    assert vco.pushing(ctx, 2, 0.9) == pytest.approx(slope, abs=1.5e6)
+
+
+def test_pushing_steps_the_whole_supply(monkeypatch, ctx):
+    decks = fake_push(monkeypatch, 0.0)
+    vco.pushing(ctx, 2, 0.9)
+    deck = decks[0]
+    assert "alterparam vdd = 1.8\n" in deck and f"alterparam vdd = {1.8 + vco.PUSH_STEP:.6g}" in deck
+    for source in ("vdd     vdd     0  {vdd}", "vddvco  vdd_vco 0  {vdd}", "vvcoen  vco_en  0  {vdd}"):
+        assert source in deck
+
+
+def test_pushing_fails_on_a_run_cut_short(monkeypatch, ctx):
+    fake_push(monkeypatch, 0.0, stop_early=10e-9)
+    with pytest.raises(ngspice.SimulationError, match="pushing read"):
+        vco.pushing(ctx, 2, 0.9)
+
+
+# ---------------------------------------------------------------- start-up
+
+def growing_tank(tau, final=1.2, start=vco.START_AT, span=vco.START_SPAN, step=10e-12, ratio=1.0):
+    """Node waves whose swing rises as 1 - exp(-(t - start) / tau); tank_n swings ratio times tank_p."""
+    time = np.arange(0, start + span + step / 2, step)
+    grow = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    wave = 0.5 * final * grow * np.sin(2 * np.pi * 2.4e9 * time)
+    return time, 0.8 + wave, 0.8 - ratio * wave
+
+
+@pytest.mark.parametrize("tau", [3e-9, 40e-9])
+def test_start_time_of_a_known_envelope(tau):
+    time, tank_p, tank_n = growing_tank(tau)
+    rise, swing = vco.start_figures(time, tank_p, tank_n, vco.START_AT, vco.START_SPAN)
+    # the envelope window is START_WINDOW long and ends after the crossing
+    assert tau * np.log(10) <= rise <= tau * np.log(10) + vco.START_WINDOW + 1e-12
+    assert swing == pytest.approx(1.2, rel=0.01)
+
+
+@pytest.mark.parametrize("ratio", [0.8, 1.25])
+def test_start_swing_is_the_smaller_node(ratio):
+    time, tank_p, tank_n = growing_tank(5e-9, ratio=ratio)
+    _, swing = vco.start_figures(time, tank_p, tank_n, vco.START_AT, vco.START_SPAN)
+    assert swing == pytest.approx(1.2 * min(1.0, ratio), rel=0.01)
+
+
+def test_start_figures_fail_on_a_run_cut_short():
+    time, tank_p, tank_n = growing_tank(5e-9, span=0.5e-6)
+    with pytest.raises(ngspice.SimulationError, match="ends at"):
+        vco.start_figures(time, tank_p, tank_n, vco.START_AT, vco.START_SPAN)
+
+
+def test_start_figures_fail_on_a_dead_tank():
+    time, tank_p, tank_n = growing_tank(5e-9, final=0.0)
+    with pytest.raises(ValueError):
+        vco.start_figures(time, tank_p, tank_n, vco.START_AT, vco.START_SPAN)
+
+
+def test_startup_deck_raises_the_enable_from_the_trim_state(monkeypatch, ctx):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        time, tank_p, tank_n = growing_tank(5e-9)
+        rows = "\n".join(f"{t:.12e} {p:.9e} {n:.9e}" for t, p, n in zip(time, tank_p, tank_n))
+        (folder / "start.txt").write_text("time v(tank_p) v(tank_n)\n" + rows + "\n")
+        return ""
+
+    monkeypatch.setattr(vco.ngspice, "run", run)
+    rise, swing = vco.startup(ctx)
+    deck = decks[0]
+    edge = f"pwl(0 0 {vco.START_AT:.4g} 0 {vco.START_AT + vco.RAMP:.4g} {{vdd}})"
+    assert f"vvcoen  vco_en  0  {edge}" in deck and f"vinjen  inj_en  0  {edge}" in deck
+    assert f"ikick 0 tank_p pulse(0 {vco.START_KICK:.4g}" in deck
+    assert f" {vco.START_AT + vco.START_SPAN:.6g} 0 " in deck
+    assert swing == pytest.approx(1.2, rel=0.01) and rise < 20e-9
+
+
+@pytest.mark.parametrize("corner, temp, runs", [("typical", 27.0, True), ("typical", -40.0, False),
+                                                ("slow", 125.0, True), ("slow", 27.0, False), ("fast", -40.0, True)])
+def test_startup_runs_at_the_corner_temperature(corner, temp, runs):
+    assert vco.runs_startup({"corner": corner, "temp": temp}) == runs

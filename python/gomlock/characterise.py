@@ -30,10 +30,10 @@ MMD_RATIO  = N_DIV // 4
 BAND_END   = 7e-9
 BAND_START = 3e-9
 
-# The varactor gates sit on bias levels that the tank's start throws by tens of mV, and they return
-# over about 40 ns. After a step, vctrl and the gates settle to 1 % in about 20 ns through R3.
+# The varactor gates rectify the tank's start, and the buffered levels that take the charge settle
+# by about 60 ns. After a step, vctrl and the gates settle to 1 % in about 20 ns through R3.
 TUNE_STEPS   = (-0.5, -0.25, 0.0, 0.25, 0.5)
-TUNE_FIRST   = 45e-9
+TUNE_FIRST   = 70e-9
 TUNE_HOLD    = 25e-9
 TUNE_WINDOW  = 5e-9
 TUNE_RAMP    = 0.2e-9
