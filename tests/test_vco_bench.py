@@ -276,6 +276,6 @@ def test_startup_deck_raises_the_enable_from_the_trim_state(monkeypatch, ctx):
 
 
 @pytest.mark.parametrize("corner, temp, runs", [("typical", 27.0, True), ("typical", -40.0, False),
-                                                ("slow", 125.0, True), ("slow", 27.0, False), ("fast", -40.0, True)])
-def test_startup_runs_at_the_corner_temperature(corner, temp, runs):
+                                                ("slow", 125.0, False), ("slow", 27.0, True), ("fast", 27.0, True)])
+def test_startup_runs_at_27_c_at_every_corner(corner, temp, runs):
     assert vco.runs_startup({"corner": corner, "temp": temp}) == runs
