@@ -205,6 +205,57 @@ corner named.
    keep 30 MHz of margin or more. The gain and vctrl load are not rows, and a settled gain needs
    holds of well over 30 ns.
 
+4.14 Supply pushing of the VCO
+   A pushing read made as the vco bench now makes it gave -201 MHz/V on the previous VCO at typical
+   and 27 C (band 2, vctrl 0.911 V, scratch deck), against a gain of +142 MHz/V. Scratch decks that held parts of the
+   circuit at their 1.80 V values split it into -109 MHz/V from the varactor levels, which hung
+   below vdd, -53 MHz/V from the tail current, which follows iref and so vdd, and -38 MHz/V from
+   the tail's own Vsd, because the tail ran in triode at 0.26 V. The levels now come from a
+   bipolar reference through a buffered string, and the tail takes a copy of the same reference and
+   runs in saturation (W 3600u L 1u). The bench reads -11.9 MHz/V at typical and 27 C, 0.081 of
+   the gain, and at most 0.145 of the gain at the typical and fast points (session runs of signoff
+   sim, schematic). The slow corner is note 4.17.
+
+4.15 Varactor levels thrown by the tank's start
+   The first version filtered each level through 330 kohm into 15 pF. When the tank started, the
+   gates rectified the swing and moved every level by about 150 mV, which then returned with the
+   filter's 5 us, so the first band windows would have read the VCO about 20 MHz high (scratch
+   start-up run at typical and 27 C). The levels are now taps of a 1.4 kohm string driven by a
+   buffer, and only the reference ahead of the buffer is filtered. They settle within about 60 ns
+   of the start. A 25 ns tuning read still stands 1.7 to 4.2 MHz above an 80 ns read at typical
+   (scratch reads at 0.3, 0.9 and 1.5 V), and the characterisation's first tuning window now ends
+   at 70 ns instead of 45 ns.
+
+4.16 No operating point at fast and -40 C
+   At fast and -40 C ngspice's gmin stepping fails on the VCO with its reference, and source
+   stepping finds the operating point. With a 200u input pair in the level buffer, or 4u long
+   mirror loads in it, source stepping failed too. ngspice then fell back to a transient operating
+   point that left the reference filter unsettled, so lev1 sat at 0.50 V instead of 0.68 V and one
+   pushing read came out 25 MHz off (scratch runs). Both changes were dropped. With the 20u pair
+   and 1u loads, source stepping finds the point at all six reads at that corner (scratch run).
+
+4.17 Pushing at the slow corner (open)
+   At the slow corner the bench reads +55.6 and +48.1 MHz/V at -40 and 27 C, 0.40 and 0.36 of the
+   gain, against the 15 % aimed for. There the tank swings 1.15 to 1.28 Vpp at 1.71 V, close to the
+   span from top to foot, so swing and frequency follow vdd. A tail current that rises with
+   temperature would lower the cold swing and keep the hot one. A Widlar share in the tail
+   reference brought slow -40 C to +24 MHz/V in a scratch deck, but one of six operating points at
+   fast -40 C then fell back to the transient operating point of note 4.16, so it was not taken.
+
+4.18 Start-up case over the CPU budget
+   The start-up case runs 1 us of the VCO and its loads. At 50 steps a cycle it took 5.0
+   CPU-minutes at typical and 27 C. At 20 steps a cycle it takes 2.4 and reads the swing at 1 us
+   0.8 % lower (1.298 against 1.308 Vpp) with the same 6 ns start. The case runs at 27 C only, where
+   the bench now takes 5.4 to 6.2 CPU-minutes against 4, and 3.0 to 3.8 at the other six points
+   (session runs of signoff sim).
+
+4.19 Start tails of the full reads differ
+   At fast and 27 C the bench stopped because the start tails of its two full reads (band 0 at
+   0.3 V, band 7 at 1.59 V) differed by 2.02 MHz, over its 2 MHz guard. With the buffered levels
+   the tail depends on vctrl (8.1, 8.7 and 6.1 MHz at 0.3, 0.9 and 1.5 V at typical, band 2), so a
+   short read corrected by the mean tail lies within 1.6 MHz of its full read there. The guard is
+   now 3 MHz.
+
 5 Charge pump, bias and filter
 ==============================
 
@@ -670,6 +721,27 @@ corner named.
    run at 100 steps a cycle from 14 ns in place of 200 from 20 ns, measured on the same
    characterisation (0.959 against 0.951 ps). The free-running VCO reads -76.0, -101.6 and
    -124.3 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
+
+9.5 Free-running VCO above the -112 dBc/Hz of the plan
+   The budget found the VCO at -101.6 dBc/Hz at 1 MHz (clean-clone CI run of 70debed), mostly
+   common-mode current from the bias cell through the unfiltered tail mirror. The tail gate is now
+   filtered at about 13 kHz and the tail is fed from the VCO's own reference. The budget's VCO part
+   alone, on the vco bench's typical netlist, gives -80.7, -112.8 and -134.9 dBc/Hz at 100 kHz,
+   1 MHz and 10 MHz, with -117.7 dBc/Hz at 1 MHz from common-mode current. Its kicks now start at
+   70 ns, since the tank still moves by about 0.6 MHz a ns at 14 ns while the levels settle.
+
+9.6 Noise of the varactor levels
+   The tank's noise deck holds both tank nodes, so it cannot see noise that moves the varactor
+   through its gate bias. The budget now reads the frequency with every level scaled by 2 %
+   through the reference resistor (-226 MHz/V of lev1 at typical) and the noise on lev1 at the
+   operating point, and adds their product as frequency noise. With the reference filtered at
+   32 kHz the levels alone gave -113.0 dBc/Hz at 1 MHz and the VCO -111.6. A 1 Mohm filter,
+   shorted while vco_en is low, brings them to -114.8 and -112.8. The buffer's own 10 nV/rtHz is
+   now the floor (budget's VCO part alone, typical).
+
+9.7 Level reference not found in the signoff netlist
+   The level read looked for the reference resistor's L= and failed, because signoff writes the
+   cell netlist with lower-case parameters. The search ignores case, and a test covers both.
 
 10 Prescaler bench
 ==================
