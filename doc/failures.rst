@@ -232,7 +232,9 @@ corner named.
    mirror loads in it, source stepping failed too. ngspice then fell back to a transient operating
    point that left the reference filter unsettled, so lev1 sat at 0.50 V instead of 0.68 V and one
    pushing read came out 25 MHz off (scratch runs). Both changes were dropped. With the 20u pair
-   and 1u loads, source stepping finds the point at all six reads at that corner (scratch run).
+   and 1u loads, source stepping finds all 33 operating points of the vco bench at fast and -40 C,
+   and no point of the nine falls back to the transient operating point (session runs of signoff
+   sim). The stepping costs that point's band sweep 3.6 CPU-minutes against 2.1 to 2.4 elsewhere.
 
 4.17 Pushing at the slow corner (open)
    At the slow corner the bench reads +55.6 and +48.1 MHz/V at -40 and 27 C, 0.40 and 0.36 of the
@@ -246,8 +248,8 @@ corner named.
    The start-up case runs 1 us of the VCO and its loads. At 50 steps a cycle it took 5.0
    CPU-minutes at typical and 27 C. At 20 steps a cycle it takes 2.4 and reads the swing at 1 us
    0.8 % lower (1.298 against 1.308 Vpp) with the same 6 ns start. The case runs at 27 C only, where
-   the bench now takes 5.4 to 6.2 CPU-minutes against 4, and 3.0 to 3.8 at the other six points
-   (session runs of signoff sim).
+   the bench now takes 5.4 to 6.2 CPU-minutes against 4. The other six points take 3.0 to 3.8, and
+   4.7 at fast and -40 C (note 4.16), all session runs of signoff sim.
 
 4.19 Start tails of the full reads differ
    At fast and 27 C the bench stopped because the start tails of its two full reads (band 0 at
