@@ -15,15 +15,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=15.5
 C {lab_pin.sym} 300 170 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 300 230 0 0 {name=l2 lab=vss}
 T {C2 0.5 pF: the VCO's 3.5 pF behind R3 already sets the second pole; every pF more here costs about 3.5 deg of margin} 240 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1.41 L=19.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1.41 L=21.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 600 230 0 0 {name=l4 lab=z}
 C {lab_pin.sym} 580 200 0 0 {name=l5 lab=vss}
-T {R1 4.8k: with the matched pump's 330 to 520 uA and 136 to 193 MHz/V, crossover 1.7 to 2.2 MHz and about 58 deg or more at every corner and ramp end (filter sizing by hand from the model's loop)} 540 245 0 0 0.18 0.18 {}
+T {R1 5.2k: lock-point crossover near 2.0 to 2.1 MHz at every corner (gain bench at 4.8k: 1.83 slow, 1.97 typical), leaving about 15 % each way for the ramp ends inside 1.6 to 2.8 MHz} 540 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=C1 model=cap_mim_m3_1 W=29.43 L=29.43 MF=86 spiceprefix=X}
 C {lab_pin.sym} 600 420 0 0 {name=l6 lab=z}
 C {lab_pin.sym} 600 480 0 0 {name=l7 lab=vss}
-T {C1 150 pF: 86 units, zero near 220 kHz, an eighth of the lowest crossover. 200 pF gains only 0.5 deg} 540 495 0 0 0.18 0.18 {}
+T {C1 150 pF: 86 units, zero near 190 kHz, under an eighth of the lowest crossover. 200 pF gains under 1 deg} 540 495 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R3 W=1.41 L=3.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 0 {name=l8 lab=in}
 C {lab_pin.sym} 900 230 0 0 {name=l9 lab=vctrl}

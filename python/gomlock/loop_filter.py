@@ -25,7 +25,7 @@ class Filter:
 
 
 # Present cell. C3 is inside the VCO, so the filter adds none
-FILTER = Filter(r1=4.8e3, c1=150e-12, c2=0.5e-12, r3=1e3, c3=0.0)
+FILTER = Filter(r1=5.2e3, c1=150e-12, c2=0.5e-12, r3=1e3, c3=0.0)
 
 
 def _value(value, what, zero=False):
