@@ -636,6 +636,24 @@ corner named.
    which had no load on upb and dnb in these runs. That deck taking the top cell's loads is the
    likely fix, and it has not been run.
 
+6.26 Fast trim deck without an operating point with the bandgap-referenced VCO
+   With the VCO's own reference in the idle VCO of the trim deck, the gain bench at fast found no
+   operating point for trim codes 3 to 7: gmin and source stepping failed and ngspice sat in its
+   transient operating point for over 20 minutes until the run was stopped. Finer homotopy steps
+   (gminsteps and srcsteps of 100) found code 3 but not code 4, and in the pump bench they found a
+   dead pump (0.3 uA up against 440 uA). More Newton iterations (itl1 and itl6 of 500) converge
+   every code at fast in 6 to 10 s and leave the pump bench's typical figures unchanged (19.41 and
+   15.59 pA/sqrt(Hz) at 100 kHz and 1 MHz, session runs), so the characterisation decks take
+   those.
+
+6.27 Loop gain doubled by the matched pump
+   The matched pump delivers 400 uA in the loop at typical against 225 uA before, so with the old
+   filter (R1 8.3k, C1 100 pF) the loop's crossover would have roughly doubled. R1 went to 4.8k,
+   C1 to 150 pF and C2 to 0.5 pF: the gain bench then read 1.832 MHz and 63.74 deg at slow and
+   1.965 MHz and 64.68 deg at typical with the new VCO (session runs), the low side of the window,
+   so R1 went to 5.2k. The settling run at typical on R1 4.8k read 6.45 ps after 400 cycles
+   (loop bench, session run, was 41.0 ps).
+
 7 Real-number model
 ===================
 
