@@ -645,6 +645,10 @@ corner named.
    every code at fast in 6 to 10 s and leave the pump bench's typical figures unchanged (19.41 and
    15.59 pA/sqrt(Hz) at 100 kHz and 1 MHz, session runs), so the characterisation decks take
    those.
+   Not fixed: the band deck at fast (VCO on) still falls into its transient operating point for
+   some band codes with these options, and the gain, loop and model benches at fast did not
+   finish (gain bench stopped by signoff after 20 minutes, session run; clean-clone CI run of
+   c9abb60 stopped by hand at 13 minutes with both fast characterisations in the band deck).
 
 6.27 Loop gain doubled by the matched pump
    The matched pump delivers 400 uA in the loop at typical against 225 uA before, so with the old
