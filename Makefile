@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists layout layout-png loop loop-full model logic gain vco prescaler prescaler-alone crossings pump-supply test check clean
+.PHONY: all netlists layout layout-png loop loop-full model logic gain vco prescaler prescaler-alone crossings test check clean
 
 all: netlists
 
@@ -94,11 +94,6 @@ gain: netlists layout
 # whole-transistor closed run of 1.5 us at typical, about an hour of one core, kept out of CI
 loop-full: netlists layout
 	GOMLOCK_LOOP=full signoff sim $(CONFIG) loop --corner typical
-
-# pump path in lock behind the supply's resistance and decoupling, at typical, outside CI
-pump-supply: netlists
-	set -o pipefail; ngspice -b benches/pump_supply.sp 2>&1 | tee build/pump_supply.log
-	! grep -q -i -E '^(error|.*measure.*failed)' build/pump_supply.log
 
 # shortest bench of each block at the corner crossings, outside CI; logs in build/crossings
 CROSSINGS := slow_cold fast_hot_low slow_fets_low_rc fast_fets_high_rc

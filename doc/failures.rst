@@ -205,59 +205,6 @@ corner named.
    keep 30 MHz of margin or more. The gain and vctrl load are not rows, and a settled gain needs
    holds of well over 30 ns.
 
-4.14 Supply pushing of the VCO
-   A pushing read made as the vco bench now makes it gave -201 MHz/V on the previous VCO at typical
-   and 27 C (band 2, vctrl 0.911 V, scratch deck), against a gain of +142 MHz/V. Scratch decks that held parts of the
-   circuit at their 1.80 V values split it into -109 MHz/V from the varactor levels, which hung
-   below vdd, -53 MHz/V from the tail current, which follows iref and so vdd, and -38 MHz/V from
-   the tail's own Vsd, because the tail ran in triode at 0.26 V. The levels now come from a
-   bipolar reference through a buffered string, and the tail takes a copy of the same reference and
-   runs in saturation (W 3600u L 1u). The bench reads -11.9 MHz/V at typical and 27 C, 0.081 of
-   the gain, and at most 0.145 of the gain at the typical and fast points (session runs of signoff
-   sim, schematic). The slow corner is note 4.17.
-
-4.15 Varactor levels thrown by the tank's start
-   The first version filtered each level through 330 kohm into 15 pF. When the tank started, the
-   gates rectified the swing and moved every level by about 150 mV, which then returned with the
-   filter's 5 us, so the first band windows would have read the VCO about 20 MHz high (scratch
-   start-up run at typical and 27 C). The levels are now taps of a 1.4 kohm string driven by a
-   buffer, and only the reference ahead of the buffer is filtered. They settle within about 60 ns
-   of the start. A 25 ns tuning read still stands 1.7 to 4.2 MHz above an 80 ns read at typical
-   (scratch reads at 0.3, 0.9 and 1.5 V), and the characterisation's first tuning window now ends
-   at 70 ns instead of 45 ns.
-
-4.16 No operating point at fast and -40 C
-   At fast and -40 C ngspice's gmin stepping fails on the VCO with its reference, and source
-   stepping finds the operating point. With a 200u input pair in the level buffer, or 4u long
-   mirror loads in it, source stepping failed too. ngspice then fell back to a transient operating
-   point that left the reference filter unsettled, so lev1 sat at 0.50 V instead of 0.68 V and one
-   pushing read came out 25 MHz off (scratch runs). Both changes were dropped. With the 20u pair
-   and 1u loads, source stepping finds all 33 operating points of the vco bench at fast and -40 C,
-   and no point of the nine falls back to the transient operating point (session runs of signoff
-   sim). The stepping costs that point's band sweep 3.6 CPU-minutes against 2.1 to 2.4 elsewhere.
-
-4.17 Pushing at the slow corner (open)
-   At the slow corner the bench reads +55.6 and +48.1 MHz/V at -40 and 27 C, 0.40 and 0.36 of the
-   gain, against the 15 % aimed for. There the tank swings 1.15 to 1.28 Vpp at 1.71 V, close to the
-   span from top to foot, so swing and frequency follow vdd. A tail current that rises with
-   temperature would lower the cold swing and keep the hot one. A Widlar share in the tail
-   reference brought slow -40 C to +24 MHz/V in a scratch deck, but one of six operating points at
-   fast -40 C then fell back to the transient operating point of note 4.16, so it was not taken.
-
-4.18 Start-up case over the CPU budget
-   The start-up case runs 1 us of the VCO and its loads. At 50 steps a cycle it took 5.0
-   CPU-minutes at typical and 27 C. At 20 steps a cycle it takes 2.4 and reads the swing at 1 us
-   0.8 % lower (1.298 against 1.308 Vpp) with the same 6 ns start. The case runs at 27 C only, where
-   the bench now takes 5.4 to 6.2 CPU-minutes against 4. The other six points take 3.0 to 3.8, and
-   4.7 at fast and -40 C (note 4.16), all session runs of signoff sim.
-
-4.19 Start tails of the full reads differ
-   At fast and 27 C the bench stopped because the start tails of its two full reads (band 0 at
-   0.3 V, band 7 at 1.59 V) differed by 2.02 MHz, over its 2 MHz guard. With the buffered levels
-   the tail depends on vctrl (8.1, 8.7 and 6.1 MHz at 0.3, 0.9 and 1.5 V at typical, band 2), so a
-   short read corrected by the mean tail lies within 1.6 MHz of its full read there. The guard is
-   now 3 MHz.
-
 5 Charge pump, bias and filter
 ==============================
 
@@ -344,90 +291,6 @@ corner named.
    sized from the effective current. An eight times larger dummy capacitor raises it to
    347 uA at typical, but the pump's other figures were not run again with it, so it is not
    in the cell.
-
-5.11 Effective current lost on the switch nodes
-   A 30 pF dummy raised the pump's effective current at typical only from 237 and 219 uA to
-   267 and 272 uA of 441 uA at DC (trial decks of the pump bench's stage). The filter gives the
-   output 1 pF at the pulse's time scale, so a 0.5 ns pulse moves it by 100 to 190 mV, and the
-   switch node (about 1 pF of cascode drain in weak inversion) follows the output while it is
-   on and then gives that charge to the dummy. The cascodes now run in strong inversion at
-   L 0.3 with 4 to 8 % of the old width and even finger counts, and the dummy holds 15 pF. The
-   pump bench reads 418 and 412 uA at typical, and 92 to 95 % of DC at each corner's own
-   temperature.
-
-5.12 Steering at the sources dropped
-   Switches between the sources and two cascodes kept the output's swing off the switched
-   nodes and gave 96 to 97 % of DC, but the branch that is off drifts through its cascode
-   towards the output, and with the large sources that flicker needs the net charge at zero
-   error read -3.1 uA, -75 ps of offset (trial deck at typical). The switches stay on the
-   drain side.
-
-5.13 Probe current rang under trapezoidal steps
-   After each pulse the current through the pump's probe alternated by up to 230 uA from step
-   to step, and the charge per cycle read the up and down currents 4.4 % apart (402.7 and
-   385.5 uA, trial deck at typical) where the same run with gear read them 0.5 % apart (391.7
-   and 393.5 uA). The pump runs of the characterisation and of the pump bench take gear.
-
-5.14 Detector inputs unlike in the pump runs
-   fb_clk came straight from the 50 ohm source while ref_clk came through ref_buf, so at zero
-   error at the pins the up pulse was 12 ps shorter than dn. fb_clk now passes through a
-   second ref_buf, both inputs carry 20 fF of wire, and the widths differ by the error alone
-   (298.1 and 296.3 ps at 1.1 ps, pump bench at typical).
-
-5.15 Flicker corner far above 100 kHz
-   The old pump's output noise with both sources on read 489, 200 and 109 pA/sqrt(Hz) at 10 kHz,
-   100 kHz and 1 MHz over a 17 pA floor at typical: the bias cell's noise through the mirror
-   gates and the cascode gates. An RC of tens of kHz on the mirror gates cannot help, because
-   its resistor's own noise reaches the output through the sources' 3 to 13 mS. The gates are
-   filtered by 1 Mohm and 27 pF beside the sources' own gates (a corner near 2 kHz by hand
-   estimate), the cascode gates by 1 Mohm and 11 pF, and the nmos sources run at W/L 3 and L 8
-   for a third of the gm. The corner reads 59 to 83 kHz at the pump bench's points (fast at
-   125 C after 5.17). The filtered gates follow a temperature ramp with a time constant near
-   0.1 ms by the same estimate, which no bench simulates.
-
-5.16 Matching loop added noise near its crossing
-   The replica carries a quarter of the pump's units, so within the matching loop's bandwidth
-   its noise reaches the output 3.3 times over, and with the loop crossing near 30 kHz the
-   output read 202 pA/sqrt(Hz) at 10 kHz (trial deck at typical). With a 0.2 uA tail in the
-   amplifier and a 10 kohm load on the replica it reads 50 pA at typical (pump bench), and the
-   tail is now 0.1 uA. A tail ten times larger is switched in while en is low, so that the trim
-   settles before CLOSE.
-
-5.17 Segment switches leaked onto the filtered cascode gates
-   At fast and 125 C the minimum-length pmos that hold the unused segments' cascode gates at
-   VDD leaked into the 1 Mohm node, and the output read 205 pA/sqrt(Hz) at 10 kHz with its
-   corner at 134 kHz (pump bench at fast). At L 0.5 the same point reads 66 pA and 74 kHz
-   (single noise deck at fast and 125 C).
-
-5.18 Switching charge grows with temperature
-   With matched DC currents and symmetric detector pulses the pump still delivers a net charge
-   at zero error that rises with temperature: the static offset reads -7.8, 0.6 and 10.5 ps at
-   typical (-40, 27 and 125 C), 3.4 and -27.5 ps at slow (125 and -40 C) and -1.4 and 21.1 ps
-   at fast (-40 and 125 C), and up against down 2.7 % at typical -40 C and 7.3 % at slow
-   -40 C. The residue scales with the pmos halves of the steering gates (19.5, 12.2 and
-   10.5 ps at typical 125 C with 40, 30 and 28 um), and sharper gate edges (inv_16) moved the
-   cold points by -7 to -9 ps and widened the spread to 22.6 ps. Not fixed: the gates' width is
-   set where the typical corner's points straddle zero, and the points at the far temperature
-   of each corner miss.
-
-5.19 Shorter reset overlap kept out of the detector
-   With buf_1 in place of clkdlybuf4s25_1 in the reset path the overlap read 297 ps at typical
-   against 417 ps, 416 and 396 ps at slow (125 and -40 C) and 215 and 241 ps at fast (-40 and
-   125 C), and the pump still gave 0.8 to 1.3 times the effective current's charge for a 5 ps
-   change of error at every point (pump bench). But the trim deck of the characterisation then
-   found no operating point for trim code 4 at fast: gmin and source stepping failed and
-   ngspice sat in its transient operating point for 15 CPU minutes until the loop bench was
-   stopped. clkdlybuf4s15_1 and a nodeset on the detector's reset and outputs failed the same
-   way, and clkdlybuf4s25_1 converges (single trim decks at fast). The detector keeps
-   clkdlybuf4s25_1 and its 417 ps. The pump bench's figures in 5.11 to 5.18 were taken with
-   buf_1.
-
-5.20 Pump current at the bottom of the tuning window
-   The nmos sources at W/L 3 need 0.2 V, so with the cascode and switch the down current falls
-   below 0.6 V: -11, -22 and -36 % at 0.5, 0.4 and 0.3 V at slow and 125 C, and -3.5 % at 0.4 V
-   at typical and -40 C, where the old pump held its current to 0.3 V (DC sweeps of the
-   pump with the final sources and cascodes). The up current falls by 10 % at VDD - 0.3 V at
-   slow. The -40 C ramp end's lock point at typical (0.567 V) keeps its current within 1 %.
 
 6.5 Static phase error of about 1 ns from device bypass
    With ngspice's device bypass the VCO and its loads drew a false 13 to 33 uA from a floating
@@ -586,77 +449,6 @@ corner named.
    pfet diode to vdd sized as the VCO's mirror input (L 0.25 um, W 8 um, two fingers). The output
    has no DC path to the pump, and its effect on the lock error is not resolved from the spread of
    note 6.20.
-
-6.22 Settling run stopped at 2 us while its error still moved
-   The settling run ended 2 us after the step and judged the largest error of its last 20 cycles,
-   so at fast it read 49.5 ps while the window means still moved by 0.75 ps every 20 cycles (review
-   finding R34). With the remainder extrapolated from the last three windows, the same runs read
-   51.65 ps at fast and 59.1 ps at slow, and at typical (41.0 ps) the changes still grew, so no
-   remainder could be extrapolated (loop bench at slow and fast, settling stage at typical from the
-   same characterisation, commit 21a061a). The tail is the loop's own. R1 C1 is 1.1 us at slow, and
-   the slow run's error after 1 us fits an exponential of 1.6 us. The run now goes on from 2 us in
-   one ngspice process in pipe mode, paused every 20 reference cycles, until the rule of note 6.23
-   holds, and a run that reaches 460 cycles fails with no lock_error_ps. The figure is the last
-   window's worst error moved by the remainder. The bench also prints the last change, the
-   remainder and the cycles run. The run starts with the pump enabled at the operating point, the
-   detector steered idle and checked so, which puts every node of the pump path at its DC value at
-   the preset, and it lists the capacitor nodes of cp and bias, read from the netlist, with their
-   drift from the operating point (settle_nodes.txt, at most 0.32 mV, on the buffer's gate gp).
-
-6.23 Settled rule stopped on numerical noise
-   Paused by stop when time > t, the run got a time point at t and different steps after it. The
-   slow run paused every 20 cycles from 2 us then differed by up to 0.48 ps from the same run first
-   paused at 2.4 us, and stopped at 2.4 us reading 78.6 ps while the other went on creeping by about
-   0.4 ps a window to 81.2 ps at 3.6 us. A pause on a 1 V/s ramp source adds no time point, and it
-   repeats an uninterrupted run of the VCO model exactly (pytest). In the pump path a resume still
-   leaves rounding differences near 1e-11 V, which grow to the same 0.5 ps, and the run stopped at
-   2.4 us again, on a last change of -0.03 ps. At the default tolerances the window means carry
-   that much noise (note 6.20). The run now pauses on the ramp, and the rule must hold at two
-   consecutive checks, 20 cycles apart. With that the slow run went on to 5 us and did not settle,
-   and R34's fast sequence (pytest) still reads 50.5 ps, at 3.0 us. A single check would have passed
-   it at 2.8 us (settling stage alone from the slow characterisation, runs in the order given).
-
-6.24 Equal wire loads on upb and dnb moved the static offset by 20 to 30 ps
-   The top cell loaded up and dn with 5 fF and upb and dnb with nothing (review finding R25). With
-   5 fF on all four, the pump path's net charge at the same phase error rose by 5.4 fC a cycle at
-   -21.8 ps and by 4.5 fC at +38.4 ps (pump path alone at typical). The settling run at slow sat
-   near -82 ps with the loads and near -53 ps without them, both still moving at 4.6 us, and the
-   loop bench now reads 70.13 ps at typical and 71.13 ps at fast against 41.0 and 49.5 ps, and does
-   not settle at slow. The unequal loads had hidden 20 to 30 ps of the pump's static offset. The
-   loads stay equal, and removing the offset is left to the pump's current matching (review finding
-   R21). In these runs the characterisation's pump deck loaded up and dn alone, so static_offset_ps
-   (-24.0, -24.6 and -44.5 ps at typical, slow and fast) was read without the top cell's loads, from
-   a fit through errors of -0.5, 0 and +0.5 ns, and it was not what the loop settled to.
-
-6.25 Model agreement fell with the top cell's loads
-   With the loads of note 6.24 in the top cell, model_error_pct rose from 9.70, 8.21 and 9.02 % to
-   15.97, 15.86 and 12.30 % (typical, slow, fast), and the correction ratio fell from 0.944, 0.964
-   and 0.927 to 0.884, 0.883 and 0.891. The transistor run takes the top cell's loads, while the
-   model and the correction check take the pump's currents from the characterisation's pump deck,
-   which had no load on upb and dnb in these runs. That deck taking the top cell's loads is the
-   likely fix, and it has not been run.
-
-6.26 Fast trim deck without an operating point with the bandgap-referenced VCO
-   With the VCO's own reference in the idle VCO of the trim deck, the gain bench at fast found no
-   operating point for trim codes 3 to 7: gmin and source stepping failed and ngspice sat in its
-   transient operating point for over 20 minutes until the run was stopped. Finer homotopy steps
-   (gminsteps and srcsteps of 100) found code 3 but not code 4, and in the pump bench they found a
-   dead pump (0.3 uA up against 440 uA). More Newton iterations (itl1 and itl6 of 500) converge
-   every code at fast in 6 to 10 s and leave the pump bench's typical figures unchanged (19.41 and
-   15.59 pA/sqrt(Hz) at 100 kHz and 1 MHz, session runs), so the characterisation decks take
-   those.
-   Not fixed: the band deck at fast (VCO on) still falls into its transient operating point for
-   some band codes with these options, and the gain, loop and model benches at fast did not
-   finish (gain bench stopped by signoff after 20 minutes, session run; clean-clone CI run of
-   c9abb60 stopped by hand at 13 minutes with both fast characterisations in the band deck).
-
-6.27 Loop gain doubled by the matched pump
-   The matched pump delivers 400 uA in the loop at typical against 225 uA before, so with the old
-   filter (R1 8.3k, C1 100 pF) the loop's crossover would have roughly doubled. R1 went to 4.8k,
-   C1 to 150 pF and C2 to 0.5 pF: the gain bench then read 1.832 MHz and 63.74 deg at slow and
-   1.965 MHz and 64.68 deg at typical with the new VCO (session runs), the low side of the window,
-   so R1 went to 5.2k. The settling run at typical on R1 4.8k read 6.45 ps after 400 cycles
-   (loop bench, session run, was 41.0 ps).
 
 7 Real-number model
 ===================
@@ -878,27 +670,6 @@ corner named.
    run at 100 steps a cycle from 14 ns in place of 200 from 20 ns, measured on the same
    characterisation (0.959 against 0.951 ps). The free-running VCO reads -76.0, -101.6 and
    -124.3 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
-
-9.5 Free-running VCO above the -112 dBc/Hz of the plan
-   The budget found the VCO at -101.6 dBc/Hz at 1 MHz (clean-clone CI run of 70debed), mostly
-   common-mode current from the bias cell through the unfiltered tail mirror. The tail gate is now
-   filtered at about 13 kHz and the tail is fed from the VCO's own reference. The budget's VCO part
-   alone, on the vco bench's typical netlist, gives -80.7, -112.8 and -134.9 dBc/Hz at 100 kHz,
-   1 MHz and 10 MHz, with -117.7 dBc/Hz at 1 MHz from common-mode current. Its kicks now start at
-   70 ns, since the tank still moves by about 0.6 MHz a ns at 14 ns while the levels settle.
-
-9.6 Noise of the varactor levels
-   The tank's noise deck holds both tank nodes, so it cannot see noise that moves the varactor
-   through its gate bias. The budget now reads the frequency with every level scaled by 2 %
-   through the reference resistor (-226 MHz/V of lev1 at typical) and the noise on lev1 at the
-   operating point, and adds their product as frequency noise. With the reference filtered at
-   32 kHz the levels alone gave -113.0 dBc/Hz at 1 MHz and the VCO -111.6. A 1 Mohm filter,
-   shorted while vco_en is low, brings them to -114.8 and -112.8. The buffer's own 10 nV/rtHz is
-   now the floor (budget's VCO part alone, typical).
-
-9.7 Level reference not found in the signoff netlist
-   The level read looked for the reference resistor's L= and failed, because signoff writes the
-   cell netlist with lower-case parameters. The search ignores case, and a test covers both.
 
 10 Prescaler bench
 ==================

@@ -31,37 +31,16 @@ xobib   i_n i_p ck_ib vdd vss out_buf
 xobqb   q_n q_p ck_qb vdd vss out_buf
 
 * ---------------------------------------------------------------- wire load estimates
-* 0.15 fF/um (met2 between neighbours) along the routes of an estimated floor plan, with the pump
-* path and the bias on one side of the loop filter's C1 array and the VCO, coil and dividers on the
-* other. ref_clk's wire (30 fF) is in ref_buf's schematic and clk600's in the drawn prescaler's
-* extraction, so neither is loaded here.
-
-* bias lines, 100 um to cp, 200 um to vco and prescaler, 250 um to div2_cml
-cw_iref_cp   iref_cp   vss  15f
-cw_iref_vco  iref_vco  vss  30f
-cw_iref_psc  iref_psc  vss  30f
-cw_iref_div  iref_div  vss  38f
-
-* detector to pump, 30 um
-cw_up        up        vss   5f
-cw_upb       upb       vss   5f
-cw_dn        dn        vss   5f
-cw_dnb       dnb       vss   5f
-
-* mmd to detector, 130 um
-cw_fb_clk    fb_clk    vss  20f
-
-* pump to filter and filter to varactors, 130 um each
-cw_cp_out    cp_out    vss  20f
-cw_vctrl     vctrl     vss  20f
-
-* tank to coil, prescaler and div2_cml, 200 um
-cw_tank_p    tank_p    vss  30f
-cw_tank_n    tank_n    vss  30f
-
-* div2_cml to the four out_buf, 100 um
-cw_i_p       i_p       vss  15f
-cw_i_n       i_n       vss  15f
-cw_q_p       q_p       vss  15f
-cw_q_n       q_n       vss  15f
+* clk600 has none: the drawn prescaler's extraction holds its output wiring
+cw_tank_p   tank_p   vss  30f
+cw_tank_n   tank_n   vss  30f
+cw_fb_clk   fb_clk   vss  20f
+cw_up       up       vss   5f
+cw_dn       dn       vss   5f
+cw_cp_out   cp_out   vss  20f
+cw_vctrl    vctrl    vss  20f
+cw_i_p      i_p      vss  15f
+cw_i_n      i_n      vss  15f
+cw_q_p      q_p      vss  15f
+cw_q_n      q_n      vss  15f
 .ends gomlock

@@ -8,16 +8,14 @@ import numpy as np
 import pytest
 
 from gomlock import ngspice
-from gomlock.benches.loop import (GATES, OP_TOLERANCE, OP_VECTORS, PERIOD, PLACEHOLDER, POWER_SPAN, closed_control,
-                                  filter_level, gate_presets, operating_point, pairing, placed, start_check,
-                                  top_wire_loads, wire_lines)
+from gomlock.benches.loop import (GATES, OP_TOLERANCE, OP_VECTORS, PERIOD, PLACEHOLDER, POWER_SPAN, WIRE_VCTRL,
+                                  closed_control, filter_level, gate_presets, operating_point, pairing, placed,
+                                  start_check)
 from gomlock.characterise import load
 
-ROOT = Path(__file__).resolve().parent.parent
-CHAR = load(ROOT / "tests" / "cases" / "characterisation_loop.json")
+CHAR = load(Path(__file__).parent / "cases" / "characterisation_loop.json")
 FILTER = CHAR["filter"]
-WIRES = {"cp_out": 20e-15, "vctrl": 35e-15}
-NEAR = FILTER["c2_f"] + FILTER["c3_f"] + CHAR["vctrl_load_f"] + WIRES["cp_out"] + WIRES["vctrl"]
+NEAR = FILTER["c2_f"] + FILTER["c3_f"] + CHAR["vctrl_load_f"] + WIRE_VCTRL
 C1 = FILTER["c1_f"]
 PRESET = CHAR["vctrl_preset_v"]
 
@@ -113,7 +111,7 @@ def filter_table(near, zero, ripple=0.0):
 
 @pytest.mark.parametrize("ripple", [0.0, 0.041])
 def test_filter_level_weights_each_node_by_its_capacitance(ripple):
-    level, total = filter_level(CHAR, filter_table(PRESET + 0.05, PRESET - 0.01, ripple), [10e-9, 30e-9], WIRES)
+    level, total = filter_level(CHAR, filter_table(PRESET + 0.05, PRESET - 0.01, ripple), [10e-9, 30e-9])
     assert total == pytest.approx(NEAR + C1)
     assert level == pytest.approx([PRESET + (0.05 * NEAR - 0.01 * C1) / (NEAR + C1)] * 2, abs=2e-5)
 
@@ -125,7 +123,7 @@ def test_filter_level_keeps_the_charge_shared_through_r1():
     for name in ("v(xtop.cp_out)", "v(vctrl)"):
         table[name] = PRESET + spread * C1 / (NEAR + C1)
     table["v(xtop.xlf.z)"] = PRESET - spread * NEAR / (NEAR + C1)
-    level, _ = filter_level(CHAR, table, [0.0, 20e-9, 40e-9], WIRES)
+    level, _ = filter_level(CHAR, table, [0.0, 20e-9, 40e-9])
     assert level == pytest.approx([PRESET] * 3, abs=1e-9)
 
 
@@ -133,68 +131,12 @@ def test_filter_level_missing_node():
     table = filter_table(PRESET, PRESET)
     del table["v(xtop.xlf.z)"]
     with pytest.raises(ngspice.SimulationError):
-        filter_level(CHAR, table, [10e-9], WIRES)
+        filter_level(CHAR, table, [10e-9])
 
 
 def test_filter_level_past_the_run():
     with pytest.raises(ngspice.SimulationError):
-        filter_level(CHAR, filter_table(PRESET, PRESET), [59.99e-9], WIRES)
-
-
-def test_filter_level_counts_each_wire_on_its_node():
-    # 1 mV more on cp_out than on vctrl weighs the cp_out wire, not the vctrl wire
-    table = filter_table(PRESET + 1e-3, PRESET)
-    table["v(vctrl)"] = PRESET + 0 * table["time"]
-    heavy = dict(WIRES, cp_out=WIRES["cp_out"] + 100e-15)
-    light, _ = filter_level(CHAR, table, [10e-9], WIRES)
-    found, total = filter_level(CHAR, table, [10e-9], heavy)
-    cp_out = FILTER["c2_f"] + heavy["cp_out"]
-    assert found[0] == pytest.approx(PRESET + 1e-3 * cp_out / total, abs=1e-12)
-    assert found[0] > light[0]
-
-
-# ---------------------------------------------------------------- wire loads of the top cell
-
-PAIRS = [("up", "upb"), ("dn", "dnb"), ("tank_p", "tank_n"), ("i_p", "i_n"), ("q_p", "q_n")]
-BETWEEN = ["iref_cp", "iref_vco", "iref_div", "iref_psc", "up", "upb", "dn", "dnb", "fb_clk", "cp_out", "vctrl",
-           "tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n"]
-
-
-def test_top_cell_loads_every_net_between_blocks():
-    loads = top_wire_loads(ROOT)
-    assert set(BETWEEN) <= set(loads)
-    assert all(5e-15 <= farads <= 100e-15 for _, farads in loads.values())
-    for first, second in PAIRS:
-        assert loads[first] == loads[second]
-
-
-def test_top_cell_ref_clk_wire_is_in_ref_buf():
-    # ref_buf's schematic holds the ref_clk wire, so the top must not load it twice
-    assert "ref_clk" not in top_wire_loads(ROOT)
-    assert "{name=Cw1 m=1 value=30f}" in (ROOT / "cells/ref_buf/ref_buf.sch").read_text()
-
-
-def write_top(folder, body):
-    (folder / "spice").mkdir()
-    (folder / "spice/gomlock_top.spice").write_text(body)
-    return folder
-
-
-def test_wire_lines_as_written(tmp_path):
-    root = write_top(tmp_path, "cw_up  up  vss  5f\ncw_vctrl vctrl vss 32.5f\n")
-    assert wire_lines(root, ["up", "vctrl"]) == ["cw_up    up    0  5f", "cw_vctrl vctrl 0  32.5f"]
-    assert top_wire_loads(root)["vctrl"][1] == pytest.approx(32.5e-15, abs=1e-21)
-
-
-@pytest.mark.parametrize("body, nets", [
-    ("cw_up up vss 5f\n", ["up", "dn"]),
-    ("cw_up up vss 5p\n", ["up"]),
-    ("cw_up up vss\n", ["up"]),
-    ("* no loads\n", ["up"]),
-])
-def test_wire_lines_missing_or_garbled(tmp_path, body, nets):
-    with pytest.raises(ngspice.SimulationError):
-        wire_lines(write_top(tmp_path, body), nets)
+        filter_level(CHAR, filter_table(PRESET, PRESET), [59.99e-9])
 
 
 # ---------------------------------------------------------------- operating point
@@ -279,15 +221,14 @@ def test_main_runs_each_stage_in_turn(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(loop.ngspice, "context", lambda: {"netlist": "cells.spice", "folder": tmp_path})
     monkeypatch.setattr(loop.ngspice, "extracted", lambda netlist, cell: 1)
     monkeypatch.setattr(loop.characterise, "characterise", lambda ctx: order.append("characterisation") or CHAR)
-    monkeypatch.setattr(loop, "settling_run",
-                        lambda ctx, char: order.append("settling") or ({"lock_error_ps": 39.4}, None))
+    monkeypatch.setattr(loop, "settling_run", lambda ctx, char: order.append("settling") or {"lock_error_ps": 39.4})
     figures = {"count_error_cycles": 0, "power_mw": 20.19}
     monkeypatch.setattr(loop, "transistor_run", lambda ctx, char: order.append("transistor") or (figures, None, None))
     monkeypatch.setattr(loop, "model_agreement", lambda ctx: order.append("model") or (9.7, (-0.0175, 0.0008)))
     assert loop.main() == 0
     assert order == ["characterisation", "settling", "transistor", "model"]
     printed = capsys.readouterr().out
-    for name in ("lock_error_ps", "static_offset_ps", "count_error_cycles", "model_error_pct", "cpu_characterisation_min",
+    for name in ("lock_error_ps", "count_error_cycles", "model_error_pct", "cpu_characterisation_min",
                  "cpu_settling_min", "cpu_transistor_min", "cpu_model_min", "cpu_total_min"):
         assert f"\n{name} = " in printed
 
@@ -297,26 +238,10 @@ def test_main_fails_when_the_model_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.ngspice, "context", lambda: {"netlist": "cells.spice", "folder": tmp_path})
     monkeypatch.setattr(loop.ngspice, "extracted", lambda netlist, cell: 1)
     monkeypatch.setattr(loop.characterise, "characterise", lambda ctx: CHAR)
-    monkeypatch.setattr(loop, "settling_run", lambda ctx, char: ({}, None))
+    monkeypatch.setattr(loop, "settling_run", lambda ctx, char: {})
     monkeypatch.setattr(loop, "transistor_run", lambda ctx, char: ({"power_mw": 20.19}, None, None))
 
     def broken(ctx):
         raise RuntimeError("no model")
     monkeypatch.setattr(loop, "model_agreement", broken)
     assert loop.main() == 1
-
-
-def test_main_unsettled_run_leaves_out_its_lock_error(monkeypatch, tmp_path, capsys):
-    from gomlock.benches import loop
-    monkeypatch.setattr(loop.ngspice, "context", lambda: {"netlist": "cells.spice", "folder": tmp_path})
-    monkeypatch.setattr(loop.ngspice, "extracted", lambda netlist, cell: 1)
-    monkeypatch.setattr(loop.characterise, "characterise", lambda ctx: CHAR)
-    unsettled = ({"settle_cycles": 400, "settle_last_change_ps": -0.36}, "settling run: not settled after 400 cycles")
-    monkeypatch.setattr(loop, "settling_run", lambda ctx, char: unsettled)
-    monkeypatch.setattr(loop, "transistor_run", lambda ctx, char: ({"power_mw": 20.19}, None, None))
-    monkeypatch.setattr(loop, "model_agreement", lambda ctx: (9.7, (-0.0175, 0.0008)))
-    assert loop.main() == 0
-    printed = capsys.readouterr()
-    assert "lock_error_ps" not in printed.out
-    assert "\nsettle_cycles = 400" in printed.out and "\npower_mw = " in printed.out
-    assert "not settled after 400 cycles" in printed.err

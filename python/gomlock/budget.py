@@ -27,9 +27,7 @@ KICK_FLAT = 10e-12
 KICK_RAMP = 5e-12
 GAP       = 12             # VCO cycles between kicks
 SETTLE    = 6              # cycles left out after a kick while the amplitude recovers
-# The varactor levels take the charge that the gates rectify as the tank starts and settle by about
-# 60 ns, so the kicks begin at 70 ns (tank within 0.2 MHz of its settled frequency from 60 ns at typical)
-START     = 70e-9
+START     = 14e-9          # tank within 3e-5 of its frequency by 12 ns
 HARMONICS = 4              # ISF Fourier terms fitted besides the mean
 PUSH      = 20e-6          # common current step into each tank node after the kicks
 PUSH_WAIT = 12e-9          # vctrl through R3 and the tail bias recover within a few ns
@@ -38,14 +36,6 @@ PUSH_READ = 6e-9
 # 100 steps a VCO cycle and a 14 ns start give 0.959 ps at typical against 0.951 ps with 200 steps
 # and 20 ns (VCO 798 against 788 fs, other sources within 1 fs), in 67 s of one core against 153 s
 STEPS     = 100
-
-# Varactor level sensitivity: the levels are ratios of one filtered reference, so their noise is
-# common to all three and moves the tank through the varactor as a common scale of the levels.
-# The reference resistor of the VCO is lengthened by LEVEL_SCALE for a second read.
-LEVEL_DEVICE = "XRREF"
-LEVEL_SCALE  = 0.02
-LEVEL_READ   = 25e-9
-LEVEL_NODE   = "xvco.lev1"
 
 # Free-running VCO noise is printed at these offsets
 FREE_OFFSETS = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
@@ -325,8 +315,7 @@ def vco_phase(freq, mean, cosines, sines, common, differential, carrier, slow=No
 
 def shape(params, freq, sources):
     """Output phase density of each source through the loop. Kinds: pump (A^2/Hz into the filter),
-    vctrl (V^2/Hz, pump open), edge (s^2/Hz at a detector input), vco (rad^2/Hz, free running) and
-    fm (Hz^2/Hz of frequency noise inside the VCO)."""
+    vctrl (V^2/Hz, pump open), edge (s^2/Hz at a detector input) and vco (rad^2/Hz, free running)."""
     low, high = closed_loop(open_loop(params, freq))
     carrier = params["n_div"] * F_REF
     detector = params["icp_a"] * rnm.pump_scale(params["icp_code"]) / (2 * np.pi)
@@ -341,8 +330,6 @@ def shape(params, freq, sources):
             shaped[name] = density * (2 * np.pi * carrier) ** 2 * np.abs(low) ** 2
         elif kind == "vco":
             shaped[name] = density * np.abs(high) ** 2
-        elif kind == "fm":
-            shaped[name] = density / freq ** 2 * np.abs(high) ** 2
         else:
             raise BudgetError(f"unknown source kind {kind!r} for {name}")
     return shaped
@@ -418,64 +405,6 @@ def vco_lines(params):
     return lines
 
 
-def scaled_levels(netlist_text, scale=LEVEL_SCALE):
-    """The cell netlist with the VCO's level reference resistor lengthened by scale."""
-    block = re.search(r"(?ms)^\.subckt\s+vco\s.*?^\.ends\b", netlist_text)
-    if not block:
-        raise BudgetError("the netlist holds no subcircuit vco")
-    text = block.group(0)
-    found = re.search(rf"(?mi)^{LEVEL_DEVICE}\s.*?\bl=([0-9.eE+-]+)", text)
-    if not found:
-        raise BudgetError(f"the vco subcircuit has no {LEVEL_DEVICE} with a length")
-    length = float(found.group(1))
-    line = found.group(0)
-    changed = line[:found.start(1) - found.start(0)] + f"{length * (1 + scale):.6g}" + line[found.end(1) - found.start(0):]
-    text = text.replace(line, changed, 1)
-    return netlist_text[:block.start()] + text + netlist_text[block.end():]
-
-
-def level_deck(ctx, params, netlist):
-    """A read of the tank at the preset, from its own operating point, with the given cell netlist."""
-    step = 1 / (params["n_div"] * F_REF) / STEPS
-    lines = kit_lines({**ctx, "netlist": netlist}, "VCO at the preset, varactor level read", coil=True, klu=True)
-    lines += vco_lines(params)
-    control = ["op", f"print v({LEVEL_NODE})",
-               f"tran {step:.4g} {LEVEL_READ:.6g} 0 {step:.4g}", "wrdata level.txt v(tank_p) v(tank_n)"]
-    return ngspice.deck(lines, control)
-
-
-def level_sensitivity(ctx, params, folder):
-    """Frequency change per volt of the common level reference, read as lev1 (Hz/V), from the preset
-    read and a read with every level scaled by about LEVEL_SCALE."""
-    original = Path(ctx["netlist"]).read_text()
-    scaled = folder / "cells_levels.spice"
-    scaled.write_text(scaled_levels(original))
-    reads = []
-    for name, netlist in (("budget_level", ctx["netlist"]), ("budget_level_scaled", scaled)):
-        log = ngspice.run(level_deck(ctx, params, netlist), folder, name)
-        found = re.search(rf"(?m)^v\({re.escape(LEVEL_NODE)}\)\s*=\s*([-+0-9.eE]+)\s*$", log)
-        if not found:
-            raise BudgetError(f"{name}: no operating point of {LEVEL_NODE}")
-        level = float(found.group(1))
-        table = ngspice.read_table(folder / "level.txt")
-        time = table["time"]
-        if time[-1] < LEVEL_READ * (1 - 1e-3):
-            raise BudgetError(f"{name}: the read ends at {time[-1]:g} s")
-        late = time >= LEVEL_READ - 3.5e-9
-        reads.append((level, measure.frequency(time[late], table["v(tank_p)"][late] - table["v(tank_n)"][late], 0.0)))
-    return level_slope(reads)
-
-
-def level_slope(reads):
-    """Hz/V from two (level, frequency) reads."""
-    (level0, freq0), (level1, freq1) = reads
-    if not all(math.isfinite(value) for value in (level0, freq0, level1, freq1)):
-        raise BudgetError("a level read is not finite")
-    if abs(level1 - level0) < 1e-4:
-        raise BudgetError(f"the scaled levels moved lev1 by only {1e3 * (level1 - level0):.3g} mV")
-    return (freq1 - freq0) / (level1 - level0)
-
-
 def kick_source(kicks):
     points = [(0.0, 0.0), (0.1e-9, 0.0), (0.12e-9, 5e-3), (0.22e-9, 5e-3), (0.24e-9, 0.0)]
     half = KICK_FLAT / 2 + KICK_RAMP
@@ -541,7 +470,7 @@ def tank_deck(ctx, params, common, converter_common, converter_bias):
               "xconv_ln conv_next conv_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 "
               "ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1"]
     runs = [("tank_common", "v(tank_common) vtp"), ("tank_diff", "v(tank_diff) vtp"),
-            ("converter", "v(conv_out) vconv_p"), ("levels", f"v({LEVEL_NODE}) vtp")]
+            ("converter", "v(conv_out) vconv_p")]
     control = ["op", "wrdata tank_op.txt v(conv_out) i(vtp) i(vtn)"]
     for index, (name, probe) in enumerate(runs):
         control += [f"noise {probe} {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
@@ -719,8 +648,6 @@ def run_vco(ctx, params, folder):
             "tank_common": spectrum(folder / "tank_common_noise.txt"),
             "tank_diff": spectrum(folder / "tank_diff_noise.txt"),
             "converter": spectrum(folder / "converter_noise.txt"),
-            "levels": spectrum(folder / "levels_noise.txt"),
-            "level_hz_per_v": level_sensitivity(ctx, params, folder),
             "mod_wave": (time[late], table["v(xmmd.mod0)"][late]),
             "ring_wave": (time[late], ring_p - ring_n)}
 
@@ -793,19 +720,11 @@ def sources(params, paths, vco, freq):
     mean, cosines, sines = isf_series(vco["phases"], vco["steps"])
     common, differential = tank_current(vco["tank_common"]), tank_current(vco["tank_diff"])
     found["VCO"] = ("vco", vco_phase(freq, mean, cosines, sines, common, differential, carrier, vco["slow"]))
-    offsets = np.array(list(FREE_OFFSETS.values()))
-    free = vco_phase(offsets, mean, cosines, sines, common, differential, carrier, vco["slow"])
-
-    # varactor levels, through their frequency sensitivity
-    levels = vco["levels"]
-    level_fm = lambda f: vco["level_hz_per_v"] ** 2 * np.interp(f, levels["frequency"], levels["output"])
-    found["varactor levels"] = ("fm", level_fm(freq))
-    free = free + level_fm(offsets) / offsets ** 2
+    free = vco_phase(np.array(list(FREE_OFFSETS.values())), mean, cosines, sines, common, differential, carrier,
+                     vco["slow"])
 
     figures = {"pump_on_s": paths["on_time"], "pump_duty": duty,
                "isf_mean_rad_per_c": mean, "pushing_rad_per_c": vco["slow"],
-               "level_mhz_per_v": vco["level_hz_per_v"] / 1e6,
-               "levels_1mhz_dbc": float(dbc(level_fm(np.array([1e6])) / 1e12)[0]),
                "isf_rms_rad_per_c": math.sqrt(mean ** 2 + 0.5 * float(np.sum(cosines ** 2 + sines ** 2)))}
     figures.update({f"vco_free_{name}_dbc": float(level) for name, level in zip(FREE_OFFSETS, dbc(free))})
     return found, figures

@@ -30,21 +30,18 @@ MMD_RATIO  = N_DIV // 4
 BAND_END   = 7e-9
 BAND_START = 3e-9
 
-# The varactor gates rectify the tank's start, and the buffered levels that take the charge settle
-# by about 60 ns. After a step, vctrl and the gates settle to 1 % in about 20 ns through R3.
+# The varactor gates sit on bias levels that the tank's start throws by tens of mV, and they return
+# over about 40 ns. After a step, vctrl and the gates settle to 1 % in about 20 ns through R3.
 TUNE_STEPS   = (-0.5, -0.25, 0.0, 0.25, 0.5)
-TUNE_FIRST   = 70e-9
+TUNE_FIRST   = 45e-9
 TUNE_HOLD    = 25e-9
 TUNE_WINDOW  = 5e-9
 TUNE_RAMP    = 0.2e-9
 TANK_STARTED = 6e-9
 
-PUMP_OFFSET  = 0.5e-9
-PUMP_CYCLES  = 7
-PUMP_SKIP    = 2
-PUMP_VECTORS = ("v(ref_in)", "v(ref_clk)", "v(fb_in)", "v(fb_clk)", "v(up)", "v(dn)", "i(vprobe)")
-# The level run's two sources would switch at the same instant, where gear's step collapsed
-PUMP_NUDGE   = 1e-12
+PUMP_OFFSET = 0.5e-9
+PUMP_CYCLES = 7
+PUMP_SKIP   = 2
 
 SWING_MIN = 0.4
 
@@ -66,9 +63,6 @@ def preamble(ctx, title):
             f".include {ctx['netlist']}",
             f".include {ctx['root'] / 'spice/coil.spice'}",
             ".option method=trap klu",
-            "* more Newton iterations: with the VCO's reference idle, the fast trim deck's operating point",
-            "* for codes 3 to 7 failed at the default limits and fell into a transient operating point",
-            ".option itl1=500 itl6=500",
             "",
             "* supply and fixed levels",
             "vdd   vdd   0  {vdd}",
@@ -370,12 +364,11 @@ def pump_deck(ctx, vctrl, vctrl_load, runs):
     lines = preamble(ctx, "pump current") + [
         ".param offset=0",
         "",
-        "* reference and feedback through 50 ohm, the feedback through a second ref_buf",
+        "* reference and feedback through 50 ohm",
         f"vref  ref_src 0 pulse(0 {{vdd}} {first:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
         "rref  ref_src ref_in 50",
         f"vfb   fb_src  0 pulse(0 {{vdd}} {{{first:.6g}+offset}} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
-        "rfb   fb_src  fb_in 50",
-        "xfbbuf fb_in fb_clk vdd 0 ref_buf",
+        "rfb   fb_src  fb_clk 50",
         "",
         "* reference path, pump and filter",
         "xref  ref_in ref_clk vdd 0 ref_buf",
@@ -394,57 +387,30 @@ def pump_deck(ctx, vctrl, vctrl_load, runs):
         "cw_cp    cp_out  0  20f",
         "cw_up    up      0  5f",
         "cw_dn    dn      0  5f",
-        "cw_upb   upb     0  5f",
-        "cw_dnb   dnb     0  5f",
         "cw_fb    fb_clk  0  20f",
-        "cw_ref   ref_clk 0  20f",
         ".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in ("cp_out", "lf_in", "vctrl", "xlf.z"))]
-    # Trapezoidal steps ring in the probe current after each pulse and read the up and down
-    # currents 4.4 % apart where gear reads them 0.5 % apart, so these runs take gear
-    lines = [line.replace(".option method=trap klu", ".option method=gear klu") for line in lines]
     control = []
     for name, offset in runs:
         control += [f"alterparam offset={offset:.6g}", "reset",
                     f"tran {TMAX_PUMP:.3g} {end:.6g} 0 {TMAX_PUMP:.3g}",
-                    f"wrdata pump_{name}.txt {' '.join(PUMP_VECTORS)}",
-                    "destroy all"]
+                    f"wrdata pump_{name}.txt v(ref_in) v(ref_clk) v(fb_clk) i(vprobe)", "destroy all"]
     return ngspice.deck(lines, control)
 
 
-def pulse_widths(time, wave, level, starts):
-    """Width of the first pulse of wave above level after each of starts."""
-    rises = measure.edges(time, wave, level)
-    falls = measure.edges(time, wave, level, rising=False)
-    widths = []
-    for start in starts:
-        rise = rises[rises >= start]
-        if rise.size == 0:
-            raise ngspice.SimulationError(f"no pulse after {start:.4g} s")
-        fall = falls[falls > rise[0]]
-        if fall.size == 0:
-            raise ngspice.SimulationError(f"pulse at {rise[0]:.4g} s does not end")
-        widths.append(fall[0] - rise[0])
-    return np.array(widths)
-
-
 def pump_cycle(ctx, name):
-    """Buffer delays of both inputs, mean phase error at the detector, charge into the filter and the
-    detector's up and dn pulse widths per reference cycle of one pump run, over whole cycles after
-    the first PUMP_SKIP."""
+    """Reference buffer delay, mean phase error at the detector and charge into the filter per
+    reference cycle of one pump run, over whole cycles after the first PUMP_SKIP."""
     period = 1 / F_REF
     half = ctx["vdd"] / 2
     table = ngspice.read_table(ctx["folder"] / f"pump_{name}.txt")
-    missing = [column for column in PUMP_VECTORS if column not in table]
-    if missing:
-        raise ngspice.SimulationError(f"pump run {name} wrote no {', '.join(missing)}")
     time = table["time"]
     ref_in = measure.edges(time, table["v(ref_in)"], half)
     ref = measure.edges(time, table["v(ref_clk)"], half)
-    fb_in = measure.edges(time, table["v(fb_in)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
-    count = min(ref_in.size, ref.size, fb_in.size, fb.size, PUMP_CYCLES)
+    count = min(ref_in.size, ref.size, PUMP_CYCLES)
     if count < PUMP_SKIP + 3:
         raise ngspice.SimulationError(f"pump run {name}: {ref.size} reference edges")
+    delay = float(np.median(ref[:count] - ref_in[:count]))
     errors = measure.phase_errors(ref[:count], fb)
 
     # whole cycles, each from half a period before its reference edge
@@ -452,13 +418,7 @@ def pump_cycle(ctx, name):
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
     start, stop = ref[PUMP_SKIP] - period / 2, ref[count - 1] - period / 2
     cycles = count - 1 - PUMP_SKIP
-    starts = ref[PUMP_SKIP:count - 1] - period / 2
-    return {"delay_ref": float(np.median(ref[:count] - ref_in[:count])),
-            "delay_fb": float(np.median(fb[:count] - fb_in[:count])),
-            "error": float(np.mean(errors[PUMP_SKIP:count])),
-            "charge": float((np.interp(stop, time, charge) - np.interp(start, time, charge)) / cycles),
-            "up_width": float(np.mean(pulse_widths(time, table["v(up)"], half, starts))),
-            "dn_width": float(np.mean(pulse_widths(time, table["v(dn)"], half, starts)))}
+    return delay, float(np.mean(errors[PUMP_SKIP:count])), float((np.interp(stop, time, charge) - np.interp(start, time, charge)) / cycles)
 
 
 def pump_sides(errors, charges):
@@ -479,18 +439,16 @@ def pump_sides(errors, charges):
 def pump(ctx, vctrl, vctrl_load):
     """Charge into the filter per reference cycle with fb_clk a known time after and before ref_clk,
     and then level with it, through ref_buf, pfd and cp as in the loop, with vctrl near the lock point.
-    The level run places fb_clk by the difference of the two buffers' delays in the first two."""
+    The level run places fb_clk by the reference buffer's delay from the first two."""
     outer = (("late", PUMP_OFFSET), ("early", -PUMP_OFFSET))
     ngspice.run(pump_deck(ctx, vctrl, vctrl_load, outer), ctx["folder"], "char_pump")
     found = [pump_cycle(ctx, name) for name, _ in outer]
-    delay = float(np.mean([run["delay_ref"] for run in found]))
-    skew = delay - float(np.mean([run["delay_fb"] for run in found]))
-    ngspice.run(pump_deck(ctx, vctrl, vctrl_load, [("level", skew + PUMP_NUDGE)]), ctx["folder"], "char_pump_level")
+    delay = float(np.mean([delay for delay, _, _ in found]))
+    ngspice.run(pump_deck(ctx, vctrl, vctrl_load, [("level", delay)]), ctx["folder"], "char_pump_level")
     found.append(pump_cycle(ctx, "level"))
-    up, down, q0, secant = pump_sides([run["error"] for run in found], [run["charge"] for run in found])
+    up, down, q0, secant = pump_sides([error for _, error, _ in found], [charge for _, _, charge in found])
     return {"icp_a": secant, "icp_up_a": up, "icp_dn_a": down, "icp_offset_a": q0 * F_REF,
-            "delay_ref_s": delay, "pump_level_error_s": found[2]["error"],
-            "reset_overlap_s": found[2]["up_width"] / 2 + found[2]["dn_width"] / 2}
+            "delay_ref_s": delay, "pump_level_error_s": found[2][1]}
 
 
 # ---------------------------------------------------------------- filter

@@ -25,7 +25,7 @@ class Filter:
 
 
 # Present cell. C3 is inside the VCO, so the filter adds none
-FILTER = Filter(r1=5.2e3, c1=150e-12, c2=0.5e-12, r3=1e3, c3=0.0)
+FILTER = Filter(r1=8.3e3, c1=100e-12, c2=1e-12, r3=1e3, c3=0.0)
 
 
 def _value(value, what, zero=False):
@@ -123,7 +123,7 @@ def main(argv=None):
     parser.add_argument("--r3", type=float, default=FILTER.r3)
     parser.add_argument("--c3", type=float, default=FILTER.c3, help="filter C3 (F)")
     parser.add_argument("--load", type=float, nargs="+", default=[3.46e-12], help="VCO vctrl load (F)")
-    parser.add_argument("--icp", type=float, nargs="+", default=[415e-6], help="effective pump current (A)")
+    parser.add_argument("--icp", type=float, nargs="+", default=[222e-6], help="effective pump current (A)")
     parser.add_argument("--kvco", type=float, nargs="+", default=[150e6], help="Hz/V")
     parser.add_argument("--n", type=float, nargs="+", default=[24])
     parser.add_argument("--delay", type=float, help="sampling delay (s), half a reference period by default")

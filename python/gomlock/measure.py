@@ -9,9 +9,6 @@ PHASE_DRIFT      = 0.05
 LOCK_PERIODS     = 8
 CORRECTION_LOW   = 0.5
 CORRECTION_HIGH  = 2.0
-SETTLE_WINDOW    = 20
-SETTLED_CHANGE   = 0.5e-12
-CHANGE_FLOOR     = 0.1e-12
 
 
 class RangeNotBounded(ValueError):
@@ -196,86 +193,6 @@ def lock_error(errors, last=20):
     return float(np.abs(errors[-last:]).max())
 
 
-# ---------------------------------------------------------------- settled error
-
-class NotSettled(ValueError):
-    pass
-
-
-def window_means(errors, window=SETTLE_WINDOW):
-    """Means of the last three consecutive windows of errors, oldest first."""
-    errors = _finite(errors, "errors")
-    window = int(window)
-    if window < 1 or errors.size < 3 * window:
-        raise ValueError(f"{errors.size} errors, need three windows of {window}")
-    return errors[-3 * window:].reshape(3, window).mean(axis=1)
-
-
-def settling(errors, window=SETTLE_WINDOW, limit=SETTLED_CHANGE, floor=CHANGE_FLOOR):
-    """State of a phase-error trace, one error a reference cycle, from the means of its last three
-    windows. d1 and d2 are the changes between them, r = d2 / d1, and the change still to come is
-    the geometric remainder d2 r / (1 - r). The trace has settled when |d2| plus the remainder is
-    below limit. A change below floor counts as none, so noise cannot make a ratio of two tiny
-    changes look like a creep. Where no remainder can be extrapolated (|r| >= 1, or d1 below the
-    floor while d2 is not), remainder and lock_error are None and the trace has not settled.
-    lock_error is the worst error of the last window moved by the remainder."""
-    first, middle, last = window_means(errors, window)
-    limit = _positive(limit, "limit")
-    floor = _positive(floor, "floor")
-    d1, d2 = middle - first, last - middle
-    ratio = None
-    if abs(d2) < floor:
-        remainder = 0.0
-    elif abs(d1) < floor:
-        remainder = None
-    else:
-        ratio = d2 / d1
-        remainder = d2 * ratio / (1 - ratio) if abs(ratio) < 1 else None
-
-    recent = np.asarray(errors, dtype=float)[-int(window):]
-    state = {"last_change": float(d2), "ratio": ratio, "remainder": remainder,
-             "window_error": float(np.abs(recent).max()), "lock_error": None, "settled": False}
-    if remainder is not None:
-        state["lock_error"] = float(np.abs(recent + remainder).max())
-        state["settled"] = bool(abs(d2) + abs(remainder) < limit)
-    return state
-
-
-def settle_check(errors, cycles, bound, **rule):
-    """The settled state once the trace has settled, or None while the run should go on. The rule
-    must hold at this check and at the one a window earlier, because the settling run's window
-    means carry 0.2 to 0.5 ps of numerical noise, and one check alone stopped a run that still
-    crept by 0.4 ps a window. A run that reaches bound reference cycles unsettled raises NotSettled."""
-    window = rule.get("window", SETTLE_WINDOW)
-    errors = _finite(errors, "errors")
-    if errors.size < 4 * window:
-        raise ValueError(f"{errors.size} errors, need four windows of {window}")
-    state = settling(errors, **rule)
-    if state["settled"] and settling(errors[:-window], **rule)["settled"]:
-        return state
-    if cycles >= bound:
-        remainder = "none" if state["remainder"] is None else f"{state['remainder'] * 1e12:.3g} ps"
-        raise NotSettled(f"not settled after {cycles} reference cycles: last change "
-                         f"{state['last_change'] * 1e12:.3g} ps, remainder {remainder}")
-    return None
-
-
-def settle_scan(errors, first, step, bound, **rule):
-    """The first check, at first, first + step, ... errors of a whole trace, at which it has settled:
-    the count of errors and the state there."""
-    errors = _finite(errors, "errors")
-    if not 0 < first <= bound or step < 1:
-        raise ValueError(f"checks from {first} every {step} up to {bound} make no schedule")
-
-    # the check at the bound either settles or raises
-    for count in list(range(int(first), int(bound), int(step))) + [int(bound)]:
-        if count > errors.size:
-            raise ValueError(f"the trace ends after {errors.size} errors, before check {count}")
-        state = settle_check(errors[:count], count, bound, **rule)
-        if state is not None:
-            return count, state
-
-
 def settle_time(times, errors, bound):
     """Time after times[0] of the last sample with |error| above bound."""
     times = _finite(times, "times")
@@ -289,18 +206,6 @@ def settle_time(times, errors, bound):
     if outside.size == 0:
         return 0.0
     return float(times[outside[-1]] - times[0])
-
-
-def static_offset(net_current, up, down, period):
-    """Phase error (s) at which the pump's charge per cycle is zero: its net current at zero error
-    over the effective current of the side that balances it, times the reference period. A net
-    current into the filter is balanced by down pulses, so the error is then negative (fb leads)."""
-    net_current = float(net_current)
-    if not np.isfinite(net_current):
-        raise ValueError("net current is not finite")
-    up = _positive(up, "up current")
-    down = _positive(down, "down current")
-    return -net_current / (down if net_current > 0 else up) * _positive(period, "period")
 
 
 # ---------------------------------------------------------------- divider count and correction

@@ -5,9 +5,7 @@
 import os
 import re
 import resource
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -25,13 +23,7 @@ FIRST_CYCLES   = 10
 
 TMAX_RF       = characterise.TMAX_RF
 TMAX_SETTLE   = 500e-12
-
-# The settling run is checked every SETTLE_EVERY reference cycles from SETTLE_FIRST (2 us) on, and
-# fails unsettled at SETTLE_LIMIT. It cost 1.12 to 1.31 CPU-minutes a us over the three corners, so
-# the limit of 4.6 us keeps it within about the 6 CPU-minutes that the loop's budget gives it.
-SETTLE_FIRST = 200
-SETTLE_EVERY = 20
-SETTLE_LIMIT = 460
+SETTLE_SPAN   = 2.0e-6
 
 # The top starts from its operating point with the VCO enabled and its tank kicked. The tank swings
 # within 5 ns at every corner, but at slow the prescaler is still pulling in at the first fb_clk edge
@@ -51,6 +43,7 @@ PLACEHOLDER  = 0.15e-9
 KICK_AT      = 0.1e-9
 ENABLE_AFTER = 3e-9
 AFTER_STEP   = 300e-9
+WIRE_VCTRL   = 40e-15
 SWING_MIN    = 0.4
 POWER_SPAN   = 100e-9
 FULL_SPAN    = 1.45e-6
@@ -84,33 +77,12 @@ def clock_source(name, node, first, vdd_expr="{vdd}"):
             f"r{name} {name}_src {node} 50"]
 
 
+def enable_source(node, at):
+    return f"v{node} {node} 0 pwl(0 0 {at:.6g} 0 {at + 100e-12:.6g} {{vdd}})"
+
+
 def filter_ics(nodes, volts):
     return ".ic " + " ".join(f"v({node})={volts:.6g}" for node in nodes)
-
-
-def top_wire_loads(root):
-    """Wire load of each net in the top cell, as written there (net: (value as written, farads))."""
-    path = root / "spice/gomlock_top.spice"
-    loads = {}
-    for line in path.read_text().split("\n"):
-        found = re.match(r"^cw_\S+\s+(\S+)\s+vss\s+(\d+(?:\.\d+)?)f\s*$", line)
-        if found:
-            loads[found[1]] = (f"{found[2]}f", float(found[2]) * 1e-15)
-        elif line.startswith("cw_"):
-            raise ngspice.SimulationError(f"{path}: wire load not read: {line}")
-    if not loads:
-        raise ngspice.SimulationError(f"{path} holds no wire loads")
-    return loads
-
-
-def wire_lines(root, nets):
-    """The top cell's wire loads on nets, for a deck that holds those nets at its own top level."""
-    loads = top_wire_loads(root)
-    missing = [net for net in nets if net not in loads]
-    if missing:
-        raise ngspice.SimulationError(f"the top cell gives no wire load to {', '.join(missing)}")
-    width = max(len(net) for net in nets)
-    return [f"cw_{net:{width}s} {net:{width}s} 0  {loads[net][0]}" for net in nets]
 
 
 def pairing(ref, fb):
@@ -129,14 +101,7 @@ def pairing(ref, fb):
 # edges it read lie on the model's phase within EDGE_TOLERANCE.
 FB_FIRST       = 3e-9
 EDGE_TOLERANCE = 0.5e-12
-SETTLE_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xvco.slip)", "v(xvco.lead)", "v(up)", "v(dn)"]
-CHECK_VECTORS  = ["v(ref_clk)", "v(fb_clk)"]
-
-# ref_clk's wire is in ref_buf's own schematic
-SETTLE_NETS = ["fb_clk", "up", "upb", "dn", "dnb", "cp_out", "vctrl", "iref_cp", "iref_vco", "iref_div", "iref_psc"]
-
-# blocks of the settling run whose capacitor nodes are listed, by instance
-STARTED = {"xcp": "cp", "xbias": "bias"}
+SETTLE_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xvco.slip)", "v(xvco.lead)"]
 
 
 def fb_ramp(char):
@@ -144,63 +109,14 @@ def fb_ramp(char):
     return char["fb_rise_s"] / 0.6
 
 
-def subckt_lines(netlist, cell):
-    """Header and device lines of one subcircuit in a netlist, continuation lines joined."""
-    joined = []
-    for line in Path(netlist).read_text().split("\n"):
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    header = next((index for index, line in enumerate(joined)
-                   if re.match(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", line)), None)
-    if header is None:
-        raise ngspice.SimulationError(f"{netlist} holds no subcircuit {cell}")
-    end = next((index for index in range(header, len(joined)) if re.match(r"(?i)^\.ends\b", joined[index])), None)
-    if end is None:
-        raise ngspice.SimulationError(f"{netlist}: subcircuit {cell} has no .ends")
-    return joined[header], [line for line in joined[header + 1:end] if line.strip() and line[0] not in "*."]
-
-
-def capacitor_nodes(netlist, cell):
-    """Inner nodes of cell that carry a capacitor: a kit capacitor, a plain C, or a MOS device with
-    drain, source and body on one node. Filters and hold capacitors added to the cell are found by
-    their devices, whatever their nodes are called."""
-    header, devices = subckt_lines(netlist, cell)
-    ports = set(header.split()[2:]) | {"0"}
-    nodes = []
-    for device in devices:
-        tokens = device.split()
-        positional = [token for token in tokens[1:] if "=" not in token]
-        if tokens[0][0] in "cC":
-            plates = positional[:2]
-        elif tokens[0][0] in "xX" and "cap_" in positional[-1]:
-            plates = positional[:2]
-        elif tokens[0][0] in "xX" and "fet" in positional[-1] and len(positional) == 5 \
-                and positional[0] == positional[2] == positional[3]:
-            plates = positional[:2]
-        else:
-            continue
-        nodes += [node for node in plates if node not in ports and node not in nodes]
-    return nodes
-
-
-def started_nodes(netlist):
-    """Capacitor nodes of the pump and bias, as the settling deck names them."""
-    return [f"{instance}.{node}" for instance, cell in STARTED.items() for node in capacitor_nodes(netlist, cell)]
-
-
-def settling_deck(ctx, char):
-    """The pump path on transistors with the VCO and dividers in the phase domain, and the first
-    reference edge. The pump is enabled from the start with the detector idle and the filter at the
-    preset, so the operating point holds every node of the pump path at its DC value there."""
+def settling_deck(ctx, char, span=SETTLE_SPAN):
     volts, freqs = char["tune_vctrl_v"], char["tune_freq_hz"]
     if len(volts) != 5:
         raise ngspice.SimulationError(f"the VCO model takes 5 tuning points, got {len(volts)}")
     curve = " ".join(f"v{index + 1}={v:.6g} f{index + 1}={f:.8g}" for index, (v, f) in enumerate(zip(volts, freqs)))
     ramp = fb_ramp(char)
     first_ref = FB_FIRST + ramp / 2 + STEP
-    vdd = ctx["vdd"]
+    enable = first_ref + ENABLE_AFTER
     lines = [f"* gomlock settling run, corner {ctx['corner']}",
              f".include {ctx['header']}",
              f".include {ctx['netlist']}",
@@ -211,6 +127,7 @@ def settling_deck(ctx, char):
              "vdd   vdd   0  {vdd}",
              "von   on    0  {vdd}",
              "voff  off   0  0",
+             enable_source("cp_en", enable),
              "",
              "* reference, placed the step after the first feedback edge",
              *clock_source("ref", "ref_in", first_ref - char["delay_ref_s"] - EDGE / 2),
@@ -218,7 +135,7 @@ def settling_deck(ctx, char):
              "* reference path, pump, filter and bias on transistors",
              "xref  ref_in ref_clk vdd 0 ref_buf",
              "xpfd  ref_clk fb_clk up upb dn dnb vdd 0 pfd",
-             "xcp   up upb dn dnb cp_out off on off on iref_cp vdd 0 cp",
+             "xcp   up upb dn dnb cp_out off cp_en off on iref_cp vdd 0 cp",
              "xlf   cp_out vctrl 0 loop_filter",
              "xbias on iref_cp iref_vco iref_div iref_psc vdd 0 bias",
              "",
@@ -230,20 +147,18 @@ def settling_deck(ctx, char):
              "* VCO and dividers in the phase domain, fitted at this corner",
              f"xvco  vctrl fb_clk 0 gomlock_vco_model {curve}",
              f"+ cload={char['vctrl_load_f']:.4g} fnom={F_VCO:.6g} ndiv={N_DIV} delay={char['delay_fb_s']:.6g}",
-             f"+ first={FB_FIRST:.6g} rise={ramp:.6g} vhigh={vdd:.4g}",
+             f"+ first={FB_FIRST:.6g} rise={ramp:.6g} vhigh={ctx['vdd']:.4g}",
              "",
-             "* wire loads of the top cell",
-             *wire_lines(ctx["root"], SETTLE_NETS),
-             "",
-             "* The run pauses on this ramp, which equals time. A pause on time itself puts a breakpoint",
-             "* on its stop time, and that moved the phase error by up to 0.5 ps at slow.",
-             "vclock clock 0 pwl(0 0 1 1)",
-             "",
-             "* The detector's flops can rest in either state at the operating point, and the pump is",
-             "* already enabled there, so they are steered to idle. The run checks that they start so.",
-             f".nodeset v(up)=0 v(dn)=0 v(upb)={vdd:.4g} v(dnb)={vdd:.4g}",
+             "* wire loads, as in the top cell",
+             "cw_fb_clk fb_clk 0  20f",
+             "cw_up     up     0  5f",
+             "cw_dn     dn     0  5f",
+             "cw_cp_out cp_out 0  20f",
+             "cw_vctrl  vctrl  0  20f",
              filter_ics(["cp_out", "vctrl", "xlf.z"], char["vctrl_preset_v"])]
-    return lines, first_ref
+    control = [f"tran {TMAX_SETTLE:.3g} {first_ref + span:.6g} 0 {TMAX_SETTLE:.3g}",
+               "wrdata settle.txt " + " ".join(SETTLE_VECTORS)]
+    return ngspice.deck(lines, control), enable
 
 
 def model_edges(table, char):
@@ -274,164 +189,33 @@ def fb_edge_error(table, char, vdd):
     return float(np.abs(read - expected).max())
 
 
-def settling_errors(ctx, table):
-    """Reference edges and phase errors from the first edge that pairs."""
-    missing = [name for name in ["time"] + CHECK_VECTORS if name not in table]
-    if missing:
-        raise ngspice.SimulationError(f"settling run wrote no {', '.join(missing)}")
+def settling_errors(ctx, table, enable):
+    """Reference edges and phase errors from the first edge that pairs after the pump is enabled."""
     time, half = table["time"], ctx["vdd"] / 2
     ref = measure.edges(time, table["v(ref_clk)"], half)
     fb = measure.edges(time, table["v(fb_clk)"], half)
-    ref = ref[ref < time[-1] - 0.6 * PERIOD]
+    ref = ref[(ref > enable) & (ref < time[-1] - 0.6 * PERIOD)]
     if ref.size < LAST_CYCLES + 1:
-        raise ngspice.SimulationError(f"settling run: {ref.size} reference edges")
+        raise ngspice.SimulationError(f"settling run: {ref.size} reference edges after the pump was enabled")
     first, errors = pairing(ref, fb)
     return ref, first, errors
 
 
-def idle_start(table, vdd):
-    """The detector's outputs at the operating point, which must both be low."""
-    missing = [name for name in ("v(up)", "v(dn)") if name not in table]
-    if missing:
-        raise ngspice.SimulationError(f"settling run wrote no {', '.join(missing)}")
-    up, down = float(table["v(up)"][0]), float(table["v(dn)"][0])
-    if max(up, down) > vdd / 2:
-        raise ngspice.SimulationError(f"settling run: the detector starts with up at {up:.3g} V and dn at {down:.3g} V, "
-                                      "not idle")
-    return up, down
-
-
-def node_drift(table, nodes, span):
-    """Each node's mean over the last span less its value at the operating point (V)."""
-    missing = [node for node in nodes if f"v({node})" not in table]
-    if missing:
-        raise ngspice.SimulationError(f"settling run wrote no {', '.join(missing)}")
-    columns = {node: table[f"v({node})"] for node in nodes}
-    return {node: -offset for node, offset in measure.settled_offsets(table["time"], columns, span).items()}
-
-
-class PausedRun:
-    """ngspice in pipe mode, so that a transient can be paused, read and resumed where it stopped."""
-
-    MARK = "gomlock_paused_here"
-
-    def __init__(self, lines, folder, name):
-        self.folder, self.name = Path(folder), name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        body, quit_line, end = ngspice.deck(lines, []).rpartition("\nquit\n")
-        if not quit_line:
-            raise ngspice.SimulationError(f"ngspice run {name}: deck has no quit to take out")
-        (self.folder / f"{name}.sp").write_text(body + "\n" + end)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-
-    def send(self, *commands):
-        """Run commands in turn and return what ngspice printed once it has done them."""
-        try:
-            self.process.stdin.write("\n".join(commands + (f"echo {self.MARK}",)) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise ngspice.SimulationError(f"ngspice run {self.name} stopped; see {self.log.name}") from None
-        said = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == self.MARK:
-                bad = ngspice.ERRORS.search("".join(said))
-                if bad:
-                    raise ngspice.SimulationError(f"ngspice run {self.name} failed ({bad.group(0).strip()}); "
-                                                  f"see {self.log.name}")
-                return "".join(said)
-            said.append(line)
-        raise ngspice.SimulationError(f"ngspice run {self.name} ended during {commands[0]}; see {self.log.name}")
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, error, trace):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        for line in self.process.stdout:
-            self.log.write(line)
-        self.log.close()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        with ngspice.GUARD:
-            ngspice.CPU_SECONDS[self.name] = ngspice.CPU_SECONDS.get(self.name, 0.0) + usage.ru_utime + usage.ru_stime
-        if kind is None and self.process.returncode != 0:
-            raise ngspice.SimulationError(f"ngspice run {self.name} failed (exit {self.process.returncode}); "
-                                          f"see {self.log.name}")
-
-
-def pause_time(first_ref, cycles):
-    """A quarter period after a reference edge, where the pump's pulses are over."""
-    return first_ref + (cycles + 0.25) * PERIOD
-
-
-def settle_loop(run, check, pause, read):
-    """Pause the run every SETTLE_EVERY reference cycles from SETTLE_FIRST on until the errors that
-    read gives for the check file have settled. Returns the cycles run, the state and, where the run
-    reached SETTLE_LIMIT unsettled, why."""
-    cycles = SETTLE_FIRST
-    run.send(f"stop when v(clock) > {pause(cycles):.9g}",
-             f"tran {TMAX_SETTLE:.3g} {pause(SETTLE_LIMIT + 1):.9g} 0 {TMAX_SETTLE:.3g}",
-             f"wrdata {check.name} " + " ".join(CHECK_VECTORS))
-    while True:
-        errors = read(check)
-        try:
-            state = measure.settle_check(errors, cycles, SETTLE_LIMIT)
-        except measure.NotSettled as error:
-            return cycles, measure.settling(errors), f"settling run: {error}"
-        if state is not None:
-            return cycles, state, None
-        cycles += SETTLE_EVERY
-        run.send("delete all", f"stop when v(clock) > {pause(cycles):.9g}", "resume",
-                 f"wrdata {check.name} " + " ".join(CHECK_VECTORS))
-
-
 def settling_run(ctx, char):
-    """Figures of the settling run, and why it failed where it reached its limit unsettled, in which
-    case lock_error_ps is left out."""
-    lines, first_ref = settling_deck(ctx, char)
-    nodes = started_nodes(ctx["netlist"])
-    folder = ctx["folder"]
-    with PausedRun(lines, folder, "settle") as run:
-        cycles, state, failure = settle_loop(run, folder / "settle_check.txt", lambda count: pause_time(first_ref, count),
-                                             lambda path: settling_errors(ctx, ngspice.read_table(path))[2])
-        run.send("wrdata settle.txt " + " ".join(SETTLE_VECTORS + [f"v({node})" for node in nodes]))
-
-    table = ngspice.read_table(folder / "settle.txt")
-    idle_start(table, ctx["vdd"])
+    deck, enable = settling_deck(ctx, char)
+    ngspice.run(deck, ctx["folder"], "settle")
+    table = ngspice.read_table(ctx["folder"] / "settle.txt")
     edge_error = fb_edge_error(table, char, ctx["vdd"])
     if edge_error > EDGE_TOLERANCE:
         raise ngspice.SimulationError(f"settling run: fb_clk edges {edge_error * 1e12:.3g} ps from the model's phase")
 
-    ref, first, errors = settling_errors(ctx, table)
+    ref, first, errors = settling_errors(ctx, table, enable)
+    lock_error = measure.lock_error(errors, LAST_CYCLES)
     settle = ref[first] - ref[0] + measure.settle_time(ref[first:], errors, SETTLE_BOUND)
-    np.savetxt(folder / "settle_phase_error.txt", np.column_stack([ref[first:], errors]), header="ref_edge_s error_s")
-
-    # each started node against its own operating point, beside the loop's own move of vctrl
-    drift = node_drift(table, ["vctrl"] + nodes, LAST_CYCLES * PERIOD)
-    with open(folder / "settle_nodes.txt", "w") as listing:
-        listing.write(f"# node  mean over the last {LAST_CYCLES} cycles less the operating point (mV)\n")
-        for node, change in drift.items():
-            listing.write(f"{node:24s} {change * 1e3:+9.3f}\n")
-
-    figures = {"settle_cycles": cycles, "settle_ns": settle * 1e9,
-               "settle_last_change_ps": state["last_change"] * 1e12,
-               "settle_window_error_ps": state["window_error"] * 1e12,
-               "settle_first_error_ps": errors[0] * 1e12, "settle_slipped_cycles": first,
-               "settle_edge_error_ps": edge_error * 1e12, "settle_vctrl_move_mv": drift["vctrl"] * 1e3}
-    if nodes:
-        figures["settle_node_drift_mv"] = max(abs(drift[node]) for node in nodes) * 1e3
-    if state["remainder"] is not None:
-        figures["settle_remainder_ps"] = state["remainder"] * 1e12
-    if failure is None:
-        figures["lock_error_ps"] = state["lock_error"] * 1e12
-    return figures, failure
+    np.savetxt(ctx["folder"] / "settle_phase_error.txt", np.column_stack([ref[first:], errors]),
+               header="ref_edge_s error_s")
+    return {"lock_error_ps": lock_error * 1e12, "settle_ns": settle * 1e9, "settle_first_error_ps": errors[0] * 1e12,
+            "settle_slipped_cycles": first, "settle_edge_error_ps": edge_error * 1e12}
 
 
 # ---------------------------------------------------------------- whole top
@@ -600,13 +384,12 @@ def placed(log):
     return start, first, enable, end
 
 
-def filter_level(char, table, starts, wires):
+def filter_level(char, table, starts):
     """The filter's charge over its whole capacitance (V), averaged over a reference period from each
-    of starts. C2 and its wire sit on cp_out, the VCO's load and its wire on vctrl and C1 on the zero
-    node. wires gives the wire loads of cp_out and vctrl (F)."""
+    of starts. C2 sits on cp_out, the VCO's load on vctrl and C1 on the zero node."""
     values = char["filter"]
-    parts = [(values["c2_f"] + wires["cp_out"], "v(xtop.cp_out)"),
-             (values["c3_f"] + char["vctrl_load_f"] + wires["vctrl"], "v(vctrl)"),
+    parts = [(values["c2_f"] + WIRE_VCTRL / 2, "v(xtop.cp_out)"),
+             (values["c3_f"] + char["vctrl_load_f"] + WIRE_VCTRL / 2, "v(vctrl)"),
              (values["c1_f"], "v(xtop.xlf.z)")]
     missing = [name for _, name in parts if name not in table]
     if missing:
@@ -683,8 +466,7 @@ def judge_transistor(ctx, char, table, times):
     # every fb_clk period from the stepped edge on
     counts = measure.cycle_counts(tank, fb[fb >= first - PERIOD / 4])
 
-    wires = {net: farads for net, (_, farads) in top_wire_loads(ctx["root"]).items()}
-    level, capacitance = filter_level(char, table, ref[:FIRST_CYCLES + 1], wires)
+    level, capacitance = filter_level(char, table, ref[:FIRST_CYCLES + 1])
     sign, ratio = measure.correction_sign(errors[:FIRST_CYCLES + 1], level, char["kvco_hz_per_v"], char["icp_up_a"],
                                           char["icp_dn_a"], capacitance, char["icp_offset_a"] / F_REF)
 
@@ -761,8 +543,6 @@ def main():
     for key in ("vctrl_preset_v", "kvco_hz_per_v", "vctrl_load_f", "vctrl_ripple_v", "icp_a", "icp_up_a", "icp_dn_a",
                 "icp_offset_a", "delay_ref_s", "delay_fb_s"):
         ngspice.report(key, char[key])
-    offset = measure.static_offset(char["icp_offset_a"], char["icp_up_a"], char["icp_dn_a"], PERIOD)
-    ngspice.report("static_offset_ps", offset * 1e12)
 
     if os.environ.get("GOMLOCK_LOOP") == "full":
         for name, value in full_run(ctx, char).items():
@@ -771,14 +551,11 @@ def main():
         stages.report()
         return 0
 
-    # One simulator at a time, since signoff gives the bench one core. A settling run that reaches its
-    # limit unsettled prints no lock_error_ps, which fails that row alone.
-    settled, unsettled = settling_run(ctx, char)
+    # one simulator at a time, since signoff gives the bench one core
+    settled = settling_run(ctx, char)
     stages.done("settling")
     for name, value in settled.items():
         ngspice.report(name, value)
-    if unsettled:
-        print(unsettled, file=sys.stderr, flush=True)
 
     figures, _, _ = transistor_run(ctx, char)
     stages.done("transistor")

@@ -15,16 +15,14 @@ POINTS   = 7            # tuning points a band
 MARGIN   = 0.3          # tuning window is MARGIN to vdd - MARGIN (V)
 TMAX     = 1 / F_TARGET / 50
 
-# Band sweep run lengths. The tank is still settling at FULL, 0.1 to 0.2 MHz a ns at typical, so every
-# read that sets a row or the lock band's curve keeps FULL. A SHORT read is moved down by the mean
-# start tail of the two FULL reads. The buffered varactor levels make the tail depend on vctrl: at
-# typical 27 C, band 2, the 10 ns read stands 8.1, 8.7 and 6.1 MHz above the 25 ns read at 0.3, 0.9
-# and 1.5 V, so a corrected SHORT read lies within 1.6 MHz of its FULL read there, and the two end
-# tails differ by 2.0 MHz at fast 27 C.
+# Band sweep run lengths. The tank is still settling at FULL, 0.2 MHz a ns at typical, so every
+# read that sets a row or the lock band's curve keeps FULL and reads exactly as before. A SHORT read
+# less the mean start tail of the two FULL reads lies within 1.5 MHz of its FULL read at typical
+# 27 C, slow -40 C and fast 125 C, which moves the least overlap by under 0.1 percentage points.
 FULL     = 25e-9
 SHORT    = 10e-9
 READ     = 3.5e-9       # frequency and swing over the last READ of a run
-SPREAD   = 3e6          # largest difference between the start tails of the FULL reads (Hz)
+SPREAD   = 2e6          # largest difference between the start tails of the FULL reads (Hz)
 RAMP     = 0.1e-9
 
 STEP     = 25e-3        # vctrl steps v0 - STEP, v0 + STEP, v0 - STEP
@@ -34,23 +32,6 @@ WINDOW   = 8e-9         # measured at the end of each hold
 
 TRIM_MID = 4
 
-# Supply pushing: two reads at the lock point, each from its own operating point, so that the
-# filtered tail gate and the varactor levels sit at their DC values for either supply
-PUSH_STEP = 20e-3
-
-# Start-up from the TRIM state. The band search begins at the middle code with vctrl held at VDD/2.
-# A 0.1 fC kick at the enable edge stands for the noise that starts a real tank, since a noiseless
-# transient of a symmetric tank may never start. The case runs at 27 C at every corner. 20 steps a
-# cycle read the swing at 1 us 0.8 % below 50 steps and the same 6 ns start (typical 27 C), for
-# 2.4 CPU-minutes instead of 5.0.
-START_BAND   = 4
-START_AT     = 2e-9
-START_SPAN   = 1e-6
-START_KICK   = 1e-6         # 1 uA for 100 ps
-START_WINDOW = 2e-9         # swing envelope window
-START_TMAX   = 1 / F_TARGET / 20
-START_TEMP   = 27.0
-
 
 # ---------------------------------------------------------------- decks
 
@@ -58,7 +39,7 @@ def bits(code, width=3):
     return [(code >> index) & 1 for index in reversed(range(width))]
 
 
-def circuit(ctx, band, vctrl, filtered=False, enable="{vdd}", kick="pulse(0 5m 0.1n 20p 20p 100p)"):
+def circuit(ctx, band, vctrl, filtered=False):
     """The VCO with its coil, fed by the bias cell and loaded by both dividers."""
     band_levels = bits(band)
     trim_levels = bits(TRIM_MID)
@@ -72,8 +53,8 @@ def circuit(ctx, band, vctrl, filtered=False, enable="{vdd}", kick="pulse(0 5m 0
              "vdd     vdd     0  {vdd}",
              "vddvco  vdd_vco 0  {vdd}",
              "vbiasen bias_en 0  {vdd}",
-             f"vvcoen  vco_en  0  {enable}",
-             f"vinjen  inj_en  0  {enable}"]
+             "vvcoen  vco_en  0  {vdd}",
+             "vinjen  inj_en  0  {vdd}"]
     lines += [f"vband{2 - index}  band{2 - index}   0  {{{level}*vdd}}" for index, level in enumerate(band_levels)]
     lines += [f"vtrim{2 - index}  trim{2 - index}   0  {{{level}*vdd}}" for index, level in enumerate(trim_levels)]
     if filtered:
@@ -103,8 +84,8 @@ def circuit(ctx, band, vctrl, filtered=False, enable="{vdd}", kick="pulse(0 5m 0
               "cqn  q_n    0  20f",
               "cclk clk600 0  10f",
               "",
-              "* start-up kick into one side",
-              f"ikick 0 tank_p {kick}"]
+              "* start-up kick, 0.5 pC into one side",
+              "ikick 0 tank_p pulse(0 5m 0.1n 20p 20p 100p)"]
     return lines
 
 
@@ -261,74 +242,6 @@ def ripple(ctx, band, centre):
     return float(np.hypot(cosine, sine)), float(np.ptp(vctrl[mask]))
 
 
-# ---------------------------------------------------------------- supply pushing
-
-def pushing(ctx, band, centre):
-    """Frequency change for a VDD step at the lock point (Hz/V). Every block takes the stepped supply."""
-    vdd = ctx["vdd"]
-    control = ["save v(tank_p) v(tank_n)"]
-    for index, level in enumerate((vdd, vdd + PUSH_STEP)):
-        control += [f"alterparam vdd = {level:.6g}", "reset",
-                    f"tran {TMAX / 4:.4g} {FULL:.6g} 0 {TMAX:.4g}",
-                    f"wrdata push{index}.txt v(tank_p) v(tank_n)", "destroy all"]
-    ngspice.run(ngspice.deck(circuit(ctx, band, centre), control), ctx["folder"], "vco_push")
-
-    frequencies = []
-    for index in range(2):
-        table = ngspice.read_table(ctx["folder"] / f"push{index}.txt")
-        time = table["time"]
-        if time[-1] < FULL - TMAX:
-            raise ngspice.SimulationError(f"pushing read {index} ends at {time[-1]:.4g} s of {FULL:.4g}")
-        frequencies.append(window(time, table["v(tank_p)"], table["v(tank_n)"], FULL)[0])
-    return (frequencies[1] - frequencies[0]) / PUSH_STEP
-
-
-# ---------------------------------------------------------------- start-up from the TRIM state
-
-def envelope(time, tank_p, tank_n, span=START_WINDOW):
-    """Window end times and the smaller node swing in each window."""
-    ends = np.arange(time[0] + span, time[-1] + span / 2, span)
-    swings = []
-    for end in ends:
-        inside = (time > end - span) & (time <= end)
-        if np.count_nonzero(inside) < 2:
-            raise ngspice.SimulationError(f"no samples in the start-up window ending at {end:g} s")
-        swings.append(min(np.ptp(tank_p[inside]), np.ptp(tank_n[inside])))
-    return ends, np.array(swings)
-
-
-def start_figures(time, tank_p, tank_n, start, span):
-    """Time from start to 90 % of the swing at start + span, and that swing."""
-    if time[-1] < start + span - TMAX:
-        raise ngspice.SimulationError(f"start-up run ends at {time[-1]:.4g} s of {start + span:.4g}")
-    _, settled = window(time, tank_p, tank_n, start + span)
-    ends, swings = envelope(time, tank_p, tank_n)
-    reached = np.nonzero((ends > start) & (swings >= 0.9 * settled))[0]
-    if reached.size == 0:
-        raise ngspice.SimulationError("the start-up swing never reaches 90 % of its value at the end")
-    return float(ends[reached[0]] - start), settled
-
-
-def runs_startup(ctx):
-    """The start-up case runs at 27 C."""
-    return ctx["temp"] == START_TEMP
-
-
-def startup(ctx):
-    """The VCO and its loads from the TRIM state's operating point (vco_en and inj_en low, tail into
-    its dump, tail filter bypassed), with vco_en and inj_en raised as BAND starts."""
-    edge = f"pwl(0 0 {START_AT:.4g} 0 {START_AT + RAMP:.4g} {{vdd}})"
-    kick = f"pulse(0 {START_KICK:.4g} {START_AT + RAMP:.4g} 20p 20p 100p)"
-    end = START_AT + START_SPAN
-    control = ["save v(tank_p) v(tank_n)",
-               f"tran {START_TMAX / 4:.4g} {end:.6g} 0 {START_TMAX:.4g}",
-               "wrdata start.txt v(tank_p) v(tank_n)"]
-    lines = circuit(ctx, START_BAND, ctx["vdd"] / 2, enable=edge, kick=kick)
-    ngspice.run(ngspice.deck(lines, control), ctx["folder"], "vco_start")
-    table = ngspice.read_table(ctx["folder"] / "start.txt")
-    return start_figures(table["time"], table["v(tank_p)"], table["v(tank_n)"], START_AT, START_SPAN)
-
-
 # ---------------------------------------------------------------- figures
 
 def main():
@@ -365,8 +278,6 @@ def main():
         gain, load, tank_cm, supply, bias = gain_and_load(ctx, band, centre)
         steps = window_gains(curves[band], tuning)
         ripple_amplitude, ripple_pp = ripple(ctx, band, centre)
-        push = pushing(ctx, band, centre)
-        started = startup(ctx) if runs_startup(ctx) else None
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"vco bench failed: {failure}", file=sys.stderr)
         return 1
@@ -391,15 +302,6 @@ def main():
     ngspice.report("gain_window_max_mhz_per_v", steps.max() / 1e6)
     ngspice.report("gain_window_ratio", steps.max() / steps.min())
 
-    # VDD step at the lock point
-    ngspice.report("pushing_mhz_per_v", push / 1e6)
-    ngspice.report("pushing_ratio", abs(push) / gain)
-
-    # start-up from TRIM, at 27 C
-    if started is not None:
-        ngspice.report("startup_ns", started[0] * 1e9)
-        ngspice.report("startup_swing_vpp", started[1])
-
     # 4.8 GHz on vctrl with the filter in place
     ngspice.report("vctrl_ripple_mv", ripple_amplitude * 1e3)
     ngspice.report("vctrl_ripple_pp_mv", ripple_pp * 1e3)
@@ -408,9 +310,6 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     ngspice.report("cpu_sweep_min", ngspice.cpu_minutes("vco_sweep"))
     ngspice.report("cpu_step_min", ngspice.cpu_minutes("vco_step") + ngspice.cpu_minutes("vco_ripple"))
-    ngspice.report("cpu_push_min", ngspice.cpu_minutes("vco_push"))
-    if started is not None:
-        ngspice.report("cpu_start_min", ngspice.cpu_minutes("vco_start"))
     ngspice.report("cpu_total_min", (own.ru_utime + own.ru_stime + ngspice.child_cpu()) / 60)
     return 0
 
