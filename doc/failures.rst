@@ -450,6 +450,18 @@ corner named.
    has no DC path to the pump, and its effect on the lock error is not resolved from the spread of
    note 6.20.
 
+6.22 Matched pump, filtered bias and new VCO backed out: no operating point at fast
+   The matched pump, the settling run until settled, the top cell's wire loads, the VCO with its
+   own reference and filtered tail, and a loop filter resized for them (R1 5.2k, C1 150 pF,
+   C2 0.5 pF) were merged and then backed out of this tree. With the new VCO the
+   characterisation's trim and band decks at fast found no operating point and sat in ngspice's
+   transient operating point: the gain bench at fast was stopped by signoff after 20 minutes
+   (session run), and the clean-clone CI run of c9abb60 was stopped by hand at about 13 minutes
+   with both fast characterisations in the band deck. More Newton iterations (itl1 and itl6 of
+   500) mended the trim deck but not the band deck. Not fixed: the work and its own failure notes
+   (5.11 to 5.20, 4.14 to 4.19, 9.5 to 9.7, 6.22 to 6.27 there) stand on branch issue14-work,
+   and the VCO reference's start-up at ff is the next fix.
+
 7 Real-number model
 ===================
 
