@@ -258,14 +258,19 @@ Corner crossings
 The block benches also run at four crossings of the kit's corners that the three signoff corners
 do not reach (``make crossings``, outside CI). The table gives the plain decks of bias, pfd, cp,
 mmd and div2 on the schematic, from one run of python/gomlock/crossings.py on commit de9e6db. The
-vco and prescaler command benches were not run at the crossings. Every block works at every
-crossing. The pump's hold leakage rises to 82 nA at fast transistors, low resistors and 125 C,
-which gives a static phase offset of 4.5 ps.
+vco and prescaler command benches were not run in that run. Each of these five blocks works at
+every crossing. The pump's hold leakage rises to 82 nA at fast transistors, low resistors and
+125 C, which gives a static phase offset of 4.5 ps.
 
 The prescaler bench ran at the same crossings on the extracted prescaler (session run on commit
-692b96a, failure note 11.18). Its lock range holds 2.30 to 2.50 GHz at three crossings and misses
-the low end by 3 MHz (2.303 GHz) with ss transistors and low resistors at 125 C, where the trim
-sits at code 0, the end of its range.
+692b96a, failure note 11.18), each crossing at the one temperature that the table names. Its lock
+range holds 2.30 to 2.50 GHz with ss transistors and high resistors at -40 C, with ff transistors
+and low resistors at 125 C, and with ff transistors and high resistors at -40 C.
+
+Two passive crossings fail and are listed in signoff/pending, not mended. With ss transistors and
+low resistors at 1.71 V, no trim code lies within 10 counts of 512 at 27 C, so the start-up logic
+ends TRIM with trim_error and the loop does not start. With ff transistors and high resistors at
+1.89 V, the ring trimmed to code 7 at 27 C does not lock at 2.30 GHz at 125 C.
 
 .. list-table::
    :header-rows: 1

@@ -1017,10 +1017,16 @@ corner named.
    ff, high RC, 1.89 V, -40 C  7     -0.10      2.048       2.885
    ==========================  ====  =========  ==========  ==========
 
-   The ss transistors with low resistors miss the low edge by 3 MHz, with the trim at code 0, the
-   end of its range. The opposite crossing takes code 7, the other end, so the two crossings that
-   set the resistor corner against the transistor corner use up the trim's 27 to 36 % range at
-   both ends. The generator's resistors setting the ring's rate against the transistors is the
-   likely cause, and it was not simulated further. This is not mended and stands in
+   At the two passive crossings the table reads better than the circuit behaves. The bench keeps
+   the code nearest 600 MHz and does not apply the logic's 10-count limit, and it ran each
+   crossing at one temperature only. With ss transistors and low resistors at 1.71 V, even code 0,
+   the slowest, runs the ring more than 10 counts above 512 at 27 C. No trim code centres the ring,
+   so the start-up logic ends TRIM with trim_error, lol and HALT and the loop does not start. The
+   table's lock range at code 0 is therefore never reached in the loop. With ff transistors and
+   high resistors at 1.89 V, the trim takes code 7, the other end, and the ring held at 125 C does
+   not lock at 2.30 GHz. The two crossings that set the resistor corner against the transistor
+   corner thus run out of the trim's 27 to 36 % range at code 0 and out of the lock range at
+   code 7. The generator's resistors setting the ring's rate against the transistors is the
+   likely cause, and it was not simulated further. Neither case is mended, and both stand in
    signoff/pending.
 
