@@ -258,7 +258,7 @@ Corner crossings
 The block benches also run at four crossings of the kit's corners that the three signoff corners
 do not reach (``make crossings``, outside CI). The table gives the plain decks of bias, pfd, cp,
 mmd and div2 on the schematic, from one run of python/gomlock/crossings.py on commit de9e6db. The
-vco and prescaler command benches were not run in that run. Each of these five blocks works at
+vco and prescaler command benches were not part of that run. Each of these five blocks works at
 every crossing. The pump's hold leakage rises to 82 nA at fast transistors, low resistors and
 125 C, which gives a static phase offset of 4.5 ps.
 
