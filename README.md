@@ -165,6 +165,13 @@ and its two faults 3.5, while the drawn prescaler's configuration ran beside the
 longest runs were the loop bench at fast (20.5 minutes of wall time) and the model bench at
 typical (18.9), both started first because signoff starts runs in the order of the rows.
 
+The clean-clone CI run of commit 57d6080, whose circuits, benches and limits are still those of
+70debed, passed with the same verdicts but took 66.1 minutes of wall time and 417 minutes of CPU,
+over the 45 minutes that the architecture allows. Every bench took about twice its CPU of the
+70debed run (gain 5.98 against 3.24 minutes and model 37.94 against 16.52, both at typical), and
+the gain bench at typical alone on the same clone took 4.56 minutes afterwards (session run of
+`signoff sim`). The machine itself ran slower in that session, since the work did not change.
+
 ## 5 Documents
 
 | File | Contents |
