@@ -267,7 +267,8 @@ The prescaler bench ran at the same crossings on the extracted prescaler (sessio
 range holds 2.30 to 2.50 GHz with ss transistors and high resistors at -40 C, with ff transistors
 and low resistors at 125 C, and with ff transistors and high resistors at -40 C.
 
-Two passive crossings fail and are listed in signoff/pending, not mended. With ss transistors and
+Further session runs of the extracted prescaler outside CI (failure note 11.18) show two passive
+crossings failing, and both are listed in signoff/pending, not mended. With ss transistors and
 low resistors at 1.71 V, no trim code lies within 10 counts of 512 at 27 C, so the start-up logic
 ends TRIM with trim_error and the loop does not start. With ff transistors and high resistors at
 1.89 V, the ring trimmed to code 7 at 27 C does not lock at 2.30 GHz at 125 C.

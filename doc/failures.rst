@@ -1019,8 +1019,10 @@ corner named.
 
    At the two passive crossings the table reads better than the circuit behaves. The bench keeps
    the code nearest 600 MHz and does not apply the logic's 10-count limit, and it ran each
-   crossing at one temperature only. With ss transistors and low resistors at 1.71 V, even code 0,
-   the slowest, runs the ring more than 10 counts above 512 at 27 C. No trim code centres the ring,
+   crossing at one temperature only. Further session runs outside CI, of the extracted prescaler
+   with its own bias cell and the mmd at divide-by-6, show the following. With ss transistors and
+   low resistors at 1.71 V, even code 0, the slowest, runs the ring more than 10 counts above 512
+   at 27 C. No trim code centres the ring,
    so the start-up logic ends TRIM with trim_error, lol and HALT and the loop does not start. The
    table's lock range at code 0 is therefore never reached in the loop. With ff transistors and
    high resistors at 1.89 V, the trim takes code 7, the other end, and the ring held at 125 C does

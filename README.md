@@ -170,7 +170,7 @@ The clean-clone CI run of commit 57d6080, whose circuits, benches and limits are
 over the 45 minutes that the architecture allows. Every bench took about twice its CPU of the
 70debed run (gain 5.98 against 3.24 minutes and model 37.94 against 16.52, both at typical), and
 the gain bench at typical alone on the same clone took 4.56 minutes afterwards (session run of
-`signoff sim`). The machine itself ran slower in that session, since the work did not change.
+`signoff sim`). The work did not change, so the machine itself ran slower in that session.
 
 ## 5 Documents
 
